@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+"""copper-tap lane bench"""
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from model import measure, spice  # noqa: E402
+
+ROOT = spice.ROOT
+UI = 100e-12
+WORD = 40
+
+# bench transmitter
+TX_SWING = 0.4            # open-circuit volts per side, 1.6 Vppd differential
+TX_EDGE = 25e-12 / 0.6    # 0 to 100 % ramp of a 25 ps 20-80 % edge
+PAD_CAP = 200e-15
+COUPLING = 100e-9
+
+# bench clocks: CML levels below VCC, 50 ohm per side
+CLOCK_PERIOD = 4 * UI
+CLOCK_EDGE = 20e-12 / 0.6
+SAMPLER_CLOCK = {"cm_below_vcc": 1.45, "swing": 0.30}   # sampler latch clock, single-ended peak to peak
+CONVERTER_CLOCK = {"cm_below_vcc": 0.25, "swing": 0.30}
+
+# run plan, in bits of 100 ps
+LEAD_BITS = 50            # channel delay and start-up, not compared
+ACTIVE_BITS = 280
+IDLE_BITS = 100
+WAKE_BITS = 60
+
+CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
+LANE_START = 0.2e-9
+WORD_SETTLE = 8e-9        # deserialiser pipeline fill before words are compared
+IDLE_SETTLE = 5e-9        # end of the idle stretch that is averaged
+PIPELINE_BITS = 60
+
+# timing of the blocks, from their own benches
+SAMPLER_APERTURE = 0.0    # clock crossing to sampling instant
+SAMPLER_CLOCK_TO_Q = 20e-12
+DESER_CLOCK_AFTER_D0 = 350e-12
+MAIN_TAP_CODE = 32
+
+
+# decks
+def tx_pwl(bits, start, swing=TX_SWING, edge=TX_EDGE, idle_level=None):
+    """PWL points of the p side: each bit starts at start + k*UI with a linear edge
+
+    Before start the line rests at idle_level (default: the first bit's level), which is what the
+    coupling capacitors charge to at the operating point.
+    """
+    levels = np.where(np.asarray(bits) == 1, swing, -swing)
+    rest = levels[0] if idle_level is None else idle_level
+    points = [(0.0, rest), (start - edge, rest), (start, levels[0])] if rest != levels[0] else [(0.0, rest)]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            edge_start = start + index * UI
+            points.append((edge_start, levels[index - 1]))
+            points.append((edge_start + edge, levels[index]))
+    points.append((start + len(levels) * UI + UI, levels[-1]))
+    return points
+
+
+def pwl_text(points, scale=1.0):
+    return " ".join(f"{time:.6e} {scale * value:.6f}" for time, value in points)
+
+
+def bench_front(bits, start, idle_level=None):
+    """Transmitter, channel and host AC coupling up to the pads"""
+    points = tx_pwl(bits, start, idle_level=idle_level)
+    return f"""
+* transmitter, 50 ohm per side with pad capacitance
+vtxp txsp 0 pwl({pwl_text(points)})
+vtxn txsn 0 pwl({pwl_text(points, -1.0)})
+rtxp txsp txp 50
+rtxn txsn txn 50
+ctxp txp 0 {PAD_CAP:.3e}
+ctxn txn 0 {PAD_CAP:.3e}
+
+* host channel and coupling capacitors
+xchan txp txn chp chn 0 channel
+ccp chp padp {COUPLING:.3e}
+ccn chn padn {COUPLING:.3e}
+"""
+
+
+def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD):
+    """Differential CML clock from pulse sources behind 50 ohm, rising p-n edge at delay"""
+    high = f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}"
+    low = f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}"
+    width = period / 2 - CLOCK_EDGE
+    delay = delay % period
+    other = (delay + period / 2) % period
+    return (f"v{name}p {name}sp 0 pulse({low} {high} {delay - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} "
+            f"{CLOCK_EDGE:.4e} {width:.6e} {period:.6e})\n"
+            f"v{name}n {name}sn 0 pulse({low} {high} {other - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} "
+            f"{CLOCK_EDGE:.4e} {width:.6e} {period:.6e})\n"
+            f"r{name}p {name}sp {positive} 50\n"
+            f"r{name}n {name}sn {negative} 50\n")
+
+
+def code_bits(name, code, width):
+    if not 0 <= code < 2 ** width:
+        raise ValueError(f"code {name}={code} outside {width} bits")
+    return {f"{name}_{bit}": (code >> bit) & 1 for bit in range(width)}
+
+
+def signed_bits(name, code, width=6):
+    if not -(2 ** width) < code < 2 ** width:
+        raise ValueError(f"signed code {name}={code} outside {width} bits")
+    bits = {f"{name}_s": int(code < 0)}
+    bits.update(code_bits(name, abs(code), width))
+    return bits
+
+
+def lane_ports():
+    text = (ROOT / "circuits" / "lane.sp").read_text()
+    body = re.search(r"^\.subckt lane(.*?)(?=^[^+])", text, re.S | re.M)[1]
+    return body.replace("+", " ").split()
+
+
+def lane_instance(codes, en, cal="0"):
+    """The lane's instance line with code sources; codes maps port name to 0 or 1"""
+    ports, sources = [], []
+    for port in lane_ports():
+        if port in codes:
+            node = "rail_vdd" if codes[port] else "0"
+        elif port == "en":
+            node = en
+        elif port == "cal":
+            node = cal
+        elif port in ("vcc", "vdd"):
+            node = f"rail_{port}"
+        elif port == "vss":
+            node = "0"
+        else:
+            node = port
+        ports.append(node)
+    lines, line = [], "xlane"
+    for node in ports + ["lane"]:
+        if len(line) + len(node) > 100:
+            lines.append(line)
+            line = "+"
+        line += " " + node
+    lines.append(line)
+    return "\n".join(lines) + "\n" + "\n".join(sources)
+
+
+def all_codes(settings):
+    codes = {}
+    codes.update(code_bits("g0", settings["g0"], 6))
+    codes.update(code_bits("b1", settings["b1"], 6))
+    codes.update(code_bits("dly", settings["dly"], 4))
+    for sampler, trim in enumerate(settings["trims"]):
+        codes.update(signed_bits(f"t{sampler}", trim))
+    threshold = signed_bits("th", settings["threshold"], 5)
+    codes.update(threshold)
+    return codes
+
+
+def supplies():
+    """Bench supplies; their nodes avoid the names of the parameters vcc and vdd, which ngspice
+    would substitute on the lane's instance line"""
+    return "vvcc rail_vcc 0 {vcc}\nvvdd rail_vdd 0 {vdd}\n"
+
+
+# header handling
+def trim_header(header):
+    """The corner's process at the factory trim point: 27 C and nominal supplies"""
+    header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
+    header = re.sub(r"(?m)^\.param vdd=.*$", ".param vdd=1.2", header)
+    return re.sub(r"(?m)^\.param vcc=.*$", ".param vcc=2.5", header)
+
+
+class Bench:
+    """One corner's lane runs in one folder"""
+
+    def __init__(self, header, netlist, folder, channel=None, delay_deck=None):
+        self.header = header
+        self.netlist = Path(netlist)
+        self.folder = Path(folder)
+        self.channel = Path(channel or ROOT / "channel" / "channel.sp")
+        self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
+
+    def deck(self, title, body, header=None):
+        return (f"{title}\n{header or self.header}\n.include {self.netlist}\n.include {self.channel}\n"
+                f".include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
+
+    def run(self, name, body, header=None):
+        print(f"lane: running {name}", flush=True)
+        return spice.run(self.deck(f"* {name}", body, header), self.folder / name, name)
+
+    # delay trim
+    def delay_code(self):
+        """Delay code nearest 100 ps, found at this process at 27 C and nominal supplies"""
+        bench = self.delay_deck.read_text().split("\n", 1)[1]
+        bench = re.sub(r"(?mi)^\.end\s*$", "", bench)
+        log = self.run("delay_trim", bench, trim_header(self.header))
+        values = spice.measures(log)
+        delays = {int(key[len("delay_ps_d"):]): value for key, value in values.items()
+                  if key.startswith("delay_ps_d")}
+        if len(delays) != 2 ** CODE_BITS["dly"]:
+            raise measure.MeasureError(f"delay trim deck gave {len(delays)} codes")
+        code = min(delays, key=lambda key: abs(delays[key] - 100.0))
+        return code, delays
+
+    # pulse response and tap search
+    def pulse(self, settings, name):
+        """Isolated +1 among -1s through channel, pads, FIR and amplifier"""
+        bits = np.zeros(40, dtype=int)
+        bits[10] = 1
+        start = 1e-9
+        codes = all_codes(settings)
+        body = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
+                + self.quiet_clocks()
+                + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
+                + ".control\nset wr_singlescale\nset wr_vecnames\n"
+                + f"tran 1p {start + 40 * UI:.6e}\n"
+                + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
+        self.run(name, body)
+        data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
+        time = data[:, 0]
+        fir = data[:, 1] - data[:, 2]
+        amp = data[:, 3] - data[:, 4]
+        sent = start + 10 * UI
+        return time, fir, amp, sent
+
+    @staticmethod
+    def cursors(time, value, sent):
+        """Main cursor time and the pulse's first post-cursor, relative to the settled -1 level"""
+        base_mask = (time > sent - 3 * UI) & (time < sent)
+        if not np.any(base_mask):
+            raise measure.MeasureError("pulse run too short for a baseline")
+        base = value[base_mask].mean()
+        window = (time > sent) & (time < sent + 30 * UI)
+        peak_index = np.argmax(np.where(window, value, -np.inf))
+        peak_time = time[peak_index]
+        main = (value[peak_index] - base) / 2
+        post = (measure.sample_at(time, value, [peak_time + UI])[0] - base) / 2
+        return peak_time, main, post
+
+    def quiet_clocks(self):
+        return "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
+                       for phase in range(4)) + clock_source("ckd", "ckdp", "ckdn", 0.0, CONVERTER_CLOCK)
+
+    def tap_code(self, settings):
+        """Delayed-tap code that zeroes the first post-cursor at the FIR output
+
+        The post-cursor falls as b1 rises. It is taken at codes 0 and 63, the zero is interpolated,
+        and the two codes either side of it are simulated to pick the one nearer zero.
+        """
+        posts = {}
+
+        def post_at(code):
+            if code not in posts:
+                time, fir, _, sent = self.pulse({**settings, "b1": code}, f"pulse_b1_{code}")
+                posts[code] = self.cursors(time, fir, sent)[2]
+            return posts[code]
+
+        low, high = post_at(0), post_at(63)
+        if low <= 0:
+            return 0, posts
+        if high >= 0:
+            return 63, posts
+        guess = int(np.clip(round(63 * low / (low - high)), 0, 63))
+        for code in sorted({max(guess - 1, 0), guess, min(guess + 1, 63)}):
+            post_at(code)
+        best = min(posts, key=lambda code: abs(posts[code]))
+        return best, posts
+
+    # the whole lane
+    def lane(self, settings, sample_delay, converter_delay):
+        bits = measure.prbs7(127)
+        total_bits = LEAD_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
+        sent = np.resize(bits, total_bits)
+        start = LANE_START
+        idle_from = start + (LEAD_BITS + ACTIVE_BITS) * UI
+        idle_to = idle_from + IDLE_BITS * UI
+        stop = idle_to + WAKE_BITS * UI
+        enable = (f"ven enable 0 pwl(0 {{vdd}} {idle_from:.6e} {{vdd}} {idle_from + 50e-12:.6e} 0 "
+                  f"{idle_to:.6e} 0 {idle_to + 50e-12:.6e} {{vdd}})\nren enable en 100\n")
+        clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
+                                      SAMPLER_CLOCK) for phase in range(4))
+        clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK)
+        words = " ".join(f"v(q{index})" for index in range(WORD))
+        currents = ("i(vvcc) i(vvdd) " + " ".join(
+            f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
+        probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {currents}"
+        body = (supplies() + bench_front(sent, start, idle_level=0.0) + enable + lane_instance(all_codes(settings), "en") + "\n"
+                + clocks
+                + f".save {probes}\n"
+                + ".control\nset wr_singlescale\nset wr_vecnames\n"
+                + f"tran 1p {stop:.6e} 0 2p\n"
+                + f"wrdata lane.txt {probes}\n.endc\n")
+        self.run("lane", body)
+        table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)
+        names = (self.folder / "lane" / "lane.txt").read_text().split("\n", 1)[0].split()
+        return {"table": table, "names": names, "sent": sent, "start": start,
+                "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
+
+
+BLOCK_SUPPLIES = [("cc", "bias"), ("dd", "bias"), ("cc", "fir"), ("dd", "fir"), ("cc", "amp"),
+                  ("cc", "smp"), ("cc", "dac"), ("dd", "dac"), ("cc", "c2c"), ("dd", "c2c"), ("dd", "des")]
+
+
+# word capture
+def read_words(time, wclk, columns, vdd, window):
+    """Word samples at each falling wclk edge inside the window, thresholded at vdd/2"""
+    threshold = vdd / 2
+    high = wclk > threshold
+    falling = np.nonzero(high[:-1] & ~high[1:])[0]
+    instants = [time[index] for index in falling if window[0] <= time[index] <= window[1]]
+    words = []
+    for instant in instants:
+        values = [measure.sample_at(time, column, [instant])[0] for column in columns]
+        words.append([int(value > threshold) for value in values])
+    return instants, words
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}", flush=True)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stop-after", choices=["trim", "taps"], help="end after a step, while designing")
+    args = parser.parse_args()
+    bench = Bench(Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
+                  os.environ["SIGNOFF_DIR"])
+    run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after)
+    return 0
+
+
+def run_lane(bench, vdd, vcc, stop_after=None):
+    """Trim, tap search and the whole lane at one corner; prints and returns the figures"""
+    figures = {}
+
+    # delay trim at 27 C
+    delay_code, delays = bench.delay_code()
+    figures.update({"delay_code": delay_code, "delay_ps": delays[delay_code]})
+    report(figures)
+    if stop_after == "trim":
+        return figures
+
+    # delayed tap by post-cursor search
+    settings = {"g0": MAIN_TAP_CODE, "b1": 0, "dly": delay_code, "trims": [0] * 5, "threshold": 0}
+    b1, posts = bench.tap_code(settings)
+    settings["b1"] = b1
+    time, fir, amp, sent = bench.pulse(settings, "pulse_final")
+    fir_peak, fir_main, fir_post = bench.cursors(time, fir, sent)
+    amp_peak, amp_main, amp_post = bench.cursors(time, amp, sent)
+    taps = {"b1_code": b1, "codes_from_logic": 0, "fir_main_cursor_mv": 1e3 * fir_main,
+            "fir_post_cursor_mv": 1e3 * fir_post, "amp_main_cursor_mv": 1e3 * amp_main}
+    report(taps)
+    figures.update(taps)
+    if stop_after == "taps":
+        return figures
+
+    # clocks from the amplifier's cursor
+    latency = amp_peak - sent
+    sample_delay = LANE_START + latency - SAMPLER_APERTURE
+    converter_delay = sample_delay + SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0
+    report({"latency_ps": 1e12 * latency})
+    figures["latency_ps"] = 1e12 * latency
+
+    # whole lane
+    run = bench.lane(settings, sample_delay, converter_delay)
+    lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
+    report(lane_figures)
+    figures.update(lane_figures)
+    return figures
+
+
+def column(run, name):
+    names = [word.lower() for word in run["names"]]
+    if name.lower() not in names:
+        raise measure.MeasureError(f"lane output lacks {name}")
+    return run["table"][:, names.index(name.lower())]
+
+
+def evaluate(run, vdd, vcc, fir_latency):
+    """Bits, eye, energy and idle figures of one lane run"""
+    time = run["table"][:, 0]
+    figures = {}
+
+    # words in the active stretch
+    window = (run["start"] + LEAD_BITS * UI + WORD_SETTLE, run["idle_from"])
+    columns = [column(run, f"v(q{index})") for index in range(WORD)]
+    instants, words = read_words(time, column(run, "v(wclk)"), columns, vdd, window)
+    received = measure.words_to_bits(words)
+    pattern = measure.prbs7(127)
+    errors, compared, offset = measure.compare(pattern, received)
+    figures.update({"errors": errors, "bits_compared": compared, "words_compared": len(words)})
+
+    # the same bits at the FIR output
+    first_bit = first_sent_bit(instants[0], offset, run["start"])
+    bits = run["sent"][first_bit:first_bit + compared]
+    fir = column(run, "v(xlane.firp)") - column(run, "v(xlane.firn)")
+    first = run["start"] + first_bit * UI + fir_latency - UI / 2
+    height, width, _ = measure.eye(time, fir, bits, first, UI)
+    figures.update({"fir_eye_height_mv": 1e3 * height, "fir_eye_width_ui": width})
+
+    # power, active and idle
+    supply = [(-column(run, "i(vvcc)"), vcc), (-column(run, "i(vvdd)"), vdd)]
+    active = measure.mean_power(time, supply, instants[0] - WORD * UI, instants[-1])
+    idle = measure.mean_power(time, supply, run["idle_to"] - IDLE_SETTLE, run["idle_to"])
+    figures.update({"active_mw": 1e3 * active, "idle_mw": 1e3 * idle,
+                    "energy_pj_per_bit": measure.energy_pj_per_bit(active, 1 / UI),
+                    "idle_ratio_pct": 100 * idle / active})
+    for supply_name, block in BLOCK_SUPPLIES:
+        current = column(run, f"i(v.xlane.vi{supply_name}_{block})")
+        mask = (time >= instants[0] - WORD * UI) & (time <= instants[-1])
+        figures[f"i{supply_name}_{block}_ma"] = 1e3 * abs(float(np.mean(current[mask])))
+
+    # word clock through idle
+    wclk = column(run, "v(wclk)") > vdd / 2
+    edges = np.nonzero(wclk[:-1] & ~wclk[1:])[0]
+    in_idle = [index for index in edges if run["idle_from"] <= time[index] <= run["idle_to"]]
+    expected = int((run["idle_to"] - run["idle_from"]) // (10 * CLOCK_PERIOD))
+    figures.update({"wclk_edges_idle": len(in_idle), "wclk_ran_in_idle": int(len(in_idle) >= expected)})
+    return figures
+
+
+def first_sent_bit(first_read, offset, start):
+    """Index of the transmitted bit that the first compared bit carries
+
+    The PRBS offset fixes it modulo 127; the word pipeline's latency, taken as about 60 UI, picks
+    the period.
+    """
+    estimate = (first_read - start) / UI - WORD - PIPELINE_BITS
+    candidates = [offset + 127 * period for period in range(-2, 20)]
+    return int(min((k for k in candidates if k >= 0), key=lambda k: abs(k - estimate)))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
