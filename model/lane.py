@@ -179,7 +179,8 @@ def trim_header(header):
 class Bench:
     """One corner's lane runs in one folder"""
 
-    def __init__(self, header, netlist, folder, channel=None, delay_deck=None):
+    def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane"):
+        self.label = label
         self.header = header
         self.netlist = Path(netlist)
         self.folder = Path(folder)
@@ -321,6 +322,30 @@ def read_words(time, wclk, columns, vdd, window):
     return instants, words
 
 
+def eye_plot(run, path, title):
+    """Eye diagram of the FIR output over the compared bits, two UI wide"""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    time, value, first, count = run["eye"]
+    mask = (time >= first) & (time <= first + count * UI)
+    phase = ((time[mask] - first) % (2 * UI)) / UI
+    figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
+    order = np.argsort(time[mask])
+    phase, trace = phase[order], 1e3 * value[mask][order]
+    breaks = np.nonzero(np.diff(phase) < 0)[0] + 1
+    for piece_phase, piece in zip(np.split(phase, breaks), np.split(trace, breaks)):
+        axes.plot(piece_phase, piece, color="tab:blue", linewidth=0.5, alpha=0.5)
+    axes.set_xlabel("time (UI)")
+    axes.set_ylabel("FIR output (mV, differential)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -371,6 +396,8 @@ def run_lane(bench, vdd, vcc, stop_after=None):
     # whole lane
     run = bench.lane(settings, sample_delay, converter_delay)
     lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
+    eye_plot(run, bench.folder / "eye.png",
+             f"FIR output, {lane_figures['bits_compared']} PRBS7 bits, {bench.label}")
     report(lane_figures)
     figures.update(lane_figures)
     return figures
@@ -404,6 +431,7 @@ def evaluate(run, vdd, vcc, fir_latency):
     first = run["start"] + first_bit * UI + fir_latency - UI / 2
     height, width, _ = measure.eye(time, fir, bits, first, UI)
     figures.update({"fir_eye_height_mv": 1e3 * height, "fir_eye_width_ui": width})
+    run["eye"] = (time, fir, first, compared)
 
     # power, active and idle
     supply = [(-column(run, "i(vvcc)"), vcc), (-column(run, "i(vvdd)"), vdd)]
