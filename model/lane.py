@@ -273,6 +273,14 @@ class Bench:
         best = min(posts, key=lambda code: abs(posts[code]))
         return best, posts
 
+    # operating points, active and idle
+    def stress(self, settings, enabled):
+        name = "op_active" if enabled else "op_idle"
+        body = (supplies() + bench_front(np.zeros(4, dtype=int), 1e-9, idle_level=0.0)
+                + lane_instance(all_codes(settings), "rail_vdd" if enabled else "0") + "\n"
+                + self.quiet_clocks() + ".control\nop\nlisting expand\nprint all\n.endc\n")
+        return device_stress(self.run(name, body))
+
     # the whole lane
     def lane(self, settings, sample_delay, converter_delay):
         bits = measure.prbs7(127)
@@ -302,6 +310,44 @@ class Bench:
         names = (self.folder / "lane" / "lane.txt").read_text().split("\n", 1)[0].split()
         return {"table": table, "names": names, "sent": sent, "start": start,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
+
+
+# device stress at an operating point
+DEVICE_LINE = re.compile(r"^\s*\d+\s*:\s*([qn])\.(\S+)\s+(.*)$", re.M)
+NODE_VALUE = re.compile(r"^(\S+) = ([-+0-9.eE]+)\s*$", re.M)
+TAIL_EMITTER = 0.15        # emitters this close to vss belong to tails and mirrors
+
+
+def device_stress(log):
+    """Largest HBT and sg13_lv terminal voltages from 'listing expand' and 'print all' after an op
+
+    HBTs whose emitter sits within TAIL_EMITTER of vss count as tails and mirrors, the rest as
+    signal devices. Returns a dict of figures in volts.
+    """
+    volts = {name.lower(): float(value) for name, value in NODE_VALUE.findall(log)}
+    volts["0"] = 0.0
+
+    def node(name):
+        if name.lower() not in volts:
+            raise measure.MeasureError(f"no operating-point voltage for node {name}")
+        return volts[name.lower()]
+
+    signal, tail, base_collector, gate, terminal = [], [], [], [], []
+    for kind, name, rest in DEVICE_LINE.findall(log):
+        words = rest.split()
+        if kind == "q":
+            collector, base, emitter = (node(word) for word in words[:3])
+            (tail if emitter < TAIL_EMITTER else signal).append(collector - emitter)
+            base_collector.append(base - collector)
+        elif any("sg13g2_lv_" in word for word in words[4:6]):
+            drain, gate_node, source, bulk = (node(word) for word in words[:4])
+            gate.append(gate_node)
+            levels = [drain, gate_node, source, bulk]
+            terminal.append(max(levels) - min(levels))
+    if not signal or not tail or not gate:
+        raise measure.MeasureError("operating point lists no HBT or sg13_lv device")
+    return {"vce_max_signal_v": max(signal), "vce_max_tail_v": max(tail), "vbc_max_v": max(base_collector),
+            "lv_gate_max_v": max(gate), "lv_terminal_max_v": max(terminal)}
 
 
 BLOCK_SUPPLIES = [("cc", "bias"), ("dd", "bias"), ("cc", "fir"), ("dd", "fir"), ("cc", "amp"),
@@ -361,7 +407,7 @@ def main():
     return 0
 
 
-def run_lane(bench, vdd, vcc, stop_after=None):
+def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
     """Trim, tap search and the whole lane at one corner; prints and returns the figures"""
     figures = {}
 
@@ -385,6 +431,13 @@ def run_lane(bench, vdd, vcc, stop_after=None):
     figures.update(taps)
     if stop_after == "taps":
         return figures
+
+    # device voltages, active and idle
+    if stress:
+        for enabled, label in ((True, "active"), (False, "idle")):
+            values = {f"{label}_{key}": value for key, value in bench.stress(settings, enabled).items()}
+            report(values)
+            figures.update(values)
 
     # clocks from the amplifier's cursor
     latency = amp_peak - sent

@@ -72,7 +72,7 @@ def behavioural_bench(folder, patch=None):
 
 
 def test_behavioural_lane_carries_prbs(tmp_path):
-    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5)
+    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5, stress=False)
     assert figures["errors"] == 0
     assert figures["bits_compared"] >= 127
     assert figures["fir_eye_height_mv"] > 100
@@ -85,5 +85,46 @@ def test_behavioural_lane_with_an_inverted_sampler_makes_errors(tmp_path):
     def invert(text):
         return text.replace("bdata data vss v=0.5+0.5*tanh(v(inp,inn)/0.005)",
                             "bdata data vss v=0.5-0.5*tanh(v(inp,inn)/0.005)")
-    figures = lane.run_lane(behavioural_bench(tmp_path, invert), 1.2, 2.5)
+    figures = lane.run_lane(behavioural_bench(tmp_path, invert), 1.2, 2.5, stress=False)
     assert figures["errors"] > 20
+
+
+# device stress from an operating point
+LISTING = """
+  1372 : q.x1.xq1.qnpn13g2 c1 b1 e1 x1.xq1.s1 x1.xq1.t x1.xq1:npn13g2_nx_vbic dtemp= 0 m=1
+  1372 : q.x1.xq2.qnpn13g2 e1 bt 0 x1.xq2.s1 x1.xq2.t x1.xq2:npn13g2_nx_vbic dtemp= 0 m=1
+  1380 : n.x1.xm1.nsg13_lv_nmos d1 g1 0 0 x1.xm1:sg13g2_lv_nmos_psp w= 1e-06
+  1390 : n.x1.xr1.nr1 c1 vcc x1.xr1.bn x1.xr1:res_rppd w= 1e-06
+c1 = 2.1
+b1 = 1.9
+e1 = 1.05
+bt = 0.8
+d1 = 0.4
+g1 = 1.25
+vcc = 2.5
+"""
+
+
+def test_device_stress_splits_signal_and_tail():
+    figures = lane.device_stress(LISTING)
+    assert figures["vce_max_signal_v"] == pytest.approx(1.05)
+    assert figures["vce_max_tail_v"] == pytest.approx(1.05)
+    assert figures["vbc_max_v"] == pytest.approx(-0.2)
+    assert figures["lv_gate_max_v"] == pytest.approx(1.25)
+    assert figures["lv_terminal_max_v"] == pytest.approx(1.25)
+
+
+def test_device_stress_sees_a_higher_collector_in_either_order():
+    swapped = LISTING.replace("c1 = 2.1", "c1 = 2.6")
+    assert lane.device_stress(swapped)["vce_max_signal_v"] == pytest.approx(1.55)
+    reordered = LISTING.replace("e1 = 1.05", "e1 = 0.95").replace("c1 = 2.1", "c1 = 1.7")
+    figures = lane.device_stress(reordered)
+    assert figures["vce_max_signal_v"] == pytest.approx(0.75)
+    assert figures["vbc_max_v"] == pytest.approx(0.2)
+
+
+def test_device_stress_fails_on_a_missing_node():
+    with pytest.raises(measure.MeasureError):
+        lane.device_stress(LISTING.replace("bt = 0.8\n", ""))
+    with pytest.raises(measure.MeasureError):
+        lane.device_stress("no devices here")
