@@ -24,11 +24,12 @@ COUPLING = 100e-9
 # bench clocks: CML levels below VCC, 50 ohm per side
 CLOCK_PERIOD = 4 * UI
 CLOCK_EDGE = 20e-12 / 0.6
-SAMPLER_CLOCK = {"cm_below_vcc": 1.45, "swing": 0.30}   # sampler latch clock, single-ended peak to peak
-CONVERTER_CLOCK = {"cm_below_vcc": 0.25, "swing": 0.30}
+SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, single-ended peak to peak
+CONVERTER_CLOCK = {"cm_below_vcc": 0.15, "swing": 0.28}  # the level of a sampler output
 
 # run plan, in bits of 100 ps
 LEAD_BITS = 50            # channel delay and start-up, not compared
+CLOCK_START_BITS = 40     # data reaches the samplers after about 30 UI
 ACTIVE_BITS = 280
 IDLE_BITS = 100
 WAKE_BITS = 60
@@ -88,19 +89,31 @@ ccn chn padn {COUPLING:.3e}
 """
 
 
-def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD):
-    """Differential CML clock from pulse sources behind 50 ohm, rising p-n edge at delay"""
+def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
+    """Differential CML clock from pulse sources behind 50 ohm
+
+    The p side rises at delay (modulo the period), no earlier than start; before its first edge
+    the clock rests with p low and n high.
+    """
     high = f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}"
     low = f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}"
     width = period / 2 - CLOCK_EDGE
-    delay = delay % period
-    other = (delay + period / 2) % period
-    return (f"v{name}p {name}sp 0 pulse({low} {high} {delay - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} "
-            f"{CLOCK_EDGE:.4e} {width:.6e} {period:.6e})\n"
-            f"v{name}n {name}sn 0 pulse({low} {high} {other - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} "
-            f"{CLOCK_EDGE:.4e} {width:.6e} {period:.6e})\n"
+    first = delay % period
+    while first - CLOCK_EDGE / 2 < start:
+        first += period
+    timing = f"{first - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.6e} {period:.6e}"
+    return (f"v{name}p {name}sp 0 pulse({low} {high} {timing})\n"
+            f"v{name}n {name}sn 0 pulse({high} {low} {timing})\n"
             f"r{name}p {name}sp {positive} 50\n"
             f"r{name}n {name}sn {negative} 50\n")
+
+
+def static_clock(name, positive, negative, levels):
+    """A clock held with p low, for runs that need no sampling"""
+    high = f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}"
+    low = f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}"
+    return (f"v{name}p {name}sp 0 {low}\nv{name}n {name}sn 0 {high}\n"
+            f"r{name}p {name}sp {positive} 50\nr{name}n {name}sn {negative} 50\n")
 
 
 def code_bits(name, code, width):
@@ -188,8 +201,10 @@ class Bench:
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
 
     def deck(self, title, body, header=None):
-        return (f"{title}\n{header or self.header}\n.include {self.netlist}\n.include {self.channel}\n"
-                f".include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
+        # A 10 Gohm shunt on every node lets the whole lane's operating point converge; it draws
+        # under a nanoampere a node.
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10\n.include {self.netlist}\n"
+                f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
     def run(self, name, body, header=None):
         print(f"lane: running {name}", flush=True)
@@ -245,8 +260,9 @@ class Bench:
         return peak_time, main, post
 
     def quiet_clocks(self):
-        return "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
-                       for phase in range(4)) + clock_source("ckd", "ckdp", "ckdn", 0.0, CONVERTER_CLOCK)
+        """Clocks held still: with no data at their inputs the latches would sit exactly balanced"""
+        return "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", SAMPLER_CLOCK)
+                       for phase in range(4)) + static_clock("ckd", "ckdp", "ckdn", CONVERTER_CLOCK)
 
     def tap_code(self, settings):
         """Delayed-tap code that zeroes the first post-cursor at the FIR output
@@ -292,9 +308,11 @@ class Bench:
         stop = idle_to + WAKE_BITS * UI
         enable = (f"ven enable 0 pwl(0 {{vdd}} {idle_from:.6e} {{vdd}} {idle_from + 50e-12:.6e} 0 "
                   f"{idle_to:.6e} 0 {idle_to + 50e-12:.6e} {{vdd}})\nren enable en 100\n")
+        # Clocks start once data reaches the samplers, so no latch decides on a balanced input.
+        clocks_from = start + CLOCK_START_BITS * UI
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
-                                      SAMPLER_CLOCK) for phase in range(4))
-        clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK)
+                                      SAMPLER_CLOCK, start=clocks_from) for phase in range(4))
+        clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK, start=clocks_from)
         words = " ".join(f"v(q{index})" for index in range(WORD))
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))

@@ -35,7 +35,10 @@ def test_clock_rises_at_its_delay():
     delay, edge = float(fields[2]), float(fields[3])
     assert delay + edge / 2 == pytest.approx(130e-12)
     negative = text.split("\n")[1].split("pulse(")[1].split()
-    assert float(negative[2]) + edge / 2 == pytest.approx(130e-12 + 200e-12)
+    assert float(negative[2]) == delay and float(negative[0].strip("{}").split("-")[1].split("+")[0]) == 1.0
+    late = lane.clock_source("ck", "p", "n", 130e-12, lane.SAMPLER_CLOCK, start=1e-9)
+    first = float(late.split("\n")[0].split("pulse(")[1].split()[2]) + edge / 2
+    assert first == pytest.approx(130e-12 + 3 * lane.CLOCK_PERIOD)
 
 
 def test_signed_code_bits():

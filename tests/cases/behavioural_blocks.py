@@ -22,14 +22,37 @@ cvcm vcm vss 2p
 .subckt bias en vcm ibuf ib1 idly iamp is0 is1 is2 is3 is4 ic0 ic1 ic2 ic3 ic4 ick irg it0 it1 it2 it3 it4 ith pcc pdd vss
 bvcm vcms vss v=v(pcc)-0.8
 rvcm vcms vcm 5
-rload pdd vss 12k
+bibuf pdd ibuf i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bib1 pdd ib1 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bidly pdd idly i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+biamp pdd iamp i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bis0 pdd is0 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bis1 pdd is1 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bis2 pdd is2 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bis3 pdd is3 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bis4 pdd is4 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bic0 pdd ic0 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bic1 pdd ic1 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bic2 pdd ic2 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bic3 pdd ic3 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bic4 pdd ic4 i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+bick pdd ick i=100u
+iirg irg vss 20u
+iit0 it0 vss 20u
+iit1 it1 vss 20u
+iit2 it2 vss 20u
+iit3 it3 vss 20u
+iit4 it4 vss 20u
+iith ith vss 120u
 .ends bias
 
 .subckt idac b0 b1 b2 b3 b4 b5 en iout iref pdd vss
-riout iout vss 10k
+biout pdd iout i=5u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd)*(0.5+0.5*tanh((v(en)-0.6)/0.05))
+rref pdd iref 10k
 .ends idac
 
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+rref pdd iref 10k
 .ends sdac
 
 .subckt fir inp inn outp outn cal b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 dly_0 dly_1 dly_2 dly_3 vcm ib0 ibuf ib1 idly pcc pdd vss
@@ -43,6 +66,10 @@ cpole pole vss 0.15p
 bp outp vss v=v(pcc)-0.35+0.5*v(pole)
 bn outn vss v=v(pcc)-0.35-0.5*v(pole)
 rsupply pcc vss 420
+rib0 ib0 vss 2k
+ribuf ibuf vss 5k
+rib1 ib1 vss 5k
+ridly idly vss 5k
 .ends fir
 
 .subckt cml_amp inp inn outp outn ib pcc vss
@@ -52,6 +79,7 @@ cpole pole vss 0.1p
 bp outp vss v=v(pcc)-0.35+0.5*v(pole)
 bn outn vss v=v(pcc)-0.35-0.5*v(pole)
 rsupply pcc vss 420
+rib ib vss 5k
 .ends cml_amp
 
 .subckt sampler inp inn clkp clkn qp qn itp itn ib pcc vss
@@ -63,6 +91,7 @@ aout [dq] [qd] sampler_out
 bp qp vss v=v(pcc)-0.35+0.3*v(qd)
 bn qn vss v=v(pcc)-0.05-0.3*v(qd)
 rsupply pcc vss 1k
+rib ib vss 5k
 .model sampler_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
 .model sampler_flop d_dff(clk_delay=20p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
 .model sampler_out dac_bridge(out_low=0 out_high=1 t_rise=15p t_fall=15p)
@@ -70,6 +99,7 @@ rsupply pcc vss 1k
 
 .subckt cml2cmos inp inn out ib pcc pdd vss
 bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))
+rib ib vss 5k
 .ends cml2cmos
 """
 

@@ -1,0 +1,111 @@
+Design notes
+============
+
+Each entry is a failure met while building the lane, with its cause and the fix that was taken.
+The figures come from the schematic at the corner named.
+
+Lane bench
+----------
+
+Supply nodes renamed on the lane's instance line
+   A lane deck whose instance line named the node ``vdd`` connected every block's VDD to 0 V,
+   because ngspice substituted the parameter ``vdd`` there. The bench supplies now drive nodes
+   named ``rail_vcc`` and ``rail_vdd``, and the behavioural stand-ins name their supply ports
+   ``pcc`` and ``pdd``.
+
+Clock levels written as expressions
+   The bench clocks' pulse levels were written as ``({vcc}-1.0+0.1)``, which ngspice did not
+   evaluate, so the deserialiser clock never toggled. They are written as ``{vcc-1.0+0.1}``.
+
+Coupling capacitors charged to the first bit
+   The operating point charged the 100 nF coupling capacitors to the level of the first bit, and
+   the 10 us time constant kept that offset through the run (the FIR output sat 370 mV off). The
+   transmitter now rests at 0 V differential until the data starts.
+
+Ideal delay lines stalled the transient
+   An ideal T line with the default breakpoint control took 0.02 ps steps. The stand-in delays use
+   ``rel=10``, as the channel's own delay does.
+
+Whole-lane operating point
+   The operating point of the whole lane failed in gmin and source stepping at the bias core. A
+   10 Gohm shunt on every node (``.options rshunt=1e10``) lets it converge.
+
+Device tables
+-------------
+
+HBT bias loop
+   Holding Vce with a high-gain base feedback loop on twelve HBTs failed its operating point. The
+   sweep now takes a plain DC sweep of Vbe first, then an operating point and an ac run at the Vbe
+   interpolated for each target current, each checked to 2 % of its target.
+
+Cold leakage floor
+   At -40 C a floor near 1 pA makes Ic fall at the bottom of the Vbe sweep. Only the rising part
+   below the peak is used.
+
+Cbc from the wrong admittance
+   Cbc taken from y21 absorbed the delay of gm and gave a negative Cbe at high current. Cbc now
+   comes from y12 of a twin device driven at the collector.
+
+fT read too high
+   Cbc feedthrough flattens h21 at high frequency, so the largest h21 x f read 358 GHz against a
+   plateau near 345 GHz. fT is now h21 x f where h21 = 10.
+
+MOS gate capacitance without overlap
+   The PSP ``cgg`` operating-point value leaves out the overlap capacitance (0.52 fF of 1.79 fF).
+   The tables add ``cgsol`` and ``cgdol`` and check the sum against the ac gate admittance.
+
+Channel
+-------
+
+Characteristic impedance ignored
+   scikit-rf 2.3 ignores ``Z0=`` in ``DefinedGammaZ0`` with only a deprecation warning, and the
+   target line silently became a matched 50 ohm line. It is passed as ``z0=``, and a test compares
+   the target with ``DistributedCircuit``.
+
+AC measures in ngspice
+   ``.meas ac`` with ``find vdb(x)`` is not parsed, and ``find v(x)`` returns the real part. The
+   fit's decks take magnitudes in a ``.control`` block with ``db()``.
+
+Low-frequency return loss of the ladder
+   A short lumped ladder behind a lossless 50 ohm line can't reproduce the long line's complex
+   impedance below about 100 MHz, so the SDD11 error peaks at 0.094 near 50 MHz. Moving sections
+   ahead of the delay line lowered it but raised the SDD21 error, so the simpler ladder was kept.
+
+Bias, VCM and amplifier
+-----------------------
+
+VCM from an emitter follower
+   An npn follower can't give VCC - 0.8 V at -40 C, because its base would sit above VCC. VCM is
+   driven by an sg13_hv PMOS pass device under a compensated error amplifier, with a 100 uA bleed
+   and a reference at VCC - 21 uA x 37.7 kohm.
+
+HBT pair and sinks in the VCM loop
+   An HBT error pair reached Vbc 0.64 to 0.74 V and Vce 1.75 V while VCM was low at power-up, and
+   HBT sinks broke their limits while the supplies ramped. Both were replaced with sg13_hv NMOS.
+
+Bias core start-up
+   The start-up sensed a Vbe and stalled where that node already sat at 0.5 V below threshold, and
+   the three-node CTAT loop was unstable. The start-up now senses the core current, and the loop
+   has a resistor load, a diode load and 9.6 pF on its single slow node.
+
+VCM drive into the coupling capacitors
+   The first driver gave 9.6 mA and settled in 67.5 us, beyond the 66 us settle count. A 4000 um
+   pass device driven over the full gate swing gives 27 to 34 mA and settles in 49.7 to 54.6 us.
+
+PTAT amplifier bias
+   With a PTAT tail the amplifier's I x R grows 26 % at 105 C and falls 22 % at -40 C, so the
+   base-collector limit and the +-250 mV linear range can't both hold. iamp is nearly flat in
+   temperature (+700 ppm/K), and an 84 ohm common load shifts the level between the stages.
+
+Amplifier tail window
+   No rppd tail resistor kept the tail at or below 1.2 V at ff_hot with a high input CM and Vbc at
+   or below 0.4 V at ss_cold with a low one. The tail resistor is rsil, whose +3100 ppm/K behaves
+   like a PTAT drop.
+
+Amplifier mirror base current
+   The amplifier's tail mirror (ratio 60) lost 18 % of its current to base current at ss. The
+   +700 ppm/K slope of iamp covers it.
+
+Amplifier base-collector margin
+   The amplifier reached Vbc 0.416 V at ff under a step input. The first stage's common load went
+   from 90 to 84 ohm.

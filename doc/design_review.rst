@@ -1,0 +1,101 @@
+Design review
+=============
+
+The lane plan was reviewed before any design work by reviewers who took no part in it. They
+worked concrete cases through the plan by hand and with the kit's model files, and simulated
+nothing. This table keeps each finding with its failing case, its severity, the fix taken and the
+test or run that covers it now. "Not built yet" means that the test does not exist yet and the
+item stands in ``signoff/pending``.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Calibration with the tap tails off sees no FIR offset, while the amplifier runs at a point
+       it never uses in data mode. The FIR then adds 12.5 to 19 mV sigma at ss, and a retrain of
+       b1 moves it by about 10 mV sigma.
+     - serious
+     - The FIR input buffer has a calibration pair with its bases at VCM, so the whole path is
+       calibrated with both taps on. Trims are 7-bit signed, +-80 mV. Calibration runs again at
+       the trained codes.
+     - The calibration pair is in ``circuits/fir.sp``. The offset bench (row sampler_offset) and
+       the mismatch lane run at ss are not built yet.
+   * - R2
+     - A lone +1 after six -1s needs the delayed path to carry 270 to 340 mV linearly. A
+       +-250 mV range falls 19 to 86 mV short, and a linear model can't see it.
+     - serious
+     - The input buffer, both taps and every delay cell are linear to +-400 mV differential.
+     - ``benches/fir_ac.sp`` prints the input at 1 dB compression at b1 = 0 and at full scale.
+       The PRBS comparison of cursors against superposed pulse responses is not built yet.
+   * - R3
+     - First-order cells that keep 0.7 of their gain at 5 GHz need 14 cells, 11.5 to 15 mA and
+       more offset, and lose DC gain at 105 C.
+     - serious
+     - Four to six cells with PTAT-over-R tails and no gain target at 5 GHz.
+     - ``benches/fir_ac.sp`` prints delay, DC gain and 5 GHz gain for every delay code.
+   * - R4
+     - With b1/b0 limited to -0.65, peaking at ss is 7.4 to 10.4 dB, short of 12 dB.
+     - serious
+     - b1 reaches -1.0 x b0 at full scale, 6 bits, designed for 13 dB at ss.
+     - Rows fir_peaking_max and fir_peaking_min at ss (``make fir-bench``).
+   * - R5
+     - One capture edge leaves a 100 ps window for four streams staggered by 100 ps, and the
+       kit's flip-flop needs more.
+     - serious
+     - A hand-written CMOS front register captures d0, d1 and e0 on one clock edge and d2 and d3
+       on the other.
+     - ``benches/deser_tb.sp`` sweeps the clock by +-40 ps at ss and ff and prints each front
+       register's margin.
+   * - R6
+     - The deserialiser fallback and a 14-cell chain take the lane to 13.2 to 13.4 pJ/bit.
+     - serious
+     - The short chain keeps the FIR near its budget, and the fallback is budgeted.
+     - Row energy_10g at tt; the lane bench prints each block's supply current.
+   * - R7
+     - At -40 C an HBT mirror diode sits at 0.87 to 0.95 V, leaving the PMOS DAC cell too little
+       headroom, and a series sign switch needs more.
+     - serious
+     - 25 uA or less per Nx = 1 unit, no degeneration, the diode node at or below 0.84 V, and the
+       sdac's sign steered by an HBT pair.
+     - ``benches/idac_dc.sp`` and ``benches/sdac_dc.sp`` sweep every code into the real mirror at
+       tt, ss_cold and ff.
+   * - R8
+     - With en low the mirror bases float, tails see 1.87 V, and avalanche current can turn a
+       high-ratio mirror back on and lift CMOS gates to 1.45 to 1.8 V.
+     - serious
+     - An NMOS pulls each mirror base to vss in idle, CMOS gates behind level shifts are clamped,
+       tails stay at or below 1.2 V, and the corner ff_hot is added.
+     - The lane bench prints the largest Vce of signal and tail HBTs and the largest sg13_lv gate
+       voltage at its active and idle operating points; row idle_power at every corner.
+   * - R9
+     - Idle stopped the logic's only clock, so nothing could wake the lane.
+     - serious
+     - The clock path (its cml2cmos, the divider and wclk) is never idled.
+     - The lane bench counts wclk edges through its idle stretch. The logic's idle and wake case
+       is not built yet.
+   * - R10
+     - Training could start before the AC-coupled input has settled at power-up.
+     - serious
+     - The sequencer waits a settle count first (16384 words by default).
+     - ``benches/powerup.sp`` prints the common-mode settle time. The logic's wait case is not
+       built yet.
+   * - R11
+     - Trims found on a model with other offsets would be wrong for the lane that uses them.
+     - minor
+     - The model's offsets come from the same netlist and seed as the deck that uses its codes.
+     - Not built yet (the model and the trip-point print come with the logic).
+   * - R12
+     - Four corners with per-step offset transients took 30 to 45 minutes of CI.
+     - minor
+     - Short transients with bisection, all samplers in one run, FIR responses at a subset of
+       codes, faults on one-corner rows.
+     - CI prints its wall time; the per-bench times are in signoff's report.

@@ -1,0 +1,69 @@
+# copper-tap
+
+copper-tap is the host-side receive lane of an optical module's retimer in IHP SG13G2. It takes
+10 GBd NRZ from a lossy host channel, equalises it with a 2-tap transversal FIR whose one-UI delay
+is a chain of HBT CML cells, samples it with four quarter-rate HBT latches and one error latch, and
+hands 40-bit words at 250 MHz to its logic. The data path is npn13G2 CML at VCC = 2.5 V. Bias,
+DACs and the deserialiser are sg13_lv CMOS at VDD = 1.2 V. A 5 GBd mode and the training logic
+are planned and not built yet.
+
+```
+bench TX  PRBS7, 800 mVppd into 100 ohm, 50 ohm per side, 25 ps edges, 200 fF per side
+  |  host channel, coupled RLGC stripline and edge connector, SDD21 -14 dB at 5 GHz
+  |  100 nF AC coupling on the host board
+rx_pad x2 (ESD and pad, 200 fF per side) -> rx_term (2 x 50 ohm to vcm)
+  |
+fir   input buffer with calibration pair
+      main tap gm0 -------------------------------+-- shared load --> fir_out
+      delay chain, HBT CML cells, 1 UI -> gm1 ----+   (gm1 subtracts)
+  |
+cml_amp  two degenerated stages
+  |
+sampler x4  data, clock phases 0, 90, 180, 270 degrees of 2.5 GHz (bench clocks)
+sampler x1  error, phase 0, threshold from an sdac
+  |
+cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz with wclk
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure above comes from the schematic (transistor-level netlists of the kit's devices with
+estimated wire loads); nothing is extracted from a layout yet. A PRBS run of a few hundred bits
+proves no low error rate: it shows that those bits were received.
+
+## Using it
+
+Run the transistor lane at one corner (tt, ss, ff, ss_cold or ff_hot); it leaves the FIR eye in
+`build/plots/eye_CORNER.png`:
+
+    make lane CORNER=tt
+
+Run the tests, the build and the whole sign-off, as CI does:
+
+    make check
+
+`make fir-bench` runs the FIR's peaking and delay bench at ss. `make test` runs the unit tests
+alone, and `make channel` checks the committed channel ladder against its scikit-rf target.
+
+CI (`.ci/run`) installs the Python packages, runs `make check` and prints `signoff/pending`.
+CI_TIME
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the kit's OSDI models | every bench |
+| IHP SG13G2 open PDK under `$PDK_ROOT` | devices and corners |
+| Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf and pytest | lane bench, channel fit, sizing, tests |
+| `signoff` | the project's sign-off |
+| GNU make | the targets above |
+
+`signoff` is the sign-off tool this project needs. Its last line is its verdict, and only
+`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in
+`signoff/pending`.
+
+## Not built yet
+
+NOT_BUILT
