@@ -189,6 +189,33 @@ def trim_header(header):
     return re.sub(r"(?m)^\.param vcc=.*$", ".param vcc=2.5", header)
 
 
+PLAIN_NODE = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)\s*$", re.M)
+
+
+def initial_conditions(log, skip_prefix="xlane.xdes."):
+    """.ic lines for every plain node voltage printed after an op, leaving out one block's nodes"""
+    lines = []
+    for name, value in PLAIN_NODE.findall(log.lower()):
+        if name.startswith(skip_prefix) or "#" in name:
+            continue
+        lines.append(f".ic v({name})={float(value):.6g}")
+    if len(lines) < 10:
+        raise measure.MeasureError("operating point printed too few node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def deser_stand_in():
+    """The deserialiser's ports with nothing behind them, for the operating point of the rest
+
+    Its inputs are CMOS gates, so they draw no DC current and the rest of the lane's operating
+    point does not depend on it. Each output rests on 1 Gohm to vss.
+    """
+    outputs = [f"q{index}" for index in range(WORD)] + [f"qe{index}" for index in range(10)] + ["wclk"]
+    ports = "d0 d1 d2 d3 e0 clk en " + " ".join(outputs) + " vdd vss"
+    body = "".join(f"r{name} {name} vss 1g\n" for name in outputs)
+    return f".subckt deser {ports}\n{body}.ends deser\n"
+
+
 class Bench:
     """One corner's lane runs in one folder"""
 
@@ -200,15 +227,31 @@ class Bench:
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
 
-    def deck(self, title, body, header=None):
+    def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node lets the whole lane's operating point converge; it draws
         # under a nanoampere a node.
-        return (f"{title}\n{header or self.header}\n.options rshunt=1e10\n.include {self.netlist}\n"
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10\n.include {netlist or self.netlist}\n"
                 f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
-    def run(self, name, body, header=None):
+    def run(self, name, body, header=None, netlist=None):
         print(f"lane: running {name}", flush=True)
-        return spice.run(self.deck(f"* {name}", body, header), self.folder / name, name)
+        return spice.run(self.deck(f"* {name}", body, header, netlist), self.folder / name, name)
+
+    def start_state(self, name, circuit):
+        """Initial conditions from the operating point of everything but the deserialiser
+
+        The deserialiser's dynamic registers have no reliable DC solution with the clock held, so
+        the transient starts from the rest of the lane's operating point with uic, and the
+        registers settle within their first clock cycles.
+        """
+        cells = self.netlist.read_text()
+        cells = re.sub(r"(?ims)^\.subckt deser .*?^\.ends deser\s*$", deser_stand_in(), cells)
+        folder = self.folder / f"{name}_op"
+        folder.mkdir(parents=True, exist_ok=True)
+        stand_in = folder / "cells_without_deser.sp"
+        stand_in.write_text(cells)
+        log = self.run(f"{name}_op", circuit + ".control\nop\nprint all\n.endc\n", netlist=stand_in)
+        return initial_conditions(log)
 
     # delay trim
     def delay_code(self):
@@ -231,11 +274,12 @@ class Bench:
         bits[10] = 1
         start = 1e-9
         codes = all_codes(settings)
-        body = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
-                + self.quiet_clocks()
+        circuit = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
+                   + self.quiet_clocks())
+        body = (circuit + self.start_state(name, circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {start + 40 * UI:.6e}\n"
+                + f"tran 1p {start + 40 * UI:.6e} uic\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
         self.run(name, body)
         data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
@@ -317,11 +361,12 @@ class Bench:
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
         probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {currents}"
-        body = (supplies() + bench_front(sent, start, idle_level=0.0) + enable + lane_instance(all_codes(settings), "en") + "\n"
-                + clocks
+        circuit = (supplies() + bench_front(sent, start, idle_level=0.0) + enable
+                   + lane_instance(all_codes(settings), "en") + "\n" + clocks)
+        body = (circuit + self.start_state("lane", circuit)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {stop:.6e} 0 2p\n"
+                + f"tran 1p {stop:.6e} 0 2p uic\n"
                 + f"wrdata lane.txt {probes}\n.endc\n")
         self.run("lane", body)
         table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)

@@ -74,7 +74,7 @@ def test_delay_without_a_step_fails(tmp_path):
 
 
 # peaking, chain and range: a stand-in with a known shelf, a known lowpass chain and a tanh input
-def shelf_cell():
+def shelf_cell(wavy=False):
     """Output shelf of 0.25 dB per b1 code, chain gain 0.9 - 0.01 x dly with a pole at 5 GHz x 16 / (16 + dly),
     input compression v0 tanh(vin / v0) with v0 = 0.5 V at b1 = 0 and 0.8 V at b1 = 63"""
     bits = lambda name, n: " + ".join(f"{2 ** k}*u(v({name}_{k}) - 0.6)" for k in range(n))
@@ -88,7 +88,8 @@ rvcc vcc vss 500
 rvdd vdd vss 12k
 bcode code vss v = {bits('b1', 6)}
 bdly dcode vss v = {bits('dly', 4)}
-bg e vss v = (0.5 + 0.3*v(code)/63)*tanh((v(inp) - v(inn))/(0.5 + 0.3*v(code)/63))
+{"bg e vss v = (v(inp) - v(inn))*(1 + 0.2*sin(pi*abs(v(inp) - v(inn))/0.3))" if wavy else
+ "bg e vss v = (0.5 + 0.3*v(code)/63)*tanh((v(inp) - v(inn))/(0.5 + 0.3*v(code)/63))"}
 r1 e o 100
 c1 e o 10p
 b2 o vss i = v(o)*(pow(10, 0.0125*v(code)) - 1)/100
@@ -154,6 +155,14 @@ def test_linear_range_of_each_code(shelf_values):
     assert shelf_values["lin_range_mv_c63"] == pytest.approx(tanh_range_mv(0.8), abs=2)
 
 
+def test_linear_error_at_400_mv(shelf_values):
+    for code, v0 in ((0, 0.5), (63, 0.8)):
+        scale = 10 ** (-0.0125 * code)
+        small = v0 * math.tanh(0.01 / v0) / 0.01
+        expected = scale * (0.4 * small - v0 * math.tanh(0.4 / v0)) * 1e3
+        assert shelf_values[f"lin_error_mv_c{code:d}"] == pytest.approx(expected, rel=0.01), code
+
+
 def test_supply_currents(shelf_values):
     assert shelf_values["fir_icc_ma"] == pytest.approx(5.0, rel=0.002)
     assert shelf_values["fir_idd_ua"] == pytest.approx(100, rel=0.01)
@@ -163,3 +172,74 @@ def test_ac_bench_without_the_chain_nodes_fails(tmp_path):
     cell = "\n".join(line for line in shelf_cell().splitlines() if not line.startswith(("bn4p", "bn4n")))
     with pytest.raises(spice.SpiceError):
         run_bench("fir_ac.sp", cell, tmp_path)
+
+
+# review benches: stand-in cells with a known gain, delay and compression
+def trim_cells():
+    """Each plain cell delays by 25 ps with gain 0.9 x (its mirror voltage / 0.1 V), the mirror is 1 kohm"""
+    return """
+.subckt fir_q16 c b e vss params: nx=1
+r1 c e 1k
+.ends fir_q16
+.subckt fir_cell1 inp inn outp outn bias vcc vss
+bin d vss v = 0.9*v(bias)/0.1*(v(inp) - v(inn))
+t1 d vss q vss z0=50 td=25p
+r1 q vss 50
+bop outp vss v = 2 + v(q)/2
+bon outn vss v = 2 - v(q)/2
+.ends fir_cell1
+"""
+
+
+def test_trim_bench_reads_delay_and_gain(tmp_path):
+    values = run_bench("fir_tb_trim.sp", trim_cells(), tmp_path)
+    for pct in (70, 100, 130):
+        assert values[f"trim_delay_ps_tail{pct}"] == pytest.approx(100, abs=0.3), pct
+        assert values[f"trim_gain_tail{pct}"] == pytest.approx((0.9 * pct / 100) ** 4, rel=0.002), pct
+
+
+def weight_cells():
+    """Tap of weight code / 63 x 1.5 with compression 0.3 tanh(vin / 0.3), driving its own outputs"""
+    bits = " + ".join(f"{2 ** k}*u(v(sig{k}) - 0.5)" for k in range(6))
+    return f"""
+.subckt fir_q16 c b e vss params: nx=1
+r1 c e 1k
+.ends fir_q16
+.subckt fir_vcas vcas vcc vss
+r1 vcas vss 1k
+.ends fir_vcas
+.subckt fir_inv a y vdd vss
+b1 y vss v = v(a) > 0.6 ? 0 : v(vdd)
+.ends fir_inv
+.subckt fir_switch master line sel selb vdd vss params: w=1u
+b1 line vss v = v(sel) > 0.6 ? 1 : 0
+.ends fir_switch
+.subckt fir_tap1 inp inn outp outn sig0 sig1 sig2 sig3 sig4 sig5 dump0 dump1 dump2 dump3 dump4 dump5 vcas vcc vss
+bcode code vss v = {bits}
+bout o vss v = 1.5*v(code)/63*0.3*tanh((v(inp) - v(inn))/0.3)
+bop outp vss v = 2 - v(o)/2
+bon outn vss v = 2 + v(o)/2
+.ends fir_tap1
+"""
+
+
+def test_weight_bench_reads_slice_gain_and_range(tmp_path):
+    values = run_bench("fir_tb_weight.sp", weight_cells(), tmp_path)
+    assert values["weight_gain_slice_code63"] == pytest.approx(1.5, rel=0.002)
+    assert values["weight_gain_slice_code32"] == pytest.approx(1.5 * 32 / 63, rel=0.002)
+    assert values["weight_range_mv_slice_code63"] == pytest.approx(tanh_range_mv(0.3), abs=2)
+    assert values["weight_range_mv_slice_code32"] == pytest.approx(tanh_range_mv(0.3), abs=2)
+
+
+def test_linear_range_takes_the_first_crossing(tmp_path):
+    """A gain that rises past 1 dB near 60 mV and falls back below it later"""
+    ratio = lambda v: 1 + 0.2 * math.sin(math.pi * v / 0.3)
+    lo, hi = 0.01, 0.15
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        if ratio(mid) / ratio(0.01) < 10 ** (1 / 20):
+            lo = mid
+        else:
+            hi = mid
+    values = run_bench("fir_ac.sp", shelf_cell(wavy=True), tmp_path)
+    assert values["lin_range_mv_c0"] == pytest.approx(lo * 1e3, abs=1.5)
