@@ -25,7 +25,7 @@ COUPLING = 100e-9
 CLOCK_PERIOD = 4 * UI
 CLOCK_EDGE = 20e-12 / 0.6
 SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, single-ended peak to peak
-CONVERTER_CLOCK = {"cm_below_vcc": 0.15, "swing": 0.28}  # the level of a sampler output
+CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sampler output
 
 # run plan, in bits of 100 ps
 LEAD_BITS = 50            # channel delay and start-up, not compared
@@ -41,9 +41,9 @@ IDLE_SETTLE = 5e-9        # end of the idle stretch that is averaged
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
-SAMPLER_APERTURE = 0.0    # clock crossing to sampling instant
-SAMPLER_CLOCK_TO_Q = 20e-12
-DESER_CLOCK_AFTER_D0 = 350e-12
+SAMPLER_APERTURE = -15e-12   # clock crossing to sampling instant, sampler_tb at tt
+SAMPLER_CLOCK_TO_Q = 28e-12
+DESER_CLOCK_AFTER_D0 = 200e-12   # deser_tb clock_phase
 MAIN_TAP_CODE = 32
 
 
@@ -204,6 +204,17 @@ def initial_conditions(log, skip_prefix="xlane.xdes."):
     return "\n".join(lines) + "\n"
 
 
+def inline_includes(path):
+    """A netlist's text with its .include lines replaced by the files they name, recursively"""
+    path = Path(path)
+
+    def expand(match):
+        name = match[1].strip("\"'")
+        return inline_includes((path.parent / name) if not Path(name).is_absolute() else name)
+
+    return re.sub(r"(?im)^\.include\s+(\S+)\s*$", expand, path.read_text())
+
+
 def deser_stand_in():
     """The deserialiser's ports with nothing behind them, for the operating point of the rest
 
@@ -244,8 +255,10 @@ class Bench:
         the transient starts from the rest of the lane's operating point with uic, and the
         registers settle within their first clock cycles.
         """
-        cells = self.netlist.read_text()
-        cells = re.sub(r"(?ims)^\.subckt deser .*?^\.ends deser\s*$", deser_stand_in(), cells)
+        cells = inline_includes(self.netlist)
+        cells, count = re.subn(r"(?ims)^\.subckt deser\s.*?^\.ends\b[^\n]*$", deser_stand_in(), cells)
+        if count != 1:
+            raise measure.MeasureError("netlist has no deser subcircuit to stand in for")
         folder = self.folder / f"{name}_op"
         folder.mkdir(parents=True, exist_ok=True)
         stand_in = folder / "cells_without_deser.sp"

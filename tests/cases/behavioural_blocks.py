@@ -105,15 +105,22 @@ rib ib vss 5k
 
 
 def deser():
-    """1:10 per stream: front register, ten-stage shift, word register on a divide-by-ten ring"""
+    """1:10 per stream: front registers on both clock edges, ten-stage shift, word register
+
+    As in the real block, d0, d1 and e0 are captured on the rising clock edge and d2 and d3 on
+    the falling one, and the shift registers take all five on the next rising edge.
+    """
     streams = ["d0", "d1", "d2", "d3", "e0"]
     lines = [".subckt deser d0 d1 d2 d3 e0 clk en "
              + " ".join(f"q{index}" for index in range(40)) + " "
              + " ".join(f"qe{index}" for index in range(10)) + " wclk pdd vss"]
     analog = streams + ["clk"]
     lines.append("ain [" + " ".join(analog) + "] [" + " ".join(f"g_{name}" for name in analog) + "] deser_in")
+    lines.append("aclkb g_clk g_clkb deser_not")
     for stream in streams:
-        previous = f"g_{stream}"
+        edge = "g_clkb" if stream in ("d2", "d3") else "g_clk"
+        lines.append(f"a{stream}_f g_{stream} {edge} null null {stream}_f {stream}_fb deser_flop")
+        previous = f"{stream}_f"
         for stage in range(10):
             lines.append(f"a{stream}_{stage} {previous} g_clk null null {stream}_{stage} {stream}_{stage}b deser_flop")
             previous = f"{stream}_{stage}"
@@ -132,6 +139,7 @@ def deser():
     lines.append("aout [" + " ".join(f"w_{name}" if name != "wclk" else "wck" for name in outputs) + "] ["
                  + " ".join(outputs) + "] deser_out")
     lines += [".model deser_in adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)",
+              ".model deser_not d_inverter(rise_delay=1p fall_delay=1p)",
               ".model deser_flop d_dff(clk_delay=5p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
               ".model ring_flop0 d_dff(clk_delay=5p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
               ".model ring_flop1 d_dff(clk_delay=5p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)",

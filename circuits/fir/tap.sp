@@ -1,0 +1,62 @@
+* FIR delayed tap
+
+* signal slice, unit tails of Nx=4 (25 uA) so the binary weights average their mismatch
+.subckt fir_tap_slice1 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re}
+xc t vcas c vss fir_q1 nx=4
+xt c line vss vss fir_q1 nx=4
+.ends fir_tap_slice1
+.subckt fir_tap_slice2 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re}
+xc t vcas c vss fir_q2 nx=4
+xt c line vss vss fir_q2 nx=4
+.ends fir_tap_slice2
+.subckt fir_tap_slice4 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re}
+xc t vcas c vss fir_q4 nx=4
+xt c line vss vss fir_q4 nx=4
+.ends fir_tap_slice4
+.subckt fir_tap_slice8 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re}
+xc t vcas c vss fir_q4 nx=8
+xt c line vss vss fir_q8 nx=4
+.ends fir_tap_slice8
+.subckt fir_tap_slice16 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re}
+xc t vcas c vss fir_q8 nx=8
+xt c line vss vss fir_q16 nx=4
+.ends fir_tap_slice16
+.subckt fir_tap_slice32 inp inn outp outn line vcas vss params: re=1k
+xp inp inn outp outn t vss fir_pair re={re} nx=2
+xc t vcas c vss fir_q16 nx=8
+xt c line vss vss fir_q32 nx=4
+.ends fir_tap_slice32
+
+* delayed tap, 63 units of 25 uA with 0.2 V of degeneration at every code, full scale gm1 = 1.04 gm0
+* Outputs are crossed so the tap subtracts. A slice that is off sends its current
+* into the dump pair, which loads both outputs equally, so the output CM holds at every code.
+.subckt fir_tap1 inp inn outp outn sig0 sig1 sig2 sig3 sig4 sig5 dump0 dump1 dump2 dump3 dump4 dump5 vcas vcc vss
+xs0 inp inn outn outp sig0 vcas vss fir_tap_slice1 re=7930
+xs1 inp inn outn outp sig1 vcas vss fir_tap_slice2 re=3965
+xs2 inp inn outn outp sig2 vcas vss fir_tap_slice4 re=1982
+xs3 inp inn outn outp sig3 vcas vss fir_tap_slice8 re=991
+xs4 inp inn outn outp sig4 vcas vss fir_tap_slice16 re=496
+xs5 inp inn outn outp sig5 vcas vss fir_tap_slice32 re=248
+
+* dump tails share one cascode, whose emitter holds an idle tail below 1 V
+xd0 dc dump0 vss vss fir_q1 nx=4
+xd1 dc dump1 vss vss fir_q1 nx=8
+xd2 dc dump2 vss vss fir_q2 nx=8
+xd3 dc dump3 vss vss fir_q4 nx=8
+xd4 dc dump4 vss vss fir_q8 nx=8
+xd5 dc dump5 vss vss fir_q16 nx=8
+xdc td vcas dc vss fir_q32 nx=8
+
+* dump pair, bases at the input's CM, 254 ohm a side against its own mismatch
+xrmp inp vmid vss rppd w=1u l=38.64u
+xrmn inn vmid vss rppd w=1u l=38.64u
+xqdp outp vmid edp vss fir_q2 nx=1
+xqdn outn vmid edn vss fir_q2 nx=1
+xredp edp td vss rppd w=2u l=1.704u
+xredn edn td vss rppd w=2u l=1.704u
+.ends fir_tap1

@@ -1,0 +1,125 @@
+* sdac: signed current DAC for sampler trim and threshold
+
+.subckt sdac_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+.ends sdac_inv
+
+.subckt sdac_nand a b y vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends sdac_nand
+
+.subckt sdac_nor3 a b c y vdd vss
+xpa m1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+.ends sdac_nor3
+
+.subckt sdac_nor a b y vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+.ends sdac_nor
+
+* one current-source unit and its switch; m scales both so every unit sees the same drops
+.subckt sdac_cell g sw out vdd
+xsrc d g vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+xsw out sw d vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+.ends sdac_cell
+
+* 16 parallel instances so the 1:1 mirror averages the kit's per-instance mismatch;
+* Nx=2 lowers the diode by 14 mV at -40 C, which the cascode's headroom needs
+.subckt sdac_hbt16 c b vss
+xq1 c b vss vss npn13G2 Nx=2
+xq2 c b vss vss npn13G2 Nx=2
+xq3 c b vss vss npn13G2 Nx=2
+xq4 c b vss vss npn13G2 Nx=2
+xq5 c b vss vss npn13G2 Nx=2
+xq6 c b vss vss npn13G2 Nx=2
+xq7 c b vss vss npn13G2 Nx=2
+xq8 c b vss vss npn13G2 Nx=2
+xq9 c b vss vss npn13G2 Nx=2
+xq10 c b vss vss npn13G2 Nx=2
+xq11 c b vss vss npn13G2 Nx=2
+xq12 c b vss vss npn13G2 Nx=2
+xq13 c b vss vss npn13G2 Nx=2
+xq14 c b vss vss npn13G2 Nx=2
+xq15 c b vss vss npn13G2 Nx=2
+xq16 c b vss vss npn13G2 Nx=2
+.ends sdac_hbt16
+
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss
+
+* decode
+xenb en enb vdd vss sdac_inv
+xsb s sb vdd vss sdac_inv
+xspos sb spos vdd vss sdac_inv
+xsneg s sneg vdd vss sdac_inv
+xg0 b0 en g0 vdd vss sdac_nand
+xg1 b1 en g1 vdd vss sdac_nand
+xg2 b2 en g2 vdd vss sdac_nand
+xg3 b3 en g3 vdd vss sdac_nand
+xg4 b4 en g4 vdd vss sdac_nand
+xg5 b5 en g5 vdd vss sdac_nand
+
+* hold the mirror off at code 0 as well as in idle; a diode node fed only by
+* leakage has no defined operating point and stalls the simulator
+xzl b0 b1 b2 zlow vdd vss sdac_nor3
+xzh b3 b4 b5 zhigh vdd vss sdac_nor3
+xany zlow zhigh any vdd vss sdac_nand
+xoffg en any off vdd vss sdac_nand
+
+* PMOS reference, 16 units, so one unit is iref/16
+xref iref iref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=16 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+
+* binary units into the mirror diode
+xc0 iref g0 dac vdd sdac_cell m=1
+xc1 iref g1 dac vdd sdac_cell m=2
+xc2 iref g2 dac vdd sdac_cell m=4
+xc3 iref g3 dac vdd sdac_cell m=8
+xc4 iref g4 dac vdd sdac_cell m=16
+xc5 iref g5 dac vdd sdac_cell m=32
+
+* mirror, 1:1; 232 uA of threshold full scale is 7.3 uA per Nx=1 unit, 0.80 V at ss_cold
+xdiode dac dac vss sdac_hbt16
+xmirror mo dac vss sdac_hbt16
+xoff dac off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* cascode and sign pair
+* the cascode holds the mirror under 1.2 V while the sign pair sits near VCC,
+* which keeps the sign pair's own Vce under 1.6 V at ff
+xqcas st vcm mo vss npn13G2 Nx=8
+xqsp outp sp st vss npn13G2 Nx=1
+xqsn outn sn st vss npn13G2 Nx=1
+
+* cascode bias, 20 uA
+* vcm at 0.53 VCC keeps the mirror under 1.2 V even with no current at ff_hot
+* and its Vbc under 0.4 V at full scale at ss_cold; vcl at 0.68 VCC does the same
+* for the level-shift pair, whose base swings to VDD
+xrv1 vcc vcl vss rppd w=0.5u l=76.7u
+xrv2 vcl vcm vss rppd w=0.5u l=35.8u
+xrv3 vcm vss vss rppd w=0.5u l=127.1u
+
+* sign level shift
+* a CMOS-driven pair needs cascodes, because its emitters sit below VDD and its
+* collectors near VCC would break the 1.6 V Vce limit; it stays on in idle so
+* the off side keeps its emitter up
+xqlp lcp spos le vss npn13G2 Nx=1
+xqln lcn sneg le vss npn13G2 Nx=1
+xqlcp sn vcl lcp vss npn13G2 Nx=1
+xqlcn sp vcl lcn vss npn13G2 Nx=1
+* 16 kohm gives 18 to 37 uA over the corners; the loads keep 0.3 V of steering
+* and R0 keeps the high level 0.12 V or more below VCC for the sign pair's Vbc
+xrtl le vss vss rppd w=1u l=61.3u
+xr0 vcc top vss rppd w=1u l=25.1u
+xrcp top sp vss rppd w=1u l=62.0u
+xrcn top sn vss rppd w=1u l=62.0u
+
+.ends sdac
