@@ -99,3 +99,62 @@ First review of the plan
      - Short transients with bisection, all samplers in one run, FIR responses at a subset of
        codes, faults on one-corner rows.
      - CI prints its wall time; the per-bench times are in signoff's report.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found five more cases. Each was checked with
+the shortest simulation that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A degenerated delayed tap whose weight is set by its tail current stays linear only at full
+       scale. At half the tail it clips near 177 mV, and at 9 % near 55 mV (tt), while runs
+       reach 390 mV.
+     - serious
+     - The delayed tap is 63 binary-weighted degenerated slices of fixed current. Each code bit
+       steers its slices between the tap and a dump pair that loads both outputs equally, so the
+       linear range and the output common mode do not move with the code.
+     - ``benches/fir_tb_weight.sp`` (before and after at tt); rows fir_peaking_max and
+       fir_peaking_min.
+   * - S2
+     - A linear, resistively loaded cell's delay is its load's R x C, so a tail trim of
+       +-30 % moves the chain from 100.5 to 101.3 ps at tt, and at ss no setting reaches 100 ps
+       (123 to 124 ps).
+     - serious
+     - Three of the four cells blend a fast and a slow path with binary slices of fixed current,
+       so the trim spans 55 to 141 ps at tt and 70 to 173 ps at ss.
+     - ``benches/fir_tb_trim.sp`` (before and after); ``benches/fir_delay.sp`` prints every code.
+   * - S3
+     - A lane bench that retrims the delay at each corner gives one chip two codes, one at 105 C
+       and one at -40 C.
+     - serious
+     - The lane bench trims once per process, at 27 C and nominal supplies, and uses that code at
+       the process's hot and cold corners. At process ss the code found at 27 C gives 105.3 ps at
+       ss and 100.8 ps at ss_cold.
+     - ``model/lane.py`` (its delay_trim run); the hot and cold delays come from the FIR's block
+       runs.
+   * - S4
+     - The 100 nF coupling capacitors start discharged, and charging them to VCM at the bias
+       block's 0.5 mA takes about 0.7 ms, beyond the 66 us settle count.
+     - serious
+     - The VCM driver sources 27 to 34 mA into the 200 nF. The settle count's derivation from the
+       slowest charging goes with the logic.
+     - ``benches/powerup.sp`` prints vcm_settle_us, 49.7 to 54.6 us over the corners. The logic's
+       wait case is not built yet.
+   * - S5
+     - Calibration trims the calibration pair's offset and then releases it, so the difference
+       of the two pairs' mismatch remains (about 5.2 mV sigma for single instances).
+     - serious
+     - Both pairs are four parallel instances a side. Calibrating through the real input pair,
+       or budgeting both pairs at the highest path gain, is still open.
+     - Five seeds at tt gave 0.04 to 6 mV input-referred on an earlier buffer. The offset bench
+       with trip points after calibration is not built yet.

@@ -219,11 +219,14 @@ def deser_stand_in():
     """The deserialiser's ports with nothing behind them, for the operating point of the rest
 
     Its inputs are CMOS gates, so they draw no DC current and the rest of the lane's operating
-    point does not depend on it. Each output rests on 1 Gohm to vss.
+    point does not depend on it. Each output rests on 1 kohm and each input on 1 Gohm to vss;
+    outputs left on 1 Gohm kept the operating point from converging.
     """
+    inputs = ["d0", "d1", "d2", "d3", "e0", "clk", "en"]
     outputs = [f"q{index}" for index in range(WORD)] + [f"qe{index}" for index in range(10)] + ["wclk"]
-    ports = "d0 d1 d2 d3 e0 clk en " + " ".join(outputs) + " vdd vss"
-    body = "".join(f"r{name} {name} vss 1g\n" for name in outputs)
+    ports = " ".join(inputs + outputs) + " vdd vss"
+    body = "".join(f"r{name} {name} vss 1k\n" for name in outputs)
+    body += "".join(f"r{name} {name} vss 1g\n" for name in inputs)
     return f".subckt deser {ports}\n{body}.ends deser\n"
 
 
@@ -239,9 +242,9 @@ class Bench:
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
 
     def deck(self, title, body, header=None, netlist=None):
-        # A 10 Gohm shunt on every node lets the whole lane's operating point converge; it draws
-        # under a nanoampere a node.
-        return (f"{title}\n{header or self.header}\n.options rshunt=1e10\n.include {netlist or self.netlist}\n"
+        # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
+        # point converge; the shunts draw under a nanoampere a node.
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200\n.include {netlist or self.netlist}\n"
                 f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
     def run(self, name, body, header=None, netlist=None):
