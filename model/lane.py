@@ -28,16 +28,16 @@ SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, s
 CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sampler output
 
 # run plan, in bits of 100 ps
-LEAD_BITS = 50            # channel delay and start-up, not compared
-CLOCK_START_BITS = 40     # data reaches the samplers after about 30 UI
-ACTIVE_BITS = 280
-IDLE_BITS = 100
-WAKE_BITS = 60
+LEAD_BITS = 40            # channel delay and start-up, not compared
+CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
+ACTIVE_BITS = 230
+IDLE_BITS = 60
+WAKE_BITS = 30
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 LANE_START = 0.2e-9
-WORD_SETTLE = 8e-9        # deserialiser pipeline fill before words are compared
-IDLE_SETTLE = 5e-9        # end of the idle stretch that is averaged
+WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
+IDLE_SETTLE = 3e-9        # end of the idle stretch that is averaged
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
@@ -243,13 +243,26 @@ class Bench:
 
     def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
-        # point converge; the shunts draw under a nanoampere a node.
-        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200\n.include {netlist or self.netlist}\n"
+        # point converge; the shunts draw under a nanoampere a node. The trapezoidal rule stalled
+        # the lane's transient at a clock edge, so it runs with gear at reltol 2e-3.
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200 method=gear reltol=2e-3\n.include {netlist or self.netlist}\n"
                 f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
     def run(self, name, body, header=None, netlist=None):
         print(f"lane: running {name}", flush=True)
         return spice.run(self.deck(f"* {name}", body, header, netlist), self.folder / name, name)
+
+    def without_deser(self):
+        """The cells with the deserialiser replaced by its stand-in, written once per bench"""
+        path = self.folder / "cells_without_deser.sp"
+        if not path.exists():
+            cells = inline_includes(self.netlist)
+            cells, count = re.subn(r"(?ims)^\.subckt deser\s.*?^\.ends\b[^\n]*$", deser_stand_in(), cells)
+            if count != 1:
+                raise measure.MeasureError("netlist has no deser subcircuit to stand in for")
+            self.folder.mkdir(parents=True, exist_ok=True)
+            path.write_text(cells)
+        return path
 
     def start_state(self, name, circuit):
         """Initial conditions from the operating point of everything but the deserialiser
@@ -258,15 +271,7 @@ class Bench:
         the transient starts from the rest of the lane's operating point with uic, and the
         registers settle within their first clock cycles.
         """
-        cells = inline_includes(self.netlist)
-        cells, count = re.subn(r"(?ims)^\.subckt deser\s.*?^\.ends\b[^\n]*$", deser_stand_in(), cells)
-        if count != 1:
-            raise measure.MeasureError("netlist has no deser subcircuit to stand in for")
-        folder = self.folder / f"{name}_op"
-        folder.mkdir(parents=True, exist_ok=True)
-        stand_in = folder / "cells_without_deser.sp"
-        stand_in.write_text(cells)
-        log = self.run(f"{name}_op", circuit + ".control\nop\nprint all\n.endc\n", netlist=stand_in)
+        log = self.run(f"{name}_op", circuit + ".control\nop\nprint all\n.endc\n", netlist=self.without_deser())
         return initial_conditions(log)
 
     # delay trim
@@ -290,14 +295,15 @@ class Bench:
         bits[10] = 1
         start = 1e-9
         codes = all_codes(settings)
-        circuit = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
-                   + self.quiet_clocks())
-        body = (circuit + self.start_state(name, circuit)
+        body = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
+                + self.quiet_clocks()
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {start + 40 * UI:.6e} uic\n"
+                + f"tran 1p {start + 40 * UI:.6e} 0 4p\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
-        self.run(name, body)
+        # The clocks are held, so the converters and deserialiser do nothing here; their stand-in
+        # keeps the run short.
+        self.run(name, body, netlist=self.without_deser())
         data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
         time = data[:, 0]
         fir = data[:, 1] - data[:, 2]
@@ -328,26 +334,27 @@ class Bench:
         """Delayed-tap code that zeroes the first post-cursor at the FIR output
 
         The post-cursor falls as b1 rises. It is taken at codes 0 and 63, the zero is interpolated,
-        and the two codes either side of it are simulated to pick the one nearer zero.
+        and the interpolated code and its neighbour on the far side of zero are simulated to pick
+        the one nearer zero. Returns the code and the pulse runs by code.
         """
-        posts = {}
+        pulses, posts = {}, {}
 
         def post_at(code):
             if code not in posts:
-                time, fir, _, sent = self.pulse({**settings, "b1": code}, f"pulse_b1_{code}")
+                pulses[code] = self.pulse({**settings, "b1": code}, f"pulse_b1_{code}")
+                time, fir, _, sent = pulses[code]
                 posts[code] = self.cursors(time, fir, sent)[2]
             return posts[code]
 
         low, high = post_at(0), post_at(63)
         if low <= 0:
-            return 0, posts
+            return 0, pulses
         if high >= 0:
-            return 63, posts
-        guess = int(np.clip(round(63 * low / (low - high)), 0, 63))
-        for code in sorted({max(guess - 1, 0), guess, min(guess + 1, 63)}):
-            post_at(code)
-        best = min(posts, key=lambda code: abs(posts[code]))
-        return best, posts
+            return 63, pulses
+        guess = int(np.clip(round(63 * low / (low - high)), 1, 62))
+        neighbour = guess + 1 if post_at(guess) > 0 else guess - 1
+        post_at(neighbour)
+        return min(posts, key=lambda code: abs(posts[code])), pulses
 
     # operating points, active and idle
     def stress(self, settings, enabled):
@@ -355,7 +362,7 @@ class Bench:
         body = (supplies() + bench_front(np.zeros(4, dtype=int), 1e-9, idle_level=0.0)
                 + lane_instance(all_codes(settings), "rail_vdd" if enabled else "0") + "\n"
                 + self.quiet_clocks() + ".control\nop\nlisting expand\nprint all\n.endc\n")
-        return device_stress(self.run(name, body))
+        return device_stress(self.run(name, body, netlist=self.without_deser()))
 
     # the whole lane
     def lane(self, settings, sample_delay, converter_delay):
@@ -382,7 +389,7 @@ class Bench:
         body = (circuit + self.start_state("lane", circuit)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {stop:.6e} 0 2p uic\n"
+                + f"tran 1p {stop:.6e} 0 4p uic\n"
                 + f"wrdata lane.txt {probes}\n.endc\n")
         self.run("lane", body)
         table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)
@@ -499,9 +506,9 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
 
     # delayed tap by post-cursor search
     settings = {"g0": MAIN_TAP_CODE, "b1": 0, "dly": delay_code, "trims": [0] * 5, "threshold": 0}
-    b1, posts = bench.tap_code(settings)
+    b1, pulses = bench.tap_code(settings)
     settings["b1"] = b1
-    time, fir, amp, sent = bench.pulse(settings, "pulse_final")
+    time, fir, amp, sent = pulses[b1]
     fir_peak, fir_main, fir_post = bench.cursors(time, fir, sent)
     amp_peak, amp_main, amp_post = bench.cursors(time, amp, sent)
     taps = {"b1_code": b1, "codes_from_logic": 0, "fir_main_cursor_mv": 1e3 * fir_main,
