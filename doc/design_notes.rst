@@ -109,3 +109,112 @@ Amplifier mirror base current
 Amplifier base-collector margin
    The amplifier reached Vbc 0.416 V at ff under a step input. The first stage's common load went
    from 90 to 84 ohm.
+
+FIR
+---
+
+Negative substrate capacitance above Nx = 15
+   Transients stopped with "timestep too small", because npn13G2's substrate capacitance is
+   23 fF - 1.5 fF x Nx and goes negative above Nx = 15. Every block now uses groups of instances
+   with Nx of 10 or less.
+
+Leak paths made off slices conduct
+   Small leak paths added while chasing the timestep fault let the off trim pairs conduct without
+   degeneration, adding 6 % of gain and 5 % of compression a cell. They were removed.
+
+Off switched tails above 1.2 V
+   Switched tails that were off floated above the 1.2 V tail limit. They are cascoded, with
+   same-density cascodes and a cascode base at one diode plus 0.52 V, which also keeps their Vbc
+   at or below 0.4 V at ss_cold.
+
+Idle calibration pair
+   The idle calibration pair's tail reached 1.24 V at ff_hot in data mode. A 5 kohm keep-alive
+   resistor holds it on, and a PMOS opens it when cal is high, because as a plain resistor it let
+   +-49 mV of input through in calibration.
+
+Calibration edge spikes
+   In calibration the idle input pair coupled +-39 mV of edges to the output through its
+   base-collector capacitance. Crossed dummy transistors cancel it to +-0.11 mV.
+
+Buffer Vce at ss_cold
+   The buffer's input pair reached Vce 1.63 V at ss_cold. Its common load resistor went from 198
+   to 300 ohm.
+
+Slow delay cells
+   The trim slices' collector capacitance (about 70 fF a node) made the cells too slow. The load
+   went down to 533 ohm at 0.75 mA a cell.
+
+Peaking at ss
+   Peaking at code 63 was 12.4 dB at ss, with little margin over 12 dB. The delayed tap's full
+   scale went to 1.04 times the main tap. With a temperature-flat bench current the chain's gain
+   falls at 105 C and peaking drops near 10.5 dB, so the FIR benches use a PTAT bias stand-in, as
+   the bias block gives.
+
+Linear range at full scale
+   At code 63 the 1 dB range was 58 mV, then 366 mV. The first came from the leak paths; the
+   second from the two paths compressing differently, and the main tap's degeneration was made
+   lighter than the chain's to match them.
+
+Linear range at ss_cold
+   The 1 dB range at ss_cold was 390 mV. The buffer's gain went from 0.5 to 0.4, which leaves the
+   FIR's DC gain at 0.48 against the plan's 1.5.
+
+Sampler and sdac
+----------------
+
+Slave kick into the master
+   At +-5 mV the decisions stuck, because the slave pair's Cbc kicked the old decision into the
+   master (about +17 mV) at the sampling edge. Cross-coupled dummy HBTs cancel it.
+
+Slow tracking
+   A 650 ohm preamp load with a 0.6 mA, 500 ohm master gave a 78 ps aperture. A 400 ohm preamp and
+   a 1.2 mA, 230 ohm master gave 31 ps at tt. A faster version (250 ohm, 120 ohm, 18.75 ps) latched
+   permanently after three ones and was reverted.
+
+sdac mirror and sign pair
+   The sdac mirror floated to Vce 1.22 V at zero current at ff_hot, and the sign pair broke 1.6 V
+   at ff with one bias level. The mirror has its own cascode at 0.53 VCC with Nx = 2 units, and the
+   sign pair's levels come from a cascoded level shifter.
+
+sdac bench time
+   Every code of the DC sweep forced a gmin-stepped operating point. The bench takes one
+   operating point per code and maps it to the input through one preamp transfer sweep, which
+   agreed with a direct bisection within 5 uV.
+
+ngspice control language
+   ``let x = a > b`` is read as output redirection, so the benches use ``gt`` and ``lt``.
+
+cml2cmos and deserialiser
+-------------------------
+
+Divider straight off the HBT collectors
+   Only +-40 mV reached the CMOS gates, too little to switch fast. Followers and an NMOS preamp
+   come before the CMOS stages.
+
+PTAT level shift
+   A PTAT level shift took a CMOS gate to 1.325 V at ff. A plain divider from the follower keeps
+   the gates at 0.9 to 1.15 V and also clamps them while ib is off.
+
+Comparator duty
+   A symmetric-load comparator and a PMOS-load preamp were too slow or too lopsided in duty. An
+   NMOS preamp with a mirror-load comparator works, and a dual-polarity version with an output
+   latch made the ss duty worse (41 %) and was reverted.
+
+Idle VDD current
+   140 uA leaked through the comparator pair and an output keeper in idle. The output NAND is
+   gated by an idle detector on the ib node, and the PMOS bias switches off.
+
+Shift-register deserialiser too slow to simulate
+   The first deserialiser (shift registers, about 1070 MOSFETs) took 23 s of CPU a nanosecond
+   alone. A slot architecture (about 605 MOSFETs) replaced it.
+
+Hold race in the front registers
+   The first functional run at tt had 15 errors in 100 bits on d0, d2 and e0, because the
+   internal clock buffer's 132 ps left 8 to 16 ps of hold slack. The clock buffers were enlarged
+   and the capture edge moved.
+
+Deserialiser operating point
+   With its dynamic nodes the deserialiser has no reliable DC solution while its clock is held.
+   The lane bench takes the operating point of the rest of the lane with a stand-in for the
+   deserialiser (outputs on 1 kohm, inputs on 1 Gohm) and starts the transient from it with
+   ``uic``.

@@ -295,14 +295,16 @@ class Bench:
         bits[10] = 1
         start = 1e-9
         codes = all_codes(settings)
-        body = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
-                + self.quiet_clocks()
+        circuit = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
+                   + self.quiet_clocks())
+        body = (circuit + self.start_state(name, circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {start + 40 * UI:.6e} 0 4p\n"
+                + f"tran 1p {start + 40 * UI:.6e} 0 4p uic\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
         # The clocks are held, so the converters and deserialiser do nothing here; their stand-in
-        # keeps the run short.
+        # keeps the run short. The transient's own operating point failed where op converges, so
+        # it starts from op's solution.
         self.run(name, body, netlist=self.without_deser())
         data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
         time = data[:, 0]
