@@ -1,0 +1,579 @@
+#!/usr/bin/env python3
+"""Device sizes from design intents"""
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tables import Tables, TableError, hbt_nx_for_current  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNER = "tt"
+
+# tolerances, relative and absolute
+RESISTOR_TOLERANCE = (0.02, 0.005)
+LOOSE_RESISTOR_TOLERANCE = (0.05, 0.005)
+CAPACITOR_TOLERANCE = (0.01, 0.05)
+WIDTH_TOLERANCE = (0.01, 0.005)
+VALUE_TOLERANCE = (0.005, 0.5)
+EXACT = (0.0, 0.0)
+
+# cap_cmim area capacitance in F per um^2 (kit cornerCAP.lib, cap_carea typical)
+CMIM_DENSITY = 1.5e-15
+
+# HBT units
+UNIT_CURRENT = 6.25e-6
+LARGEST_NX = 10
+SWITCH_WIDTH_PER_NX = 0.2
+
+
+# derivation rules
+def resistor_length(tables, kind, resistance, width, corner=CORNER):
+    """Length in um from the sheet value and head resistance of the table at one width.
+
+    Outside the table's widths the nearest width is used, with the head scaled as 1/w, and the
+    length is extrapolated past the longest table row, since long dividers exceed the sweep.
+    """
+    data = tables.table("res", corner)
+    rows = data["kind"] == kind
+    if not rows.any():
+        raise TableError(f"no {kind} rows at {corner}")
+    widths = np.unique(data["w"][rows])
+    lengths = np.unique(data["l"][rows])
+    table_width = float(min(max(width, widths[0]), widths[-1]))
+    sheet = tables.sheet_resistance(kind, corner, table_width)
+    longest = float(lengths[-1])
+    head = (tables.resistance(kind, longest, table_width, corner) - sheet * longest / table_width) * table_width / width
+    if not resistance > head:
+        raise TableError(f"{kind} {resistance:g} ohm is below the head resistance {head:g} ohm at w={width}")
+    return (resistance - head) * width / sheet
+
+
+def cmim_side(capacitance, density=CMIM_DENSITY):
+    """Side in um of a square cap_cmim"""
+    if not capacitance > 0:
+        raise ValueError(f"capacitance {capacitance} must be positive")
+    return math.sqrt(capacitance / density)
+
+
+def units(current, unit_current):
+    """Whole Nx = 1 units for a current, refusing a current that is not a whole number of units"""
+    count = current / unit_current
+    if abs(count - round(count)) > 1e-6 * max(1.0, count):
+        raise ValueError(f"{current:g} A is not a whole number of {unit_current:g} A units")
+    return int(round(count))
+
+
+def instances(current, unit_current, nx):
+    """Parallel instances of Nx = nx for a current"""
+    total = units(current, unit_current)
+    if total % nx:
+        raise ValueError(f"{total} units do not split into instances of Nx={nx}")
+    return total // nx
+
+
+class Sheet:
+    def __init__(self, tables, block):
+        self.tables = tables
+        self.block = block
+        self.rows = []
+
+    def add(self, subckt, instance, attribute, value, rule, tolerance=EXACT, reason=""):
+        if not isinstance(value, (str, int)):
+            value = float(value)
+        self.rows.append({"block": self.block, "subckt": subckt, "instance": instance, "attribute": attribute,
+                          "value": value, "rule": rule, "tolerance": list(tolerance), "reason": reason})
+
+    def resistor(self, subckt, names, kind, resistance, width, reason, tolerance=RESISTOR_TOLERANCE):
+        length = resistor_length(self.tables, kind, resistance, width)
+        for name in names.split():
+            self.add(subckt, name, "w", width, "fixed", EXACT, "width chosen for current and matching")
+            self.add(subckt, name, "l", length, f"{kind} {resistance:g} ohm at w={width:g} um, {CORNER}",
+                     tolerance, reason)
+
+    def capacitor(self, subckt, names, capacitance, reason):
+        side = cmim_side(capacitance)
+        for name in names.split():
+            for attribute in ("w", "l"):
+                self.add(subckt, name, attribute, side, f"square cmim of {capacitance * 1e15:g} fF",
+                         CAPACITOR_TOLERANCE, reason)
+
+    def fixed(self, subckt, names, reason, **sizes):
+        for name in names.split():
+            for attribute, value in sizes.items():
+                self.add(subckt, name, attribute.replace("nx_", "Nx").replace("value_", ""), value, "fixed",
+                         EXACT, reason)
+
+    def derived(self, subckt, names, attribute, value, rule, tolerance=EXACT, reason=""):
+        for name in names.split():
+            self.add(subckt, name, attribute, value, rule, tolerance, reason)
+
+
+# block intents
+RX_TERM_RESISTANCE = 50.0
+RX_TERM_WIDTH = 10.0
+RX_TERM_DECOUPLING = 3.8e-12
+
+RX_PAD_METAL = 155e-15
+RX_PAD_ROUTE = 0.6
+
+AMP_DIODE_CURRENT = 100e-6
+AMP_TAIL_GROUP_NX = 10
+AMP_TAIL_GROUP_COUNT = 8
+AMP_STAGE1_CURRENT = 2e-3
+AMP_STAGE2_CURRENT = 4e-3
+AMP_PAIR_DENSITY = 0.5e-3
+AMP_COMMON_LOAD = 84.0
+AMP_STAGE1_CAP = 120e-15
+AMP_STAGE2_CAP = 340e-15
+
+FIR_MIRROR_CURRENT = 100e-6
+FIR_MAIN_UNIT = 10e-6
+FIR_MAIN_TAIL = 1.4e-3
+FIR_MAIN_DEGENERATION = 143.0
+FIR_SHARED_LOAD = 255.0
+FIR_BUFFER_TAIL = 1.25e-3
+FIR_BUFFER_DEGENERATION = 462.0
+FIR_BUFFER_LOAD = 200.0
+FIR_BUFFER_COMMON = 300.0
+FIR_BUFFER_TIE = 5e3
+FIR_CELL_UNIT = 50e-6
+FIR_CELL_UNIT_DEGENERATION = 7200.0
+FIR_CELL1_UNITS = 15
+FIR_CELL_LOAD = 533.0
+FIR_CELL_COMMON = 293.0
+FIR_TAP_UNIT = 25e-6
+FIR_TAP_UNIT_DEGENERATION = 7930.0
+FIR_DUMP_DEGENERATION = 254.0
+FIR_DUMP_FEED = 10e3
+FIR_PAIR_SHEET = 257.0
+FIR_PAIR_HEAD = 70.0
+
+SAMPLER_DIODE_CURRENT = 100e-6
+SAMPLER_TAIL_NX = 8
+SAMPLER_TAIL_CURRENT = 0.6e-3
+SAMPLER_MASTER_CURRENT = 1.2e-3
+SAMPLER_PREAMP_DEGENERATION = 960.0
+SAMPLER_TAIL_DROP = 0.24
+SAMPLER_PREAMP_LOAD = 400.0
+SAMPLER_MASTER_LOAD = 230.0
+
+SDAC_UNITS = 16
+SDAC_BITS = 6
+SDAC_CASCODE_BIAS = 20e-6
+SDAC_VCM_FRACTION = 0.53
+SDAC_VCL_FRACTION = 0.68
+SDAC_VCC = 2.5
+SDAC_SHIFT_TAIL = 16e3
+
+C2C_UNIT_CURRENT = 12.5e-6
+C2C_DIODE_CURRENT = 100e-6
+C2C_TAIL_CURRENT = 100e-6
+C2C_FOLLOWER_CURRENT = 50e-6
+C2C_CMOS_BIAS = 25e-6
+C2C_TAIL_DROP = 0.75
+C2C_DIVIDER = 0.6
+C2C_CMOS_TAILS = (150e-6, 200e-6)
+C2C_NMOS_DIODE_WIDTH = 1.0
+
+BIAS_BRANCH = 10e-6
+BIAS_DENSITY_RATIO = 8
+BIAS_PTAT_RESISTANCE = 5.4e3
+BIAS_CTAT_RESISTANCE = 72e3
+BIAS_CTAT_LOAD = 10e3
+BIAS_CN5 = 9.6e-12
+BIAS_PUNIT_CURRENT = 10e-6
+BIAS_PUNIT_WIDTH = 10.0
+BIAS_OUTPUT = 100e-6
+BIAS_AMP_PTAT_UNITS = 4.3
+BIAS_AMP_CTAT_UNITS = 5
+BIAS_SINK = 20e-6
+BIAS_VCM_RESISTANCE = 37.7e3
+BIAS_DEGENERATION = 10e3
+BIAS_PASS_RATIO = 10
+
+IDAC_UNIT = 5e-6
+IDAC_REFERENCE = 20e-6
+IDAC_BITS = 6
+
+
+# blocks
+def rx_term(tables):
+    sheet = Sheet(tables, "rx_term")
+    sheet.resistor("rx_term", "xrp xrn", "rppd", RX_TERM_RESISTANCE, RX_TERM_WIDTH, "50 ohm per side")
+    sheet.capacitor("rx_term", "xcvcm", RX_TERM_DECOUPLING, "centre tap decoupling")
+    return sheet.rows
+
+
+def rx_pad(tables):
+    sheet = Sheet(tables, "rx_pad")
+    sheet.capacitor("rx_pad", "xcpad", RX_PAD_METAL, "pad metal stand-in")
+    sheet.resistor("rx_pad", "xroute", "rsil", RX_PAD_ROUTE, 20.0, "route to the termination")
+    return sheet.rows
+
+
+def cml_amp(tables):
+    sheet = Sheet(tables, "cml_amp")
+    group = AMP_TAIL_GROUP_NX * AMP_TAIL_GROUP_COUNT * UNIT_CURRENT
+    sheet.fixed("cml_amp_tail", "xq1", "largest Nx the substrate model allows", nx_=AMP_TAIL_GROUP_NX)
+    sheet.derived("cml_amp_tail", "xq1", "count", instances(group, UNIT_CURRENT, AMP_TAIL_GROUP_NX),
+                  f"{group * 1e3:g} mA group at {UNIT_CURRENT * 1e6:g} uA per unit")
+    sheet.derived("cml_amp", "xd1", "count", instances(AMP_DIODE_CURRENT, UNIT_CURRENT, 1), "diode units of Nx=1")
+    sheet.fixed("cml_amp", "xd1", "diode units of Nx=1", nx_=1)
+    for names, current in (("xq1a xq1b", AMP_STAGE1_CURRENT), ("xq2a xq2b", AMP_STAGE2_CURRENT)):
+        sheet.derived("cml_amp", names, "Nx", hbt_nx_for_current(current / 2, AMP_PAIR_DENSITY),
+                      f"{current / 2 * 1e3:g} mA a side at {AMP_PAIR_DENSITY * 1e3:g} mA per Nx")
+    sheet.derived("cml_amp", "xt1a", "count", instances(AMP_STAGE1_CURRENT, group, 1), "stage 1 tail groups")
+    sheet.derived("cml_amp", "xt2a", "count", instances(AMP_STAGE2_CURRENT, group, 1), "stage 2 tail groups")
+    sheet.resistor("cml_amp", "xrc1", "rppd", AMP_COMMON_LOAD, 8.0, "common load drops the stage 1 cm by 0.17 V")
+    sheet.capacitor("cml_amp", "xce1", AMP_STAGE1_CAP, "cancels the stage 1 load pole")
+    sheet.capacitor("cml_amp", "xce2", AMP_STAGE2_CAP, "cancels the 200 fF load's pole")
+    reason = "set with the stage gain by simulation"
+    sheet.fixed("cml_amp", "xrl1a xrl1b", reason, w=4.0, l=1.656)
+    sheet.fixed("cml_amp", "xre1a xre1b", reason, w=4.0, l=0.994)
+    sheet.fixed("cml_amp", "xrt1", "silicided tail resistor, set for the tail vce over temperature", w=2.0, l=76.0)
+    sheet.fixed("cml_amp", "xrc2", "stage 2 output cm, set by simulation", w=8.0, l=0.346)
+    sheet.fixed("cml_amp", "xrl2a xrl2b", reason, w=4.0, l=1.579)
+    sheet.fixed("cml_amp", "xre2a xre2b", reason, w=16.0, l=0.962)
+    sheet.fixed("cml_amp", "xrt2", "stage 2 tail headroom, set by simulation", w=8.0, l=4.134)
+    return sheet.rows
+
+
+def fir(tables):
+    sheet = Sheet(tables, "fir")
+
+    # mirrors and tails
+    mirror = "fir_q16 of Nx=1 units"
+    for subckt, name in (("fir", "xdd"), ("fir", "xd1"), ("fir_buffer", "xd")):
+        sheet.derived(subckt, name, "nx", units(FIR_MIRROR_CURRENT, UNIT_CURRENT) // 16, mirror)
+    sheet.derived("fir", "xd0", "nx", units(FIR_MAIN_UNIT * 16, FIR_MAIN_UNIT) // 16, mirror)
+    if units(FIR_MAIN_TAIL, FIR_MAIN_UNIT) != (8 + 4 + 2) * LARGEST_NX:
+        raise ValueError("main tap tail is not the 8 + 4 + 2 instances of the largest Nx")
+    sheet.derived("fir", "xt0 xt0b xt0c", "nx", LARGEST_NX, "14 instances of the largest Nx for 1.4 mA")
+    buffer_units = units(FIR_BUFFER_TAIL, UNIT_CURRENT)
+    if buffer_units != (16 + 4) * LARGEST_NX:
+        raise ValueError("buffer tail is not the 16 + 4 instances of the largest Nx")
+    sheet.derived("fir_buffer", "xtin xtin2 xtcal xtcal2", "nx", LARGEST_NX, "20 instances of the largest Nx for 1.25 mA")
+    cell_nx = units(FIR_CELL_UNIT, UNIT_CURRENT)
+    tap_nx = units(FIR_TAP_UNIT, UNIT_CURRENT)
+    for weight in (1, 2, 4, 8):
+        sheet.derived(f"fir_slice{weight}", "xc xt", "nx", cell_nx, "50 uA per slice unit")
+    sheet.derived("fir_cell1", "xt8 xt4 xt2 xt1", "nx", cell_nx, "50 uA per unit")
+    for weight in (1, 2, 4):
+        sheet.derived(f"fir_tap_slice{weight}", "xc xt", "nx", tap_nx, "25 uA per tap unit")
+    for weight in (8, 16, 32):
+        sheet.derived(f"fir_tap_slice{weight}", "xt", "nx", tap_nx, "25 uA per tap unit")
+        sheet.fixed(f"fir_tap_slice{weight}", "xc", "cascode in half as many instances of Nx=8", value_nx=8)
+    sheet.fixed("fir_tap_slice32", "xp", "wider pair for the 0.8 mA slice", value_nx=2)
+    sheet.derived("fir_tap1", "xd0", "nx", tap_nx, "dump of the 25 uA slice")
+    sheet.derived("fir_tap1", "xd1 xd2 xd3 xd4 xd5", "nx", cell_nx, "dump units of 50 uA")
+    sheet.fixed("fir_tap1", "xdc", "shared dump cascode", value_nx=8)
+
+    # mirror line switches
+    for bit, tails in enumerate((1, 2, 4, 8)):
+        width = SWITCH_WIDTH_PER_NX * tails * cell_nx * 3
+        sheet.derived("fir", f"xsf{bit} xss{bit}", "w", width, "0.2 um per Nx of the three cells' tails",
+                      WIDTH_TOLERANCE)
+    for bit in range(6):
+        width = SWITCH_WIDTH_PER_NX * (1 << bit) * tap_nx
+        sheet.derived("fir", f"xsg{bit} xsd{bit}", "w", width, "0.2 um per Nx of the slice tail", WIDTH_TOLERANCE)
+    sheet.derived("fir_buffer", "xsin xscal", "w", SWITCH_WIDTH_PER_NX * buffer_units,
+                  "0.2 um per Nx of the buffer tail", WIDTH_TOLERANCE)
+
+    # degeneration
+    for weight, bit in ((1, 0), (2, 1), (4, 2), (8, 3)):
+        for prefix in ("xf", "xs"):
+            sheet.derived("fir_cell", f"{prefix}{bit}", "re", FIR_CELL_UNIT_DEGENERATION / weight,
+                          "7200 ohm divided by the slice units", VALUE_TOLERANCE)
+    sheet.derived("fir_cell1", "xp", "re", FIR_CELL_UNIT_DEGENERATION / FIR_CELL1_UNITS,
+                  "7200 ohm divided by 15 units", VALUE_TOLERANCE)
+    for bit in range(6):
+        sheet.derived("fir_tap1", f"xs{bit}", "re", FIR_TAP_UNIT_DEGENERATION / (1 << bit),
+                      "7930 ohm divided by the slice units", VALUE_TOLERANCE)
+    sheet.derived("fir_pair", "rppd", "sheet", tables.sheet_resistance("rppd", CORNER, 1.0),
+                  "rppd sheet at w=1 um in the pair's length expression", (0.02, 0.0))
+    sheet.derived("fir_pair", "rppd", "head", tables.resistance("rppd", 1.0, 1.0, CORNER)
+                  - tables.sheet_resistance("rppd", CORNER, 1.0), "rppd head at w=1 um in the length expression",
+                  (0.05, 0.0))
+    expression = "{(re-70)/257*1u}"
+    sheet.fixed("fir_pair", "xrea xreb", "length follows re by the sheet and head rule", w=1.0, value_l=expression)
+    sheet.fixed("fir_pair", "xqa xqb", "Nx passed in", nx_="{nx}")
+
+    # resistors
+    sheet.resistor("fir", "xre0p xre0n", "rppd", FIR_MAIN_DEGENERATION, 2.0, "0.2 V of main tap degeneration")
+    sheet.resistor("fir", "xrt0", "rppd", FIR_MAIN_DEGENERATION, 2.0, "tail series resistor, same as the emitters")
+    sheet.resistor("fir", "xrlp xrln", "rppd", FIR_SHARED_LOAD, 2.0, "shared load")
+    sheet.resistor("fir_buffer", "xrein xreip xrecn xrecp", "rppd", FIR_BUFFER_DEGENERATION, 4.0,
+                   "0.6 V of degeneration")
+    sheet.resistor("fir_buffer", "xrtie", "rppd", FIR_BUFFER_TIE, 1.0, "about 60 uA for the idle cal pair")
+    sheet.resistor("fir_buffer", "xrlp xrln", "rppd", FIR_BUFFER_LOAD, 2.0, "gain 0.4")
+    sheet.resistor("fir_buffer", "xrlc", "rppd", FIR_BUFFER_COMMON, 2.0, "0.5 V common drop")
+    sheet.resistor("fir_load", "xrp xrn", "rppd", FIR_CELL_LOAD, 2.0, "cell load")
+    sheet.resistor("fir_load", "xrc", "rppd", FIR_CELL_COMMON, 2.0, "0.42 V common drop")
+    sheet.resistor("fir_tap1", "xredp xredn", "rppd", FIR_DUMP_DEGENERATION, 2.0, "dump pair degeneration")
+    sheet.resistor("fir_tap1", "xrmp xrmn", "rppd", FIR_DUMP_FEED, 1.0, "dump pair base feed")
+
+    # hand-sized parts
+    sheet.fixed("fir_cell1", "xrt", "tail headroom at ff_hot, set by simulation", w=2.0, l=2.32)
+    sheet.fixed("fir_cell1", "xcd", "trim range, set by simulation", w=4.2, l=4.2)
+    sheet.fixed("fir_buffer", "xqinp xqinn xqnp xqnn xqcalp xqcaln", "four units a side for mismatch", value_nx=1)
+    sheet.fixed("fir_buffer", "xmtie", "tie switch", w=2.0, l=0.13, ng=1, m=1)
+    sheet.fixed("fir", "xq0p xq0n", "main tap pair", nx_=2)
+    sheet.fixed("fir_tap1", "xqdp xqdn", "dump pair", value_nx=1)
+    sheet.fixed("fir_vcas", "xrtop", "cascode bias top, one diode plus 0.52 V", w=1.0, l=52.26)
+    sheet.fixed("fir_vcas", "xrs", "cascode bias offset, one diode plus 0.52 V", w=1.0, l=21.13)
+    sheet.fixed("fir_vcas", "xd", "cascode bias diode", value_nx=1)
+    sheet.fixed("fir_vcas", "xc", "cascode base decoupling", w=20.0, l=20.0)
+    sheet.fixed("fir_q1", "xq", "Nx passed in", nx_="{nx}")
+    for group in ("fir_q2", "fir_q4", "fir_q8", "fir_q16", "fir_q32"):
+        sheet.fixed(group, "x1", "two halves, Nx passed in", value_nx="{nx}", count=2)
+    for weight in (1, 2, 4, 8):
+        sheet.fixed(f"fir_slice{weight}", "xp", "degeneration passed in", re="{re}")
+    for weight in (1, 2, 4, 8, 16, 32):
+        sheet.fixed(f"fir_tap_slice{weight}", "xp", "degeneration passed in", re="{re}")
+    sheet.fixed("fir_inv", "xmn", "code bit inverter", w=0.5, l=0.13, ng=1, m=1)
+    sheet.fixed("fir_inv", "xmp", "code bit inverter", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("fir_switch", "xmn xmp", "width passed in", w="{w}", l=0.13, ng=1, m=1)
+    sheet.fixed("fir_switch", "xmoff", "line pull-down", w=0.5, l=0.13, ng=1, m=1)
+    return sheet.rows
+
+
+def sampler(tables):
+    sheet = Sheet(tables, "sampler")
+    sheet.derived("sampler_tail", "xq1", "count", instances(SAMPLER_TAIL_CURRENT, UNIT_CURRENT, SAMPLER_TAIL_NX),
+                  "0.6 mA at 6.25 uA per unit")
+    sheet.fixed("sampler_tail", "xq1", "Nx=8 units, 6:1 to the diode", nx_=SAMPLER_TAIL_NX)
+    sheet.derived("sampler", "xd1", "count", instances(SAMPLER_DIODE_CURRENT, UNIT_CURRENT, 1), "diode units")
+    sheet.fixed("sampler", "xd1", "diode units of Nx=1", nx_=1)
+    sheet.derived("sampler", "xtmas1", "count", instances(SAMPLER_MASTER_CURRENT, SAMPLER_TAIL_CURRENT, 1),
+                  "master tail groups")
+    sheet.resistor("sampler", "xre1 xre2", "rppd", SAMPLER_PREAMP_DEGENERATION, 2.0, "960 ohm per side")
+    sheet.resistor("sampler", "xrt", "rppd", SAMPLER_TAIL_DROP / SAMPLER_TAIL_CURRENT, 2.0, "drops 0.24 V")
+    sheet.resistor("sampler", "xrlp xrln", "rppd", SAMPLER_PREAMP_LOAD, 2.0, "preamp pole near 15 GHz")
+    sheet.resistor("sampler", "xrmp xrmn", "rppd", SAMPLER_MASTER_LOAD, 4.0, "0.28 V per side")
+    sheet.fixed("sampler", "xrsp xrsn", "slave load, set by simulation", w=2.0, l=3.2)
+    sheet.fixed("sampler", "xqp1 xqp2 xqm1 xqm2 xqm3 xqm4 xqm5 xqm6 xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqk1 xqk2",
+                "unit devices for speed", nx_=1)
+    return sheet.rows
+
+
+def sdac(tables):
+    sheet = Sheet(tables, "sdac")
+    sheet.derived("sdac", "xref", "m", SDAC_UNITS, "16 reference units")
+    sheet.fixed("sdac", "xref", "same as the cell source", w=4.0, l=1.0, ng=1)
+    for bit in range(SDAC_BITS):
+        sheet.derived("sdac", f"xc{bit}", "m", 1 << bit, "binary weight")
+    sheet.fixed("sdac_hbt16", "xq1", "16 instances to average mismatch", count=16)
+    sheet.fixed("sdac_hbt16", "xq1", "lowers the diode by 14 mV at -40 C", nx_=2)
+    total = SDAC_VCC / SDAC_CASCODE_BIAS
+    reason = "cascode bias divider, 20 uA"
+    sheet.resistor("sdac", "xrv1", "rppd", total * (1 - SDAC_VCL_FRACTION), 0.5, reason)
+    sheet.resistor("sdac", "xrv2", "rppd", total * (SDAC_VCL_FRACTION - SDAC_VCM_FRACTION), 0.5, reason)
+    sheet.resistor("sdac", "xrv3", "rppd", total * SDAC_VCM_FRACTION, 0.5, reason)
+    sheet.resistor("sdac", "xrtl", "rppd", SDAC_SHIFT_TAIL, 1.0, "16 kohm level shift tail")
+    sheet.fixed("sdac", "xr0", "keeps the high level 0.12 V below VCC, set by simulation", w=1.0, l=25.1)
+    sheet.fixed("sdac", "xrcp xrcn", "0.3 V of steering, set by simulation", w=1.0, l=62.0)
+    sheet.fixed("sdac", "xqcas", "cascode", nx_=8)
+    sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1)
+    sheet.fixed("sdac", "xoff", "mirror hold-off switch", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_cell", "xsrc", "current source unit", w=4.0, l=1.0, ng=1, m=1)
+    sheet.fixed("sdac_cell", "xsw", "unit switch", w=1.0, l=0.13, ng=1, m=1)
+    logic = "minimum-size logic"
+    sheet.fixed("sdac_inv", "xp", logic, w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_inv", "xn", logic, w=0.5, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_nand", "xpa xpb xna xnb", logic, w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_nor3", "xpa xpb xpc", "series pmos stack", w=3.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_nor3", "xna xnb xnc", logic, w=0.5, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_nor", "xpa xpb", "series pmos stack", w=2.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_nor", "xna xnb", logic, w=0.5, l=0.13, ng=1, m=1)
+    return sheet.rows
+
+
+def cml2cmos(tables):
+    sheet = Sheet(tables, "cml2cmos")
+    for name, current in (("xqd1", C2C_DIODE_CURRENT), ("xqt1", C2C_TAIL_CURRENT), ("xqfp1", C2C_FOLLOWER_CURRENT),
+                          ("xqfn1", C2C_FOLLOWER_CURRENT), ("xqb1", C2C_CMOS_BIAS)):
+        sheet.derived("cml2cmos", name, "count", instances(current, C2C_UNIT_CURRENT, 1), "12.5 uA per unit")
+        sheet.fixed("cml2cmos", name, "mirror unit", nx_=1)
+    sheet.resistor("cml2cmos", "xrt", "rppd", C2C_TAIL_DROP / C2C_TAIL_CURRENT, 0.5, "about 0.75 V of drop",
+                   LOOSE_RESISTOR_TOLERANCE)
+    total = 77.0 + 117.0
+    sheet.derived("cml2cmos", "xrdp xrdn", "l", C2C_DIVIDER * total, "0.6 divider of the follower string",
+                  RESISTOR_TOLERANCE)
+    sheet.derived("cml2cmos", "xrfp xrfn", "l", (1 - C2C_DIVIDER) * total, "0.6 divider of the follower string",
+                  RESISTOR_TOLERANCE)
+    sheet.fixed("cml2cmos", "xrdp xrdn xrfp xrfn xrup xrun xrap xran", "narrowest rppd", w=0.5)
+    sheet.fixed("cml2cmos", "xrup xrun", "limiting swing, set by simulation", l=4.8)
+    sheet.fixed("cml2cmos", "xrap xran", "preamplifier load, set by simulation", l=5.6)
+    sheet.fixed("cml2cmos", "xcfp xcfn", "divider speed-up, set by simulation", w=4.1, l=4.1)
+    sheet.fixed("cml2cmos", "xq1 xq2 xqfp xqfn", "unit devices", nx_=1)
+    sheet.fixed("cml2cmos", "xpb xpm", "1:1 pmos mirror", w=4.0, l=0.26, ng=1, m=1)
+    sheet.fixed("cml2cmos", "xnb", "nmos mirror diode", w=C2C_NMOS_DIODE_WIDTH, l=0.26, ng=1, m=1)
+    for name, current in (("xnta", C2C_CMOS_TAILS[0]), ("xntb", C2C_CMOS_TAILS[1])):
+        sheet.derived("cml2cmos", name, "w", C2C_NMOS_DIODE_WIDTH * current / C2C_CMOS_BIAS,
+                      "mirror ratio to the 25 uA diode", WIDTH_TOLERANCE)
+        sheet.fixed("cml2cmos", name, "same length as the diode", l=0.26, ng=1, m=1)
+    hand = "set by simulation"
+    for names, width in (("xna1 xna2", 4.0), ("xn1 xn2 xp1 xp2", 3.0), ("xn3 xn3b xn4", 1.0), ("xp3", 1.24),
+                         ("xp3b xpa xpkb xnkb", 0.3), ("xp4", 2.0), ("xni", 0.5), ("xna", 0.15)):
+        sheet.fixed("cml2cmos", names, hand, w=width, l=0.13, ng=1, m=1)
+    sheet.fixed("cml2cmos", "xpi", "weak pmos puts the idle threshold near 0.4 V", w=0.15, l=2.0, ng=1, m=1)
+    return sheet.rows
+
+
+def bias(tables):
+    sheet = Sheet(tables, "bias")
+    sheet.fixed("bias_npn2", "xq1", "two units", count=2, nx_=1)
+    sheet.fixed("bias_npn4", "xq1", "four units", count=4, nx_=1)
+    sheet.derived("bias", "xq2a", "count", BIAS_DENSITY_RATIO * 2 // 4, "8:1 density against two units")
+    sheet.resistor("bias", "xr1", "rppd", BIAS_PTAT_RESISTANCE, 1.0, "delta vbe of 8:1 density at 10 uA")
+    sheet.resistor("bias", "xr5", "rppd", BIAS_CTAT_RESISTANCE, 0.5, "72 kohm ctat resistor")
+    sheet.resistor("bias", "xrk", "rppd", BIAS_CTAT_LOAD, 0.5, "ctat load")
+    sheet.capacitor("bias", "xcn5", BIAS_CN5, "dominant pole near 200 kHz")
+    sheet.resistor("bias", "xrtop", "rppd", BIAS_VCM_RESISTANCE, 1.0, "vcm reference drop")
+    sheet.resistor("bias", "xrsa xrsb", "rppd", BIAS_DEGENERATION, 0.5, "10 kohm source degeneration")
+    sheet.derived("bias_out100", "xsrc", "m", units(BIAS_OUTPUT, BIAS_PUNIT_CURRENT), "100 uA of 10 uA units")
+    sheet.fixed("bias_out100", "xsrc", "pmos unit", w=BIAS_PUNIT_WIDTH, l=1.0, ng=2)
+    sheet.fixed("bias_punit", "xm", "10 uA pmos unit", w=BIAS_PUNIT_WIDTH, l=1.0, ng=2, m=1)
+    sheet.fixed("bias_out100", "xsw", "drops under 5 mV at 100 uA", w=20.0, l=0.13, ng=4, m=1)
+    sheet.fixed("bias_out100", "xpd", "idle pull-down", w=1.0, l=0.13, ng=1, m=1)
+    sheet.derived("bias", "xoamp_p", "w", BIAS_AMP_PTAT_UNITS * BIAS_PUNIT_WIDTH / 4, "4.3 ptat units in four",
+                  WIDTH_TOLERANCE)
+    sheet.fixed("bias", "xoamp_p", "four fingers", l=1.0, ng=2, m=4)
+    sheet.derived("bias", "xoamp_c", "w", BIAS_AMP_CTAT_UNITS * BIAS_PUNIT_WIDTH / 8, "5 ctat units in eight",
+                  WIDTH_TOLERANCE)
+    sheet.fixed("bias", "xoamp_c", "eight fingers", l=1.0, ng=2, m=8)
+    sheet.fixed("bias", "xoamp_sw", "same switch as the gated outputs", w=20.0, l=0.13, ng=4, m=1)
+    sheet.fixed("bias", "xoamp_pd", "idle pull-down", w=1.0, l=0.13, ng=1, m=1)
+    for name in ("xmn0f", "xmt"):
+        sheet.derived("bias", name, "m", units(BIAS_SINK, BIAS_PUNIT_CURRENT), "20 uA of 10 uA units")
+        sheet.fixed("bias", name, "pmos unit", w=BIAS_PUNIT_WIDTH, l=1.0, ng=2)
+    sheet.fixed("bias_nunit", "xm", "20 uA sink, long for output resistance", w=4.0, l=2.0, ng=1, m=1)
+    sheet.fixed("bias", "xmnth1", "threshold reference sinks", count=6)
+    sheet.fixed("bias", "xmz_p", "ptat share of the flat 21 uA, set by simulation", w=5.54, l=1.0, ng=2, m=1)
+    sheet.fixed("bias", "xmz_c", "ctat share of the flat 21 uA, set by simulation", w=6.82, l=1.0, ng=2, m=2)
+    sheet.fixed("bias", "xnzd xnz xntd xnt", "3.3 V sinks, set by simulation", w=160.0, l=4.0, ng=8, m=1)
+    sheet.fixed("bias", "xcref", "vref decoupling", w=26.0, l=26.0)
+    sheet.fixed("bias", "xma xmb", "3.3 V pair", w=40.0, l=1.0, ng=4, m=1)
+    sheet.fixed("bias", "xml1 xml2", "3.3 V pmos load", w=400.0, l=0.5, ng=40, m=1)
+    sheet.derived("bias", "xmpass", "w", BIAS_PASS_RATIO * 400.0, "ten times the load", WIDTH_TOLERANCE)
+    sheet.fixed("bias", "xmpass", "same length as the load", l=0.5, ng=400, m=1)
+    sheet.fixed("bias", "xrbleed", "bleed at 100 uA, set by simulation", w=1.0, l=65.51)
+    sheet.fixed("bias", "xcc2", "miller capacitor, set by simulation", w=40.0, l=40.0)
+    sheet.fixed("bias", "xmsk", "1 uA start-up sink", w=0.5, l=20.0, ng=1, m=1)
+    sheet.fixed("bias", "xmsip xmsin", "start-up inverter", w=0.5, l=0.5, ng=1, m=1)
+    sheet.fixed("bias", "xms1", "start-up pull", w=1.0, l=0.5, ng=1, m=1)
+    sheet.fixed("bias", "xm7", "ctat diode", w=2.0, l=1.0, ng=1, m=1)
+    sheet.fixed("bias", "xinp", "enable inverter", w=2.0, l=0.13, ng=1, m=1)
+    sheet.fixed("bias", "xinn", "enable inverter", w=1.0, l=0.13, ng=1, m=1)
+    return sheet.rows
+
+
+def idac(tables):
+    sheet = Sheet(tables, "idac")
+    sheet.derived("idac", "xref", "m", units(IDAC_REFERENCE, IDAC_UNIT), "20 uA of 5 uA units")
+    sheet.fixed("idac", "xref", "same as the cell source", w=10.0, l=2.0, ng=2)
+    for bit in range(IDAC_BITS):
+        sheet.derived("idac", f"xc{bit}", "m", 1 << bit, "binary weight")
+    sheet.fixed("idac_cell", "xsrc", "10/2 for 0.15 V of overdrive", w=10.0, l=2.0, ng=2, value_m="{m}")
+    sheet.fixed("idac_cell", "xsw", "unit switch", w=2.0, l=0.13, ng=1, value_m="{m}")
+    sheet.fixed("idac_nand", "xpa xpb xna xnb", "minimum-size logic", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("idac", "xinp", "enable inverter", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("idac", "xinn", "enable inverter", w=0.5, l=0.13, ng=1, m=1)
+    sheet.fixed("idac", "xpd", "idle pull-down", w=2.0, l=0.13, ng=1, m=1)
+    return sheet.rows
+
+
+# hand-sized logic, sizes as drawn
+DESER_SIZES = """
+deser_tspc   xp1 xp2 xp7        w=0.8 l=0.13 ng=1 m=1  | series pmos set the setup time for falling data
+deser_tspc   xn3                w=0.3 l=0.13 ng=1 m=1  | small n3 sets the hold time
+deser_tspc   xp4                w=0.5 l=0.13 ng=1 m=1  | precharge
+deser_tspc   xn5 xn6 xn8 xn9    w=0.6 l=0.13 ng=1 m=1  | evaluate stack
+deser_inv    xn                 w={wn} l=0.13 ng=1 m=1 | width passed in
+deser_inv    xp                 w={wp} l=0.13 ng=1 m=1 | width passed in
+deser_nand2  xna xnb            w={wn} l=0.13 ng=1 m=1 | width passed in
+deser_nand2  xpa xpb            w={wp} l=0.13 ng=1 m=1 | width passed in
+deser_pulse  xna xnb xnc xpi    w=0.6 l=0.13 ng=1 m=1  | slot pulse decode
+deser_pulse  xpa xpb xpc xni    w=0.3 l=0.13 ng=1 m=1  | slot pulse decode
+deser_bit    xtn xtp xn1        w=0.3 l=0.13 ng=1 m=1  | slot gate and latch input
+deser_bit    xp1                w=0.6 l=0.13 ng=1 m=1  | latch input
+deser_bit    xp2 xn2            w=0.45 l=0.13 ng=1 m=1 | equal clocked widths cancel feedthrough
+deser_stream xdrive             wn=0.6 wp=1.2          | slot drive
+deser        xckq1 xckp3 xdiv3 xwc1  wn=0.6 wp=1.2     | clock chain stage
+deser        xckq2 xckp4 xdiv4 xwc2 xclkb  wn=1 wp=2   | clock chain stage
+deser        xgater xgatef      wn=2 wp=2              | clock gate
+deser        xckr               wn=3 wp=6              | rising clock driver
+deser        xckf               wn=1.5 wp=3            | falling clock driver
+deser        xwd1 xwd2          wn=2 wp=4              | word clock driver
+"""
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return text
+    return int(value) if value.is_integer() and "." not in text else value
+
+
+def deser(tables):
+    sheet = Sheet(tables, "deser")
+    for line in DESER_SIZES.strip().splitlines():
+        sizes, reason = line.split("|")
+        words = sizes.split()
+        names = " ".join(word for word in words[1:] if "=" not in word)
+        for word in words[1:]:
+            if "=" in word:
+                attribute, value = word.split("=")
+                sheet.derived(words[0], names, attribute, number(value), "fixed", EXACT, reason.strip())
+    return sheet.rows
+
+
+BLOCKS = (rx_term, rx_pad, cml_amp, fir, sampler, sdac, cml2cmos, bias, idac, deser)
+
+
+def size_all(tables):
+    rows = []
+    for block in BLOCKS:
+        rows.extend(block(tables))
+    return rows
+
+
+def show(rows):
+    block = None
+    for row in rows:
+        if row["block"] != block:
+            block = row["block"]
+            print(f"\n{block}")
+            print(f"  {'subckt':16} {'device':8} {'size':6} {'value':>10}  rule")
+        value = row["value"]
+        text = f"{value:10.4g}" if isinstance(value, float) else f"{value!s:>10}"
+        note = f" ({row['reason']})" if row["reason"] else ""
+        print(f"  {row['subckt']:16} {row['instance']:8} {row['attribute']:6} {text}  {row['rule']}{note}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--json", help="write the sizes to this file")
+    parser.add_argument("--folder", default=str(ROOT / "build" / "sizing"), help="table folder")
+    args = parser.parse_args()
+    try:
+        rows = size_all(Tables(args.folder))
+    except (TableError, ValueError) as error:
+        sys.exit(f"sizing failed: {error}")
+    if args.json:
+        path = Path(args.json)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(rows, indent=1) + "\n")
+        print(f"wrote {len(rows)} sizes to {path}")
+    else:
+        show(rows)
+
+
+if __name__ == "__main__":
+    main()
