@@ -35,6 +35,10 @@ IDLE_BITS = 60
 WAKE_BITS = 30
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
+
+# The trapezoidal rule stalled the lane's transient at a clock edge, so transients run with gear
+# at reltol 2e-3. Set only for the transient, because the operating point failed with them.
+TRANSIENT_OPTIONS = "option method=gear\noption reltol=2e-3\n"
 LANE_START = 0.2e-9
 WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
 IDLE_SETTLE = 3e-9        # end of the idle stretch that is averaged
@@ -243,9 +247,8 @@ class Bench:
 
     def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
-        # point converge; the shunts draw under a nanoampere a node. The trapezoidal rule stalled
-        # the lane's transient at a clock edge, so it runs with gear at reltol 2e-3.
-        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200 method=gear reltol=2e-3\n.include {netlist or self.netlist}\n"
+        # point converge; the shunts draw under a nanoampere a node.
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200\n.include {netlist or self.netlist}\n"
                 f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
     def run(self, name, body, header=None, netlist=None):
@@ -300,7 +303,7 @@ class Bench:
         body = (circuit + self.start_state(name, circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {start + 40 * UI:.6e} 0 4p uic\n"
+                + TRANSIENT_OPTIONS + f"tran 1p {start + 40 * UI:.6e} 0 4p uic\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
         # The clocks are held, so the converters and deserialiser do nothing here; their stand-in
         # keeps the run short. The transient's own operating point failed where op converges, so
@@ -391,7 +394,7 @@ class Bench:
         body = (circuit + self.start_state("lane", circuit)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + f"tran 1p {stop:.6e} 0 4p uic\n"
+                + TRANSIENT_OPTIONS + f"tran 1p {stop:.6e} 0 4p uic\n"
                 + f"wrdata lane.txt {probes}\n.endc\n")
         self.run("lane", body)
         table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)
