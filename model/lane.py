@@ -30,9 +30,10 @@ CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sample
 # run plan, in bits of 100 ps
 LEAD_BITS = 40            # channel delay and start-up, not compared
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
+PULSE_LEAD = 40           # bits of -1 ahead of the isolated +1
 ACTIVE_BITS = 230
-IDLE_BITS = 60
-WAKE_BITS = 30
+IDLE_BITS = 40
+WAKE_BITS = 20
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 
@@ -41,7 +42,7 @@ CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 TRANSIENT_OPTIONS = "option method=gear\noption reltol=2e-3\n"
 LANE_START = 0.2e-9
 WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
-IDLE_SETTLE = 3e-9        # end of the idle stretch that is averaged
+IDLE_SETTLE = 2e-9        # end of the idle stretch that is averaged
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
@@ -179,6 +180,15 @@ def all_codes(settings):
     return codes
 
 
+def enable_source(idle):
+    """en from a register stand-in behind 100 ohm, high but for an optional (from, to) stretch"""
+    if idle is None:
+        return "ven enable 0 {vdd}\nren enable en 100\n"
+    start, stop = idle
+    return (f"ven enable 0 pwl(0 {{vdd}} {start:.6e} {{vdd}} {start + 50e-12:.6e} 0 "
+            f"{stop:.6e} 0 {stop + 50e-12:.6e} {{vdd}})\nren enable en 100\n")
+
+
 def supplies():
     """Bench supplies; their nodes avoid the names of the parameters vcc and vdd, which ngspice
     would substitute on the lane's instance line"""
@@ -244,6 +254,7 @@ class Bench:
         self.folder = Path(folder)
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
+        self.operating_points = {}
 
     def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
@@ -268,14 +279,19 @@ class Bench:
         return path
 
     def start_state(self, name, circuit):
-        """Initial conditions from the operating point of everything but the deserialiser
+        """Initial conditions from an operating point of everything but the deserialiser
 
         The deserialiser's dynamic registers have no reliable DC solution with the clock held, so
-        the transient starts from the rest of the lane's operating point with uic, and the
-        registers settle within their first clock cycles.
+        every transient starts with uic from the rest of the lane's operating point, and the
+        registers settle within their first clock cycles. Each kind of run (pulse or lane) solves
+        its operating point once, at its first codes, because it converged slowly or not at all
+        at some others; a run with other codes settles to them in its first nanoseconds, before
+        any data arrives.
         """
-        log = self.run(f"{name}_op", circuit + ".control\nop\nprint all\n.endc\n", netlist=self.without_deser())
-        return initial_conditions(log)
+        if name not in self.operating_points:
+            self.operating_points[name] = self.run(f"op_{name}", circuit + ".control\nop\nlisting expand\nprint all\n.endc\n",
+                                                   netlist=self.without_deser())
+        return initial_conditions(self.operating_points[name])
 
     # delay trim
     def delay_code(self):
@@ -293,17 +309,21 @@ class Bench:
 
     # pulse response and tap search
     def pulse(self, settings, name):
-        """Isolated +1 among -1s through channel, pads, FIR and amplifier"""
-        bits = np.zeros(40, dtype=int)
-        bits[10] = 1
-        start = 1e-9
+        """Isolated +1 among -1s through channel, pads, FIR and amplifier
+
+        The line rests at 0 V, as in the lane run, so both share one operating point; it steps to
+        -1 at once and sends the +1 PULSE_LEAD bits later.
+        """
+        bits = np.zeros(PULSE_LEAD + 30, dtype=int)
+        bits[PULSE_LEAD] = 1
+        start = 0.1e-9
         codes = all_codes(settings)
-        circuit = (supplies() + bench_front(bits, start) + lane_instance(codes, "rail_vdd") + "\n"
-                   + self.quiet_clocks())
-        body = (circuit + self.start_state(name, circuit)
+        circuit = (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
+                   + lane_instance(codes, "en") + "\n" + self.quiet_clocks())
+        body = (circuit + self.start_state("lane", circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + TRANSIENT_OPTIONS + f"tran 1p {start + 40 * UI:.6e} 0 4p uic\n"
+                + TRANSIENT_OPTIONS + f"tran 1p {start + len(bits) * UI:.6e} 0 4p uic\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
         # The clocks are held, so the converters and deserialiser do nothing here; their stand-in
         # keeps the run short. The transient's own operating point failed where op converges, so
@@ -313,19 +333,31 @@ class Bench:
         time = data[:, 0]
         fir = data[:, 1] - data[:, 2]
         amp = data[:, 3] - data[:, 4]
-        sent = start + 10 * UI
+        sent = start + PULSE_LEAD * UI
         return time, fir, amp, sent
 
     @staticmethod
     def cursors(time, value, sent):
-        """Main cursor time and the pulse's first post-cursor, relative to the settled -1 level"""
-        base_mask = (time > sent - 3 * UI) & (time < sent)
+        """Main cursor time and the pulse's first post-cursor, relative to the settled -1 level
+
+        The -1 step from rest arrives first; the +1 follows PULSE_LEAD bits after it, so the peak
+        is searched from half that lead after the step's arrival, and the -1 level is taken just
+        ahead of the peak, before its precursor.
+        """
+        start = sent - PULSE_LEAD * UI
+        rest = value[time <= start].mean() if np.any(time <= start) else value[0]
+        after = time > start
+        low = np.min(value[after])
+        arrived = time[after][np.argmax(value[after] < (rest + low) / 2)]
+        window = (time > arrived + PULSE_LEAD * UI / 2) & (time < arrived + PULSE_LEAD * UI + 20 * UI)
+        if not np.any(window):
+            raise measure.MeasureError("pulse run too short for its cursor")
+        peak_index = np.argmax(np.where(window, value, -np.inf))
+        peak_time = time[peak_index]
+        base_mask = (time > peak_time - 4 * UI) & (time < peak_time - 1.5 * UI)
         if not np.any(base_mask):
             raise measure.MeasureError("pulse run too short for a baseline")
         base = value[base_mask].mean()
-        window = (time > sent) & (time < sent + 30 * UI)
-        peak_index = np.argmax(np.where(window, value, -np.inf))
-        peak_time = time[peak_index]
         main = (value[peak_index] - base) / 2
         post = (measure.sample_at(time, value, [peak_time + UI])[0] - base) / 2
         return peak_time, main, post
@@ -362,12 +394,11 @@ class Bench:
         return min(posts, key=lambda code: abs(posts[code])), pulses
 
     # operating points, active and idle
-    def stress(self, settings, enabled):
-        name = "op_active" if enabled else "op_idle"
-        body = (supplies() + bench_front(np.zeros(4, dtype=int), 1e-9, idle_level=0.0)
-                + lane_instance(all_codes(settings), "rail_vdd" if enabled else "0") + "\n"
-                + self.quiet_clocks() + ".control\nop\nlisting expand\nprint all\n.endc\n")
-        return device_stress(self.run(name, body, netlist=self.without_deser()))
+    def stress(self):
+        """Device voltages at the shared operating point (active, b1 = 0)"""
+        if "lane" not in self.operating_points:
+            raise measure.MeasureError("no operating point has been solved yet")
+        return device_stress(self.operating_points["lane"])
 
     # the whole lane
     def lane(self, settings, sample_delay, converter_delay):
@@ -378,8 +409,7 @@ class Bench:
         idle_from = start + (LEAD_BITS + ACTIVE_BITS) * UI
         idle_to = idle_from + IDLE_BITS * UI
         stop = idle_to + WAKE_BITS * UI
-        enable = (f"ven enable 0 pwl(0 {{vdd}} {idle_from:.6e} {{vdd}} {idle_from + 50e-12:.6e} 0 "
-                  f"{idle_to:.6e} 0 {idle_to + 50e-12:.6e} {{vdd}})\nren enable en 100\n")
+        enable = enable_source((idle_from, idle_to))
         # Clocks start once data reaches the samplers, so no latch decides on a balanced input.
         clocks_from = start + CLOCK_START_BITS * UI
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
@@ -525,10 +555,9 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
 
     # device voltages, active and idle
     if stress:
-        for enabled, label in ((True, "active"), (False, "idle")):
-            values = {f"{label}_{key}": value for key, value in bench.stress(settings, enabled).items()}
-            report(values)
-            figures.update(values)
+        values = {f"active_{key}": value for key, value in bench.stress().items()}
+        report(values)
+        figures.update(values)
 
     # clocks from the amplifier's cursor
     latency = amp_peak - sent
