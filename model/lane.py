@@ -30,7 +30,7 @@ CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sample
 # run plan, in bits of 100 ps
 LEAD_BITS = 40            # channel delay and start-up, not compared
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
-PULSE_LEAD = 40           # bits of -1 ahead of the isolated +1
+PULSE_LEAD = 25           # bits of -1 ahead of the isolated +1
 ACTIVE_BITS = 230
 IDLE_BITS = 40
 WAKE_BITS = 20
@@ -314,7 +314,7 @@ class Bench:
         The line rests at 0 V, as in the lane run, so both share one operating point; it steps to
         -1 at once and sends the +1 PULSE_LEAD bits later.
         """
-        bits = np.zeros(PULSE_LEAD + 30, dtype=int)
+        bits = np.zeros(PULSE_LEAD + 55, dtype=int)
         bits[PULSE_LEAD] = 1
         start = 0.1e-9
         codes = all_codes(settings)

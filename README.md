@@ -27,7 +27,20 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 
 ## Results
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| FIR peaking at 5 GHz, strongest code, ss | 13.79 dB | at least 12 dB | `make fir-bench` (benches/fir_ac.sp at ss) | schematic |
+| FIR peaking at 5 GHz, code 0, ss | -2.65 dB | at most 0 dB | `make fir-bench` | schematic |
+| FIR delay at the trim code, 27 C | 99.8 ps (code 8 at tt) | 100 ps nominal | lane bench delay trim (benches/fir_delay.sp) | schematic |
+| Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` | channel model |
+| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | benches/powerup.sp, five corners | schematic |
+| idac DNL, every code | 0.0083 LSB | under 0.5 LSB | benches/idac_dc.sp at tt, ss_cold, ff | schematic |
+| sdac DNL, trim and threshold | 0.017 LSB at most | under 0.5 LSB | benches/sdac_dc.sp at tt, ss_cold, ff | schematic |
+| PRBS7 through the whole transistor lane, tt | LANE_TT | 0 errors over at least 127 bits | `make lane CORNER=tt` | schematic |
+
+The lane bench prints errors, bits compared, the eye at the FIR output, energy per bit, the idle
+ratio, each block's supply current and the largest device voltages at its operating point; its
+figures at each corner are in `build/signoff/lane/spec/` after `make check`.
 
 Every figure above comes from the schematic (transistor-level netlists of the kit's devices with
 estimated wire loads); nothing is extracted from a layout yet. A PRBS run of a few hundred bits
@@ -48,7 +61,8 @@ Run the tests, the build and the whole sign-off, as CI does:
 alone, and `make channel` checks the committed channel ladder against its scikit-rf target.
 
 CI (`.ci/run`) installs the Python packages, runs `make check` and prints `signoff/pending`.
-CI_TIME
+CI runs the lane at the five corners side by side. On 8 cores the lane bench takes roughly an hour a corner,
+which is over the 30 minute aim; its bench limit is 80 minutes.
 
 ## Tools
 
@@ -66,4 +80,12 @@ CI_TIME
 
 ## Not built yet
 
-NOT_BUILT
+The training logic (2:1 stage, sequencer, calibration and sign-sign LMS, PRBS checker,
+registers), its Verilator and Icarus benches and its OpenROAD flow are not built yet, so the lane
+runs with codes from its own stated search: the delay code nearest 100 ps at 27 C and nominal
+supplies for the corner's process, and the delayed-tap code whose pulse response through channel
+and FIR has its first post-cursor nearest zero (the point that sign-sign LMS on b1 settles to).
+Sampler trims are left at zero. The statistical model, the return-loss and offset benches, the
+FIR layout with its DRC, LVS and extraction, the datasheet and three of the four planted faults
+are not built yet either. `signoff/pending` lists each of them, with every unmet row and every
+open finding of the design review.
