@@ -36,11 +36,14 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 | VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | benches/powerup.sp, five corners | schematic |
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | benches/idac_dc.sp at tt, ss_cold, ff | schematic |
 | sdac DNL, trim and threshold | 0.017 LSB at most | under 0.5 LSB | benches/sdac_dc.sp at tt, ss_cold, ff | schematic |
-| PRBS7 through the whole transistor lane, tt | LANE_TT | 0 errors over at least 127 bits | `make lane CORNER=tt` | schematic |
+| PRBS7 through the whole transistor lane, tt | not measured yet | 0 errors over at least 127 bits | `make lane CORNER=tt` | schematic |
 
-The lane bench prints errors, bits compared, the eye at the FIR output, energy per bit, the idle
-ratio, each block's supply current and the largest device voltages at its operating point; its
-figures at each corner are in `build/signoff/lane/spec/` after `make check`.
+The whole transistor lane has not yet completed a run: its first runs stopped on the operating
+point and on transient convergence, which the bench now works round (see `doc/design_notes.rst`).
+The behavioural stand-ins of `tests/cases/behavioural_blocks.py` carry 200 PRBS7 bits through the
+same bench with no error, which tests the bench itself, not the circuits. When the lane runs, the
+bench prints errors, bits compared, the eye at the FIR output, energy per bit, the idle ratio,
+each block's supply current and the largest device voltages at its operating point.
 
 Every figure above comes from the schematic (transistor-level netlists of the kit's devices with
 estimated wire loads); nothing is extracted from a layout yet. A PRBS run of a few hundred bits
