@@ -19,14 +19,14 @@ xqt5 tail ib vss vss npn13G2 Nx=1
 xqt6 tail ib vss vss npn13G2 Nx=1
 xqt7 tail ib vss vss npn13G2 Nx=1
 xqt8 tail ib vss vss npn13G2 Nx=1
-xqfp1 fp ib vss vss npn13G2 Nx=1
-xqfp2 fp ib vss vss npn13G2 Nx=1
-xqfp3 fp ib vss vss npn13G2 Nx=1
-xqfp4 fp ib vss vss npn13G2 Nx=1
-xqfn1 fn ib vss vss npn13G2 Nx=1
-xqfn2 fn ib vss vss npn13G2 Nx=1
-xqfn3 fn ib vss vss npn13G2 Nx=1
-xqfn4 fn ib vss vss npn13G2 Nx=1
+xqfp1 fps ib vss vss npn13G2 Nx=1
+xqfp2 fps ib vss vss npn13G2 Nx=1
+xqfp3 fps ib vss vss npn13G2 Nx=1
+xqfp4 fps ib vss vss npn13G2 Nx=1
+xqfn1 fns ib vss vss npn13G2 Nx=1
+xqfn2 fns ib vss vss npn13G2 Nx=1
+xqfn3 fns ib vss vss npn13G2 Nx=1
+xqfn4 fns ib vss vss npn13G2 Nx=1
 xqb1 pb ib vss vss npn13G2 Nx=1
 xqb2 pb ib vss vss npn13G2 Nx=1
 
@@ -43,6 +43,9 @@ xrun cn vcc vss rppd w=0.5u l=4.8u
 * 0.81 to 1.15 V over the corners, because the follower's Vbe offsets vcc between ss and ff.
 xqfp vcc cp fp vss npn13G2 Nx=1
 xqfn vcc cn fn vss npn13G2 Nx=1
+* 14 kohm drops 0.7 V of the follower's 50 uA, so the sinks keep Vce under 1.2 V
+xrsp fp fps vss rppd w=0.5u l=27.29u
+xrsn fn fns vss rppd w=0.5u l=27.29u
 xrfp fp mp vss rppd w=0.5u l=77u
 xrfn fn mn vss rppd w=0.5u l=77u
 xrdp mp vss vss rppd w=0.5u l=117u

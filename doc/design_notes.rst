@@ -213,6 +213,11 @@ Hold race in the front registers
    internal clock buffer's 132 ps left 8 to 16 ps of hold slack. The clock buffers were enlarged
    and the capture edge moved.
 
+Follower sinks above the tail limit
+   The lane's operating point at tt showed the converters' follower sinks at Vce 1.72 V, above
+   the 1.2 V tail limit and the model's 1.6 V. A 14 kohm rppd between each follower and its sink
+   drops 0.7 V of the 50 uA.
+
 Deserialiser operating point
    With its dynamic nodes the deserialiser has no reliable DC solution while its clock is held.
    The lane bench takes the operating point of the rest of the lane with a stand-in for the

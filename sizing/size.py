@@ -175,6 +175,7 @@ C2C_DIODE_CURRENT = 100e-6
 C2C_TAIL_CURRENT = 100e-6
 C2C_FOLLOWER_CURRENT = 50e-6
 C2C_CMOS_BIAS = 25e-6
+C2C_SINK_DROP = 0.7
 C2C_TAIL_DROP = 0.75
 C2C_DIVIDER = 0.6
 C2C_CMOS_TAILS = (150e-6, 200e-6)
@@ -401,6 +402,8 @@ def cml2cmos(tables):
         sheet.fixed("cml2cmos", name, "mirror unit", nx_=1)
     sheet.resistor("cml2cmos", "xrt", "rppd", C2C_TAIL_DROP / C2C_TAIL_CURRENT, 0.5, "about 0.75 V of drop",
                    LOOSE_RESISTOR_TOLERANCE)
+    sheet.resistor("cml2cmos", "xrsp xrsn", "rppd", C2C_SINK_DROP / C2C_FOLLOWER_CURRENT, 0.5,
+                   "drops 0.7 V so the follower sinks stay under 1.2 V")
     total = 77.0 + 117.0
     sheet.derived("cml2cmos", "xrdp xrdn", "l", C2C_DIVIDER * total, "0.6 divider of the follower string",
                   RESISTOR_TOLERANCE)
