@@ -141,12 +141,21 @@ def lane_ports():
     return body.replace("+", " ").split()
 
 
-def lane_instance(codes, en, cal="0"):
-    """The lane's instance line with code sources; codes maps port name to 0 or 1"""
+def lane_instance(codes, en, cal="0", start_codes=None):
+    """The lane's instance line with a source for each code bit; codes maps port name to 0 or 1
+
+    Each bit starts at its start_codes value (default: its own) and moves to its code between
+    0.1 and 0.6 ns, as a register write would, so runs that start from a shared operating point
+    begin exactly there.
+    """
+    start_codes = start_codes or codes
     ports, sources = [], []
     for port in lane_ports():
         if port in codes:
-            node = "rail_vdd" if codes[port] else "0"
+            node = f"code_{port}"
+            first = "{vdd}" if start_codes[port] else "0"
+            last = "{vdd}" if codes[port] else "0"
+            sources.append(f"vcode_{port} {node} 0 pwl(0 {first} 0.1n {first} 0.6n {last})")
         elif port == "en":
             node = en
         elif port == "cal":
@@ -165,7 +174,7 @@ def lane_instance(codes, en, cal="0"):
             line = "+"
         line += " " + node
     lines.append(line)
-    return "\n".join(lines) + "\n" + "\n".join(sources)
+    return "\n".join(lines) + "\n" + "\n".join(sources) + "\n"
 
 
 def all_codes(settings):
@@ -255,6 +264,7 @@ class Bench:
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
         self.operating_points = {}
+        self.start_codes = None
 
     def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
@@ -319,7 +329,7 @@ class Bench:
         start = 0.1e-9
         codes = all_codes(settings)
         circuit = (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
-                   + lane_instance(codes, "en") + "\n" + self.quiet_clocks())
+                   + lane_instance(codes, "en", start_codes=self.start_codes) + "\n" + self.quiet_clocks())
         body = (circuit + self.start_state("lane", circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -420,7 +430,7 @@ class Bench:
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
         probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {currents}"
         circuit = (supplies() + bench_front(sent, start, idle_level=0.0) + enable
-                   + lane_instance(all_codes(settings), "en") + "\n" + clocks)
+                   + lane_instance(all_codes(settings), "en", start_codes=self.start_codes) + "\n" + clocks)
         body = (circuit + self.start_state("lane", circuit)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -541,6 +551,7 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
 
     # delayed tap by post-cursor search
     settings = {"g0": MAIN_TAP_CODE, "b1": 0, "dly": delay_code, "trims": [0] * 5, "threshold": 0}
+    bench.start_codes = all_codes(settings)
     b1, pulses = bench.tap_code(settings)
     settings["b1"] = b1
     time, fir, amp, sent = pulses[b1]
