@@ -27,8 +27,35 @@ Ideal delay lines stalled the transient
    ``rel=10``, as the channel's own delay does.
 
 Whole-lane operating point
-   The operating point of the whole lane failed in gmin and source stepping at the bias core. A
-   10 Gohm shunt on every node (``.options rshunt=1e10``) lets it converge.
+   The operating point of the whole lane failed in gmin and source stepping. With the
+   deserialiser replaced by behavioural stand-ins it converged, so its dynamic registers, which
+   have no reliable DC solution while the clock is held, were one cause; the sampler's sdac was
+   another, and it converged only with more DC iterations. The bench now solves one operating
+   point with a stand-in for the deserialiser (outputs on 1 kohm, inputs on 1 Gohm), a 10 Gohm
+   shunt on every node and ``itl1=400 itl2=200``, and starts each transient from it with
+   ``uic``. Outputs of the stand-in left on 1 Gohm kept the operating point from converging.
+
+Transient stall at a clock edge
+   The lane's transient stopped with "timestep too small" in the clock converter at a clock
+   edge under the trapezoidal rule. Transients run with gear at reltol 2e-3. Both options made
+   the operating point fail, so they are set only for the transient.
+
+Operating point at other codes
+   The operating point at b1 = 63 had not converged after seven minutes, where b1 = 0 took
+   86 s. Every run starts from the b1 = 0 point, and its code bits move to their values between
+   0.1 and 0.6 ns, as a register write would. Starting a b1 = 63 run straight from the b1 = 0
+   point stopped on its first picosecond.
+
+Latches on a balanced input
+   A latch whose clock ran while its input sat at exactly 0 V stalled the transient, since the
+   whole lane is symmetric until data arrives. Pulse runs hold the clocks, and lane runs start
+   them once data reaches the samplers.
+
+Pulse runs and the shared operating point
+   The lane run must start with the coupling capacitors charged at 0 V differential, so the
+   pulse runs start there too and step to -1 before the isolated +1. The pulse's peak is
+   searched from half the lead after the step arrives, and its -1 level is taken just ahead of
+   the peak.
 
 Device tables
 -------------
