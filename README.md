@@ -64,8 +64,9 @@ Run the tests, the build and the whole sign-off, as CI does:
 alone, and `make channel` checks the committed channel ladder against its scikit-rf target.
 
 CI (`.ci/run`) installs the Python packages, runs `make check` and prints `signoff/pending`.
-CI runs the lane at the five corners side by side. On 8 cores the lane bench takes roughly an hour a corner,
-which is over the 30 minute aim; its bench limit is 80 minutes.
+CI runs the lane at the five corners side by side. From its partial runs the lane bench is
+estimated at about an hour a corner on 8 cores, over the 30 minute aim, so its bench limit is
+80 minutes. No complete CI run has been timed yet.
 
 ## Tools
 
