@@ -40,6 +40,17 @@ Transient stall at a clock edge
    edge under the trapezoidal rule. Transients run with gear at reltol 2e-3. Both options made
    the operating point fail, so they are set only for the transient.
 
+Open: transient stall when the clocks start
+   At ss_cold the lane's transient stopped with "timestep too small" in the clock converter's
+   follower 0.4 ns after the bench clocks started (4.0 ns), with gear at reltol 2e-3. The cause
+   is not found yet, so no lane run has completed.
+
+Open: FIR output too small at ss_cold
+   At ss_cold the pulse through channel and FIR gave a main cursor of 20 mV at the FIR output,
+   and even b1 = 63 left a first post-cursor of +5.7 mV. The FIR's DC gain of 0.48 leaves little
+   for the eye limit of 60 mVppd, so the FIR's gain must rise before the lane can meet its eye
+   rows.
+
 Operating point at other codes
    The operating point at b1 = 63 had not converged after seven minutes, where b1 = 0 took
    86 s. Every run starts from the b1 = 0 point, and its code bits move to their values between
