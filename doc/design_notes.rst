@@ -65,7 +65,7 @@ Latches on a balanced input
 Pulse runs and the shared operating point
    The lane run must start with the coupling capacitors charged at 0 V differential, so the
    pulse runs start there too and step to -1 before the isolated +1. The pulse's peak is
-   searched from half the lead-in after the step arrives, and its -1 level is taken just ahead of
+   searched from halfway through the -1 stretch after the step arrives, and its -1 level is taken just ahead of
    the peak.
 
 Device tables
