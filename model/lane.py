@@ -94,14 +94,19 @@ ccn chn padn {COUPLING:.3e}
 """
 
 
+def clock_levels(levels):
+    """High and low levels of a CML clock side, as expressions of vcc"""
+    return (f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}",
+            f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}")
+
+
 def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
     """Differential CML clock from pulse sources behind 50 ohm
 
     The p side rises at delay (modulo the period), no earlier than start; before its first edge
     the clock rests with p low and n high.
     """
-    high = f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}"
-    low = f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}"
+    high, low = clock_levels(levels)
     width = period / 2 - CLOCK_EDGE
     first = delay % period
     while first - CLOCK_EDGE / 2 < start:
@@ -115,8 +120,7 @@ def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, s
 
 def static_clock(name, positive, negative, levels):
     """A clock held with p low, for runs that need no sampling"""
-    high = f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}"
-    low = f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}"
+    high, low = clock_levels(levels)
     return (f"v{name}p {name}sp 0 {low}\nv{name}n {name}sn 0 {high}\n"
             f"r{name}p {name}sp {positive} 50\nr{name}n {name}sn {negative} 50\n")
 
@@ -263,7 +267,7 @@ class Bench:
         self.folder = Path(folder)
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
-        self.operating_points = {}
+        self.operating_point = None
         self.start_codes = None
 
     def deck(self, title, body, header=None, netlist=None):
@@ -288,20 +292,19 @@ class Bench:
             path.write_text(cells)
         return path
 
-    def start_state(self, name, circuit):
-        """Initial conditions from an operating point of everything but the deserialiser
+    def start_state(self, circuit):
+        """Initial conditions from one operating point of everything but the deserialiser
 
         The deserialiser's dynamic registers have no reliable DC solution with the clock held, so
         every transient starts with uic from the rest of the lane's operating point, and the
-        registers settle within their first clock cycles. Each kind of run (pulse or lane) solves
-        its operating point once, at its first codes, because it converged slowly or not at all
-        at some others; a run with other codes settles to them in its first nanoseconds, before
-        any data arrives.
+        registers settle within their first clock cycles. The point is solved once, for the first
+        run, at the start codes that every run's code bits begin from, because it converged slowly
+        or not at all at some other codes.
         """
-        if name not in self.operating_points:
-            self.operating_points[name] = self.run(f"op_{name}", circuit + ".control\nop\nlisting expand\nprint all\n.endc\n",
-                                                   netlist=self.without_deser())
-        return initial_conditions(self.operating_points[name])
+        if self.operating_point is None:
+            self.operating_point = self.run("op_lane", circuit + ".control\nop\nlisting expand\nprint all\n.endc\n",
+                                            netlist=self.without_deser())
+        return initial_conditions(self.operating_point)
 
     # delay trim
     def delay_code(self):
@@ -330,7 +333,7 @@ class Bench:
         codes = all_codes(settings)
         circuit = (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
                    + lane_instance(codes, "en", start_codes=self.start_codes) + "\n" + self.quiet_clocks())
-        body = (circuit + self.start_state("lane", circuit)
+        body = (circuit + self.start_state(circuit)
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
                 + TRANSIENT_OPTIONS + f"tran 1p {start + len(bits) * UI:.6e} 0 4p uic\n"
@@ -406,9 +409,9 @@ class Bench:
     # operating points, active and idle
     def stress(self):
         """Device voltages at the shared operating point (active, b1 = 0)"""
-        if "lane" not in self.operating_points:
+        if self.operating_point is None:
             raise measure.MeasureError("no operating point has been solved yet")
-        return device_stress(self.operating_points["lane"])
+        return device_stress(self.operating_point)
 
     # the whole lane
     def lane(self, settings, sample_delay, converter_delay):
@@ -431,7 +434,7 @@ class Bench:
         probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {currents}"
         circuit = (supplies() + bench_front(sent, start, idle_level=0.0) + enable
                    + lane_instance(all_codes(settings), "en", start_codes=self.start_codes) + "\n" + clocks)
-        body = (circuit + self.start_state("lane", circuit)
+        body = (circuit + self.start_state(circuit)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
                 + TRANSIENT_OPTIONS + f"tran 1p {stop:.6e} 0 4p uic\n"
