@@ -11,7 +11,7 @@ en n0n cm d 0 -0.5
 
 * four plain cells, the tail trim scales their common mirror current
 iidly vdd idly 100u
-xdd idly idly vss vss fir_q16 nx=1
+xdd idly idly vss vss fir_diode
 xc1 n0p n0n n1p n1n idly vcc vss fir_cell1
 xc2 n1p n1n n2p n2n idly vcc vss fir_cell1
 xc3 n2p n2n n3p n3n idly vcc vss fir_cell1

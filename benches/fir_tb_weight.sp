@@ -20,7 +20,7 @@ xrlb vcc oan vss rppd w=2u l=1.712u
 
 * slice-weighted tap as built in the FIR, outputs on their own load
 iib1 vdd ib1 100u
-xd1 ib1 ib1 vss vss fir_q16 nx=1
+xd1 ib1 ib1 vss vss fir_diode
 xvcas vcas vcc vss fir_vcas
 vs0 b0 0 0
 vs1 b1 0 0

@@ -1,18 +1,5 @@
 * bias and common-mode reference
 
-* npn unit groups
-.subckt bias_npn2 c b e vss
-xq1 c b e vss npn13G2 Nx=1
-xq2 c b e vss npn13G2 Nx=1
-.ends bias_npn2
-
-.subckt bias_npn4 c b e vss
-xq1 c b e vss npn13G2 Nx=1
-xq2 c b e vss npn13G2 Nx=1
-xq3 c b e vss npn13G2 Nx=1
-xq4 c b e vss npn13G2 Nx=1
-.ends bias_npn4
-
 * 10 uA pmos unit, l=1u keeps the copies within 2 % at 0.3 V of drain headroom
 .subckt bias_punit d g vdd
 xm d g vdd vdd sg13_lv_pmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u
@@ -35,11 +22,8 @@ xm d g vss vss sg13_lv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 + vcc vdd vss
 
 * ptat core, 10 uA a branch, delta vbe of 8:1 density over 5.4 kohm
-xq1 d1 d1 vss vss bias_npn2
-xq2a pa d1 e2 vss bias_npn4
-xq2b pa d1 e2 vss bias_npn4
-xq2c pa d1 e2 vss bias_npn4
-xq2d pa d1 e2 vss bias_npn4
+xq1 d1 d1 vss vss npn13G2 Nx=1 m=2
+xq2 pa d1 e2 vss npn13G2 Nx=1 m=16
 xr1 e2 vss vss rppd w=1u l=20.55u
 xmp1 pa pa vdd bias_punit
 xmp2 d1 pa vdd bias_punit
@@ -58,7 +42,7 @@ xms1 pa st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2
 * The resistor load on xq5 and the diode on xm7 leave n5 as the loop's only slow node,
 * so the 9.6 pF there sets a dominant pole near 200 kHz. The cell starts by itself.
 xrk vdd k5 vss rppd w=0.5u l=19.19u
-xq5 k5 n5 vss vss bias_npn4
+xq5 k5 n5 vss vss npn13G2 Nx=1 m=4
 xr5 n5 vss vss rppd w=0.5u l=139.85u
 xm7 pc k5 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmpd pc pc vdd bias_punit

@@ -3,32 +3,11 @@
 .subckt cml2cmos inp inn out ib vcc vdd vss
 
 * bias mirror, 12.5 uA per unit
-xqd1 ib ib vss vss npn13G2 Nx=1
-xqd2 ib ib vss vss npn13G2 Nx=1
-xqd3 ib ib vss vss npn13G2 Nx=1
-xqd4 ib ib vss vss npn13G2 Nx=1
-xqd5 ib ib vss vss npn13G2 Nx=1
-xqd6 ib ib vss vss npn13G2 Nx=1
-xqd7 ib ib vss vss npn13G2 Nx=1
-xqd8 ib ib vss vss npn13G2 Nx=1
-xqt1 tail ib vss vss npn13G2 Nx=1
-xqt2 tail ib vss vss npn13G2 Nx=1
-xqt3 tail ib vss vss npn13G2 Nx=1
-xqt4 tail ib vss vss npn13G2 Nx=1
-xqt5 tail ib vss vss npn13G2 Nx=1
-xqt6 tail ib vss vss npn13G2 Nx=1
-xqt7 tail ib vss vss npn13G2 Nx=1
-xqt8 tail ib vss vss npn13G2 Nx=1
-xqfp1 fps ib vss vss npn13G2 Nx=1
-xqfp2 fps ib vss vss npn13G2 Nx=1
-xqfp3 fps ib vss vss npn13G2 Nx=1
-xqfp4 fps ib vss vss npn13G2 Nx=1
-xqfn1 fns ib vss vss npn13G2 Nx=1
-xqfn2 fns ib vss vss npn13G2 Nx=1
-xqfn3 fns ib vss vss npn13G2 Nx=1
-xqfn4 fns ib vss vss npn13G2 Nx=1
-xqb1 pb ib vss vss npn13G2 Nx=1
-xqb2 pb ib vss vss npn13G2 Nx=1
+xqd ib ib vss vss npn13G2 Nx=1 m=8
+xqt tail ib vss vss npn13G2 Nx=1 m=8
+xqsp fps ib vss vss npn13G2 Nx=1 m=4
+xqsn fns ib vss vss npn13G2 Nx=1 m=4
+xqb pb ib vss vss npn13G2 Nx=1 m=2
 
 * input pair, 100 uA, limiting
 * The tail resistor drops about 0.75 V, so the tail keeps Vce under 1.2 V at the top of the input range.

@@ -1,36 +1,9 @@
 * two-stage linear amplifier
 
-* tail group, 8 x Nx=10 at the diode's 6.25 uA per unit, 0.5 mA
-.subckt cml_amp_tail c b vss
-xq1 c b vss vss npn13G2 Nx=10
-xq2 c b vss vss npn13G2 Nx=10
-xq3 c b vss vss npn13G2 Nx=10
-xq4 c b vss vss npn13G2 Nx=10
-xq5 c b vss vss npn13G2 Nx=10
-xq6 c b vss vss npn13G2 Nx=10
-xq7 c b vss vss npn13G2 Nx=10
-xq8 c b vss vss npn13G2 Nx=10
-.ends cml_amp_tail
-
 .subckt cml_amp inp inn outp outn ib vcc vss
 
 * mirror diode, 16 x Nx=1 at 6.25 uA each
-xd1 ib ib vss vss npn13G2 Nx=1
-xd2 ib ib vss vss npn13G2 Nx=1
-xd3 ib ib vss vss npn13G2 Nx=1
-xd4 ib ib vss vss npn13G2 Nx=1
-xd5 ib ib vss vss npn13G2 Nx=1
-xd6 ib ib vss vss npn13G2 Nx=1
-xd7 ib ib vss vss npn13G2 Nx=1
-xd8 ib ib vss vss npn13G2 Nx=1
-xd9 ib ib vss vss npn13G2 Nx=1
-xd10 ib ib vss vss npn13G2 Nx=1
-xd11 ib ib vss vss npn13G2 Nx=1
-xd12 ib ib vss vss npn13G2 Nx=1
-xd13 ib ib vss vss npn13G2 Nx=1
-xd14 ib ib vss vss npn13G2 Nx=1
-xd15 ib ib vss vss npn13G2 Nx=1
-xd16 ib ib vss vss npn13G2 Nx=1
+xd ib ib vss vss npn13G2 Nx=1 m=16
 
 * stage 1, 2 mA, gain 1.1
 * The 84 ohm common load drops the stage's output cm by 0.17 V, so stage 2's base-collector
@@ -47,10 +20,8 @@ xce1 e1p e1n cap_cmim w=9u l=9u
 * The tail resistor is silicided poly, whose +3100 ppm/K drop keeps the tail mirror under
 * 1.2 V of vce at 105 C and inside its base-collector limit at -40 C over the input cm range.
 xrt1 t1 m1 vss rsil w=2u l=76u
-xt1a m1 ib vss cml_amp_tail
-xt1b m1 ib vss cml_amp_tail
-xt1c m1 ib vss cml_amp_tail
-xt1d m1 ib vss cml_amp_tail
+* tail, 32 x Nx=10 at the diode's 6.25 uA per unit
+xt1 m1 ib vss vss npn13G2 Nx=10 m=32
 
 * stage 2, 4 mA, gain 2.4 into the sampler load
 xq2a outn s1p e2p vss npn13G2 Nx=4
@@ -63,13 +34,7 @@ xre2b e2n t2 vss rppd w=16u l=0.962u
 * 340 fF across the emitters cancels the 200 fF load's pole
 xce2 e2p e2n cap_cmim w=15u l=15u
 xrt2 t2 m2 vss rppd w=8u l=4.134u
-xt2a m2 ib vss cml_amp_tail
-xt2b m2 ib vss cml_amp_tail
-xt2c m2 ib vss cml_amp_tail
-xt2d m2 ib vss cml_amp_tail
-xt2e m2 ib vss cml_amp_tail
-xt2f m2 ib vss cml_amp_tail
-xt2g m2 ib vss cml_amp_tail
-xt2h m2 ib vss cml_amp_tail
+* tail, 64 x Nx=10
+xt2 m2 ib vss vss npn13G2 Nx=10 m=64
 
 .ends cml_amp

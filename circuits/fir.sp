@@ -28,7 +28,7 @@ xbuf inp inn n0p n0n vcm cal calb ibuf vcc vdd vss fir_buffer
 xvcas vcas vcc vss fir_vcas
 
 * delay chain mirror, 16 x Nx=1 at 6.25 uA each
-xdd idly idly vss vss fir_q16 nx=1
+xdd idly idly vss vss fir_diode
 
 * delay trim lines, a set bit moves its slices to the slow input in all three trimmed cells
 xsf0 idly fast0 dlyb_0 dly_0 vdd vss fir_switch w=4.8u
@@ -47,7 +47,7 @@ xc3 n2p n2n n1p n1n n3p n3n fast0 fast1 fast2 fast3 slow0 slow1 slow2 slow3 vcas
 xc4 n3p n3n n2p n2n n4p n4n fast0 fast1 fast2 fast3 slow0 slow1 slow2 slow3 vcas vcc vss fir_cell
 
 * main tap mirror, 16 x Nx=1 at 10 uA each from ib0 = 160 uA
-xd0 ib0 ib0 vss vss fir_q16 nx=1
+xd0 ib0 ib0 vss vss fir_diode
 
 * main tap, 14 x Nx=10 is 1.4 mA, 143 ohm a side for 0.2 V of degeneration
 * Degeneration is lighter than in the chain so the main tap compresses as much as
@@ -58,12 +58,10 @@ xre0p e0p t0 vss rppd w=2u l=0.84u
 xre0n e0n t0 vss rppd w=2u l=0.84u
 * series resistor keeps the tail under 1.2 V at ff_hot
 xrt0 t0 c0 vss rppd w=2u l=0.84u
-xt0 c0 ib0 vss vss fir_q8 nx=10
-xt0b c0 ib0 vss vss fir_q4 nx=10
-xt0c c0 ib0 vss vss fir_q2 nx=10
+xt0 c0 ib0 vss vss npn13G2 Nx=10 m=14
 
 * delayed tap mirror, 16 x Nx=1 at 6.25 uA each
-xd1 ib1 ib1 vss vss fir_q16 nx=1
+xd1 ib1 ib1 vss vss fir_diode
 
 * delayed tap lines, signal slice while its bit is set, dump otherwise
 xsg0 ib1 sig0 b1_0 b1b_0 vdd vss fir_switch w=0.8u

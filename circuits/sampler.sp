@@ -1,48 +1,15 @@
 * sampler: preamp and HBT master-slave latch
 
-* tail unit, 12 x Nx=8 so the 6:1 ratio to the 16-unit diode averages mismatch
-.subckt sampler_tail c b vss
-xq1 c b vss vss npn13G2 Nx=8
-xq2 c b vss vss npn13G2 Nx=8
-xq3 c b vss vss npn13G2 Nx=8
-xq4 c b vss vss npn13G2 Nx=8
-xq5 c b vss vss npn13G2 Nx=8
-xq6 c b vss vss npn13G2 Nx=8
-xq7 c b vss vss npn13G2 Nx=8
-xq8 c b vss vss npn13G2 Nx=8
-xq9 c b vss vss npn13G2 Nx=8
-xq10 c b vss vss npn13G2 Nx=8
-xq11 c b vss vss npn13G2 Nx=8
-xq12 c b vss vss npn13G2 Nx=8
-.ends sampler_tail
-
-.subckt sampler inp inn clkp clkn qp qn itp itn ib vcc vss
+* input stage: bias diode, preamp and its tail
+* The lane's pulse runs load the amplifier with this stage alone.
+.subckt sampler_input inp inn itp itn ib vcc vss
 
 * mirror diode, 16 x Nx=1 at 6.25 uA each keeps ib's node near 0.80 V at ss_cold
-xd1 ib ib vss vss npn13G2 Nx=1
-xd2 ib ib vss vss npn13G2 Nx=1
-xd3 ib ib vss vss npn13G2 Nx=1
-xd4 ib ib vss vss npn13G2 Nx=1
-xd5 ib ib vss vss npn13G2 Nx=1
-xd6 ib ib vss vss npn13G2 Nx=1
-xd7 ib ib vss vss npn13G2 Nx=1
-xd8 ib ib vss vss npn13G2 Nx=1
-xd9 ib ib vss vss npn13G2 Nx=1
-xd10 ib ib vss vss npn13G2 Nx=1
-xd11 ib ib vss vss npn13G2 Nx=1
-xd12 ib ib vss vss npn13G2 Nx=1
-xd13 ib ib vss vss npn13G2 Nx=1
-xd14 ib ib vss vss npn13G2 Nx=1
-xd15 ib ib vss vss npn13G2 Nx=1
-xd16 ib ib vss vss npn13G2 Nx=1
+xd ib ib vss vss npn13G2 Nx=1 m=16
 
-* tails from 100 uA: preamp 0.6 mA, master 1.2 mA, slave 0.6 mA
-xtpre pt ib vss sampler_tail
-xtmas1 mt ib vss sampler_tail
-xtmas2 mt ib vss sampler_tail
-xtsla st ib vss sampler_tail
+* preamp tail, 12 x Nx=8 at 6:1 to the diode, 0.6 mA
+xtpre pt ib vss vss npn13G2 Nx=8 m=12
 
-* preamp
 * 960 ohm per side sets 1/gm near 1.05 kohm, so 1.25 uA of trim is 1.3 mV at the input
 * and the pair stays linear past +-250 mV
 xqp1 itn inp pe1 vss npn13G2 Nx=1
@@ -57,6 +24,17 @@ xrlp vcc itp vss rppd w=2u l=2.8u
 xrln vcc itn vss rppd w=2u l=2.8u
 cwp itp vss 5f
 cwn itn vss 5f
+
+.ends sampler_input
+
+.subckt sampler inp inn clkp clkn qp qn itp itn ib vcc vss
+
+* preamp and bias diode
+xin inp inn itp itn ib vcc vss sampler_input
+
+* latch tails, Nx=8 units at 6:1 to the diode: master 1.2 mA, slave 0.6 mA
+xtmas mt ib vss vss npn13G2 Nx=8 m=24
+xtsla st ib vss vss npn13G2 Nx=8 m=12
 
 * master, tracks while clkp is low
 xqm1 mn itp me1 vss npn13G2 Nx=1

@@ -34,27 +34,6 @@ xsrc d g vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xsw out sw d vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends sdac_cell
 
-* 16 parallel instances so the 1:1 mirror averages the kit's per-instance mismatch;
-* Nx=2 lowers the diode by 14 mV at -40 C, which the cascode's headroom needs
-.subckt sdac_hbt16 c b vss
-xq1 c b vss vss npn13G2 Nx=2
-xq2 c b vss vss npn13G2 Nx=2
-xq3 c b vss vss npn13G2 Nx=2
-xq4 c b vss vss npn13G2 Nx=2
-xq5 c b vss vss npn13G2 Nx=2
-xq6 c b vss vss npn13G2 Nx=2
-xq7 c b vss vss npn13G2 Nx=2
-xq8 c b vss vss npn13G2 Nx=2
-xq9 c b vss vss npn13G2 Nx=2
-xq10 c b vss vss npn13G2 Nx=2
-xq11 c b vss vss npn13G2 Nx=2
-xq12 c b vss vss npn13G2 Nx=2
-xq13 c b vss vss npn13G2 Nx=2
-xq14 c b vss vss npn13G2 Nx=2
-xq15 c b vss vss npn13G2 Nx=2
-xq16 c b vss vss npn13G2 Nx=2
-.ends sdac_hbt16
-
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss
 
 * decode
@@ -87,9 +66,12 @@ xc3 iref g3 dac vdd sdac_cell m=8
 xc4 iref g4 dac vdd sdac_cell m=16
 xc5 iref g5 dac vdd sdac_cell m=32
 
-* mirror, 1:1; 232 uA of threshold full scale is 7.3 uA per Nx=1 unit, 0.80 V at ss_cold
-xdiode dac dac vss sdac_hbt16
-xmirror mo dac vss sdac_hbt16
+* mirror, 1:1, 16 x Nx=2 a side; 232 uA of threshold full scale is 7.3 uA per Nx=1 unit, 0.80 V
+* at ss_cold, and Nx=2 lowers the diode by 14 mV at -40 C for the cascode's headroom.
+* Each side is one instance. Its mismatch scales the trim's LSB and the threshold's full
+* scale by one draw, which the calibration and LMS loops take up.
+xdiode dac dac vss vss npn13G2 Nx=2 m=16
+xmirror mo dac vss vss npn13G2 Nx=2 m=16
 xoff dac off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * cascode and sign pair

@@ -68,11 +68,13 @@ def units(current, unit_current):
     return int(round(count))
 
 
-def instances(current, unit_current, nx):
-    """Parallel instances of Nx = nx for a current"""
+def multiplier(current, unit_current, nx):
+    """m of the one npn13G2 instance of Nx = nx that carries a current"""
+    if not 1 <= nx <= LARGEST_NX:
+        raise ValueError(f"Nx={nx} is outside 1 to {LARGEST_NX}")
     total = units(current, unit_current)
     if total % nx:
-        raise ValueError(f"{total} units do not split into instances of Nx={nx}")
+        raise ValueError(f"{total} units do not split into Nx={nx} copies")
     return total // nx
 
 
@@ -122,8 +124,7 @@ RX_PAD_METAL = 155e-15
 RX_PAD_ROUTE = 0.6
 
 AMP_DIODE_CURRENT = 100e-6
-AMP_TAIL_GROUP_NX = 10
-AMP_TAIL_GROUP_COUNT = 8
+AMP_TAIL_NX = 10
 AMP_STAGE1_CURRENT = 2e-3
 AMP_STAGE2_CURRENT = 4e-3
 AMP_PAIR_DENSITY = 0.5e-3
@@ -183,6 +184,8 @@ C2C_NMOS_DIODE_WIDTH = 1.0
 
 BIAS_BRANCH = 10e-6
 BIAS_DENSITY_RATIO = 8
+BIAS_DIODE_UNITS = 2
+BIAS_CTAT_UNITS = 4
 BIAS_PTAT_RESISTANCE = 5.4e3
 BIAS_CTAT_RESISTANCE = 72e3
 BIAS_CTAT_LOAD = 10e3
@@ -219,17 +222,17 @@ def rx_pad(tables):
 
 def cml_amp(tables):
     sheet = Sheet(tables, "cml_amp")
-    group = AMP_TAIL_GROUP_NX * AMP_TAIL_GROUP_COUNT * UNIT_CURRENT
-    sheet.fixed("cml_amp_tail", "xq1", "largest Nx the substrate model allows", nx_=AMP_TAIL_GROUP_NX)
-    sheet.derived("cml_amp_tail", "xq1", "count", instances(group, UNIT_CURRENT, AMP_TAIL_GROUP_NX),
-                  f"{group * 1e3:g} mA group at {UNIT_CURRENT * 1e6:g} uA per unit")
-    sheet.derived("cml_amp", "xd1", "count", instances(AMP_DIODE_CURRENT, UNIT_CURRENT, 1), "diode units of Nx=1")
-    sheet.fixed("cml_amp", "xd1", "diode units of Nx=1", nx_=1)
+    sheet.fixed("cml_amp", "xd", "diode of Nx=1 units", nx_=1)
+    sheet.derived("cml_amp", "xd", "m", multiplier(AMP_DIODE_CURRENT, UNIT_CURRENT, 1),
+                  "16 x Nx=1 units as one instance, 6.25 uA each")
     for names, current in (("xq1a xq1b", AMP_STAGE1_CURRENT), ("xq2a xq2b", AMP_STAGE2_CURRENT)):
         sheet.derived("cml_amp", names, "Nx", hbt_nx_for_current(current / 2, AMP_PAIR_DENSITY),
                       f"{current / 2 * 1e3:g} mA a side at {AMP_PAIR_DENSITY * 1e3:g} mA per Nx")
-    sheet.derived("cml_amp", "xt1a", "count", instances(AMP_STAGE1_CURRENT, group, 1), "stage 1 tail groups")
-    sheet.derived("cml_amp", "xt2a", "count", instances(AMP_STAGE2_CURRENT, group, 1), "stage 2 tail groups")
+        sheet.fixed("cml_amp", names, "one device a side", m=1)
+    sheet.fixed("cml_amp", "xt1 xt2", "largest Nx the substrate model allows", nx_=AMP_TAIL_NX)
+    for name, current in (("xt1", AMP_STAGE1_CURRENT), ("xt2", AMP_STAGE2_CURRENT)):
+        sheet.derived("cml_amp", name, "m", multiplier(current, UNIT_CURRENT, AMP_TAIL_NX),
+                      f"{current * 1e3:g} mA of Nx=10 units at the diode's 6.25 uA per unit, one instance")
     sheet.resistor("cml_amp", "xrc1", "rppd", AMP_COMMON_LOAD, 8.0, "common load drops the stage 1 cm by 0.17 V")
     sheet.capacitor("cml_amp", "xce1", AMP_STAGE1_CAP, "cancels the stage 1 load pole")
     sheet.capacitor("cml_amp", "xce2", AMP_STAGE2_CAP, "cancels the 200 fF load's pole")
@@ -248,31 +251,43 @@ def fir(tables):
     sheet = Sheet(tables, "fir")
 
     # mirrors and tails
-    mirror = "fir_q16 of Nx=1 units"
-    for subckt, name in (("fir", "xdd"), ("fir", "xd1"), ("fir_buffer", "xd")):
-        sheet.derived(subckt, name, "nx", units(FIR_MIRROR_CURRENT, UNIT_CURRENT) // 16, mirror)
-    sheet.derived("fir", "xd0", "nx", units(FIR_MAIN_UNIT * 16, FIR_MAIN_UNIT) // 16, mirror)
-    if units(FIR_MAIN_TAIL, FIR_MAIN_UNIT) != (8 + 4 + 2) * LARGEST_NX:
-        raise ValueError("main tap tail is not the 8 + 4 + 2 instances of the largest Nx")
-    sheet.derived("fir", "xt0 xt0b xt0c", "nx", LARGEST_NX, "14 instances of the largest Nx for 1.4 mA")
+    diode_units = units(FIR_MIRROR_CURRENT, UNIT_CURRENT)
+    sheet.fixed("fir_diode", "xq", "diode of Nx=1 units", nx_=1)
+    sheet.derived("fir_diode", "xq", "m", diode_units, "16 x Nx=1 units as one instance, 6.25 uA each")
+    sheet.fixed("fir", "xt0", "largest Nx the substrate model allows", nx_=LARGEST_NX)
+    sheet.derived("fir", "xt0", "m", multiplier(FIR_MAIN_TAIL, FIR_MAIN_UNIT, LARGEST_NX),
+                  "1.4 mA of Nx=10 units at 10 uA per unit (160 uA into the diode), one instance")
     buffer_units = units(FIR_BUFFER_TAIL, UNIT_CURRENT)
-    if buffer_units != (16 + 4) * LARGEST_NX:
-        raise ValueError("buffer tail is not the 16 + 4 instances of the largest Nx")
-    sheet.derived("fir_buffer", "xtin xtin2 xtcal xtcal2", "nx", LARGEST_NX, "20 instances of the largest Nx for 1.25 mA")
+    sheet.fixed("fir_buffer", "xtin xtcal", "largest Nx the substrate model allows", nx_=LARGEST_NX)
+    sheet.derived("fir_buffer", "xtin xtcal", "m", multiplier(FIR_BUFFER_TAIL, UNIT_CURRENT, LARGEST_NX),
+                  "1.25 mA of Nx=10 units, one instance")
     cell_nx = units(FIR_CELL_UNIT, UNIT_CURRENT)
     tap_nx = units(FIR_TAP_UNIT, UNIT_CURRENT)
     for weight in (1, 2, 4, 8):
-        sheet.derived(f"fir_slice{weight}", "xc xt", "nx", cell_nx, "50 uA per slice unit")
-    sheet.derived("fir_cell1", "xt8 xt4 xt2 xt1", "nx", cell_nx, "50 uA per unit")
-    for weight in (1, 2, 4):
-        sheet.derived(f"fir_tap_slice{weight}", "xc xt", "nx", tap_nx, "25 uA per tap unit")
-    for weight in (8, 16, 32):
-        sheet.derived(f"fir_tap_slice{weight}", "xt", "nx", tap_nx, "25 uA per tap unit")
-        sheet.fixed(f"fir_tap_slice{weight}", "xc", "cascode in half as many instances of Nx=8", value_nx=8)
+        sheet.derived(f"fir_slice{weight}", "xc xt", "Nx", cell_nx, "50 uA per slice unit")
+        sheet.derived(f"fir_slice{weight}", "xc xt", "m", multiplier(weight * FIR_CELL_UNIT, UNIT_CURRENT, cell_nx),
+                      "slice weight in 50 uA units, one instance")
+    sheet.derived("fir_cell1", "xt", "Nx", cell_nx, "50 uA per unit")
+    sheet.derived("fir_cell1", "xt", "m", multiplier(FIR_CELL1_UNITS * FIR_CELL_UNIT, UNIT_CURRENT, cell_nx),
+                  "15 units of 50 uA as one instance")
+    for weight in (1, 2, 4, 8, 16, 32):
+        current = weight * FIR_TAP_UNIT
+        sheet.derived(f"fir_tap_slice{weight}", "xt", "Nx", tap_nx, "25 uA per tap unit")
+        sheet.derived(f"fir_tap_slice{weight}", "xt", "m", multiplier(current, UNIT_CURRENT, tap_nx),
+                      "slice weight in 25 uA units, one instance")
+        cascode_nx = tap_nx if weight < 8 else 8
+        sheet.derived(f"fir_tap_slice{weight}", "xc", "Nx", cascode_nx,
+                      "same as the tail" if weight < 8 else "cascode of Nx=8 units, half the tail's m")
+        sheet.derived(f"fir_tap_slice{weight}", "xc", "m", multiplier(current, UNIT_CURRENT, cascode_nx),
+                      "slice current in cascode units, one instance")
     sheet.fixed("fir_tap_slice32", "xp", "wider pair for the 0.8 mA slice", value_nx=2)
-    sheet.derived("fir_tap1", "xd0", "nx", tap_nx, "dump of the 25 uA slice")
-    sheet.derived("fir_tap1", "xd1 xd2 xd3 xd4 xd5", "nx", cell_nx, "dump units of 50 uA")
-    sheet.fixed("fir_tap1", "xdc", "shared dump cascode", value_nx=8)
+    sheet.derived("fir_tap1", "xd0", "Nx", tap_nx, "dump of the 25 uA slice")
+    sheet.fixed("fir_tap1", "xd0", "one device", m=1)
+    for bit in range(1, 6):
+        sheet.derived("fir_tap1", f"xd{bit}", "Nx", cell_nx, "dump units of 50 uA")
+        sheet.derived("fir_tap1", f"xd{bit}", "m", multiplier((1 << bit) * FIR_TAP_UNIT, UNIT_CURRENT, cell_nx),
+                      "dump of the slice's current in 50 uA units, one instance")
+    sheet.fixed("fir_tap1", "xdc", "shared dump cascode, 32 x Nx=8 units as one instance", nx_=8, m=32)
 
     # mirror line switches
     for bit, tails in enumerate((1, 2, 4, 8)):
@@ -302,7 +317,7 @@ def fir(tables):
                   (0.05, 0.0))
     expression = "{(re-70)/257*1u}"
     sheet.fixed("fir_pair", "xrea xreb", "length follows re by the sheet and head rule", w=1.0, value_l=expression)
-    sheet.fixed("fir_pair", "xqa xqb", "Nx passed in", nx_="{nx}")
+    sheet.fixed("fir_pair", "xqa xqb", "Nx passed in", nx_="{nx}", m=1)
 
     # resistors
     sheet.resistor("fir", "xre0p xre0n", "rppd", FIR_MAIN_DEGENERATION, 2.0, "0.2 V of main tap degeneration")
@@ -321,17 +336,16 @@ def fir(tables):
     # hand-sized parts
     sheet.fixed("fir_cell1", "xrt", "tail headroom at ff_hot, set by simulation", w=2.0, l=2.32)
     sheet.fixed("fir_cell1", "xcd", "trim range, set by simulation", w=4.2, l=4.2)
-    sheet.fixed("fir_buffer", "xqinp xqinn xqnp xqnn xqcalp xqcaln", "four units a side for mismatch", value_nx=1)
+    sheet.fixed("fir_buffer", "xqinp1 xqinn1 xqcalp1 xqcaln1",
+                "four separate Nx=1 instances a side, since the kit draws mismatch per instance and this "
+                "pair's offset is left after calibration", nx_=1, m=1, count=4)
+    sheet.fixed("fir_buffer", "xqnp xqnn", "crossed dummies, 4 x Nx=1 units as one instance", nx_=1, m=4)
     sheet.fixed("fir_buffer", "xmtie", "tie switch", w=2.0, l=0.13, ng=1, m=1)
-    sheet.fixed("fir", "xq0p xq0n", "main tap pair", nx_=2)
-    sheet.fixed("fir_tap1", "xqdp xqdn", "dump pair", value_nx=1)
+    sheet.fixed("fir", "xq0p xq0n", "main tap pair", nx_=2, m=1)
+    sheet.fixed("fir_tap1", "xqdp xqdn", "dump pair, 2 x Nx=1 units as one instance", nx_=1, m=2)
     sheet.fixed("fir_vcas", "xrtop", "cascode bias top, one diode plus 0.52 V", w=1.0, l=52.26)
     sheet.fixed("fir_vcas", "xrs", "cascode bias offset, one diode plus 0.52 V", w=1.0, l=21.13)
-    sheet.fixed("fir_vcas", "xd", "cascode bias diode", value_nx=1)
     sheet.fixed("fir_vcas", "xc", "cascode base decoupling", w=20.0, l=20.0)
-    sheet.fixed("fir_q1", "xq", "Nx passed in", nx_="{nx}")
-    for group in ("fir_q2", "fir_q4", "fir_q8", "fir_q16", "fir_q32"):
-        sheet.fixed(group, "x1", "two halves, Nx passed in", value_nx="{nx}", count=2)
     for weight in (1, 2, 4, 8):
         sheet.fixed(f"fir_slice{weight}", "xp", "degeneration passed in", re="{re}")
     for weight in (1, 2, 4, 8, 16, 32):
@@ -345,20 +359,28 @@ def fir(tables):
 
 def sampler(tables):
     sheet = Sheet(tables, "sampler")
-    sheet.derived("sampler_tail", "xq1", "count", instances(SAMPLER_TAIL_CURRENT, UNIT_CURRENT, SAMPLER_TAIL_NX),
-                  "0.6 mA at 6.25 uA per unit")
-    sheet.fixed("sampler_tail", "xq1", "Nx=8 units, 6:1 to the diode", nx_=SAMPLER_TAIL_NX)
-    sheet.derived("sampler", "xd1", "count", instances(SAMPLER_DIODE_CURRENT, UNIT_CURRENT, 1), "diode units")
-    sheet.fixed("sampler", "xd1", "diode units of Nx=1", nx_=1)
-    sheet.derived("sampler", "xtmas1", "count", instances(SAMPLER_MASTER_CURRENT, SAMPLER_TAIL_CURRENT, 1),
-                  "master tail groups")
-    sheet.resistor("sampler", "xre1 xre2", "rppd", SAMPLER_PREAMP_DEGENERATION, 2.0, "960 ohm per side")
-    sheet.resistor("sampler", "xrt", "rppd", SAMPLER_TAIL_DROP / SAMPLER_TAIL_CURRENT, 2.0, "drops 0.24 V")
-    sheet.resistor("sampler", "xrlp xrln", "rppd", SAMPLER_PREAMP_LOAD, 2.0, "preamp pole near 15 GHz")
+
+    # input stage
+    sheet.fixed("sampler_input", "xd", "diode of Nx=1 units", nx_=1)
+    sheet.derived("sampler_input", "xd", "m", multiplier(SAMPLER_DIODE_CURRENT, UNIT_CURRENT, 1),
+                  "16 x Nx=1 units as one instance, 6.25 uA each")
+    sheet.fixed("sampler_input", "xtpre", "Nx=8 units, 6:1 to the diode", nx_=SAMPLER_TAIL_NX)
+    sheet.derived("sampler_input", "xtpre", "m", multiplier(SAMPLER_TAIL_CURRENT, UNIT_CURRENT, SAMPLER_TAIL_NX),
+                  "0.6 mA at 6.25 uA per unit, one instance")
+    sheet.resistor("sampler_input", "xre1 xre2", "rppd", SAMPLER_PREAMP_DEGENERATION, 2.0, "960 ohm per side")
+    sheet.resistor("sampler_input", "xrt", "rppd", SAMPLER_TAIL_DROP / SAMPLER_TAIL_CURRENT, 2.0, "drops 0.24 V")
+    sheet.resistor("sampler_input", "xrlp xrln", "rppd", SAMPLER_PREAMP_LOAD, 2.0, "preamp pole near 15 GHz")
+    sheet.fixed("sampler_input", "xqp1 xqp2", "unit devices for speed", nx_=1, m=1)
+
+    # latch
+    sheet.fixed("sampler", "xtmas xtsla", "Nx=8 units, 6:1 to the diode", nx_=SAMPLER_TAIL_NX)
+    for names, current in (("xtsla", SAMPLER_TAIL_CURRENT), ("xtmas", SAMPLER_MASTER_CURRENT)):
+        sheet.derived("sampler", names, "m", multiplier(current, UNIT_CURRENT, SAMPLER_TAIL_NX),
+                      f"{current * 1e3:g} mA at 6.25 uA per unit, one instance")
     sheet.resistor("sampler", "xrmp xrmn", "rppd", SAMPLER_MASTER_LOAD, 4.0, "0.28 V per side")
     sheet.fixed("sampler", "xrsp xrsn", "slave load, set by simulation", w=2.0, l=3.2)
-    sheet.fixed("sampler", "xqp1 xqp2 xqm1 xqm2 xqm3 xqm4 xqm5 xqm6 xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqk1 xqk2",
-                "unit devices for speed", nx_=1)
+    sheet.fixed("sampler", "xqm1 xqm2 xqm3 xqm4 xqm5 xqm6 xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqk1 xqk2",
+                "unit devices for speed", nx_=1, m=1)
     return sheet.rows
 
 
@@ -368,8 +390,8 @@ def sdac(tables):
     sheet.fixed("sdac", "xref", "same as the cell source", w=4.0, l=1.0, ng=1)
     for bit in range(SDAC_BITS):
         sheet.derived("sdac", f"xc{bit}", "m", 1 << bit, "binary weight")
-    sheet.fixed("sdac_hbt16", "xq1", "16 instances to average mismatch", count=16)
-    sheet.fixed("sdac_hbt16", "xq1", "lowers the diode by 14 mV at -40 C", nx_=2)
+    sheet.fixed("sdac", "xdiode xmirror", "lowers the diode by 14 mV at -40 C", nx_=2)
+    sheet.fixed("sdac", "xdiode xmirror", "1:1 mirror, 16 x Nx=2 units a side as one instance", m=16)
     total = SDAC_VCC / SDAC_CASCODE_BIAS
     reason = "cascode bias divider, 20 uA"
     sheet.resistor("sdac", "xrv1", "rppd", total * (1 - SDAC_VCL_FRACTION), 0.5, reason)
@@ -378,8 +400,8 @@ def sdac(tables):
     sheet.resistor("sdac", "xrtl", "rppd", SDAC_SHIFT_TAIL, 1.0, "16 kohm level shift tail")
     sheet.fixed("sdac", "xr0", "keeps the high level 0.12 V below VCC, set by simulation", w=1.0, l=25.1)
     sheet.fixed("sdac", "xrcp xrcn", "0.3 V of steering, set by simulation", w=1.0, l=62.0)
-    sheet.fixed("sdac", "xqcas", "cascode", nx_=8)
-    sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1)
+    sheet.fixed("sdac", "xqcas", "cascode", nx_=8, m=1)
+    sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1, m=1)
     sheet.fixed("sdac", "xoff", "mirror hold-off switch", w=1.0, l=0.13, ng=1, m=1)
     sheet.fixed("sdac_cell", "xsrc", "current source unit", w=4.0, l=1.0, ng=1, m=1)
     sheet.fixed("sdac_cell", "xsw", "unit switch", w=1.0, l=0.13, ng=1, m=1)
@@ -396,9 +418,10 @@ def sdac(tables):
 
 def cml2cmos(tables):
     sheet = Sheet(tables, "cml2cmos")
-    for name, current in (("xqd1", C2C_DIODE_CURRENT), ("xqt1", C2C_TAIL_CURRENT), ("xqfp1", C2C_FOLLOWER_CURRENT),
-                          ("xqfn1", C2C_FOLLOWER_CURRENT), ("xqb1", C2C_CMOS_BIAS)):
-        sheet.derived("cml2cmos", name, "count", instances(current, C2C_UNIT_CURRENT, 1), "12.5 uA per unit")
+    for name, current in (("xqd", C2C_DIODE_CURRENT), ("xqt", C2C_TAIL_CURRENT), ("xqsp", C2C_FOLLOWER_CURRENT),
+                          ("xqsn", C2C_FOLLOWER_CURRENT), ("xqb", C2C_CMOS_BIAS)):
+        sheet.derived("cml2cmos", name, "m", multiplier(current, C2C_UNIT_CURRENT, 1),
+                      "12.5 uA per Nx=1 unit, one instance")
         sheet.fixed("cml2cmos", name, "mirror unit", nx_=1)
     sheet.resistor("cml2cmos", "xrt", "rppd", C2C_TAIL_DROP / C2C_TAIL_CURRENT, 0.5, "about 0.75 V of drop",
                    LOOSE_RESISTOR_TOLERANCE)
@@ -413,7 +436,7 @@ def cml2cmos(tables):
     sheet.fixed("cml2cmos", "xrup xrun", "limiting swing, set by simulation", l=4.8)
     sheet.fixed("cml2cmos", "xrap xran", "preamplifier load, set by simulation", l=5.6)
     sheet.fixed("cml2cmos", "xcfp xcfn", "divider speed-up, set by simulation", w=4.1, l=4.1)
-    sheet.fixed("cml2cmos", "xq1 xq2 xqfp xqfn", "unit devices", nx_=1)
+    sheet.fixed("cml2cmos", "xq1 xq2 xqfp xqfn", "unit devices", nx_=1, m=1)
     sheet.fixed("cml2cmos", "xpb xpm", "1:1 pmos mirror", w=4.0, l=0.26, ng=1, m=1)
     sheet.fixed("cml2cmos", "xnb", "nmos mirror diode", w=C2C_NMOS_DIODE_WIDTH, l=0.26, ng=1, m=1)
     for name, current in (("xnta", C2C_CMOS_TAILS[0]), ("xntb", C2C_CMOS_TAILS[1])):
@@ -430,9 +453,11 @@ def cml2cmos(tables):
 
 def bias(tables):
     sheet = Sheet(tables, "bias")
-    sheet.fixed("bias_npn2", "xq1", "two units", count=2, nx_=1)
-    sheet.fixed("bias_npn4", "xq1", "four units", count=4, nx_=1)
-    sheet.derived("bias", "xq2a", "count", BIAS_DENSITY_RATIO * 2 // 4, "8:1 density against two units")
+    sheet.fixed("bias", "xq1 xq2 xq5", "ptat and ctat units", nx_=1)
+    sheet.fixed("bias", "xq1", "ptat diode, 2 x Nx=1 units as one instance", m=BIAS_DIODE_UNITS)
+    sheet.derived("bias", "xq2", "m", BIAS_DENSITY_RATIO * BIAS_DIODE_UNITS,
+                  "8:1 density against xq1's two units, one instance")
+    sheet.fixed("bias", "xq5", "ctat device, 4 x Nx=1 units as one instance", m=BIAS_CTAT_UNITS)
     sheet.resistor("bias", "xr1", "rppd", BIAS_PTAT_RESISTANCE, 1.0, "delta vbe of 8:1 density at 10 uA")
     sheet.resistor("bias", "xr5", "rppd", BIAS_CTAT_RESISTANCE, 0.5, "72 kohm ctat resistor")
     sheet.resistor("bias", "xrk", "rppd", BIAS_CTAT_LOAD, 0.5, "ctat load")

@@ -178,9 +178,9 @@ def test_ac_bench_without_the_chain_nodes_fails(tmp_path):
 def trim_cells():
     """Each plain cell delays by 25 ps with gain 0.9 x (its mirror voltage / 0.1 V), the mirror is 1 kohm"""
     return """
-.subckt fir_q16 c b e vss params: nx=1
+.subckt fir_diode c b e vss
 r1 c e 1k
-.ends fir_q16
+.ends fir_diode
 .subckt fir_cell1 inp inn outp outn bias vcc vss
 bin d vss v = 0.9*v(bias)/0.1*(v(inp) - v(inn))
 t1 d vss q vss z0=50 td=25p
@@ -202,9 +202,9 @@ def weight_cells():
     """Tap of weight code / 63 x 1.5 with compression 0.3 tanh(vin / 0.3), driving its own outputs"""
     bits = " + ".join(f"{2 ** k}*u(v(sig{k}) - 0.5)" for k in range(6))
     return f"""
-.subckt fir_q16 c b e vss params: nx=1
+.subckt fir_diode c b e vss
 r1 c e 1k
-.ends fir_q16
+.ends fir_diode
 .subckt fir_vcas vcas vcc vss
 r1 vcas vss 1k
 .ends fir_vcas

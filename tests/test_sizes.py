@@ -14,7 +14,7 @@ CIRCUITS = sorted((ROOT / "circuits").glob("*.sp")) + sorted((ROOT / "circuits" 
 TABLES = ROOT / "build" / "sizing"
 
 PRIMITIVE = {
-    "rppd": ("w", "l"), "rsil": ("w", "l"), "cap_cmim": ("w", "l"), "npn13G2": ("Nx",),
+    "rppd": ("w", "l"), "rsil": ("w", "l"), "cap_cmim": ("w", "l"), "npn13G2": ("Nx", "m"),
     "sg13_lv_nmos": ("w", "l", "ng", "m"), "sg13_lv_pmos": ("w", "l", "ng", "m"),
     "sg13_hv_nmos": ("w", "l", "ng", "m"), "sg13_hv_pmos": ("w", "l", "ng", "m"),
     "diodevdd_2kv": (), "diodevss_2kv": (),
@@ -294,13 +294,19 @@ def test_known_resistor_lengths(tmp_path):
 def test_known_device_rules():
     assert size.cmim_side(150e-15) == pytest.approx(10.0, rel=1e-9)
     assert size.cmim_side(3.75e-12) == pytest.approx(50.0, rel=1e-9)
-    assert size.instances(0.5e-3, 6.25e-6, 10) == 8
-    assert size.instances(0.6e-3, 6.25e-6, 8) == 12
+    assert size.multiplier(0.5e-3, 6.25e-6, 10) == 8
+    assert size.multiplier(0.6e-3, 6.25e-6, 8) == 12
+    assert size.multiplier(2e-3, 6.25e-6, 10) == 32
+    assert size.multiplier(100e-6, 6.25e-6, 1) == 16
     assert size.units(100e-6, 6.25e-6) == 16
     with pytest.raises(ValueError):
         size.units(100e-6, 7e-6)
     with pytest.raises(ValueError):
-        size.instances(0.5e-3, 6.25e-6, 3)
+        size.multiplier(0.5e-3, 6.25e-6, 3)
+    with pytest.raises(ValueError):
+        size.multiplier(1e-3, 6.25e-6, 16)
+    with pytest.raises(ValueError):
+        size.multiplier(1e-3, 6.25e-6, 0)
 
 
 def test_missing_tables_fail(tmp_path):
@@ -318,8 +324,16 @@ PLANTED = {
     "cap side doubled": ("rx_term.sp", "cap_cmim w=50u l=50u", "cap_cmim w=100u l=50u"),
     "unlisted device": ("rx_term.sp", "xcvcm vcm", "xextra inp inn vss rppd w=1u l=2u\nxcvcm vcm"),
     "pair Nx doubled": ("cml_amp.sp", "xq1a s1n inp e1p vss npn13G2 Nx=2", "xq1a s1n inp e1p vss npn13G2 Nx=4"),
-    "tail group missing": ("cml_amp.sp", "xt2h m2 ib vss cml_amp_tail\n", ""),
-    "diode unit missing": ("cml_amp.sp", "xd16 ib ib vss vss npn13G2 Nx=1\n", ""),
+    "tail short by eight units": ("cml_amp.sp", "xt2 m2 ib vss vss npn13G2 Nx=10 m=64",
+                                  "xt2 m2 ib vss vss npn13G2 Nx=10 m=56"),
+    "tail split in two": ("cml_amp.sp", "xt2 m2 ib vss vss npn13G2 Nx=10 m=64",
+                          "xt2 m2 ib vss vss npn13G2 Nx=10 m=32\nxt2b m2 ib vss vss npn13G2 Nx=10 m=32"),
+    "diode unit missing": ("cml_amp.sp", "xd ib ib vss vss npn13G2 Nx=1 m=16", "xd ib ib vss vss npn13G2 Nx=1 m=15"),
+    "diode m dropped": ("cml_amp.sp", "xd ib ib vss vss npn13G2 Nx=1 m=16", "xd ib ib vss vss npn13G2 Nx=1"),
+    "m on a unit device": ("sampler.sp", "xqp1 itn inp pe1 vss npn13G2 Nx=1", "xqp1 itn inp pe1 vss npn13G2 Nx=1 m=2"),
+    "buffer pair merged": ("buffer.sp", "".join(f"xqinp{copy} outn inp ein vss npn13G2 Nx=1\n" for copy in range(1, 5)),
+                           "xqinp1 outn inp ein vss npn13G2 Nx=1 m=4\n"),
+    "buffer pair short": ("buffer.sp", "xqcaln4 outp vcm ecp vss npn13G2 Nx=1\n", ""),
     "switch width halved": ("fir.sp", "fir_switch w=38.4u", "fir_switch w=19.2u"),
     "mos length swapped": ("cml2cmos.sp", "sg13_lv_nmos w=6u l=0.26u", "sg13_lv_nmos w=0.26u l=6u"),
 }
@@ -339,6 +353,26 @@ def test_planted_fault_is_caught(fault, tmp_path, rows):
     print("\n".join(problems))
 
 
+def test_hbt_parse(tmp_path):
+    circuit = tmp_path / "hbt.sp"
+    circuit.write_text("* hbt parse\n.subckt hbt a b c\n"
+                       "xa a b c c npn13G2 Nx=8 m=12\n"
+                       "xb a b c c npn13G2 Nx=8 m=6\n"
+                       "xd a b c c npn13G2 Nx=2\n"
+                       "xu1 a a c c npn13G2 Nx=1\n"
+                       "xu2 a a c c npn13G2 Nx=1\n"
+                       "xu3 a a c c npn13G2 Nx=1\n"
+                       ".ends hbt\n")
+    print("npn13G2 lines with and without m, and three parallel copies")
+    devices = parse_circuit(circuit)
+    assert devices == {
+        "hbt/xa": {"Nx": 8.0, "m": 12.0},
+        "hbt/xb": {"Nx": 8.0, "m": 6.0},
+        "hbt/xd": {"Nx": 2.0, "m": 1.0},
+        "hbt/xu1": {"Nx": 1.0, "m": 1.0, "count": 3},
+    }
+
+
 def test_missing_circuit_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         parse_circuit(tmp_path / "rx_term.sp")
@@ -349,6 +383,10 @@ def test_missing_circuit_fails(tmp_path):
     "xrp inp vcm vss rppd w=10u",
     "xrp inp vcm vss rppd w= l=1.655u",
     "xrp inp vcm vss npn13G2 Nx=nan",
+    "xrp inp vcm vss npn13G2 Nx=1 m=x",
+    "xrp inp vcm vss npn13G2 Nx=1 m=inf",
+    "xrp inp vcm vss npn13G2 m=4",
+    "xrp inp vcm vss npn13G2 Nx=1 area=2",
     "rxp inp vcm 50",
 ])
 def test_garbled_circuit_fails(garbage, tmp_path):

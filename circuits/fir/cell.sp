@@ -11,26 +11,26 @@ xreb eb tail vss rppd w=1u l={(re-70)/257*1u}
 * trim slices, a pair behind a switched and cascoded tail of 1, 2, 4 or 8 units of Nx=8
 .subckt fir_slice1 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q1 nx=8
-xt c line vss vss fir_q1 nx=8
+xc t vcas c vss npn13G2 Nx=8
+xt c line vss vss npn13G2 Nx=8
 .ends fir_slice1
 
 .subckt fir_slice2 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q2 nx=8
-xt c line vss vss fir_q2 nx=8
+xc t vcas c vss npn13G2 Nx=8 m=2
+xt c line vss vss npn13G2 Nx=8 m=2
 .ends fir_slice2
 
 .subckt fir_slice4 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q4 nx=8
-xt c line vss vss fir_q4 nx=8
+xc t vcas c vss npn13G2 Nx=8 m=4
+xt c line vss vss npn13G2 Nx=8 m=4
 .ends fir_slice4
 
 .subckt fir_slice8 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q8 nx=8
-xt c line vss vss fir_q8 nx=8
+xc t vcas c vss npn13G2 Nx=8 m=8
+xt c line vss vss npn13G2 Nx=8 m=8
 .ends fir_slice8
 
 * load, 533 ohm a side, 293 ohm common for a 0.42 V drop
@@ -45,10 +45,7 @@ xrc vcc top vss rppd w=2u l=2.008u
 xp inp inn outp outn t vss fir_pair re=480
 * series resistor keeps the tail under 1.2 V at ff_hot
 xrt t c vss rppd w=2u l=2.32u
-xt8 c bias vss vss fir_q8 nx=8
-xt4 c bias vss vss fir_q4 nx=8
-xt2 c bias vss vss fir_q2 nx=8
-xt1 c bias vss vss fir_q1 nx=8
+xt c bias vss vss npn13G2 Nx=8 m=15
 xl outp outn vcc vss fir_load
 * extra capacitance on cell 1, which only the slower codes pass through, widens the trim range
 xcd outp outn cap_cmim w=4.2u l=4.2u

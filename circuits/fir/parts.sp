@@ -1,36 +1,11 @@
 * FIR common parts
 
-* parallel HBT groups, one mismatch draw per instance
-* Keep nx at 10 or below. The kit's substrate capacitance is 23 fF - 1.5 fF x Nx, which turns
-* negative above Nx = 15 and makes the transient ring until it fails.
-.subckt fir_q1 c b e vss params: nx=1
-xq c b e vss npn13G2 Nx={nx}
-.ends fir_q1
-
-.subckt fir_q2 c b e vss params: nx=1
-x1 c b e vss fir_q1 nx={nx}
-x2 c b e vss fir_q1 nx={nx}
-.ends fir_q2
-
-.subckt fir_q4 c b e vss params: nx=1
-x1 c b e vss fir_q2 nx={nx}
-x2 c b e vss fir_q2 nx={nx}
-.ends fir_q4
-
-.subckt fir_q8 c b e vss params: nx=1
-x1 c b e vss fir_q4 nx={nx}
-x2 c b e vss fir_q4 nx={nx}
-.ends fir_q8
-
-.subckt fir_q16 c b e vss params: nx=1
-x1 c b e vss fir_q8 nx={nx}
-x2 c b e vss fir_q8 nx={nx}
-.ends fir_q16
-
-.subckt fir_q32 c b e vss params: nx=1
-x1 c b e vss fir_q16 nx={nx}
-x2 c b e vss fir_q16 nx={nx}
-.ends fir_q32
+* mirror diode, 16 x Nx=1 as one instance
+* Parallel HBTs are one instance with m throughout. Nx stays at 10 or below, because the kit's
+* substrate capacitance is 23 fF - 1.5 fF x Nx and turns negative above Nx = 15.
+.subckt fir_diode c b e vss
+xq c b e vss npn13G2 Nx=1 m=16
+.ends fir_diode
 
 * CMOS inverter for the code bits
 .subckt fir_inv a y vdd vss
@@ -53,7 +28,7 @@ xmoff line selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=
 .subckt fir_vcas vcas vcc vss
 xrtop vcc vcas vss rppd w=1u l=52.26u
 xrs vcas vd vss rppd w=1u l=21.13u
-xd vd vd vss vss fir_q16 nx=1
+xd vd vd vss vss fir_diode
 xc vcas vss cap_cmim w=20u l=20u
 .ends fir_vcas
 

@@ -1,35 +1,35 @@
 * FIR delayed tap
 
-* signal slice, unit tails of Nx=4 (25 uA) so the binary weights average their mismatch
+* signal slice, tail of Nx=4 units (25 uA each), one instance with m at the slice weight
 .subckt fir_tap_slice1 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q1 nx=4
-xt c line vss vss fir_q1 nx=4
+xc t vcas c vss npn13G2 Nx=4
+xt c line vss vss npn13G2 Nx=4
 .ends fir_tap_slice1
 .subckt fir_tap_slice2 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q2 nx=4
-xt c line vss vss fir_q2 nx=4
+xc t vcas c vss npn13G2 Nx=4 m=2
+xt c line vss vss npn13G2 Nx=4 m=2
 .ends fir_tap_slice2
 .subckt fir_tap_slice4 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q4 nx=4
-xt c line vss vss fir_q4 nx=4
+xc t vcas c vss npn13G2 Nx=4 m=4
+xt c line vss vss npn13G2 Nx=4 m=4
 .ends fir_tap_slice4
 .subckt fir_tap_slice8 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q4 nx=8
-xt c line vss vss fir_q8 nx=4
+xc t vcas c vss npn13G2 Nx=8 m=4
+xt c line vss vss npn13G2 Nx=4 m=8
 .ends fir_tap_slice8
 .subckt fir_tap_slice16 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re}
-xc t vcas c vss fir_q8 nx=8
-xt c line vss vss fir_q16 nx=4
+xc t vcas c vss npn13G2 Nx=8 m=8
+xt c line vss vss npn13G2 Nx=4 m=16
 .ends fir_tap_slice16
 .subckt fir_tap_slice32 inp inn outp outn line vcas vss params: re=1k
 xp inp inn outp outn t vss fir_pair re={re} nx=2
-xc t vcas c vss fir_q16 nx=8
-xt c line vss vss fir_q32 nx=4
+xc t vcas c vss npn13G2 Nx=8 m=16
+xt c line vss vss npn13G2 Nx=4 m=32
 .ends fir_tap_slice32
 
 * delayed tap, 63 units of 25 uA with 0.2 V of degeneration at every code, full scale gm1 = 1.04 gm0
@@ -44,19 +44,19 @@ xs4 inp inn outn outp sig4 vcas vss fir_tap_slice16 re=496
 xs5 inp inn outn outp sig5 vcas vss fir_tap_slice32 re=248
 
 * dump tails share one cascode, whose emitter holds an idle tail below 1 V
-xd0 dc dump0 vss vss fir_q1 nx=4
-xd1 dc dump1 vss vss fir_q1 nx=8
-xd2 dc dump2 vss vss fir_q2 nx=8
-xd3 dc dump3 vss vss fir_q4 nx=8
-xd4 dc dump4 vss vss fir_q8 nx=8
-xd5 dc dump5 vss vss fir_q16 nx=8
-xdc td vcas dc vss fir_q32 nx=8
+xd0 dc dump0 vss vss npn13G2 Nx=4
+xd1 dc dump1 vss vss npn13G2 Nx=8
+xd2 dc dump2 vss vss npn13G2 Nx=8 m=2
+xd3 dc dump3 vss vss npn13G2 Nx=8 m=4
+xd4 dc dump4 vss vss npn13G2 Nx=8 m=8
+xd5 dc dump5 vss vss npn13G2 Nx=8 m=16
+xdc td vcas dc vss npn13G2 Nx=8 m=32
 
 * dump pair, bases at the input's CM, 254 ohm a side against its own mismatch
 xrmp inp vmid vss rppd w=1u l=38.64u
 xrmn inn vmid vss rppd w=1u l=38.64u
-xqdp outp vmid edp vss fir_q2 nx=1
-xqdn outn vmid edn vss fir_q2 nx=1
+xqdp outp vmid edp vss npn13G2 Nx=1 m=2
+xqdn outn vmid edn vss npn13G2 Nx=1 m=2
 xredp edp td vss rppd w=2u l=1.704u
 xredn edn td vss rppd w=2u l=1.704u
 .ends fir_tap1
