@@ -11,9 +11,15 @@ einn sn vcm sp vcm -1
 rsp sp inp 50
 rsn sn inn 50
 
-* next stage
-cop outp 0 40f
-con outn 0 40f
+* next stage, the amplifier's input behind 10 fF of wire, its outputs on 45 fF
+* The amplifier has its own supply, so the supply figures are the FIR's alone.
+vcca vcca 0 {vcc}
+cwp outp 0 10f
+cwn outn 0 10f
+xamp outp outn ampp ampn iamp vcca vss cml_amp
+iiamp vdd iamp 100u
+cap ampp 0 45f
+can ampn 0 45f
 
 * bias stand-in, PTAT over an rppd resistor like the bias block, 100 uA at 27 C and typical rppd
 bptat ptat 0 v=0.26*(temper+273.15)/300.15
@@ -41,12 +47,15 @@ xf inp inn outp outn cal b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 dly_0 dly_1 dly_2 dly_3 v
 
 .csparam vddc={vdd}
 .control
-* supply currents at b1 = 0, the VDD figure leaves out the bias stand-in's 460 uA
+* read the supply currents and output common mode at b1 = 0
+* The VDD figure leaves out the bias stand-in's 460 uA and the amplifier's 100 uA.
 op
 let icc = -i(vcc)*1e3
-let idd = (-i(vdd) - 4.6*i(vsense))*1e6
+let idd = (-i(vdd) - 4.6*i(vsense) - 100u)*1e6
+let ocm = (v(outp)+v(outn))/2
 echo "fir_icc_ma = $&icc"
 echo "fir_idd_ua = $&idd"
+echo "fir_ocm_v = $&ocm"
 destroy all
 
 * peaking at 5 GHz over DC (1 MHz) for a subset of b1 codes
@@ -140,7 +149,9 @@ foreach code 0 63
   let down = v(outp)-v(outn)
   let small = (dc1.up[0]-down[0])/(2*dc1.vin[0])
   let ratio = (dc1.up-down)/(2*dc1.vin*small)
-  let dev = abs(20*log10(ratio))
+
+  * count a gain that has changed sign as far off, since near a null the output can cross zero
+  let dev = abs(20*log10(abs(ratio) + 1e-12)) + 100*(ratio le 0)
   let last = length(dev) - 1
   let i1 = 0
   while i1 <= last
@@ -151,7 +162,11 @@ foreach code 0 63
   end
   if i1 > last
     let range = dc1.vin[$&last]*1e3
-  else
+  end
+  if i1 = 0
+    let range = dc1.vin[0]*1e3
+  end
+  if i1 > 0 & i1 <= last
     let i0 = i1 - 1
     let range = (dc1.vin[$&i0] + (1-dev[$&i0])*(dc1.vin[$&i1]-dc1.vin[$&i0])/(dev[$&i1]-dev[$&i0]))*1e3
   end

@@ -1,4 +1,4 @@
-FIR delay chain, step delay per trim code
+FIR tap-to-tap delay per trim code
 vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -11,9 +11,13 @@ vstepn sn vcm pulse(25m -25m 20p 25p 25p 2n 4n)
 rsp sp inp 50
 rsn sn inn 50
 
-* next stage
-cop outp 0 40f
-con outn 0 40f
+* next stage, the amplifier's input behind 10 fF of wire, its outputs on 45 fF
+cwp outp 0 10f
+cwn outn 0 10f
+xamp outp outn ampp ampn iamp vcc vss cml_amp
+iiamp vdd iamp 100u
+cap ampp 0 45f
+can ampn 0 45f
 
 * bias stand-in, PTAT over an rppd resistor like the bias block, 100 uA at 27 C and typical rppd
 bptat ptat 0 v=0.26*(temper+273.15)/300.15
@@ -24,7 +28,7 @@ fibuf vdd ibuf vsense 1
 fib1 vdd ib1 vsense 1
 fidly vdd idly vsense 1
 
-* codes, b1 = 0, dly set in the loop
+* codes, b1 and dly set in the loop
 vcal cal 0 0
 vb0 b1_0 0 0
 vb1 b1_1 0 0
@@ -39,10 +43,42 @@ vd3 dly_3 0 0
 
 xf inp inn outp outn cal b1_0 b1_1 b1_2 b1_3 b1_4 b1_5 dly_0 dly_1 dly_2 dly_3 vcm ib0 ibuf ib1 idly vcc vdd vss fir
 
+.save v(outp) v(outn)
 .csparam vddc={vdd}
 .control
-* delay is the step's 50 % crossing at the delayed tap's input (n4) minus that at the main tap's input (n0)
+* Gear integration, because the trapezoidal rule took ten Newton iterations a step at ss
+option method=gear
+
+* keep the loop counters in the constants plot, where every run's plot can read them
 let code = 0
+let bit = 0
+let k = 0
+let level = 0
+
+* run the main tap alone at b1 = 0, once
+* The trim code moves only the interpolating cell, which drives nothing but the delayed tap, so
+* the main tap's step is the same at every code.
+tran 2p 800p
+linearize v(outp) v(outn)
+let last = length(time) - 1
+let index = vector(length(time))
+let y = v(outp)-v(outn)
+let y = (y - y[0])/(y[$&last] - y[0]) - 0.5
+let i0 = vecmax((y lt 0)*index)
+let i1 = i0 + 1
+let tmain = time[$&i0] - y[$&i0]*(time[$&i1]-time[$&i0])/(y[$&i1]-y[$&i0])
+let main = v(outp)-v(outn)
+set mainplot = $curplot
+let tmain_ps = tmain*1e12
+echo "main_t50_ps = $&tmain_ps"
+
+* time the delayed tap's share of the step at b1 = 63 for each code, at its last midpoint crossing
+alter vb0 dc=$&vddc
+alter vb1 dc=$&vddc
+alter vb2 dc=$&vddc
+alter vb3 dc=$&vddc
+alter vb4 dc=$&vddc
+alter vb5 dc=$&vddc
 while code < 16
   let bit = code
   let k = 0
@@ -52,26 +88,17 @@ while code < 16
     let bit = floor(bit/2)
     let k = k + 1
   end
-  tran 2p 450p
-
-  * resample on the 2 ps step and find each crossing by counting the samples below the midpoint
-  * This assumes one crossing, which holds for the overdamped chain.
-  linearize v(xf.n0p) v(xf.n0n) v(xf.n4p) v(xf.n4n)
+  tran 2p 800p
+  linearize v(outp) v(outn)
   let last = length(time) - 1
-  let y = v(xf.n0p)-v(xf.n0n)
-  let y = y - (y[0]+y[$&last])/2
-  let i1 = mean(y lt 0)*length(y)
-  let i0 = i1 - 1
-  let tmain = time[$&i0] - y[$&i0]*(time[$&i1]-time[$&i0])/(y[$&i1]-y[$&i0])
-  let y = v(xf.n4p)-v(xf.n4n)
-  let y = y - (y[0]+y[$&last])/2
-  let i1 = mean(y lt 0)*length(y)
-  let i0 = i1 - 1
+  let y = v(outp)-v(outn) - {$mainplot}.main
+  let y = (y - y[0])/(y[$&last] - y[0]) - 0.5
+  let i0 = vecmax((y lt 0)*{$mainplot}.index)
+  let i1 = i0 + 1
   let tlate = time[$&i0] - y[$&i0]*(time[$&i1]-time[$&i0])/(y[$&i1]-y[$&i0])
-  let delay = (tlate-tmain)*1e12
+  let delay = (tlate-{$mainplot}.tmain)*1e12
   let k = code
   echo "delay_ps_d$&k = $&delay"
-  destroy all
   let code = code + 1
 end
 .endc

@@ -4,18 +4,19 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 
 * 100 mV differential step with 25 ps edges at the chain's CM
-vcm cm 0 {vcc-0.42}
+vcm cm 0 {vcc-0.38}
 vd d 0 pulse(-0.05 0.05 20p 25p 25p 2n 4n)
 ep n0p cm d 0 0.5
 en n0n cm d 0 -0.5
 
-* four plain cells, the tail trim scales their common mirror current
+* four plain stages, the tail trim scales their common mirror current
 iidly vdd idly 100u
 xdd idly idly vss vss fir_diode
-xc1 n0p n0n n1p n1n idly vcc vss fir_cell1
-xc2 n1p n1n n2p n2n idly vcc vss fir_cell1
-xc3 n2p n2n n3p n3n idly vcc vss fir_cell1
-xc4 n3p n3n n4p n4n idly vcc vss fir_cell1
+xvcas vcas vcc vss fir_vcas
+xc1 n0p n0n n1p n1n idly vcas vcc vss fir_stage
+xc2 n1p n1n n2p n2n idly vcas vcc vss fir_stage
+xc3 n2p n2n n3p n3n idly vcas vcc vss fir_stage
+xc4 n3p n3n n4p n4n idly vcas vcc vss fir_stage
 
 .control
 * 50 % crossing delay from n0 to n4 and DC gain at 70, 100 and 130 % tail

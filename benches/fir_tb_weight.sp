@@ -9,14 +9,14 @@ vd d 0 0
 ep inp cm d 0 0.5
 en inn cm d 0 -0.5
 
-* tail-scaled pair: 1.6 mA full tail, 156 ohm a side for 0.25 V (0.5 V across both emitters)
+* tail-scaled pair: the tap's 1.575 mA full tail and its 111 ohm a side
 xqa oan inp ea vss npn13G2 Nx=2
 xqb oap inn eb vss npn13G2 Nx=2
-xrea ea tail vss rppd w=2u l=0.94u
-xreb eb tail vss rppd w=2u l=0.94u
-itail tail 0 1.6m
-xrla vcc oap vss rppd w=2u l=1.712u
-xrlb vcc oan vss rppd w=2u l=1.712u
+xrea ea tail vss rppd w=2u l=0.588u
+xreb eb tail vss rppd w=2u l=0.588u
+itail tail 0 1.575m
+xrla vcc oap vss rppd w=2u l=1.911u
+xrlb vcc oan vss rppd w=2u l=1.911u
 
 * slice-weighted tap as built in the FIR, outputs on their own load
 iib1 vdd ib1 100u
@@ -47,17 +47,17 @@ xsd3 ib1 dump3 bb3 b3 vdd vss fir_switch w=6.4u
 xsd4 ib1 dump4 bb4 b4 vdd vss fir_switch w=12.8u
 xsd5 ib1 dump5 bb5 b5 vdd vss fir_switch w=25.6u
 xtap inp inn osp osn sig0 sig1 sig2 sig3 sig4 sig5 dump0 dump1 dump2 dump3 dump4 dump5 vcas vcc vss fir_tap1
-xrsa vcc osp vss rppd w=2u l=1.712u
-xrsb vcc osn vss rppd w=2u l=1.712u
+xrsa vcc osp vss rppd w=2u l=1.911u
+xrsb vcc osn vss rppd w=2u l=1.911u
 
 .csparam vddc={vdd}
 .control
 * gain at 10 mV and the input where the gain has dropped 1 dB: pair at 100, 50 and 9 % tail, slices at codes 63 and 32
 foreach case 100 50 9 63 32
-  let itail = 1.6m*$case/100
+  let itail = 1.575m*$case/100
   let code = 0
   if $case = 63 | $case = 32
-    let itail = 1.6m
+    let itail = 1.575m
     let code = $case
   end
   alter itail dc=$&itail

@@ -125,30 +125,46 @@ RX_PAD_ROUTE = 0.6
 
 AMP_DIODE_CURRENT = 100e-6
 AMP_TAIL_NX = 10
-AMP_STAGE1_CURRENT = 2e-3
-AMP_STAGE2_CURRENT = 4e-3
+AMP_STAGE1_CURRENT = 1e-3
+AMP_STAGE2_CURRENT = 2e-3
 AMP_PAIR_DENSITY = 0.5e-3
-AMP_COMMON_LOAD = 84.0
-AMP_STAGE1_CAP = 120e-15
-AMP_STAGE2_CAP = 340e-15
+AMP_STAGE1_SWING = 0.21
+AMP_STAGE1_SHIFT = 0.15
+AMP_STAGE1_DEGENERATION = 216.0
+AMP_STAGE2_SWING = 0.51
+AMP_OUTPUT_COMMON = 26.0
+AMP_STAGE2_DEGENERATION = 75.0
+AMP_STAGE1_CAP = 15e-15
+AMP_STAGE2_CAP = 90e-15
+AMP_CASCODE_DENSITY = 3.125e-6
+AMP_CASCODE_LENGTH = 0.45
+AMP_CASCODE_FINGER = 10.0
+AMP_REFERENCE_CURRENT = 12.5e-6
+AMP_REFERENCE_FEED = 86e3
+AMP_TAIL_COLLECTOR = 0.6
+AMP_IDLE_BLEED = 100e3
 
 FIR_MIRROR_CURRENT = 100e-6
 FIR_MAIN_UNIT = 10e-6
 FIR_MAIN_TAIL = 1.4e-3
-FIR_MAIN_DEGENERATION = 143.0
-FIR_SHARED_LOAD = 255.0
+FIR_MAIN_DEGENERATION = 160.0
+FIR_MAIN_ZERO_CAP = 67e-15
+FIR_SHARED_LOAD = 282.0
 FIR_BUFFER_TAIL = 1.25e-3
 FIR_BUFFER_DEGENERATION = 462.0
-FIR_BUFFER_LOAD = 200.0
-FIR_BUFFER_COMMON = 300.0
-FIR_BUFFER_TIE = 5e3
-FIR_CELL_UNIT = 50e-6
-FIR_CELL_UNIT_DEGENERATION = 7200.0
-FIR_CELL1_UNITS = 15
-FIR_CELL_LOAD = 533.0
-FIR_CELL_COMMON = 293.0
+FIR_BUFFER_LOAD = 280.0
+FIR_BUFFER_COMMON = 257.0
+FIR_BUFFER_BLEED = 9e3
+FIR_STAGE_CURRENT = 0.75e-3
+FIR_STAGE_NX = 10
+FIR_STAGE_DEGENERATION = 800.0
+FIR_STAGE_LOAD = 860.0
+FIR_INTERP_UNIT = 100e-6
+FIR_INTERP_UNIT_DEGENERATION = 2500.0
+FIR_INTERP_LOAD = 200.0
+FIR_INTERP_COMMON = 180.0
 FIR_TAP_UNIT = 25e-6
-FIR_TAP_UNIT_DEGENERATION = 7930.0
+FIR_TAP_UNIT_DEGENERATION = 7000.0
 FIR_DUMP_DEGENERATION = 254.0
 FIR_DUMP_FEED = 10e3
 FIR_PAIR_SHEET = 257.0
@@ -222,6 +238,8 @@ def rx_pad(tables):
 
 def cml_amp(tables):
     sheet = Sheet(tables, "cml_amp")
+
+    # mirror, pairs and tails
     sheet.fixed("cml_amp", "xd", "diode of Nx=1 units", nx_=1)
     sheet.derived("cml_amp", "xd", "m", multiplier(AMP_DIODE_CURRENT, UNIT_CURRENT, 1),
                   "16 x Nx=1 units as one instance, 6.25 uA each")
@@ -233,17 +251,34 @@ def cml_amp(tables):
     for name, current in (("xt1", AMP_STAGE1_CURRENT), ("xt2", AMP_STAGE2_CURRENT)):
         sheet.derived("cml_amp", name, "m", multiplier(current, UNIT_CURRENT, AMP_TAIL_NX),
                       f"{current * 1e3:g} mA of Nx=10 units at the diode's 6.25 uA per unit, one instance")
-    sheet.resistor("cml_amp", "xrc1", "rppd", AMP_COMMON_LOAD, 8.0, "common load drops the stage 1 cm by 0.17 V")
-    sheet.capacitor("cml_amp", "xce1", AMP_STAGE1_CAP, "cancels the stage 1 load pole")
-    sheet.capacitor("cml_amp", "xce2", AMP_STAGE2_CAP, "cancels the 200 fF load's pole")
-    reason = "set with the stage gain by simulation"
-    sheet.fixed("cml_amp", "xrl1a xrl1b", reason, w=4.0, l=1.656)
-    sheet.fixed("cml_amp", "xre1a xre1b", reason, w=4.0, l=0.994)
-    sheet.fixed("cml_amp", "xrt1", "silicided tail resistor, set for the tail vce over temperature", w=2.0, l=76.0)
-    sheet.fixed("cml_amp", "xrc2", "stage 2 output cm, set by simulation", w=8.0, l=0.346)
-    sheet.fixed("cml_amp", "xrl2a xrl2b", reason, w=4.0, l=1.579)
-    sheet.fixed("cml_amp", "xre2a xre2b", reason, w=16.0, l=0.962)
-    sheet.fixed("cml_amp", "xrt2", "stage 2 tail headroom, set by simulation", w=8.0, l=4.134)
+
+    # loads and degeneration
+    sheet.resistor("cml_amp", "xrl1a xrl1b", "rppd", AMP_STAGE1_SWING / AMP_STAGE1_CURRENT, 4.0,
+                   f"{AMP_STAGE1_SWING:g} V of stage 1 swing")
+    sheet.resistor("cml_amp", "xrc1", "rppd", AMP_STAGE1_SHIFT / AMP_STAGE1_CURRENT, 8.0,
+                   f"common load drops the stage 1 cm by {AMP_STAGE1_SHIFT:g} V")
+    sheet.resistor("cml_amp", "xre1a xre1b", "rppd", AMP_STAGE1_DEGENERATION, 4.0,
+                   "sets the amplifier's gain, 1.40 at tt by simulation")
+    sheet.resistor("cml_amp", "xrl2a xrl2b", "rppd", AMP_STAGE2_SWING / AMP_STAGE2_CURRENT, 4.0,
+                   f"{AMP_STAGE2_SWING:g} V of output swing")
+    sheet.resistor("cml_amp", "xrc2", "rppd", AMP_OUTPUT_COMMON, 8.0, "output cm drop of 0.29 V at tt, by simulation")
+    sheet.resistor("cml_amp", "xre2a xre2b", "rppd", AMP_STAGE2_DEGENERATION, 4.0, "stage 2 gain, by simulation")
+    sheet.capacitor("cml_amp", "xce1", AMP_STAGE1_CAP, "lifts stage 1 above 10 GHz")
+    sheet.capacitor("cml_amp", "xce2", AMP_STAGE2_CAP, "cancels the output pole")
+
+    # cascodes and their gate reference
+    for name, current in (("xmc1", AMP_STAGE1_CURRENT), ("xmc2", AMP_STAGE2_CURRENT),
+                          ("xmg", AMP_REFERENCE_CURRENT)):
+        width = current / AMP_CASCODE_DENSITY
+        sheet.derived("cml_amp", name, "w", width,
+                      f"{current * 1e6:g} uA at {AMP_CASCODE_DENSITY * 1e6:g} uA/um", WIDTH_TOLERANCE)
+        sheet.derived("cml_amp", name, "ng", max(1, round(width / AMP_CASCODE_FINGER)), "10 um fingers")
+        sheet.fixed("cml_amp", name, "shortest hv length", l=AMP_CASCODE_LENGTH, m=1)
+    sheet.resistor("cml_amp", "xrg1", "rppd", AMP_REFERENCE_FEED, 0.5,
+                   "about 12.5 uA from vcc to the 1.44 V cascode gate")
+    sheet.resistor("cml_amp", "xrg2", "rppd", AMP_TAIL_COLLECTOR / AMP_REFERENCE_CURRENT, 0.5,
+                   f"tail collectors {AMP_TAIL_COLLECTOR:g} V above vss")
+    sheet.resistor("cml_amp", "xrb1 xrb2", "rppd", AMP_IDLE_BLEED, 0.5, "idle cascode bleed")
     return sheet.rows
 
 
@@ -254,45 +289,54 @@ def fir(tables):
     diode_units = units(FIR_MIRROR_CURRENT, UNIT_CURRENT)
     sheet.fixed("fir_diode", "xq", "diode of Nx=1 units", nx_=1)
     sheet.derived("fir_diode", "xq", "m", diode_units, "16 x Nx=1 units as one instance, 6.25 uA each")
-    sheet.fixed("fir", "xt0", "largest Nx the substrate model allows", nx_=LARGEST_NX)
-    sheet.derived("fir", "xt0", "m", multiplier(FIR_MAIN_TAIL, FIR_MAIN_UNIT, LARGEST_NX),
-                  "1.4 mA of Nx=10 units at 10 uA per unit (160 uA into the diode), one instance")
+    # The main tap runs its mirror at 10 uA a unit, so ib0 must fill exactly the same diode.
+    if units(FIR_MAIN_UNIT * diode_units, FIR_MAIN_UNIT) != diode_units:
+        raise ValueError("main tap mirror does not fill the 16-unit diode")
+    main_m = multiplier(FIR_MAIN_TAIL, FIR_MAIN_UNIT, LARGEST_NX)
+    sheet.fixed("fir", "xt0 xc0", "largest Nx the substrate model allows", nx_=LARGEST_NX)
+    sheet.derived("fir", "xt0", "m", main_m, "1.4 mA of Nx=10 units at 10 uA per unit, one instance")
+    sheet.derived("fir", "xc0", "m", main_m, "cascode of the same units as its tail")
     buffer_units = units(FIR_BUFFER_TAIL, UNIT_CURRENT)
     sheet.fixed("fir_buffer", "xtin xtcal", "largest Nx the substrate model allows", nx_=LARGEST_NX)
     sheet.derived("fir_buffer", "xtin xtcal", "m", multiplier(FIR_BUFFER_TAIL, UNIT_CURRENT, LARGEST_NX),
                   "1.25 mA of Nx=10 units, one instance")
-    cell_nx = units(FIR_CELL_UNIT, UNIT_CURRENT)
-    tap_nx = units(FIR_TAP_UNIT, UNIT_CURRENT)
+    stage_m = multiplier(FIR_STAGE_CURRENT, UNIT_CURRENT, FIR_STAGE_NX)
+    sheet.fixed("fir_stage", "xc xt", "largest Nx the substrate model allows", nx_=FIR_STAGE_NX)
+    sheet.derived("fir_stage", "xc xt", "m", stage_m, "0.75 mA of Nx=10 units, one instance each")
+    interp_nx = units(FIR_INTERP_UNIT, UNIT_CURRENT) // 2
     for weight in (1, 2, 4, 8):
-        sheet.derived(f"fir_slice{weight}", "xc xt", "Nx", cell_nx, "50 uA per slice unit")
-        sheet.derived(f"fir_slice{weight}", "xc xt", "m", multiplier(weight * FIR_CELL_UNIT, UNIT_CURRENT, cell_nx),
-                      "slice weight in 50 uA units, one instance")
-    sheet.derived("fir_cell1", "xt", "Nx", cell_nx, "50 uA per unit")
-    sheet.derived("fir_cell1", "xt", "m", multiplier(FIR_CELL1_UNITS * FIR_CELL_UNIT, UNIT_CURRENT, cell_nx),
-                  "15 units of 50 uA as one instance")
+        sheet.derived(f"fir_slice{weight}", "xc xt", "Nx", interp_nx, "half of a 100 uA slice unit")
+        sheet.derived(f"fir_slice{weight}", "xc xt", "m",
+                      multiplier(weight * FIR_INTERP_UNIT, UNIT_CURRENT, interp_nx),
+                      "slice weight in 100 uA units, one instance")
+    tap_nx = units(FIR_TAP_UNIT, UNIT_CURRENT)
+    dump_nx = 2 * tap_nx
     for weight in (1, 2, 4, 8, 16, 32):
         current = weight * FIR_TAP_UNIT
         sheet.derived(f"fir_tap_slice{weight}", "xt", "Nx", tap_nx, "25 uA per tap unit")
         sheet.derived(f"fir_tap_slice{weight}", "xt", "m", multiplier(current, UNIT_CURRENT, tap_nx),
                       "slice weight in 25 uA units, one instance")
-        cascode_nx = tap_nx if weight < 8 else 8
+        cascode_nx = tap_nx if weight < 8 else dump_nx
         sheet.derived(f"fir_tap_slice{weight}", "xc", "Nx", cascode_nx,
                       "same as the tail" if weight < 8 else "cascode of Nx=8 units, half the tail's m")
         sheet.derived(f"fir_tap_slice{weight}", "xc", "m", multiplier(current, UNIT_CURRENT, cascode_nx),
                       "slice current in cascode units, one instance")
     sheet.fixed("fir_tap_slice32", "xp", "wider pair for the 0.8 mA slice", value_nx=2)
     sheet.derived("fir_tap1", "xd0", "Nx", tap_nx, "dump of the 25 uA slice")
-    sheet.fixed("fir_tap1", "xd0", "one device", m=1)
+    sheet.fixed("fir_tap1", "xd0", "one unit", m=1)
     for bit in range(1, 6):
-        sheet.derived("fir_tap1", f"xd{bit}", "Nx", cell_nx, "dump units of 50 uA")
-        sheet.derived("fir_tap1", f"xd{bit}", "m", multiplier((1 << bit) * FIR_TAP_UNIT, UNIT_CURRENT, cell_nx),
+        sheet.derived("fir_tap1", f"xd{bit}", "Nx", dump_nx, "dump units of 50 uA")
+        sheet.derived("fir_tap1", f"xd{bit}", "m", multiplier((1 << bit) * FIR_TAP_UNIT, UNIT_CURRENT, dump_nx),
                       "dump of the slice's current in 50 uA units, one instance")
-    sheet.fixed("fir_tap1", "xdc", "shared dump cascode, 32 x Nx=8 units as one instance", nx_=8, m=32)
+    sheet.derived("fir_tap1", "xdc", "Nx", dump_nx, "shared dump cascode of Nx=8 units")
+    sheet.derived("fir_tap1", "xdc", "m", multiplier(64 * FIR_TAP_UNIT, UNIT_CURRENT, dump_nx),
+                  "the tap's full 63 units and one spare, one instance")
 
     # mirror line switches
-    for bit, tails in enumerate((1, 2, 4, 8)):
-        width = SWITCH_WIDTH_PER_NX * tails * cell_nx * 3
-        sheet.derived("fir", f"xsf{bit} xss{bit}", "w", width, "0.2 um per Nx of the three cells' tails",
+    interp_units = units(FIR_INTERP_UNIT, UNIT_CURRENT)
+    for bit in range(4):
+        width = SWITCH_WIDTH_PER_NX * (1 << bit) * interp_units
+        sheet.derived("fir", f"xsf{bit} xss{bit}", "w", width, "0.2 um per Nx of the slice tail",
                       WIDTH_TOLERANCE)
     for bit in range(6):
         width = SWITCH_WIDTH_PER_NX * (1 << bit) * tap_nx
@@ -303,13 +347,13 @@ def fir(tables):
     # degeneration
     for weight, bit in ((1, 0), (2, 1), (4, 2), (8, 3)):
         for prefix in ("xf", "xs"):
-            sheet.derived("fir_cell", f"{prefix}{bit}", "re", FIR_CELL_UNIT_DEGENERATION / weight,
-                          "7200 ohm divided by the slice units", VALUE_TOLERANCE)
-    sheet.derived("fir_cell1", "xp", "re", FIR_CELL_UNIT_DEGENERATION / FIR_CELL1_UNITS,
-                  "7200 ohm divided by 15 units", VALUE_TOLERANCE)
+            sheet.derived("fir_cell", f"{prefix}{bit}", "re", FIR_INTERP_UNIT_DEGENERATION / weight,
+                          "2500 ohm divided by the slice units", VALUE_TOLERANCE)
+    sheet.derived("fir_stage", "xp", "re", FIR_STAGE_DEGENERATION, "0.6 V of degeneration at 0.75 mA",
+                  VALUE_TOLERANCE)
     for bit in range(6):
         sheet.derived("fir_tap1", f"xs{bit}", "re", FIR_TAP_UNIT_DEGENERATION / (1 << bit),
-                      "7930 ohm divided by the slice units", VALUE_TOLERANCE)
+                      "7000 ohm divided by the slice units", VALUE_TOLERANCE)
     sheet.derived("fir_pair", "rppd", "sheet", tables.sheet_resistance("rppd", CORNER, 1.0),
                   "rppd sheet at w=1 um in the pair's length expression", (0.02, 0.0))
     sheet.derived("fir_pair", "rppd", "head", tables.resistance("rppd", 1.0, 1.0, CORNER)
@@ -319,28 +363,36 @@ def fir(tables):
     sheet.fixed("fir_pair", "xrea xreb", "length follows re by the sheet and head rule", w=1.0, value_l=expression)
     sheet.fixed("fir_pair", "xqa xqb", "Nx passed in", nx_="{nx}", m=1)
 
-    # resistors
-    sheet.resistor("fir", "xre0p xre0n", "rppd", FIR_MAIN_DEGENERATION, 2.0, "0.2 V of main tap degeneration")
-    sheet.resistor("fir", "xrt0", "rppd", FIR_MAIN_DEGENERATION, 2.0, "tail series resistor, same as the emitters")
-    sheet.resistor("fir", "xrlp xrln", "rppd", FIR_SHARED_LOAD, 2.0, "shared load")
+    # resistors and capacitors
+    sheet.resistor("fir", "xre0p xre0n", "rppd", FIR_MAIN_DEGENERATION, 2.0, "0.22 V of main tap degeneration")
+    sheet.capacitor("fir", "xce0", FIR_MAIN_ZERO_CAP, "zero on the shared load's pole, set by simulation")
+    sheet.resistor("fir", "xrlp xrln", "rppd", FIR_SHARED_LOAD, 2.0, "0.42 V drop with both taps' 3 mA")
     sheet.resistor("fir_buffer", "xrein xreip xrecn xrecp", "rppd", FIR_BUFFER_DEGENERATION, 4.0,
                    "0.6 V of degeneration")
-    sheet.resistor("fir_buffer", "xrtie", "rppd", FIR_BUFFER_TIE, 1.0, "about 60 uA for the idle cal pair")
-    sheet.resistor("fir_buffer", "xrlp xrln", "rppd", FIR_BUFFER_LOAD, 2.0, "gain 0.4")
+    sheet.resistor("fir_buffer", "xrbin xrbcal", "rppd", FIR_BUFFER_BLEED, 1.0,
+                   "holds a closed tail switch under 1.2 V while the bias is off")
+    sheet.resistor("fir_buffer", "xrlp xrln", "rppd", FIR_BUFFER_LOAD, 2.0, "gain 0.52")
     sheet.resistor("fir_buffer", "xrlc", "rppd", FIR_BUFFER_COMMON, 2.0, "0.5 V common drop")
-    sheet.resistor("fir_load", "xrp xrn", "rppd", FIR_CELL_LOAD, 2.0, "cell load")
-    sheet.resistor("fir_load", "xrc", "rppd", FIR_CELL_COMMON, 2.0, "0.42 V common drop")
+    sheet.resistor("fir_stage", "xrp xrn", "rppd", FIR_STAGE_LOAD, 1.0, "stage gain 0.96")
+    sheet.resistor("fir_load", "xrp xrn", "rppd", FIR_INTERP_LOAD, 2.0, "interpolating cell load")
+    sheet.resistor("fir_load", "xrc", "rppd", FIR_INTERP_COMMON, 2.0, "0.42 V common drop")
     sheet.resistor("fir_tap1", "xredp xredn", "rppd", FIR_DUMP_DEGENERATION, 2.0, "dump pair degeneration")
     sheet.resistor("fir_tap1", "xrmp xrmn", "rppd", FIR_DUMP_FEED, 1.0, "dump pair base feed")
 
     # hand-sized parts
-    sheet.fixed("fir_cell1", "xrt", "tail headroom at ff_hot, set by simulation", w=2.0, l=2.32)
-    sheet.fixed("fir_cell1", "xcd", "trim range, set by simulation", w=4.2, l=4.2)
+    sheet.fixed("fir_stage", "xcd", "smallest cap_cmim the DRC allows (1.14 um, 1.3 um2), sets the 15 ps stage",
+                w=1.15, l=1.15)
+    sheet.fixed("fir_tap1", "xcxp xcxn", "cancels the slices' base-collector coupling, set by simulation",
+                w=2.8, l=2.8)
     sheet.fixed("fir_buffer", "xqinp1 xqinn1 xqcalp1 xqcaln1",
                 "four separate Nx=1 instances a side, since the kit draws mismatch per instance and this "
                 "pair's offset is left after calibration", nx_=1, m=1, count=4)
     sheet.fixed("fir_buffer", "xqnp xqnn", "crossed dummies, 4 x Nx=1 units as one instance", nx_=1, m=4)
-    sheet.fixed("fir_buffer", "xmtie", "tie switch", w=2.0, l=0.13, ng=1, m=1)
+    sheet.fixed("fir_buffer", "xmsin xmscal", "thick-oxide tail switch, 36 to 54 ohm at 1.25 mA",
+                w=60.0, l=0.45, ng=10, m=1)
+    sheet.fixed("fir_buffer", "xmgin xmgcal", "gate level shifter pull-down, beats its pull-up at 1.14 V",
+                w=2.0, l=0.45, ng=1, m=1)
+    sheet.fixed("fir_buffer", "xmhin xmhcal", "gate level shifter pull-up, weak", w=1.0, l=2.0, ng=1, m=1)
     sheet.fixed("fir", "xq0p xq0n", "main tap pair", nx_=2, m=1)
     sheet.fixed("fir_tap1", "xqdp xqdn", "dump pair, 2 x Nx=1 units as one instance", nx_=1, m=2)
     sheet.fixed("fir_vcas", "xrtop", "cascode bias top, one diode plus 0.52 V", w=1.0, l=52.26)

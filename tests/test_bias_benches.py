@@ -71,13 +71,15 @@ def test_idac_bench_fails_without_its_cell(tmp_path):
         run_bench("idac_dc.sp", "", tmp_path)
 
 
-# amplifier: gain 2.5, a 1 dB-compressing tanh with a 0.5 V limit, one pole at 7.96 GHz
+# amplifier: gain 2.5, a 1 dB-compressing tanh with a 0.5 V limit, one pole at 7.96 GHz into
+# 30 fF of wire and five 34 fF sampler stand-ins
 AMP_GAIN = 2.5
 AMP_LIMIT = 0.5
 AMP_POLE_HZ = 1 / (2 * math.pi * 100 * 200e-15)
 
 
-def amp_cell(vce_stage1, vce_stage2):
+def amp_cell(vce_stage1, vce_stage2, idle_tail1=1.05, idle_tail2=0.95):
+    """Stand-in amplifier whose tails sit at 0.7 and 0.9 V while ib is on and at idle_tail1 and idle_tail2 off"""
     return f"""
 .subckt cml_amp inp inn outp outn ib vcc vss
 bod od 0 v = {AMP_LIMIT}*tanh({AMP_GAIN}*(v(inp) - v(inn))/{AMP_LIMIT})
@@ -86,6 +88,7 @@ bn sn 0 v = v(vcc) - 0.3 - v(od)/2
 rp sp outp 100
 rn sn outn 100
 rib ib vss 8k
+bcc vcc vss i = 2m*u(v(ib) - 0.1) + 20u
 * internal nodes the stress checks read
 vs1n s1n vss 2.0
 vs1p s1p vss 2.0
@@ -93,13 +96,21 @@ ve1p e1p vss {2.0 - vce_stage1}
 ve1n e1n vss {2.0 - vce_stage1}
 be2p e2p 0 v = v(outn) - {vce_stage2}
 be2n e2n 0 v = v(outp) - {vce_stage2}
-vm1 m1 vss 0.7
-vm2 m2 vss 0.9
+bm1 m1 vss v = {idle_tail1} + (0.7 - {idle_tail1})*u(v(ib) - 0.1)
+bm2 m2 vss v = {idle_tail2} + (0.9 - {idle_tail2})*u(v(ib) - 0.1)
 .ends cml_amp
+
+.subckt sampler_input inp inn itp itn ib vcc vss
+cp inp vss 34f
+cn inn vss 34f
+rtp itp vcc 1k
+rtn itn vcc 1k
+rib ib vss 8k
+.ends sampler_input
 
 .subckt bias en vcm ibuf ib1 idly iamp is0 is1 is2 is3 is4 ic0 ic1 ic2 ic3 ic4 ick irg it0 it1 it2 it3 it4 ith
 + vcc vdd vss
-iamp vdd iamp 100u
+bamp vdd iamp i = 100u*u(v(en) - 0.6)
 .ends bias
 """
 
@@ -113,15 +124,35 @@ def test_amp_gain_bandwidth_and_compression(tmp_path):
     values = run_bench("cml_amp_tb.sp", amp_cell(1.1, 0.9), tmp_path)
     assert values["gain"] == pytest.approx(AMP_GAIN, rel=0.01)
     assert values["bw_ghz"] == pytest.approx(AMP_POLE_HZ / 1e9, rel=0.03)
+    assert values["peaking_db"] == pytest.approx(0, abs=0.01)
+    assert values["droop5_db"] == pytest.approx(10 * math.log10(1 + (5e9 / AMP_POLE_HZ) ** 2), abs=0.03)
     assert values["comp_db"] == pytest.approx(expected_compression_db(), abs=0.03)
     assert values["ocm_drop"] == pytest.approx(0.3, abs=0.002)
+    assert values["icc_ma"] == pytest.approx(2.02, rel=0.002)
     assert values["vce_tail"] == pytest.approx(0.9, abs=0.001)
+
+
+def test_amp_input_sits_on_the_fir_cm(tmp_path):
+    values = run_bench("cml_amp_tb.sp", amp_cell(1.1, 0.9), tmp_path)
+    print("the fit gives 0.84 x 2.5 V + 0.008 V at 27 C")
+    assert values["icm"] == pytest.approx(2.108, abs=0.001)
 
 
 @pytest.mark.parametrize("stage1, stage2", [(1.1, 0.9), (0.9, 1.1)])
 def test_amp_stress_keeps_the_worst_stage_in_either_order(tmp_path, stage1, stage2):
     values = run_bench("cml_amp_tb.sp", amp_cell(stage1, stage2), tmp_path)
     assert values["vce_sig"] == pytest.approx(1.1, abs=0.002)
+
+
+@pytest.mark.parametrize("tail1, tail2", [(1.05, 0.95), (0.95, 1.05)])
+def test_amp_idle_keeps_the_higher_tail_in_either_order(tmp_path, tail1, tail2):
+    values = run_bench("cml_amp_tb.sp", amp_cell(1.1, 0.9, tail1, tail2), tmp_path)
+    assert values["vce_tail_idle"] == pytest.approx(1.05, abs=0.001)
+    assert values["vce_tail"] == pytest.approx(0.9, abs=0.001)
+    assert values["icc_idle_ua"] == pytest.approx(20, rel=0.002)
+    assert values["vce_sig_idle"] == pytest.approx(1.1, abs=0.002)
+    print("idle inputs at vcc against the stand-in's 2.0 V stage 1 collectors")
+    assert values["vbc_idle"] == pytest.approx(0.5, abs=0.002)
 
 
 def test_amp_bench_fails_without_its_cell(tmp_path):

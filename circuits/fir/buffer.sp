@@ -10,8 +10,27 @@ xsin ibuf lin calb cal vdd vss fir_switch w=40u
 xscal ibuf lcal cal calb vdd vss fir_switch w=40u
 
 * tails, 20 x Nx=10 is 1.25 mA each
-xtin tin lin vss vss npn13G2 Nx=10 m=20
-xtcal tcal lcal vss vss npn13G2 Nx=10 m=20
+xtin sin lin vss vss npn13G2 Nx=10 m=20
+xtcal scal lcal vss vss npn13G2 Nx=10 m=20
+
+* tail switches, 36 to 54 ohm
+* A pair whose tail is off floats up to its base less a leakage Vbe, 1.5 V at ff_hot, and the
+* tail node has no room for a cascode at ss_cold. Thick-oxide switches open with the tail and
+* take that voltage off the tail transistor.
+xmsin tin gin sin vss sg13_hv_nmos w=60u l=0.45u ng=10 ad=17.4p as=17.4p pd=72.6u ps=72.6u
+xmscal tcal gcal scal vss sg13_hv_nmos w=60u l=0.45u ng=10 ad=17.4p as=17.4p pd=72.6u ps=72.6u
+
+* tail bleeds, 9 kohm
+* With the bias off, the pair behind a closed switch draws about 130 uA through its bleed, which
+* holds its tail under 1.2 V at ff_hot.
+xrbin sin vss vss rppd w=1u l=34.75u
+xrbcal scal vss vss rppd w=1u l=34.75u
+
+* switch gates at VCC levels from cal
+xmgin gin cal vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmgcal gcal calb vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmhin gin gcal vcc vcc sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmhcal gcal gin vcc vcc sg13_hv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * input pair, 4 x Nx=1 a side, 462 ohm a side for 0.6 V of degeneration
 * Four separate instances a side, because the kit draws mismatch per instance and this pair's
@@ -44,14 +63,8 @@ xqcaln4 outp vcm ecp vss npn13G2 Nx=1
 xrecn ecn tcal vss rppd w=4u l=6.92u
 xrecp ecp tcal vss rppd w=4u l=6.92u
 
-* keep the calibration pair conducting about 60 uA while it is idle
-* Without it its emitters float up to about vcm - 0.45 V and its tail exceeds 1.2 V at ff_hot.
-* The pmos opens while cal is high, so the idle input pair passes no signal during calibration.
-xrtie tin tmid vss rppd w=1u l=19.18u
-xmtie tmid cal tcal vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-
-* load, 200 ohm for a gain of 0.4, 300 ohm common for a 0.5 V drop
-xrlp top outp vss rppd w=2u l=1.284u
-xrln top outn vss rppd w=2u l=1.284u
-xrlc vcc top vss rppd w=2u l=2.062u
+* load, 280 ohm for a gain of 0.52, 257 ohm common for a 0.5 V drop
+xrlp top outp vss rppd w=2u l=1.896u
+xrln top outn vss rppd w=2u l=1.896u
+xrlc vcc top vss rppd w=2u l=1.718u
 .ends fir_buffer

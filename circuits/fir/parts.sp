@@ -23,8 +23,8 @@ xmoff line selb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=
 .ends fir_switch
 
 * cascode base, one diode plus 0.52 V
-* Holds every switched tail at 0.45 V or more, so its Vbc stays under 0.4 V at ss_cold,
-* and keeps an idle tail under 1 V when its slice is off.
+* Holds every cascoded tail at 0.45 V or more, so its Vbc stays under 0.4 V at ss_cold, and
+* keeps a tail that is off, or idle, near 1.05 V at ff_hot.
 .subckt fir_vcas vcas vcc vss
 xrtop vcc vcas vss rppd w=1u l=52.26u
 xrs vcas vd vss rppd w=1u l=21.13u
