@@ -123,6 +123,51 @@ meas tran vce_tail_high max v(xc.tail) from=1n to=8n
 meas tran vce_follower_low max vce_follower_b from=1n to=8n
 meas tran vce_tail_idle max v(xi.tail) from=0 to=8n
 
+* mirror and cascode voltages: Vce at the high input level, Vbc and cascode Vds at the low one
+meas tran tail_high max v(xc.tail) from=1n to=8n
+meas tran sinkp_high max v(xc.fps) from=1n to=8n
+meas tran sinkn_high max v(xc.fns) from=1n to=8n
+meas tran bias_high max v(xc.pb) from=1n to=8n
+meas tran ib_low max v(ibb) from=1n to=8n
+meas tran tail_low min v(xb.tail) from=1n to=8n
+meas tran sinkp_low min v(xb.fps) from=1n to=8n
+meas tran sinkn_low min v(xb.fns) from=1n to=8n
+meas tran bias_low min v(xb.pb) from=1n to=8n
+let vds_tail_b = v(xb.emit)-v(xb.tail)
+let vds_sinkp_b = v(xb.fp)-v(xb.fps)
+let vds_sinkn_b = v(xb.fn)-v(xb.fns)
+meas tran vds_tail_low min vds_tail_b from=1n to=8n
+meas tran vds_sinkp_low min vds_sinkp_b from=1n to=8n
+meas tran vds_sinkn_low min vds_sinkn_b from=1n to=8n
+meas tran tail_idle max v(xi.tail) from=0 to=8n
+meas tran sinkp_idle max v(xi.fps) from=0 to=8n
+meas tran sinkn_idle max v(xi.fns) from=0 to=8n
+meas tran bias_idle max v(xi.pb) from=0 to=8n
+let mirrors_high = vector(4)
+let mirrors_high[0] = tail_high
+let mirrors_high[1] = sinkp_high
+let mirrors_high[2] = sinkn_high
+let mirrors_high[3] = bias_high
+let mirrors_low = vector(4)
+let mirrors_low[0] = tail_low
+let mirrors_low[1] = sinkp_low
+let mirrors_low[2] = sinkn_low
+let mirrors_low[3] = bias_low
+let cascodes = vector(3)
+let cascodes[0] = vds_tail_low
+let cascodes[1] = vds_sinkp_low
+let cascodes[2] = vds_sinkn_low
+let mirrors_idle = vector(4)
+let mirrors_idle[0] = tail_idle
+let mirrors_idle[1] = sinkp_idle
+let mirrors_idle[2] = sinkn_idle
+let mirrors_idle[3] = bias_idle
+let vce_mirror_active = vecmax(mirrors_high)
+let vbc_mirror_low = ib_low - vecmin(mirrors_low)
+let vds_cascode_low = vecmin(cascodes)
+let vce_mirror_idle = vecmax(mirrors_idle)
+print vce_mirror_active vbc_mirror_low vds_cascode_low vce_mirror_idle
+
 * idle copy
 meas tran ivcci avg i(vvcci) from=4n to=8n
 meas tran ivddi avg i(vvddi) from=4n to=8n

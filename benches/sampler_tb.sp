@@ -49,6 +49,20 @@ irt irt 0 20u
 vts ts 0 0
 xt ts 0 0 0 0 0 0 vddd itp itn irt vccd vddd 0 sdac
 
+* idle copy, ib held low as bias holds it, amplifier outputs at VCC and clocks running
+vccsi vccsi 0 {vcc}
+vddi vddi 0 {vdd}
+vckpi ckpi 0 pulse({ckcm-cka} {ckcm+cka} 300p 20p 20p 180p 400p)
+vckni ckni 0 pulse({ckcm+cka} {ckcm-cka} 300p 20p 20p 180p 400p)
+rckpi ckpi clkpi 50
+rckni ckni clkni 50
+rinpi vccsi inpi 200
+rinni vccsi inni 200
+xnoff ibi vddi 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xsi inpi inni clkpi clkni qpi qni itpi itni ibi vccsi 0 sampler
+cqpi qpi 0 40f
+cqni qni 0 40f
+
 .csparam vccv={vcc}
 .csparam vddv={vdd}
 .csparam ckav={cka}
@@ -99,6 +113,20 @@ while k lt 16
   end
   let k = k + 1
 end
+* tail and cascode voltages over the pattern, active and idle
+meas tran pre_max max v(xs.xin.pt) from=0 to=6.7n
+meas tran mas_max max v(xs.mt) from=0 to=6.7n
+meas tran sla_max max v(xs.st) from=0 to=6.7n
+meas tran pre_min min v(xs.xin.pt) from=0 to=6.7n
+meas tran mas_min min v(xs.mt) from=0 to=6.7n
+meas tran sla_min min v(xs.st) from=0 to=6.7n
+meas tran ib_max max v(ib) from=0 to=6.7n
+let casvds = v(xs.xin.pc) - v(xs.xin.pt)
+meas tran cascode_vds_min min casvds from=0 to=6.7n
+meas tran pre_idle max v(xsi.xin.pt) from=0 to=6.7n
+meas tran mas_idle max v(xsi.mt) from=0 to=6.7n
+meas tran sla_idle max v(xsi.st) from=0 to=6.7n
+meas tran ivccsi avg i(vccsi) from=0.71n to=6.31n
 meas tran qcm avg v(qp) from=1n to=6.4n
 meas tran ivccs avg i(vccs) from=0.71n to=6.31n
 meas tran ivccd avg i(vccd) from=0.71n to=6.31n
@@ -126,6 +154,27 @@ echo cclk_ff = $&cclk
 echo power_vcc_mw = $&pvcc
 echo power_vdd_mw = $&pvdd
 echo trim_dac_power_mw = $&pdac
+let tails = vector(3)
+let tails[0] = pre_max
+let tails[1] = mas_max
+let tails[2] = sla_max
+let lows = vector(3)
+let lows[0] = pre_min
+let lows[1] = mas_min
+let lows[2] = sla_min
+let idles = vector(3)
+let idles[0] = pre_idle
+let idles[1] = mas_idle
+let idles[2] = sla_idle
+let tail_vce_max = vecmax(tails)
+let tail_vbc_max = ib_max - vecmin(lows)
+let idle_tail_vce_max = vecmax(idles)
+let idle_current = -1e6*ivccsi
+echo tail_vce_max_v = $&tail_vce_max
+echo tail_vbc_max_v = $&tail_vbc_max
+echo cascode_vds_min_v = $&cascode_vds_min
+echo idle_tail_vce_max_v = $&idle_tail_vce_max
+echo idle_vcc_current_ua = $&idle_current
 destroy $curplot
 setplot const
 

@@ -74,8 +74,8 @@ xoick ick pa vss vdd vss bias_out100
 
 * amplifier output, 100 uA nearly flat in temperature
 * The amplifier needs a nearly fixed I x R so its swing and headroom hold at both ends of the
-* range. 4.3 ptat units and 5 ctat units rise 700 ppm/K, which offsets its tail mirror's
-* base-current loss at 105 C.
+* range. 4.3 ptat units and 5 ctat units rise 700 ppm/K, which was set against a tail mirror of
+* ratio 60; with the present ratio of 30 the amplifier's I x R rises 5 to 8 % from -40 to 105 C.
 xoamp_p mamp pa vdd vdd sg13_lv_pmos w=10.75u l=1u ng=2 m=4 ad=3.12p as=3.12p pd=22.1u ps=22.1u
 xoamp_c mamp pc vdd vdd sg13_lv_pmos w=6.29u l=1u ng=2 m=8 ad=1.82p as=1.82p pd=13.2u ps=13.2u
 xoamp_sw iamp enb mamp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=41.2u ps=41.2u

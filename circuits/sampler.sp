@@ -10,14 +10,29 @@ xd ib ib vss vss npn13G2 Nx=1 m=16
 * preamp tail, 12 x Nx=8 at 6:1 to the diode, 0.6 mA
 xtpre pt ib vss vss npn13G2 Nx=8 m=12
 
+* tail cascode
+* In idle the amplifier's outputs sit at VCC and the pair's emitters follow them up, so a 3.3 V
+* nmos holds the tail at its gate less one Vgs. An HBT cascode leaves no room at ss_cold between
+* its own and the tail's base-collector limits. 40 um keeps 0.34 V of Vds there. An 80 um
+* cascode widened the aperture by about 1 ps at tt.
+xmc pc vg pt vss sg13_hv_nmos w=40u l=0.45u ng=4 ad=11.6p as=11.6p pd=80.58u ps=80.58u
+* 150 kohm bleed gives the cascode a defined Vgs while the tail is off
+xrb pt vss vss rppd w=0.5u l=295.11u
+
+* cascode gate reference, 15 uA from VCC into a replica at the cascode's density
+* It stays on in idle. 50 kohm puts the tail near 0.6 V (0.49 V at ss_cold), because the
+* cascode's Vgs runs up to 0.1 V above the replica's at its low Vds.
+xrg1 vcc vg vss rppd w=0.5u l=123.786u
+xmg vg vg gx vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xrg2 gx vss vss rppd w=0.5u l=98.186u
+xcg vg vss cap_cmim w=25.82u l=25.82u
+
 * 960 ohm per side sets 1/gm near 1.05 kohm, so 1.25 uA of trim is 1.3 mV at the input
 * and the pair stays linear past +-250 mV
 xqp1 itn inp pe1 vss npn13G2 Nx=1
 xqp2 itp inn pe2 vss npn13G2 Nx=1
 xre1 pe1 pc vss rppd w=2u l=7.1u
 xre2 pe2 pc vss rppd w=2u l=7.1u
-* drops 0.24 V so the tail stays under 1.2 V at ff_hot with the input CM at VCC-0.25
-xrt pc pt vss rppd w=2u l=2.8u
 * 400 ohm sets the preamp pole near 15 GHz; its gain of 0.37 is enough, since the
 * trim and threshold currents are referred to the input through 1/gm alone
 xrlp vcc itp vss rppd w=2u l=2.8u
@@ -35,6 +50,11 @@ xin inp inn itp itn ib vcc vss sampler_input
 * latch tails, Nx=8 units at 6:1 to the diode: master 1.2 mA, slave 0.6 mA
 xtmas mt ib vss vss npn13G2 Nx=8 m=24
 xtsla st ib vss vss npn13G2 Nx=8 m=12
+
+* latch tail bleeds, 100 kohm
+* In idle the clock pairs carry only this current, which keeps their emitters under 1.2 V at ff_hot.
+xrbm mt vss vss rppd w=0.5u l=196.65u
+xrbs st vss vss rppd w=0.5u l=196.65u
 
 * master, tracks while clkp is low
 xqm1 mn itp me1 vss npn13G2 Nx=1

@@ -12,22 +12,6 @@ xna y a mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.5
 xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends sdac_nand
 
-.subckt sdac_nor3 a b c y vdd vss
-xpa m1 a vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-xpb m2 b m1 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-xpc y c m2 vdd sg13_lv_pmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xnc y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-.ends sdac_nor3
-
-.subckt sdac_nor a b y vdd vss
-xpa mid a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xpb y b mid vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xna y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xnb y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-.ends sdac_nor
-
 * one current-source unit and its switch; m scales both so every unit sees the same drops
 .subckt sdac_cell g sw out vdd
 xsrc d g vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -37,7 +21,6 @@ xsw out sw d vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss
 
 * decode
-xenb en enb vdd vss sdac_inv
 xsb s sb vdd vss sdac_inv
 xspos sb spos vdd vss sdac_inv
 xsneg s sneg vdd vss sdac_inv
@@ -47,13 +30,6 @@ xg2 b2 en g2 vdd vss sdac_nand
 xg3 b3 en g3 vdd vss sdac_nand
 xg4 b4 en g4 vdd vss sdac_nand
 xg5 b5 en g5 vdd vss sdac_nand
-
-* hold the mirror off at code 0 as well as in idle; a diode node fed only by
-* leakage has no defined operating point and stalls the simulator
-xzl b0 b1 b2 zlow vdd vss sdac_nor3
-xzh b3 b4 b5 zhigh vdd vss sdac_nor3
-xany zlow zhigh any vdd vss sdac_nand
-xoffg en any off vdd vss sdac_nand
 
 * PMOS reference, 16 units, so one unit is iref/16
 xref iref iref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=16 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -72,7 +48,12 @@ xc5 iref g5 dac vdd sdac_cell m=32
 * scale by one draw, which the calibration and LMS loops take up.
 xdiode dac dac vss vss npn13G2 Nx=2 m=16
 xmirror mo dac vss vss npn13G2 Nx=2 m=16
-xoff dac off vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* floor current, about 1/64 of a unit, on at every code and in idle
+* With no current at code 0 the mirror's output and the sign pair's emitters were held only by
+* leakage, and the lane's operating point did not converge. The floor keeps them biased and adds
+* under 0.02 LSB at the sampler input, on the side the sign bit picks.
+xfloor dac iref vdd vdd sg13_lv_pmos w=1u l=16u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * cascode and sign pair
 * the cascode holds the mirror under 1.2 V while the sign pair sits near VCC,

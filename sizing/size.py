@@ -175,9 +175,16 @@ SAMPLER_TAIL_NX = 8
 SAMPLER_TAIL_CURRENT = 0.6e-3
 SAMPLER_MASTER_CURRENT = 1.2e-3
 SAMPLER_PREAMP_DEGENERATION = 960.0
-SAMPLER_TAIL_DROP = 0.24
 SAMPLER_PREAMP_LOAD = 400.0
 SAMPLER_MASTER_LOAD = 230.0
+SAMPLER_CASCODE_WIDTH = 40.0
+SAMPLER_TAIL_COLLECTOR = 0.75
+SAMPLER_LATCH_BLEED = 100e3
+CASCODE_LENGTH = 0.45
+CASCODE_REFERENCE_CURRENT = 15e-6
+CASCODE_REFERENCE_FEED = 63e3
+CASCODE_GATE_CAP = 1e-12
+CASCODE_BLEED = 150e3
 
 SDAC_UNITS = 16
 SDAC_BITS = 6
@@ -192,11 +199,13 @@ C2C_DIODE_CURRENT = 100e-6
 C2C_TAIL_CURRENT = 100e-6
 C2C_FOLLOWER_CURRENT = 50e-6
 C2C_CMOS_BIAS = 25e-6
-C2C_SINK_DROP = 0.7
-C2C_TAIL_DROP = 0.75
 C2C_DIVIDER = 0.6
-C2C_CMOS_TAILS = (150e-6, 200e-6)
+C2C_CMOS_TAILS = (150e-6, 200e-6, 200e-6)
 C2C_NMOS_DIODE_WIDTH = 1.0
+C2C_CASCODE_DENSITY = 10e-6
+C2C_CASCODE_FINGER = 5.0
+C2C_MIRROR_COLLECTOR = 0.55
+C2C_TWIN_LOAD = 25e-15
 
 BIAS_BRANCH = 10e-6
 BIAS_DENSITY_RATIO = 8
@@ -420,9 +429,21 @@ def sampler(tables):
     sheet.derived("sampler_input", "xtpre", "m", multiplier(SAMPLER_TAIL_CURRENT, UNIT_CURRENT, SAMPLER_TAIL_NX),
                   "0.6 mA at 6.25 uA per unit, one instance")
     sheet.resistor("sampler_input", "xre1 xre2", "rppd", SAMPLER_PREAMP_DEGENERATION, 2.0, "960 ohm per side")
-    sheet.resistor("sampler_input", "xrt", "rppd", SAMPLER_TAIL_DROP / SAMPLER_TAIL_CURRENT, 2.0, "drops 0.24 V")
     sheet.resistor("sampler_input", "xrlp xrln", "rppd", SAMPLER_PREAMP_LOAD, 2.0, "preamp pole near 15 GHz")
     sheet.fixed("sampler_input", "xqp1 xqp2", "unit devices for speed", nx_=1, m=1)
+
+    # tail cascode and its gate reference
+    density = SAMPLER_TAIL_CURRENT / SAMPLER_CASCODE_WIDTH
+    sheet.fixed("sampler_input", "xmc", "0.34 V of Vds at ss_cold; wider slows the aperture, set by simulation",
+                w=SAMPLER_CASCODE_WIDTH, l=CASCODE_LENGTH, ng=4, m=1)
+    sheet.derived("sampler_input", "xmg", "w", CASCODE_REFERENCE_CURRENT / density,
+                  f"replica at the cascode's {density * 1e6:g} uA/um", WIDTH_TOLERANCE)
+    sheet.fixed("sampler_input", "xmg", "replica", l=CASCODE_LENGTH, ng=1, m=1)
+    sheet.resistor("sampler_input", "xrg1", "rppd", CASCODE_REFERENCE_FEED, 0.5, "about 15 uA from VCC")
+    sheet.resistor("sampler_input", "xrg2", "rppd", SAMPLER_TAIL_COLLECTOR / CASCODE_REFERENCE_CURRENT, 0.5,
+                   f"{SAMPLER_TAIL_COLLECTOR:g} V under the replica, tail near 0.6 V")
+    sheet.capacitor("sampler_input", "xcg", CASCODE_GATE_CAP, "holds the cascode gate")
+    sheet.resistor("sampler_input", "xrb", "rppd", CASCODE_BLEED, 0.5, "idle bleed")
 
     # latch
     sheet.fixed("sampler", "xtmas xtsla", "Nx=8 units, 6:1 to the diode", nx_=SAMPLER_TAIL_NX)
@@ -430,6 +451,7 @@ def sampler(tables):
         sheet.derived("sampler", names, "m", multiplier(current, UNIT_CURRENT, SAMPLER_TAIL_NX),
                       f"{current * 1e3:g} mA at 6.25 uA per unit, one instance")
     sheet.resistor("sampler", "xrmp xrmn", "rppd", SAMPLER_MASTER_LOAD, 4.0, "0.28 V per side")
+    sheet.resistor("sampler", "xrbm xrbs", "rppd", SAMPLER_LATCH_BLEED, 0.5, "idle bleed of the latch tails")
     sheet.fixed("sampler", "xrsp xrsn", "slave load, set by simulation", w=2.0, l=3.2)
     sheet.fixed("sampler", "xqm1 xqm2 xqm3 xqm4 xqm5 xqm6 xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqk1 xqk2",
                 "unit devices for speed", nx_=1, m=1)
@@ -454,31 +476,39 @@ def sdac(tables):
     sheet.fixed("sdac", "xrcp xrcn", "0.3 V of steering, set by simulation", w=1.0, l=62.0)
     sheet.fixed("sdac", "xqcas", "cascode", nx_=8, m=1)
     sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1, m=1)
-    sheet.fixed("sdac", "xoff", "mirror hold-off switch", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac", "xfloor", "floor current, about 1/64 of a unit's w/l", w=1.0, l=16.0, ng=1, m=1)
     sheet.fixed("sdac_cell", "xsrc", "current source unit", w=4.0, l=1.0, ng=1, m=1)
     sheet.fixed("sdac_cell", "xsw", "unit switch", w=1.0, l=0.13, ng=1, m=1)
     logic = "minimum-size logic"
     sheet.fixed("sdac_inv", "xp", logic, w=1.0, l=0.13, ng=1, m=1)
     sheet.fixed("sdac_inv", "xn", logic, w=0.5, l=0.13, ng=1, m=1)
     sheet.fixed("sdac_nand", "xpa xpb xna xnb", logic, w=1.0, l=0.13, ng=1, m=1)
-    sheet.fixed("sdac_nor3", "xpa xpb xpc", "series pmos stack", w=3.0, l=0.13, ng=1, m=1)
-    sheet.fixed("sdac_nor3", "xna xnb xnc", logic, w=0.5, l=0.13, ng=1, m=1)
-    sheet.fixed("sdac_nor", "xpa xpb", "series pmos stack", w=2.0, l=0.13, ng=1, m=1)
-    sheet.fixed("sdac_nor", "xna xnb", logic, w=0.5, l=0.13, ng=1, m=1)
     return sheet.rows
 
 
 def cml2cmos(tables):
     sheet = Sheet(tables, "cml2cmos")
+
+    # HBT mirror, cascodes and their gate reference
     for name, current in (("xqd", C2C_DIODE_CURRENT), ("xqt", C2C_TAIL_CURRENT), ("xqsp", C2C_FOLLOWER_CURRENT),
                           ("xqsn", C2C_FOLLOWER_CURRENT), ("xqb", C2C_CMOS_BIAS)):
         sheet.derived("cml2cmos", name, "m", multiplier(current, C2C_UNIT_CURRENT, 1),
                       "12.5 uA per Nx=1 unit, one instance")
         sheet.fixed("cml2cmos", name, "mirror unit", nx_=1)
-    sheet.resistor("cml2cmos", "xrt", "rppd", C2C_TAIL_DROP / C2C_TAIL_CURRENT, 0.5, "about 0.75 V of drop",
-                   LOOSE_RESISTOR_TOLERANCE)
-    sheet.resistor("cml2cmos", "xrsp xrsn", "rppd", C2C_SINK_DROP / C2C_FOLLOWER_CURRENT, 0.5,
-                   "drops 0.7 V so the follower sinks stay under 1.2 V")
+    for name, current in (("xmt", C2C_TAIL_CURRENT), ("xmsp", C2C_FOLLOWER_CURRENT), ("xmsn", C2C_FOLLOWER_CURRENT),
+                          ("xmg", CASCODE_REFERENCE_CURRENT)):
+        width = current / C2C_CASCODE_DENSITY
+        sheet.derived("cml2cmos", name, "w", width, f"{current * 1e6:g} uA at {C2C_CASCODE_DENSITY * 1e6:g} uA/um",
+                      WIDTH_TOLERANCE)
+        sheet.derived("cml2cmos", name, "ng", max(1, round(width / C2C_CASCODE_FINGER)), "5 um fingers")
+        sheet.fixed("cml2cmos", name, "3.3 V cascode", l=CASCODE_LENGTH, m=1)
+    sheet.resistor("cml2cmos", "xrg1", "rppd", CASCODE_REFERENCE_FEED, 0.5, "about 15 uA from VCC")
+    sheet.resistor("cml2cmos", "xrg2", "rppd", C2C_MIRROR_COLLECTOR / CASCODE_REFERENCE_CURRENT, 0.5,
+                   f"mirror collectors near {C2C_MIRROR_COLLECTOR:g} V")
+    sheet.capacitor("cml2cmos", "xcg", CASCODE_GATE_CAP, "holds the cascode gate")
+    sheet.resistor("cml2cmos", "xrbt xrbp xrbn", "rppd", CASCODE_BLEED, 0.5, "idle bleeds")
+
+    # level shift
     total = 77.0 + 117.0
     sheet.derived("cml2cmos", "xrdp xrdn", "l", C2C_DIVIDER * total, "0.6 divider of the follower string",
                   RESISTOR_TOLERANCE)
@@ -489,17 +519,30 @@ def cml2cmos(tables):
     sheet.fixed("cml2cmos", "xrap xran", "preamplifier load, set by simulation", l=5.6)
     sheet.fixed("cml2cmos", "xcfp xcfn", "divider speed-up, set by simulation", w=4.1, l=4.1)
     sheet.fixed("cml2cmos", "xq1 xq2 xqfp xqfn", "unit devices", nx_=1, m=1)
+
+    # CMOS bias
     sheet.fixed("cml2cmos", "xpb xpm", "1:1 pmos mirror", w=4.0, l=0.26, ng=1, m=1)
     sheet.fixed("cml2cmos", "xnb", "nmos mirror diode", w=C2C_NMOS_DIODE_WIDTH, l=0.26, ng=1, m=1)
-    for name, current in (("xnta", C2C_CMOS_TAILS[0]), ("xntb", C2C_CMOS_TAILS[1])):
+    for name, current in zip(("xnta", "xntb", "xntc"), C2C_CMOS_TAILS):
         sheet.derived("cml2cmos", name, "w", C2C_NMOS_DIODE_WIDTH * current / C2C_CMOS_BIAS,
                       "mirror ratio to the 25 uA diode", WIDTH_TOLERANCE)
         sheet.fixed("cml2cmos", name, "same length as the diode", l=0.26, ng=1, m=1)
+
+    # preamplifier, comparators and buffers
     hand = "set by simulation"
-    for names, width in (("xna1 xna2", 4.0), ("xn1 xn2 xp1 xp2", 3.0), ("xn3 xn3b xn4", 1.0), ("xp3", 1.24),
-                         ("xp3b xpa xpkb xnkb", 0.3), ("xp4", 2.0), ("xni", 0.5), ("xna", 0.15)):
+    for names, width in (("xna1 xna2", 4.0), ("xn1 xn2 xn5 xn6", 2.0), ("xp1 xp2 xp5 xp6", 3.0), ("xn3 xn7", 1.0),
+                         ("xp3 xp7", 1.1), ("xn4 xn8", 1.5), ("xp4 xp8", 1.8), ("xnc1 xnc2", 0.15),
+                         ("xpc1 xpc2 xnc3 xnc4", 0.3), ("xpc3 xpc4", 0.6)):
+        sheet.fixed("cml2cmos", names, hand, w=width, l=0.13, ng=1, m=1)
+    for names, width in (("xn3s xn7s", 2.0), ("xp3s xp7s", 2.2)):
+        sheet.fixed("cml2cmos", names, "enable, twice its inverter device", w=width, l=0.13, ng=1, m=1)
+    sheet.capacitor("cml2cmos", "xcd", C2C_TWIN_LOAD, "matches the load on out")
+
+    # idle control
+    for names, width in (("xpa xnkb xp3k xn7k", 0.3), ("xni", 0.5), ("xna", 0.15)):
         sheet.fixed("cml2cmos", names, hand, w=width, l=0.13, ng=1, m=1)
     sheet.fixed("cml2cmos", "xpi", "weak pmos puts the idle threshold near 0.4 V", w=0.15, l=2.0, ng=1, m=1)
+    sheet.fixed("cml2cmos", "xnkp", "about 2 uA through the pmos diode in idle", w=0.15, l=12.0, ng=1, m=1)
     return sheet.rows
 
 
