@@ -5,10 +5,19 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sizing channel test lane fir-bench signoff check clean \
+PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
+TOOLS := ngspice signoff
+
+.PHONY: all deps build sizing channel test lane fir-bench signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
+
+# Python packages, and the simulator and sign-off tool that must already be on the PATH
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PIP_PACKAGES)
+	@for tool in $(TOOLS); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 
 # sources to tables and checked views
 build: sizing channel
@@ -25,19 +34,20 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # benches through signoff, one corner
-lane:
+lane: deps
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 	mkdir -p build/plots
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/plots/eye_$(CORNER).png
 
-fir-bench:
+fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
 
 # every configuration, whole
 signoff:
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; $(SIGNOFF) run $$config || exit 1; done
 
-check: build test signoff
+check: deps
+	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
 rl offset model logic flow layout datasheet:

@@ -26,47 +26,79 @@ Ideal delay lines stalled the transient
    An ideal T line with the default breakpoint control took 0.02 ps steps. The stand-in delays use
    ``rel=10``, as the channel's own delay does.
 
-Whole-lane operating point
-   The operating point of the whole lane failed in gmin and source stepping. With the
-   deserialiser replaced by behavioural stand-ins it converged, so its dynamic registers, which
-   have no reliable DC solution while the clock is held, were one cause; the sampler's sdac was
-   another, and it converged only with more DC iterations. The bench now solves one operating
-   point with a stand-in for the deserialiser (outputs on 1 kohm, inputs on 1 Gohm), a 10 Gohm
-   shunt on every node and ``itl1=400 itl2=200``, and starts each transient from it with
-   ``uic``. Outputs of the stand-in left on 1 Gohm kept the operating point from converging.
+Parallel copies made the lane too slow to run
+   The first lane had 1535 npn13G2 instances, three quarters of them parallel copies in mirror
+   units and tails, each a whole VBIC with its own internal and thermal nodes. Every group whose
+   matching sets no figure is now one instance with m on the npn13G2 line, which leaves 378 in
+   the lane. The FIR buffer's input and calibration pairs keep four separate instances a side,
+   because the kit draws mismatch per instance and their offset stays after calibration. The
+   sdac's 1:1 mirror is one instance a side too, so its mismatch is one draw that scales the
+   trim's LSB and the threshold's full scale, which the calibration and LMS loops take up. Each
+   block bench was run at tt before and after: supply currents agreed within 0.01 % (bias, FIR
+   7.039 mA, amplifier 5.458 mA, converter, sampler 5.771 against 5.770 mW, sdac), and the
+   sampler's clock-to-Q (27.53 against 27.54 ps), the FIR's peaking at code 0 (-1.920 against
+   -1.919 dB) and the sdac's full scales agreed within 0.1 %.
 
-Transient stall at a clock edge
-   The lane's transient stopped with "timestep too small" in the clock converter at a clock
-   edge under the trapezoidal rule. Transients run with gear at reltol 2e-3. Both options made
-   the operating point fail, so they are set only for the transient.
+Transients that started from a partial state
+   Every transient used to start with ``uic`` from ``.ic`` lines of the plain nodes, so each
+   device's internal nodes started at 0 V and its thermal node at the ambient temperature. The
+   pulse through channel and FIR then read a main cursor of 20 mV at ss_cold, where the FIR alone
+   gives 52 to 69 mV. With the same deck started from its own operating point the main cursor at
+   b1 = 0 and dly code 5 is 68.4 mV with h1 32.6 mV, which matches the FIR alone. No run now
+   uses ``uic``.
 
-Open: transient stall when the clocks start
-   At ss_cold the lane's transient stopped with "timestep too small" in the clock converter's
-   follower 0.4 ns after the bench clocks started (4.0 ns), with gear at reltol 2e-3. The cause
-   is not found yet, so no lane run has completed.
+Transient's own operating point failed where op converged
+   From a zero start the transient's operating point stopped on "timestep too small" in the
+   bias core (``xbias.xq1``) after gmin and source stepping failed, although ``op`` on the same
+   deck converged in 30 s at ss_cold (the bias core, below). Pulse runs now give ngspice
+   ``.nodeset`` values of every plain node from one op of the front end, and their own op then
+   takes about 15 Newton iterations.
 
-Open: FIR output too small at ss_cold
-   At ss_cold the pulse through channel and FIR gave a main cursor of 20 mV at the FIR output,
-   and even b1 = 63 left a first post-cursor of +5.7 mV. The FIR's DC gain of 0.48 leaves little
-   for the eye limit of 60 mVppd, so the FIR's gain must rise before the lane can meet its eye
-   rows.
+Lane operating point wandered at the bias core
+   Newton's op of the whole lane from a zero start ran for minutes or failed, and every failure
+   named the bias core's diode (``xbias.xq1``). The core has a state with no current beside its
+   running one. The same deck took 37 to 89 s one day and more than 20 minutes the next, after
+   changes far from the core, and with the deserialiser in it failed after 20 minutes. The bench
+   now solves the bias block alone first, which its start-up takes to the running state at once,
+   and gives the lane's op ``.nodeset`` values of the block's inner nodes and vcm. With them the
+   whole lane, deserialiser included, converged in 85 s at tt. The landed sdac and data
+   converter, each put back into the flattened lane, converged too (89 s each), so neither
+   breaks the op.
 
-Operating point at other codes
-   The operating point at b1 = 63 had not converged after seven minutes, where b1 = 0 took
-   86 s. Every run starts from the b1 = 0 point, and its code bits move to their values between
-   0.1 and 0.6 ns, as a register write would. Starting a b1 = 63 run straight from the b1 = 0
-   point stopped on its first picosecond.
+Exact starting values of every node were slow
+   ``.nodeset`` or ``.ic`` values of all 2100 plain nodes of the lane, from an op of the same
+   deck, made each Newton iteration eight times slower (0.18 against 0.022 s at tt), because
+   ngspice looks up each held node's matrix row on every iteration, and the op took 690 to
+   950 s. Such values are given for the bias block alone and, in the small front-end deck, for
+   the pulse runs.
+
+Clock sources set a breakpoint at every edge
+   Pulse sources put four breakpoints in every clock period of five clocks, and each breakpoint
+   cut the time step, so the lane took 526 points a nanosecond. The bench clocks are now a sine
+   squared off by tanh to the same 20 ps edges, which has no corners, and the same 8 ns run at
+   tt took 287 points a nanosecond and half the time, with the same decisions and the FIR output
+   within 0.03 mV.
+
+Time step collapse at the first clock edges
+   With steps allowed up to 10 ps the transient stopped on "timestep too small" at the first
+   clock edges, in the clock converter's follower or the FIR's input pair, after the HBT model
+   printed "The temperature limiting function received NaN". A long predicted step carries a
+   junction far enough for the model's self-heating to fail. Steps are held to 4 ps, and gear is
+   used, because a run with the trapezoidal rule through the same edges was stopped after three
+   times gear's time.
 
 Latches on a balanced input
    A latch whose clock ran while its input sat at exactly 0 V stalled the transient, since the
    whole lane is symmetric until data arrives. Pulse runs hold the clocks, and lane runs start
    them once data reaches the samplers.
 
-Pulse runs and the shared operating point
-   The lane run must start with the coupling capacitors charged at 0 V differential, so the
-   pulse runs start there too and step to -1 before the isolated +1. The pulse's peak is
-   searched from halfway through the -1 stretch after the step arrives, and its -1 level is taken just ahead of
-   the peak.
+Pulse runs on the front end
+   Pulse and tap-search runs use the front end alone: pads, termination, bias, FIR, amplifier
+   and the samplers' input stages, with the latches, DACs, converters and deserialiser stood in.
+   The line rests at 0 V so the coupling capacitors hold the same charge as in the lane run, and
+   the pulse steps to -1 before the isolated +1. The pulse's peak is searched from halfway
+   through the -1 stretch after the step arrives, and its -1 level is taken just ahead of the
+   peak.
 
 Device tables
 -------------
@@ -148,6 +180,22 @@ Amplifier base-collector margin
    The amplifier reached Vbc 0.416 V at ff under a step input. The first stage's common load went
    from 90 to 84 ohm.
 
+Amplifier tails in idle
+   With iamp at 0 V in idle the tails behind the tail resistors floated to 1.8 to 2.3 V of Vce.
+   Each tail now sits under an sg13_hv NMOS cascode whose gate comes from an always-on
+   reference from VCC, which replaces the rsil and rppd tail resistors of the entries above. An
+   HBT cascode did not fit at ss_cold with a low input common mode. The cascode's subthreshold
+   leakage then took an idle tail collector to 1.18 V at ff_hot, so a 100 kohm bleed sits on
+   each one (0.92 V). The first cascode bias (38.4 and 80 kohm) left the tails at Vbc 0.408 V at
+   ss_cold, and 48 and 86 kohm gives 0.35 V.
+
+Amplifier gain with the faster FIR
+   With the FIR's main cursor raised by about 1.6 times, the old gain of 2.57 would have taken
+   the samplers past their +-250 mV range. Stage 1 runs at 1 mA with a gain of 0.67 and stage 2
+   at 2 mA with 2.1, for 1.40 at tt (1.22 to 1.57 over the corners) and 2.86 mA instead of
+   5.46 mA. A 30 fF stage-1 emitter capacitor overshot stage 1 to Vbc 0.396 V at ss_cold under
+   a 0.4 V step; 15 fF there and 90 fF on stage 2 give 0.352 V.
+
 FIR
 ---
 
@@ -197,6 +245,53 @@ Linear range at ss_cold
    The 1 dB range at ss_cold was 390 mV. The buffer's gain went from 0.5 to 0.4, which leaves the
    FIR's DC gain at 0.48 against the plan's 1.5.
 
+Delayed pulse twice as wide as the main one
+   The three interpolating cells around slow poles left the chain 13 to 19 dB down at 5 GHz,
+   with a notch near 6 GHz, so the delayed tap's pulse was about twice as wide as the main
+   tap's and b1 over-cancelled h2 and h3 before it cancelled h1 (38 mVppd at best behind the
+   channel at ss_cold). The chain is now seven plain stages of about 15 ps, each at 0.75 mA with
+   a cascoded tail, and one interpolating cell that mixes the third and seventh stages' outputs.
+
+Main output fed back into the chain
+   The delayed tap's base-collector capacitance carried the main output back into the chain's
+   last node and notched the delayed path. Crossed 11.8 fF capacitors cancel it.
+
+Slow interpolating cell
+   The delayed tap loads the last chain node with about 70 fF, which made the 533 ohm cell a
+   35 to 40 ps pole. Its load is 200 ohm at 1.5 mA.
+
+Chain compression
+   At 0.25 V of degeneration the seven stages compressed 27 % at 400 mV at ss_cold. They run
+   0.6 V, and the main tap's degeneration was lowered so that both paths compress alike.
+
+FIR gain
+   The buffer's gain went from 0.4 to 0.52, the main tap's degeneration to 160 ohm with 67 fF
+   across its emitters, and the shared load to 282 ohm. Behind the channel the main cursor at
+   b1 = 0 went from 68.6 to 111.8 mV at ss_cold, and the superposed eye at the FIR output at the
+   best code is 97.5 mVppd at ss and 105.6 mVppd at ss_cold (``benches/fir_pulse.py``).
+
+Trapezoidal rule in the FIR benches
+   With the fast stages the trapezoidal rule took 10 to 25 Newton iterations a step at ss. The
+   FIR benches use gear, which gave the same delays within 0.02 ps.
+
+Buffer tail in calibration
+   The buffer's tails have no headroom for a cascode (0.49 V at ss_cold). Thick-oxide switches,
+   driven from cal through a cross-coupled level shifter, open with each tail, and 9 kohm bleeds
+   hold an idle tail at or below 1.2 V. The keep-alive resistor and its PMOS, which saw 1.5 V,
+   are gone. Calibration-mode tails are at most 0.995 V at the five corners, idle ones 1.143 V
+   (``benches/fir_idle.sp``).
+
+Capacitor below the minimum area
+   A 1.14 um square cap_cmim is 1.2996 um2, under the kit's 1.3 um2 minimum, so 1.15 um is used.
+
+Linear range at full tap weight
+   At b1 = 63 the delayed tap nearly cancels the DC gain at tt, ff and ff_hot (0.075, 0.020 and
+   0.045 against about 0.69), and a 1 to 2 % difference in the two paths' compression reads as
+   1 dB. The 1 dB range there is 299, 85 and 308 mV, with 4.1, 10.7 and 3.4 mV of error at
+   400 mV. The delayed weight moves from 0.76 (ss) to 0.97 (ff) at a fixed code, because the
+   chain mirror feeds about 1100 units from a 16-unit diode and loses 20 % of idly to base
+   current at ss. This is open and listed.
+
 Sampler and sdac
 ----------------
 
@@ -221,6 +316,22 @@ sdac bench time
 
 ngspice control language
    ``let x = a > b`` is read as output redirection, so the benches use ``gt`` and ``lt``.
+
+Preamp tail in idle
+   With ib off the preamp tail reached 2.35 V at ff_hot and 1.88 V at ss_cold. It now sits under
+   an sg13_hv NMOS cascode whose gate comes from a 15 uA reference that stays on in idle, with a
+   150 kohm bleed, in place of the tail resistor. An HBT cascode left only about 35 mV between its
+   own and the tail's base-collector limits at ss_cold. An 80 um cascode widened the aperture by
+   about 1 ps at tt, so it is 40 um. The latch tails, whose clock pairs' emitters floated to
+   1.40 V at ff_hot with the clocks running, have 100 kohm bleeds (1.10 V).
+
+sdac output held by leakage at code 0
+   At code 0 and in idle the sdac pulled its mirror diode to vss, so the mirror's output and the
+   sign pair's emitters were held only by leakage. With the samplers and sdacs both in the lane,
+   its op did not converge, where either one stood in converged in 53 to 58 s. A floor current of
+   about 1/64 of a unit now runs at every code and in idle, and the zero-code logic is gone. It
+   adds under 0.02 LSB at the sampler input; the largest DNL at tt is 0.051 LSB, at the step
+   through zero.
 
 cml2cmos and deserialiser
 -------------------------
@@ -261,3 +372,18 @@ Deserialiser operating point
    The lane bench takes the operating point of the rest of the lane with a stand-in for the
    deserialiser (outputs on 1 kohm, inputs on 1 Gohm) and starts the transient from it with
    ``uic``.
+
+Converter tail and sinks in idle
+   With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now
+   sit under sg13_hv NMOS cascodes with 150 kohm bleeds, in place of their resistors, and idle
+   mirror Vce is at most 0.975 V. The pull-up that held the CMOS-bias mirror in idle put VDD
+   across it, so a long NMOS draws about 2 uA through the PMOS diode instead.
+
+Clock duty over the corners
+   With one mirror-load comparator an odd number of inverting stages let PMOS against NMOS
+   strength move the duty, 42.4 % at ss_cold, and chains of three and one inverters still spread
+   8 to 12 %. Two comparators, one for each polarity, feed two equal buffer chains tied by weak
+   cross-coupled inverters, which gives 48.5 to 52.0 % at the five corners at 14 % more delay
+   (242 ps at tt) and 0.5 mW more. Pulling the comparator's output low in idle drew 160 uA from
+   VDD, and switching the preamp load off broke gmin and source stepping, so the first inverters
+   are switched off on both rails instead.

@@ -158,3 +158,87 @@ the shortest simulation that shows it, where the part exists.
        or budgeting both pairs at the highest path gain, is still open.
      - Five seeds at tt gave 0.04 to 6 mV input-referred on an earlier buffer. The offset bench
        with trip points after calibration is not built yet.
+
+Review of the first transistor lane
+-----------------------------------
+
+The first transistor lane was read as a designer would (netlists, benches, lane bench and pending
+list), and a few short decks were run on the landed netlists. These findings and their status:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - 1535 HBT instances, three quarters of them parallel copies, made the lane too slow to run
+       at five corners.
+     - serious
+     - Parallel groups are one instance with m, except the FIR buffer's pairs. The lane has 378
+       npn13G2 instances. Pulse and tap-search runs use the front end alone, the bench clocks
+       set no breakpoints, and steps are held to 4 ps.
+     - Block benches before and after at tt (design notes, "Parallel copies made the lane too
+       slow to run"). The lane bench prints ``bench_cpu_minutes`` at every corner, and the README
+       gives each corner's time from CI's signoff report.
+   * - L2
+     - The lane's operating point did not converge, transients started from a partial state, the
+       clock converter stalled at the clocks' start, and the lane read a 20 mV main cursor.
+     - serious
+     - No run uses ``uic``. Pulse runs start from ``.nodeset`` values of the front end's op, and
+       the lane run from its own op. The stall was the HBT model's self-heating receiving NaN on
+       long steps at the first clock edges, and the 20 mV cursor the partial start.
+     - Every lane bench run at every corner (``make lane CORNER=...``), which ends in an error
+       count or stops with the simulator's message.
+   * - L3
+     - The deserialiser's dynamic storage loses its data at ff_hot.
+     - serious
+     - Static storage throughout (see the deserialiser's notes).
+     - ``benches/deser_tb.sp`` at ff_hot and ss_cold, and the lane at ff_hot.
+   * - L4
+     - In idle the uncascoded tails float far above 1.2 V, and the bench checked only the active
+       point.
+     - serious
+     - Cascodes or clamps on the amplifier, FIR, sampler and converter tails.
+     - The lane bench prints device voltages at its idle operating point (``idle_vce_max_tail_v``
+       and the rest); ``benches/fir_idle.sp`` and ``benches/cml_amp_tb.sp`` print their idle
+       tails.
+   * - L5
+     - The FIR output eye was about 38 mVppd at best against 60, and more FIR gain alone would
+       push the amplifier past the sampler's range.
+     - serious
+     - FIR gain raised with matched tap shapes, amplifier gain lowered to about 1.4.
+     - The lane bench prints ``fir_main_cursor_mv``, ``amp_main_cursor_mv`` and
+       ``threshold_full_scale_mv`` at every corner; ``benches/fir_pulse.py`` gives the FIR's
+       cursors and superposed eye.
+   * - L6
+     - The error sampler's words were captured and never compared.
+     - minor
+     - At threshold code 0 the error bits are compared with the phase-0 data bits of the same
+       words.
+     - The lane bench prints ``error_bits_disagree`` and ``error_bits_compared``.
+   * - L7
+     - FIR benches loaded the FIR with 40 fF and timed the delay between internal nodes.
+     - minor
+     - The FIR benches load it with the amplifier's input and its wire, and time the delay
+       between the two taps' contributions at the FIR output.
+     - ``benches/fir_ac.sp`` and ``benches/fir_delay.sp``.
+   * - L8
+     - Calibration leaves the input pair's mismatch, about 5 mV sigma at the sampler input.
+     - serious
+     - Open, with the offset bench.
+     - Not built yet (``signoff/pending``).
+   * - L9
+     - The power-up VCM charge runs about twice the termination's rated current through it.
+     - minor
+     - Open, with the return-loss bench.
+     - Not built yet (``signoff/pending``).
+   * - L10
+     - Three pending rows claimed three recorded attempts that the design notes record only in
+       part.
+     - minor
+     - The pending rows now claim only the attempts that the design notes record.
+     - ``signoff/pending`` against ``doc/design_notes.rst``.

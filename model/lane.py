@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -14,6 +15,7 @@ from model import measure, spice  # noqa: E402
 ROOT = spice.ROOT
 UI = 100e-12
 WORD = 40
+ERROR_WORD = 10
 
 # bench transmitter
 TX_SWING = 0.4            # open-circuit volts per side, 1.6 Vppd differential
@@ -23,7 +25,7 @@ COUPLING = 100e-9
 
 # bench clocks: CML levels below VCC, 50 ohm per side
 CLOCK_PERIOD = 4 * UI
-CLOCK_EDGE = 20e-12 / 0.6
+CLOCK_EDGE = 20e-12       # 20 to 80 %
 SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, single-ended peak to peak
 CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sampler output
 
@@ -37,9 +39,12 @@ WAKE_BITS = 20
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 
-# The trapezoidal rule stalled the lane's transient at a clock edge, so transients run with gear
-# at reltol 2e-3. Set only for the transient, because the operating point failed with them.
-TRANSIENT_OPTIONS = "option method=gear\noption reltol=2e-3\n"
+# Transients run with gear and at most 4 ps a step. Longer steps let the predictor carry a
+# junction far enough at a clock edge that the HBT model's self-heating received NaN, and the
+# step then collapsed. A run with the trapezoidal rule was stopped after three times gear's time.
+TRANSIENT_OPTIONS = "option method=gear\n"
+TRANSIENT_STEP = "1p"
+TRANSIENT_MAX_STEP = "4p"
 LANE_START = 0.2e-9
 WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
 IDLE_SETTLE = 2e-9        # end of the idle stretch that is averaged
@@ -100,20 +105,34 @@ def clock_levels(levels):
             f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}")
 
 
-def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
-    """Differential CML clock from pulse sources behind 50 ohm
+def clock_sharpness(edge, period):
+    """k of tanh(k sin(wt)) / tanh(k) whose swing goes from 20 to 80 % in the given time"""
+    angle = np.pi * edge / period
+    sharpness = 0.6931 / angle
+    for _ in range(50):
+        sharpness = np.arctanh(0.6 * np.tanh(sharpness)) / np.sin(angle)
+    return float(sharpness)
 
-    The p side rises at delay (modulo the period), no earlier than start; before its first edge
-    the clock rests with p low and n high.
+
+def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
+    """Differential CML clock behind 50 ohm: a sine squared off by tanh to CLOCK_EDGE (20 to 80 %)
+
+    The p side rises through its middle at delay (modulo the period), no earlier than a quarter
+    period after start. Before that the clock rests at the bottom of its first cycle, p low and n
+    high. The waveform has no corners, so it sets no breakpoints, which halved the lane's time
+    points against pulse sources with the same edges.
     """
     high, low = clock_levels(levels)
-    width = period / 2 - CLOCK_EDGE
     first = delay % period
-    while first - CLOCK_EDGE / 2 < start:
+    while first - period / 4 < start:
         first += period
-    timing = f"{first - CLOCK_EDGE / 2:.6e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {width:.6e} {period:.6e}"
-    return (f"v{name}p {name}sp 0 pulse({low} {high} {timing})\n"
-            f"v{name}n {name}sn 0 pulse({high} {low} {timing})\n"
+    rest = first - period / 4
+    sharpness = clock_sharpness(CLOCK_EDGE, period)
+    middle = f"{{vcc-{levels['cm_below_vcc']}}}"
+    wave = (f"{levels['swing'] / 2}*tanh({sharpness:.6f}*sin(2*pi*(time-{first:.6e})/{period:.6e}))"
+            f"/tanh({sharpness:.6f})")
+    return (f"b{name}p {name}sp 0 v = time < {rest:.6e} ? {low} : {middle}+{wave}\n"
+            f"b{name}n {name}sn 0 v = time < {rest:.6e} ? {high} : {middle}-{wave}\n"
             f"r{name}p {name}sp {positive} 50\n"
             f"r{name}n {name}sn {negative} 50\n")
 
@@ -145,21 +164,13 @@ def lane_ports():
     return body.replace("+", " ").split()
 
 
-def lane_instance(codes, en, cal="0", start_codes=None):
-    """The lane's instance line with a source for each code bit; codes maps port name to 0 or 1
-
-    Each bit starts at its start_codes value (default: its own) and moves to its code between
-    0.1 and 0.6 ns, as a register write would, so runs that start from a shared operating point
-    begin exactly there.
-    """
-    start_codes = start_codes or codes
+def lane_instance(codes, en, cal="0"):
+    """The lane's instance line with a source for each code bit; codes maps port name to 0 or 1"""
     ports, sources = [], []
     for port in lane_ports():
         if port in codes:
             node = f"code_{port}"
-            first = "{vdd}" if start_codes[port] else "0"
-            last = "{vdd}" if codes[port] else "0"
-            sources.append(f"vcode_{port} {node} 0 pwl(0 {first} 0.1n {first} 0.6n {last})")
+            sources.append(f"vcode_{port} {node} 0 {'{vdd}' if codes[port] else '0'}")
         elif port == "en":
             node = en
         elif port == "cal":
@@ -194,9 +205,11 @@ def all_codes(settings):
 
 
 def enable_source(idle):
-    """en from a register stand-in behind 100 ohm, high but for an optional (from, to) stretch"""
+    """en from a register stand-in behind 100 ohm: high, "low", or high but for a (from, to) stretch"""
     if idle is None:
         return "ven enable 0 {vdd}\nren enable en 100\n"
+    if idle == "low":
+        return "ven enable 0 0\nren enable en 100\n"
     start, stop = idle
     return (f"ven enable 0 pwl(0 {{vdd}} {start:.6e} {{vdd}} {start + 50e-12:.6e} 0 "
             f"{stop:.6e} 0 {stop + 50e-12:.6e} {{vdd}})\nren enable en 100\n")
@@ -219,18 +232,6 @@ def trim_header(header):
 PLAIN_NODE = re.compile(r"^([a-z_][\w.]*) = ([-+0-9.eE]+)\s*$", re.M)
 
 
-def initial_conditions(log, skip_prefix="xlane.xdes."):
-    """.ic lines for every plain node voltage printed after an op, leaving out one block's nodes"""
-    lines = []
-    for name, value in PLAIN_NODE.findall(log.lower()):
-        if name.startswith(skip_prefix) or "#" in name:
-            continue
-        lines.append(f".ic v({name})={float(value):.6g}")
-    if len(lines) < 10:
-        raise measure.MeasureError("operating point printed too few node voltages")
-    return "\n".join(lines) + "\n"
-
-
 def inline_includes(path):
     """A netlist's text with its .include lines replaced by the files they name, recursively"""
     path = Path(path)
@@ -242,23 +243,126 @@ def inline_includes(path):
     return re.sub(r"(?im)^\.include\s+(\S+)\s*$", expand, path.read_text())
 
 
-def deser_stand_in():
-    """The deserialiser's ports with nothing behind them, for the operating point of the rest
+# stand-ins for the blocks that a run leaves out
+def stand_in_body(name, ports):
+    """Body of a block's stand-in: what its neighbours need at DC and nothing else
 
-    Its inputs are CMOS gates, so they draw no DC current and the rest of the lane's operating
-    point does not depend on it. Each output rests on 1 kohm and each input on 1 Gohm to vss;
-    outputs left on 1 Gohm kept the operating point from converging.
+    Inputs that take no DC current rest on 1 Gohm to vss. A bias input that a current source
+    feeds rests on 5 kohm, because an unloaded current output is a hard operating point of its
+    own, and outputs rest on 1 kohm.
     """
-    inputs = ["d0", "d1", "d2", "d3", "e0", "clk", "en"]
-    outputs = [f"q{index}" for index in range(WORD)] + [f"qe{index}" for index in range(10)] + ["wclk"]
-    ports = " ".join(inputs + outputs) + " vdd vss"
-    body = "".join(f"r{name} {name} vss 1k\n" for name in outputs)
-    body += "".join(f"r{name} {name} vss 1g\n" for name in inputs)
-    return f".subckt deser {ports}\n{body}.ends deser\n"
+    if name == "sampler":
+        # The amplifier sees the real input stage; the latch behind it is left out.
+        inp, inn, clkp, clkn, qp, qn, itp, itn, ib, supply, ground = ports
+        return (f"xin {inp} {inn} {itp} {itn} {ib} {supply} {ground} sampler_input\n"
+                f"rqp {qp} {supply} 1k\nrqn {qn} {supply} 1k\n"
+                f"rclkp {clkp} {ground} 1g\nrclkn {clkn} {ground} 1g\n")
+    if name == "sdac":
+        return "".join(f"r{port} {port} vss 1g\n" for port in ports if port not in ("vcc", "vdd", "vss"))
+    if name == "cml2cmos":
+        return "rinp inp vss 1g\nrinn inn vss 1g\nrib ib vss 5k\nrout out vss 1k\n"
+    if name == "deser":
+        outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
+        inputs = [port for port in ports if port not in outputs and port not in ("vdd", "vss")]
+        return ("".join(f"r{port} {port} vss 1k\n" for port in outputs)
+                + "".join(f"r{port} {port} vss 1g\n" for port in inputs))
+    raise ValueError(f"no stand-in for {name}")
+
+
+SUBCKT = r"(?ims)^\.subckt\s+{name}\s(.*?)^\.ends\b[^\n]*$"
+
+
+def with_stand_ins(text, names):
+    """A netlist's text with the named blocks replaced by their stand-ins, ports unchanged"""
+    for name in names:
+        pattern = re.compile(SUBCKT.format(name=re.escape(name)))
+        match = pattern.search(text)
+        if match is None or len(pattern.findall(text)) != 1:
+            raise measure.MeasureError(f"netlist has no single {name} subcircuit to stand in for")
+        header = match[1].split("\n")
+        port_text, index = header[0], 1
+        while index < len(header) and header[index].startswith("+"):
+            port_text += " " + header[index][1:]
+            index += 1
+        ports = [word for word in port_text.split() if "=" not in word and word.lower() != "params:"]
+        body = stand_in_body(name, ports)
+        text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
+    return text
+
+
+FRONT_END = ["sampler", "sdac", "cml2cmos", "deser"]
+
+
+def nodesets(log):
+    """.nodeset lines for every plain node voltage that an op printed"""
+    lines = [f".nodeset v({name})={float(value):.6g}" for name, value in PLAIN_NODE.findall(log.lower())
+             if "#" not in name]
+    if len(lines) < 10:
+        raise measure.MeasureError("operating point printed too few node voltages")
+    return "\n".join(lines) + "\n"
+
+
+def node_values(log):
+    """Plain node voltages that an op printed, by lower-case name"""
+    return {name: float(value) for name, value in PLAIN_NODE.findall(log.lower()) if "#" not in name}
+
+
+def instance_nets(text, instance, parent):
+    """Nets of one instance line inside a subcircuit, continuation lines joined"""
+    body = re.search(SUBCKT.format(name=re.escape(parent)), text)
+    if body is None:
+        raise measure.MeasureError(f"no subcircuit {parent}")
+    lines = []
+    for line in body[1].split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == instance:
+            return [word for word in words[1:-1] if "=" not in word]
+    raise measure.MeasureError(f"no instance {instance} in {parent}")
+
+
+def deser_state(values):
+    """.nodeset values of the deserialiser's nodes and outputs from the lane's two-part op"""
+    held = {name: value for name, value in values.items()
+            if name.startswith("xlane.xdes.") or re.fullmatch(r"q\d+|qe\d+|wclk", name)}
+    if not held:
+        raise measure.MeasureError("operating point has no deserialiser nodes")
+    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(held.items()))
+
+
+OP_CONTROL = ".control\nop\nrusage all\nlisting expand\nprint all\n.endc\n"
+
+BIAS_OUTPUTS = ("ibuf", "ib1", "idly", "iamp", "is0", "is1", "is2", "is3", "is4", "ic0", "ic1", "ic2", "ic3",
+                "ic4", "ick")
+BIAS_SINKS = ("irg", "it0", "it1", "it2", "it3", "it4", "ith")
+
+
+def bias_alone(loaded=()):
+    """The bias block on the bench supplies, en high, each output on a resistor but those named
+
+    Current outputs rest on 5 kohm to vss and the DAC reference sinks on 50 kohm from vdd, near the
+    voltages their real loads give.
+    """
+    ports = ["en", "vcm", *BIAS_OUTPUTS, *BIAS_SINKS]
+    loads = "".join(f"r{node} {node} 0 5k\n" for node in BIAS_OUTPUTS if node not in loaded)
+    loads += "".join(f"r{node} rail_vdd {node} 50k\n" for node in BIAS_SINKS if node not in loaded)
+    return (supplies() + "ven en 0 {vdd}\n"
+            + f"xbias {' '.join(ports)}\n+ rail_vcc rail_vdd 0 bias\n" + loads)
 
 
 class Bench:
-    """One corner's lane runs in one folder"""
+    """One corner's lane runs in one folder
+
+    No transient starts with uic, so every device's internal and thermal nodes start at their
+    operating point. Every op is Newton's, steered to the bias core's running state by .nodeset
+    values from an op of the bias block alone. A pulse run also takes .nodeset values of every
+    node from one op of the front end. The lane run takes those of its deserialiser's latches
+    from the lane's two-part op (lane_state), which picks one state for each of them.
+    """
 
     def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane"):
         self.label = label
@@ -267,44 +371,27 @@ class Bench:
         self.folder = Path(folder)
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
-        self.operating_point = None
-        self.start_codes = None
+        self.front_point = None
+        self.bias_point = None
 
     def deck(self, title, body, header=None, netlist=None):
-        # A 10 Gohm shunt on every node and more DC iterations let the whole lane's operating
-        # point converge; the shunts draw under a nanoampere a node.
-        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200\n.include {netlist or self.netlist}\n"
-                f".include {self.channel}\n.include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
+        # A 10 Gohm shunt on every node and more DC iterations help the lane's operating point
+        # converge; the shunts draw under a nanoampere a node.
+        return (f"{title}\n{header or self.header}\n.options rshunt=1e10 itl1=400 itl2=200\n"
+                f".include {netlist or self.netlist}\n.include {self.channel}\n"
+                f".include {ROOT / 'circuits' / 'lane.sp'}\n{body}\n.end\n")
 
     def run(self, name, body, header=None, netlist=None):
         print(f"lane: running {name}", flush=True)
         return spice.run(self.deck(f"* {name}", body, header, netlist), self.folder / name, name)
 
-    def without_deser(self):
-        """The cells with the deserialiser replaced by its stand-in, written once per bench"""
-        path = self.folder / "cells_without_deser.sp"
+    def front_end(self):
+        """The cells with samplers cut to their input stages and the blocks behind them stood in"""
+        path = self.folder / "cells_front_end.sp"
         if not path.exists():
-            cells = inline_includes(self.netlist)
-            cells, count = re.subn(r"(?ims)^\.subckt deser\s.*?^\.ends\b[^\n]*$", deser_stand_in(), cells)
-            if count != 1:
-                raise measure.MeasureError("netlist has no deser subcircuit to stand in for")
             self.folder.mkdir(parents=True, exist_ok=True)
-            path.write_text(cells)
+            path.write_text(with_stand_ins(inline_includes(self.netlist), FRONT_END))
         return path
-
-    def start_state(self, circuit):
-        """Initial conditions from one operating point of everything but the deserialiser
-
-        The deserialiser's dynamic registers have no reliable DC solution with the clock held, so
-        every transient starts with uic from the rest of the lane's operating point, and the
-        registers settle within their first clock cycles. The point is solved once, for the first
-        run, at the start codes that every run's code bits begin from, because it converged slowly
-        or not at all at some other codes.
-        """
-        if self.operating_point is None:
-            self.operating_point = self.run("op_lane", circuit + ".control\nop\nlisting expand\nprint all\n.endc\n",
-                                            netlist=self.without_deser())
-        return initial_conditions(self.operating_point)
 
     # delay trim
     def delay_code(self):
@@ -321,27 +408,29 @@ class Bench:
         return code, delays
 
     # pulse response and tap search
-    def pulse(self, settings, name):
-        """Isolated +1 among -1s through channel, pads, FIR and amplifier
+    def pulse_circuit(self, bits, start, settings):
+        return (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
+                + lane_instance(all_codes(settings), "en") + "\n" + self.quiet_clocks())
 
-        The line rests at 0 V, as in the lane run, so both share one operating point; it steps to
-        -1 at once and sends the +1 PULSE_LEAD bits later.
+    def pulse(self, settings, name):
+        """Isolated +1 among -1s through channel, pads, FIR and amplifier into the samplers' inputs
+
+        The line rests at 0 V, as in the lane run, so the coupling capacitors hold the same
+        charge; it steps to -1 at once and sends the +1 PULSE_LEAD bits later.
         """
         bits = np.zeros(PULSE_LEAD + 55, dtype=int)
         bits[PULSE_LEAD] = 1
         start = 0.1e-9
-        codes = all_codes(settings)
-        circuit = (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
-                   + lane_instance(codes, "en", start_codes=self.start_codes) + "\n" + self.quiet_clocks())
-        body = (circuit + self.start_state(circuit)
+        circuit = self.pulse_circuit(bits, start, settings)
+        if self.front_point is None:
+            self.front_point = nodesets(self.run("op_front_end", circuit + self.bias_state() + OP_CONTROL,
+                                                 netlist=self.front_end()))
+        body = (circuit + self.front_point
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + TRANSIENT_OPTIONS + f"tran 1p {start + len(bits) * UI:.6e} 0 4p uic\n"
+                + TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {start + len(bits) * UI:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
                 + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
-        # The clocks are held, so the converters and deserialiser do nothing here; their stand-in
-        # keeps the run short. The transient's own operating point failed where op converges, so
-        # it starts from op's solution.
-        self.run(name, body, netlist=self.without_deser())
+        self.run(name, body, netlist=self.front_end())
         data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
         time = data[:, 0]
         fir = data[:, 1] - data[:, 2]
@@ -376,7 +465,7 @@ class Bench:
         return peak_time, main, post
 
     def quiet_clocks(self):
-        """Clocks held still: with no data at their inputs the latches would sit exactly balanced"""
+        """Clocks held still, p low: every master tracks and every slave holds"""
         return "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", SAMPLER_CLOCK)
                        for phase in range(4)) + static_clock("ckd", "ckdp", "ckdn", CONVERTER_CLOCK)
 
@@ -407,14 +496,57 @@ class Bench:
         return min(posts, key=lambda code: abs(posts[code])), pulses
 
     # operating points, active and idle
-    def stress(self):
-        """Device voltages at the shared operating point (active, b1 = 0)"""
-        if self.operating_point is None:
-            raise measure.MeasureError("no operating point has been solved yet")
-        return device_stress(self.operating_point)
+    def lane_circuit(self, settings, sent, start, enable, clocks):
+        return (supplies() + bench_front(sent, start, idle_level=0.0) + enable
+                + lane_instance(all_codes(settings), "en") + "\n" + clocks)
 
-    # the whole lane
-    def lane(self, settings, sample_delay, converter_delay):
+    def without_deser(self):
+        """The cells with the deserialiser stood in"""
+        path = self.folder / "cells_without_deser.sp"
+        if not path.exists():
+            self.folder.mkdir(parents=True, exist_ok=True)
+            path.write_text(with_stand_ins(inline_includes(self.netlist), ["deser"]))
+        return path
+
+    def lane_state(self, name, settings, enable):
+        """Operating point of the whole lane with its clocks held and the line at rest
+
+        It is solved in two parts. The deserialiser's inputs are CMOS gates, so the rest of the lane
+        does not depend on it: that rest is solved with the deserialiser stood in, and then the
+        deserialiser alone with its inputs held at the values found. Returns the node voltages
+        under the whole lane's names, and both logs.
+        """
+        circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable, self.quiet_clocks())
+        rest = self.run(f"{name}_rest", circuit + self.bias_state() + OP_CONTROL, netlist=self.without_deser())
+        values = node_values(rest)
+
+        # deserialiser alone, its nets named as in the lane
+        lane_text = (ROOT / "circuits" / "lane.sp").read_text()
+        nets = instance_nets(lane_text, "xdes", "lane")
+        top = set(lane_ports())
+        names = {net: (net if net in top else f"xlane.{net}") for net in nets}
+        outputs = [net for net in nets if net.startswith("q") or net == "wclk"]
+        sources = []
+        for net in nets:
+            if net in outputs or net == "vss":
+                continue
+            level = "{vdd}" if net == "vdd_des" else f"{values[names[net].lower()]:.10g}"
+            sources.append(f"v_{net} {net} 0 {level}")
+        ports = " ".join("0" if net == "vss" else net for net in nets)
+        body = "\n".join(sources) + f"\nxdes {ports} deser\n" + OP_CONTROL
+        deser = self.run(f"{name}_deser", body)
+        for node, value in node_values(deser).items():
+            values[f"xlane.{node}" if node.startswith("xdes.") else names.get(node, f"xlane.{node}").lower()] = value
+        return values, rest, deser
+
+        # the whole lane
+    def lane(self, settings, point, sample_delay, converter_delay):
+        """PRBS7 through the whole lane with an idle stretch, from the active operating point
+
+        point holds the node voltages of lane_state at the same settings. The clocks start once
+        data reaches the samplers, because a latch clocked on an exactly balanced input stalls the
+        transient.
+        """
         bits = measure.prbs7(127)
         total_bits = LEAD_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
         sent = np.resize(bits, total_bits)
@@ -422,28 +554,72 @@ class Bench:
         idle_from = start + (LEAD_BITS + ACTIVE_BITS) * UI
         idle_to = idle_from + IDLE_BITS * UI
         stop = idle_to + WAKE_BITS * UI
-        enable = enable_source((idle_from, idle_to))
-        # Clocks start once data reaches the samplers, so no latch decides on a balanced input.
         clocks_from = start + CLOCK_START_BITS * UI
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
                                       SAMPLER_CLOCK, start=clocks_from) for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK, start=clocks_from)
         words = " ".join(f"v(q{index})" for index in range(WORD))
+        errors = " ".join(f"v(qe{index})" for index in range(ERROR_WORD))
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
-        probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {currents}"
-        circuit = (supplies() + bench_front(sent, start, idle_level=0.0) + enable
-                   + lane_instance(all_codes(settings), "en", start_codes=self.start_codes) + "\n" + clocks)
-        body = (circuit + self.start_state(circuit)
+        probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {errors} {currents}"
+        circuit = self.lane_circuit(settings, sent, start, enable_source((idle_from, idle_to)), clocks)
+        body = (circuit + self.bias_state() + deser_state(point)
                 + f".save {probes}\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + TRANSIENT_OPTIONS + f"tran 1p {stop:.6e} 0 4p uic\n"
+                + TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
                 + f"wrdata lane.txt {probes}\n.endc\n")
         self.run("lane", body)
         table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)
         names = (self.folder / "lane" / "lane.txt").read_text().split("\n", 1)[0].split()
         return {"table": table, "names": names, "sent": sent, "start": start,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
+
+    # error threshold at the sampler input
+    def threshold_full_scale(self, common):
+        """Input of the error sampler's preamp that balances the threshold DAC at either full scale
+
+        A DC sweep of the preamp's input at the amplifier's output common mode, with the bias block
+        and the threshold DAC as in the lane, finds the differential input at which the preamp's
+        outputs cross; half the distance between the two signs' crossings is the full scale.
+        """
+        crossings = []
+        for sign in (0, 1):
+            body = (bias_alone(loaded=("is4", "ith")) + f"""
+vsign thr_s 0 {{{'vdd' if sign else 0}}}
+{"".join(f"vb{bit} thr_{bit} 0 {{vdd}}{chr(10)}" for bit in range(5))}
+xthr thr_s thr_0 thr_1 thr_2 thr_3 thr_4 0 en itp itn ith rail_vcc rail_vdd 0 sdac
+vcm cm 0 {common:.4f}
+vin inp cm 0
+ein inn cm inp cm -1
+xin inp inn itp itn is4 rail_vcc 0 sampler_input
+.control
+dc vin -0.2 0.2 2m
+meas dc crossing when v(itp)=v(itn) cross=1
+.endc
+""")
+            log = self.run(f"threshold_{'negative' if sign else 'positive'}", body)
+            values = spice.measures(log)
+            if "crossing" not in values:
+                raise measure.MeasureError("threshold full scale outside the preamp's sweep")
+            crossings.append(2 * values["crossing"])
+        return abs(crossings[0] - crossings[1]) / 2
+
+    def bias_state(self):
+        """.nodeset values of the bias block's inner nodes and vcm, from an op of the block alone
+
+        The bias core has a state with no current beside its running one, and the lane's op from a
+        zero start wandered between them for minutes or failed at the core's diode (xbias.xq1).
+        The block alone, with its start-up, settles in the running state at once, and these values
+        steer the lane's Newton iterations to it.
+        """
+        if self.bias_point is None:
+            log = self.run("op_bias", bias_alone() + OP_CONTROL)
+            values = {f"xlane.{name}": value for name, value in node_values(log).items()
+                      if name.startswith("xbias.")}
+            values["xlane.vcm"] = node_voltage(log, "vcm")
+            self.bias_point = "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(values.items()))
+        return self.bias_point
 
 
 # device stress at an operating point
@@ -452,32 +628,35 @@ NODE_VALUE = re.compile(r"^(\S+) = ([-+0-9.eE]+)\s*$", re.M)
 TAIL_EMITTER = 0.15        # emitters this close to vss belong to tails and mirrors
 
 
-def device_stress(log):
-    """Largest HBT and sg13_lv terminal voltages from 'listing expand' and 'print all' after an op
+def device_stress(*logs):
+    """Largest HBT and sg13_lv terminal voltages from 'listing expand' and 'print all' after ops
 
-    HBTs whose emitter sits within TAIL_EMITTER of vss count as tails and mirrors, the rest as
-    signal devices. Returns a dict of figures in volts.
+    Each log is read on its own and the worst of all is taken, so the parts of one operating point
+    solved in separate decks give one set of figures. HBTs whose emitter sits within TAIL_EMITTER
+    of vss count as tails and mirrors, the rest as signal devices. Returns a dict of figures in
+    volts.
     """
-    volts = {name.lower(): float(value) for name, value in NODE_VALUE.findall(log)}
-    volts["0"] = 0.0
-
-    def node(name):
-        if name.lower() not in volts:
-            raise measure.MeasureError(f"no operating-point voltage for node {name}")
-        return volts[name.lower()]
-
     signal, tail, base_collector, gate, terminal = [], [], [], [], []
-    for kind, name, rest in DEVICE_LINE.findall(log):
-        words = rest.split()
-        if kind == "q":
-            collector, base, emitter = (node(word) for word in words[:3])
-            (tail if emitter < TAIL_EMITTER else signal).append(collector - emitter)
-            base_collector.append(base - collector)
-        elif any("sg13g2_lv_" in word for word in words[4:6]):
-            drain, gate_node, source, bulk = (node(word) for word in words[:4])
-            gate.append(gate_node)
-            levels = [drain, gate_node, source, bulk]
-            terminal.append(max(levels) - min(levels))
+    for log in logs:
+        volts = {name.lower(): float(value) for name, value in NODE_VALUE.findall(log)}
+        volts["0"] = 0.0
+
+        def node(name):
+            if name.lower() not in volts:
+                raise measure.MeasureError(f"no operating-point voltage for node {name}")
+            return volts[name.lower()]
+
+        for kind, name, rest in DEVICE_LINE.findall(log):
+            words = rest.split()
+            if kind == "q":
+                collector, base, emitter = (node(word) for word in words[:3])
+                (tail if emitter < TAIL_EMITTER else signal).append(collector - emitter)
+                base_collector.append(base - collector)
+            elif any("sg13g2_lv_" in word for word in words[4:6]):
+                drain, gate_node, source, bulk = (node(word) for word in words[:4])
+                gate.append(gate_node)
+                levels = [drain, gate_node, source, bulk]
+                terminal.append(max(levels) - min(levels))
     if not signal or not tail or not gate:
         raise measure.MeasureError("operating point lists no HBT or sg13_lv device")
     return {"vce_max_signal_v": max(signal), "vce_max_tail_v": max(tail), "vbc_max_v": max(base_collector),
@@ -554,7 +733,6 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
 
     # delayed tap by post-cursor search
     settings = {"g0": MAIN_TAP_CODE, "b1": 0, "dly": delay_code, "trims": [0] * 5, "threshold": 0}
-    bench.start_codes = all_codes(settings)
     b1, pulses = bench.tap_code(settings)
     settings["b1"] = b1
     time, fir, amp, sent = pulses[b1]
@@ -567,9 +745,14 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
     if stop_after == "taps":
         return figures
 
-    # device voltages, active and idle
+    # operating points, active and idle, their device voltages and the error threshold's reach
+    active = bench.lane_state("op_lane", settings, enable_source(None))
     if stress:
-        values = {f"active_{key}": value for key, value in bench.stress().items()}
+        idle = bench.lane_state("op_idle", settings, enable_source("low"))
+        values = {f"active_{key}": value for key, value in device_stress(*active[1:]).items()}
+        values.update({f"idle_{key}": value for key, value in device_stress(*idle[1:]).items()})
+        common = node_voltage(active[1], "xlane.ampp")
+        values["threshold_full_scale_mv"] = 1e3 * bench.threshold_full_scale(common)
         report(values)
         figures.update(values)
 
@@ -581,13 +764,25 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
     figures["latency_ps"] = 1e12 * latency
 
     # whole lane
-    run = bench.lane(settings, sample_delay, converter_delay)
+    run = bench.lane(settings, active[0], sample_delay, converter_delay)
     lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
     eye_plot(run, bench.folder / "eye.png",
              f"FIR output, {lane_figures['bits_compared']} PRBS7 bits, {bench.label}")
     report(lane_figures)
     figures.update(lane_figures)
+
+    # simulator time of this corner
+    figures["bench_cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+    report({"bench_cpu_minutes": figures["bench_cpu_minutes"]})
     return figures
+
+
+def node_voltage(log, name):
+    """One node's voltage printed by an op"""
+    values = {node: float(value) for node, value in PLAIN_NODE.findall(log.lower())}
+    if name.lower() not in values:
+        raise measure.MeasureError(f"operating point lacks node {name}")
+    return values[name.lower()]
 
 
 def column(run, name):
@@ -610,6 +805,12 @@ def evaluate(run, vdd, vcc, fir_latency):
     pattern = measure.prbs7(127)
     errors, compared, offset = measure.compare(pattern, received)
     figures.update({"errors": errors, "bits_compared": compared, "words_compared": len(words)})
+
+    # error sampler against the phase-0 data sampler, threshold at code 0
+    error_columns = [column(run, f"v(qe{index})") for index in range(ERROR_WORD)]
+    error_words = read_words(time, column(run, "v(wclk)"), error_columns, vdd, window)[1]
+    figures["error_bits_disagree"] = error_disagreements(words, error_words)
+    figures["error_bits_compared"] = ERROR_WORD * len(error_words)
 
     # the same bits at the FIR output
     first_bit = first_sent_bit(instants[0], offset, run["start"])
@@ -639,6 +840,18 @@ def evaluate(run, vdd, vcc, fir_latency):
     expected = int((run["idle_to"] - run["idle_from"]) // (10 * CLOCK_PERIOD))
     figures.update({"wclk_edges_idle": len(in_idle), "wclk_ran_in_idle": int(len(in_idle) >= expected)})
     return figures
+
+
+def error_disagreements(words, error_words):
+    """Error-word bits that differ from the phase-0 data bits of the same words (q0, q4, .. q36)"""
+    if len(words) != len(error_words) or not words:
+        raise measure.MeasureError("data and error words do not pair up")
+    count = 0
+    for word, error_word in zip(words, error_words):
+        if len(word) != WORD or len(error_word) != ERROR_WORD:
+            raise measure.MeasureError("word of the wrong width")
+        count += sum(int(word[4 * index] != error_word[index]) for index in range(ERROR_WORD))
+    return count
 
 
 def first_sent_bit(first_read, offset, start):

@@ -29,16 +29,39 @@ def test_tx_rests_at_idle_level_before_data():
     assert points[2] == (1e-9, lane.TX_SWING)
 
 
-def test_clock_rises_at_its_delay():
-    text = lane.clock_source("ck", "p", "n", 130e-12, lane.SAMPLER_CLOCK)
-    fields = text.split("\n")[0].split("pulse(")[1].split()
-    delay, edge = float(fields[2]), float(fields[3])
-    assert delay + edge / 2 == pytest.approx(130e-12)
-    negative = text.split("\n")[1].split("pulse(")[1].split()
-    assert float(negative[2]) == delay and float(negative[0].strip("{}").split("-")[1].split("+")[0]) == 1.0
-    late = lane.clock_source("ck", "p", "n", 130e-12, lane.SAMPLER_CLOCK, start=1e-9)
-    first = float(late.split("\n")[0].split("pulse(")[1].split()[2]) + edge / 2
-    assert first == pytest.approx(130e-12 + 3 * lane.CLOCK_PERIOD)
+def clock_run(folder, delay, start):
+    """The clock source alone into open 50 ohm ends, with its crossing and 20 to 80 % edge measured"""
+    text = lane.clock_source("ck", "p", "n", delay, lane.SAMPLER_CLOCK, start=start)
+    deck = f"""* clock source
+.param vcc=2.5
+{text}
+.control
+tran 0.2p 3n 0 0.2p
+let d = v(p) - v(n)
+meas tran cross when d=0 rise=1
+meas tran fall when d=0 fall=1
+meas tran t20 when d=-0.12 rise=1
+meas tran t80 when d=0.12 rise=1
+meas tran rest find v(p) at=0.1n
+meas tran high max v(p)
+.endc
+.end
+"""
+    return spice.measures(spice.run(deck, folder, "clock"))
+
+
+def test_clock_rises_at_its_delay_with_20_ps_edges(tmp_path):
+    values = clock_run(tmp_path, 330e-12, 0.0)
+    assert values["cross"] == pytest.approx(330e-12, abs=0.3e-12)
+    assert values["fall"] - values["cross"] == pytest.approx(lane.CLOCK_PERIOD / 2, abs=0.3e-12)
+    assert values["t80"] - values["t20"] == pytest.approx(lane.CLOCK_EDGE, abs=0.5e-12)
+    assert values["rest"] == pytest.approx(2.5 - 1.0 - 0.1, abs=1e-6)
+    assert values["high"] == pytest.approx(2.5 - 1.0 + 0.1, abs=1e-4)
+
+
+def test_clock_waits_for_its_start(tmp_path):
+    values = clock_run(tmp_path, 130e-12, 1e-9)
+    assert values["cross"] == pytest.approx(130e-12 + 3 * lane.CLOCK_PERIOD, abs=0.3e-12)
 
 
 def test_signed_code_bits():
@@ -131,3 +154,129 @@ def test_device_stress_fails_on_a_missing_node():
         lane.device_stress(LISTING.replace("bt = 0.8\n", ""))
     with pytest.raises(measure.MeasureError):
         lane.device_stress("no devices here")
+
+
+# stand-ins and operating points
+NETLIST = """* two blocks
+.subckt sampler inp inn clkp clkn qp qn itp itn ib vcc vss
+q1 qp inp e npn
+.ends sampler
+.subckt deser d0 d1 clk en q0 q1
++ wclk vdd vss
+m1 q0 d0 vss vss nmos
+.ends deser
+.subckt keep a b
+r1 a b 1k
+.ends keep
+"""
+
+
+def test_stand_ins_keep_ports_and_replace_bodies():
+    text = lane.with_stand_ins(NETLIST, ["sampler", "deser"])
+    assert ".subckt sampler inp inn clkp clkn qp qn itp itn ib vcc vss\nxin inp inn itp itn ib vcc vss sampler_input" in text
+    assert "q1 qp inp e npn" not in text and "m1 q0 d0" not in text
+    deser = text[text.index(".subckt deser"):text.index(".ends deser")]
+    assert deser.split("\n")[0] == ".subckt deser d0 d1 clk en q0 q1 wclk vdd vss"
+    assert "rq0 q0 vss 1k" in deser and "rwclk wclk vss 1k" in deser and "rd0 d0 vss 1g" in deser
+    assert "r1 a b 1k" in text
+
+
+def test_stand_in_of_a_missing_or_doubled_block_fails():
+    with pytest.raises(measure.MeasureError):
+        lane.with_stand_ins(NETLIST, ["cml2cmos"])
+    with pytest.raises(measure.MeasureError):
+        lane.with_stand_ins(NETLIST + NETLIST, ["sampler"])
+
+
+def test_nodesets_take_plain_nodes_only():
+    log = "xlane.firp = 2.1\nxlane.xq1#c = 1.0\nvcc = 2.5\n" + "".join(f"n{k} = {k}\n" for k in range(10))
+    lines = lane.nodesets(log).splitlines()
+    assert ".nodeset v(xlane.firp)=2.1" in lines and ".nodeset v(vcc)=2.5" in lines
+    assert not any("#" in line for line in lines)
+    assert lane.node_voltage(log, "xlane.firp") == pytest.approx(2.1)
+    with pytest.raises(measure.MeasureError):
+        lane.nodesets("vcc = 2.5\n")
+    with pytest.raises(measure.MeasureError):
+        lane.node_voltage(log, "xlane.ampp")
+
+
+# error sampler against the phase-0 data bits
+def test_error_words_against_phase_zero_bits():
+    # phase-0 bits alternate by word slot, the other phases carry their complement
+    word = [(index // 4) % 2 if index % 4 == 0 else 1 - (index // 4) % 2 for index in range(lane.WORD)]
+    phase_zero = [word[4 * index] for index in range(lane.ERROR_WORD)]
+    assert lane.error_disagreements([word, word], [phase_zero, phase_zero]) == 0
+    flipped = [1 - bit for bit in phase_zero]
+    assert lane.error_disagreements([word, word], [phase_zero, flipped]) == lane.ERROR_WORD
+    one_wrong = phase_zero[:3] + [1 - phase_zero[3]] + phase_zero[4:]
+    assert lane.error_disagreements([word], [one_wrong]) == 1
+    with pytest.raises(measure.MeasureError):
+        lane.error_disagreements([word], [])
+    with pytest.raises(measure.MeasureError):
+        lane.error_disagreements([word], [phase_zero[:-1]])
+
+
+# error threshold's full scale at the sampler input
+THRESHOLD_BLOCKS = """
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+bp outp vss i = v(s) < 0.6 ? 100u : 0
+bn outn vss i = v(s) > 0.6 ? 100u : 0
+rref pdd iref 10k
+.ends sdac
+
+.subckt sampler_input inp inn itp itn ib pcc vss
+rlp pcc itp 1k
+rln pcc itn 1k
+gin itn vss inp inn {gm}
+rib ib vss 5k
+.ends sampler_input
+"""
+
+
+def threshold_bench(folder, gm="1m", swap=False):
+    """Bias from the behavioural lane, a 100 uA signed DAC and a preamp of gm into 1 kohm loads"""
+    blocks = THRESHOLD_BLOCKS.replace("{gm}", gm)
+    if swap:
+        blocks = blocks.replace("v(s) < 0.6", "v(s) > 0.7").replace("v(s) > 0.6", "v(s) < 0.7")
+    bias = behavioural_blocks.ANALOG[behavioural_blocks.ANALOG.index(".subckt bias"):]
+    bias = bias[:bias.index(".ends bias")] + ".ends bias\n"
+    path = Path(folder) / "blocks.sp"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(bias + blocks)
+    return lane.Bench(spice.header("tt"), path, Path(folder) / "runs")
+
+
+def test_threshold_full_scale_is_current_over_gm(tmp_path):
+    # 100 uA against 1 mS balances at 100 mV of differential input, at either sign
+    assert threshold_bench(tmp_path).threshold_full_scale(2.2) == pytest.approx(0.1, rel=0.02)
+    assert threshold_bench(tmp_path / "half", gm="2m").threshold_full_scale(2.2) == pytest.approx(0.05, rel=0.02)
+    assert threshold_bench(tmp_path / "swap", swap=True).threshold_full_scale(2.2) == pytest.approx(0.1, rel=0.02)
+
+
+def test_threshold_out_of_the_sweep_fails(tmp_path):
+    with pytest.raises((measure.MeasureError, spice.SpiceError)):
+        threshold_bench(tmp_path, gm="0.1m").threshold_full_scale(2.2)
+
+
+def test_device_stress_takes_the_worst_of_several_logs():
+    cmos = """
+  12 : n.xdes.xm1.nsg13_lv_nmos q0 ck 0 0 xdes.xm1:sg13g2_lv_nmos_psp w= 1e-06
+q0 = 1.2
+ck = 1.31
+"""
+    figures = lane.device_stress(LISTING, cmos)
+    assert figures["lv_gate_max_v"] == pytest.approx(1.31)
+    assert figures["lv_terminal_max_v"] == pytest.approx(1.31)
+    assert lane.device_stress(cmos, LISTING) == figures
+    assert figures["vce_max_signal_v"] == pytest.approx(1.05)
+    with pytest.raises(measure.MeasureError):
+        lane.device_stress(cmos)
+
+
+def test_deser_state_takes_its_nodes_and_outputs_only():
+    values = {"xlane.xdes.xs0.m": 1.2, "q0": 0.0, "qe9": 1.2, "wclk": 1.2, "xlane.firp": 2.1, "xlane.d0": 1.2}
+    lines = lane.deser_state(values).splitlines()
+    assert sorted(lines) == sorted([".nodeset v(xlane.xdes.xs0.m)=1.2", ".nodeset v(q0)=0",
+                                    ".nodeset v(qe9)=1.2", ".nodeset v(wclk)=1.2"])
+    with pytest.raises(measure.MeasureError):
+        lane.deser_state({"xlane.firp": 2.1})

@@ -97,6 +97,11 @@ rib ib vss 5k
 .model sampler_out dac_bridge(out_low=0 out_high=1 t_rise=15p t_fall=15p)
 .ends sampler
 
+.subckt sampler_input inp inn itp itn ib pcc vss
+cin inp inn 5f
+rib ib vss 5k
+.ends sampler_input
+
 .subckt cml2cmos inp inn out ib pcc pdd vss
 bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))
 rib ib vss 5k
