@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
 TOOLS := ngspice signoff
 
-.PHONY: all deps build sizing channel test lane fir-bench signoff check clean \
+.PHONY: all deps build sizing channel test lane lane-points fir-bench signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
@@ -38,6 +38,9 @@ lane: deps
 	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
 	mkdir -p build/plots
 	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/plots/eye_$(CORNER).png
+
+lane-points: deps
+	$(SIGNOFF) sim signoff/lane.toml lane_points --corner $(CORNER)
 
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)

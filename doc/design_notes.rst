@@ -54,23 +54,73 @@ Transient's own operating point failed where op converged
    ``.nodeset`` values of every plain node from one op of the front end, and their own op then
    takes about 15 Newton iterations.
 
+Clocks as behavioural sources broke the lane's transient operating point
+   With each clock side a behavioural source that carried its whole level, the whole lane's
+   transient operating point failed at tt after 380 s (gmin stepping, source stepping and
+   ngspice's transient op all failed, at the bias core). The same deck with DC clock sources
+   converged in 152 s and 3997 iterations, as ``op`` does. Each clock side is now a DC source at
+   its resting level in series with a behavioural source that stays at 0 V until the clock
+   starts, and that deck converged in the same 3997 iterations.
+
 Lane operating point wandered at the bias core
    Newton's op of the whole lane from a zero start ran for minutes or failed, and every failure
    named the bias core's diode (``xbias.xq1``). The core has a state with no current beside its
-   running one. The same deck took 37 to 89 s one day and more than 20 minutes the next, after
-   changes far from the core, and with the deserialiser in it failed after 20 minutes. The bench
-   now solves the bias block alone first, which its start-up takes to the running state at once,
-   and gives the lane's op ``.nodeset`` values of the block's inner nodes and vcm. With them the
-   whole lane, deserialiser included, converged in 85 s at tt. The landed sdac and data
-   converter, each put back into the flattened lane, converged too (89 s each), so neither
-   breaks the op.
+   running one. The bench now solves the bias block alone first, which its start-up takes to the
+   running state at once, and gives the lane's op ``.nodeset`` values of the block's inner nodes
+   and vcm. With them the flattened lane without its deserialiser, with the landed sdac or one
+   data converter put back behind its sampler, converged at tt in 89 s each, so neither breaks
+   the op by itself. The whole lane with a static deserialiser converged at tt in 121 s (3961
+   iterations, through dynamic gmin stepping), at ss_cold in 148 s and at ff in 514 s. At ss it
+   had not converged after 23 minutes and was stopped, and at ff_hot it failed after 1506 s, at
+   ``xbias.xq1`` after the HBT model received NaN. Direct Newton fails on every block here, even
+   the bias block alone, which takes 895 iterations through gmin stepping, so the lane's op
+   depends on the path that gmin stepping takes. This is open: the corners whose op does not
+   converge have no lane run and are listed.
+
+Zero-current HBTs stop Newton
+   A lone npn13G2 with its base and collector on sources converged by direct Newton in 7 to 11
+   iterations at Vbe from 0.1 to 0.8 V, and failed after 101 iterations at 0.05 V and below,
+   reverse bias included, with its nodes at NaN and the model printing "temperature limiting
+   function received NaN". On a copy of the kit's model card, for diagnosis only, hrcf = 1
+   converged in 6 iterations against the kit's 1000, so the quasi-saturation terms cause it. The
+   lane has many such devices: off tap slices, off clock pairs, the sampler's Cbc-cancelling
+   dummies (``xqk1``, ``xqk2``, base tied to emitter) and the sdac chain at code 0. A sampler
+   alone failed Newton even from ``.nodeset`` values of its own converged op, and converged in 6
+   iterations without the two dummies. The lane's ops therefore skip direct Newton and go
+   straight to gmin stepping (``optran 0 1 0 0 1n 0``). At tt that converged with b1 = 40 in
+   127 s, and with b1 = 63 in 111 s at 1 nS of gmin where 1 pS failed, at ss in 73 s and at
+   ss_cold in 60 s (b1 = 40, 1 pS). At ff and ff_hot it failed after 250 to 320 s, at 1 pS and
+   1 nS at both corners and at 0.1 nS at ff_hot. Whether the stepping gets through moves with
+   its settings and with details far from any block. On one tt deck of the lane's first part,
+   1 nS failed, 0.1 nS converged in 61 s, 1 nS with a step factor of 3 converged through true
+   gmin stepping in 144 s, and 1 nS with 1 Gohm node shunts failed. The lane's decks therefore
+   try a fixed list of settings in order (``LANE_OP_ATTEMPTS``, gmin from 1 nS to 1 pS, step
+   factors 10 and 3) and take the first that converges; the bench prints how many it tried.
+   With the four kinds of dummy device replaced by MIM capacitors of about their capacitance,
+   in a copy for diagnosis, the whole lane's op converged at tt, and dynamic gmin stepping still
+   failed at ss_cold, ff and ff_hot (those runs were stopped in true gmin stepping), so the
+   dummies stay and are listed.
+
+Converters and deserialiser in one operating point
+   With the recipe above the whole lane's op failed at ff_hot (b1 = 45, dly 11). The same deck
+   with blocks stood in converged every time: the front end with the five samplers in 28 s,
+   with the sdacs added in 61 s, with the converters added in 49 s, with the deserialiser
+   added in 48 s, and with everything but the deserialiser in 97 s. Only the converters and the
+   deserialiser together failed, because the converters' outputs pass through mid-rail during
+   gmin stepping and drive the deserialiser's gates there. The deserialiser's inputs are CMOS
+   gates, so the lane run is now two transients. The first is the lane with the deserialiser
+   stood in by the capacitance of each input, read from an ac run of the deserialiser at its
+   operating point and rounded up to 0.5 fF. It records the converters' outputs and en. The
+   second is the deserialiser alone, driven by those waveforms, whose op converges by itself.
 
 Exact starting values of every node were slow
    ``.nodeset`` or ``.ic`` values of all 2100 plain nodes of the lane, from an op of the same
    deck, made each Newton iteration eight times slower (0.18 against 0.022 s at tt), because
    ngspice looks up each held node's matrix row on every iteration, and the op took 690 to
-   950 s. Such values are given for the bias block alone and, in the small front-end deck, for
-   the pulse runs.
+   950 s. With the values of all 2800 nodes of the lane with the static deserialiser, from its
+   own converged op, the transient's op had not converged after 3 minutes and was stopped. The
+   bias block alone converges from its own values in 13 iterations. Such values are given for
+   the bias block and, in the small front-end deck, for the pulse runs.
 
 Clock sources set a breakpoint at every edge
    Pulse sources put four breakpoints in every clock period of five clocks, and each breakpoint
@@ -368,10 +418,10 @@ Follower sinks above the tail limit
    drops 0.7 V of the 50 uA.
 
 Deserialiser operating point
-   With its dynamic nodes the deserialiser has no reliable DC solution while its clock is held.
-   The lane bench takes the operating point of the rest of the lane with a stand-in for the
-   deserialiser (outputs on 1 kohm, inputs on 1 Gohm) and starts the transient from it with
-   ``uic``.
+   With its dynamic nodes the deserialiser had no reliable DC solution while its clock was held,
+   and the lane bench once started the transient from the rest of the lane's op with ``uic``.
+   The storage is now static and the divider needs no reset, so the deserialiser alone has a
+   proper op, and no run uses ``uic``.
 
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now

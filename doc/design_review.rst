@@ -180,7 +180,8 @@ list), and a few short decks were run on the landed netlists. These findings and
      - serious
      - Parallel groups are one instance with m, except the FIR buffer's pairs. The lane has 378
        npn13G2 instances. Pulse and tap-search runs use the front end alone, the bench clocks
-       set no breakpoints, and steps are held to 4 ps.
+       set no breakpoints, steps are held to 4 ps, and the deserialiser runs in a second
+       transient of its own.
      - Block benches before and after at tt (design notes, "Parallel copies made the lane too
        slow to run"). The lane bench prints ``bench_cpu_minutes`` at every corner, and the README
        gives each corner's time from CI's signoff report.
@@ -188,24 +189,32 @@ list), and a few short decks were run on the landed netlists. These findings and
      - The lane's operating point did not converge, transients started from a partial state, the
        clock converter stalled at the clocks' start, and the lane read a 20 mV main cursor.
      - serious
-     - No run uses ``uic``. Pulse runs start from ``.nodeset`` values of the front end's op, and
-       the lane run from its own op. The stall was the HBT model's self-heating receiving NaN on
-       long steps at the first clock edges, and the 20 mV cursor the partial start.
-     - Every lane bench run at every corner (``make lane CORNER=...``), which ends in an error
-       count or stops with the simulator's message.
+     - No run uses ``uic``. Pulse runs start from ``.nodeset`` values of the front end's op. The
+       lane's ops skip direct Newton, which the kit's zero-current HBTs stop, and go to gmin
+       stepping with a fixed list of settings; the deserialiser, which broke the op together
+       with the converters, runs in a second transient. The sdac got a floor current. The stall
+       was the HBT model's self-heating receiving NaN on long steps at the first clock edges, and
+       the 20 mV cursor the partial start.
+     - The lane bench at every corner in CI, which ends in an error count or stops with the
+       simulator's message; the tests of ``tests/test_lane_bench.py`` for the settings list, the
+       deserialiser's input loads and the two parts' merge. Corners without a run are listed in
+       ``signoff/pending``.
    * - L3
      - The deserialiser's dynamic storage loses its data at ff_hot.
      - serious
-     - Static storage throughout (see the deserialiser's notes).
-     - ``benches/deser_tb.sp`` at ff_hot and ss_cold, and the lane at ff_hot.
+     - Static storage throughout, and a divider that needs no reset (see the deserialiser's
+       notes).
+     - ``benches/deser_tb.sp`` at ff_hot and ss_cold, with each front register's margins, and the
+       lane's deserialiser run at every corner.
    * - L4
      - In idle the uncascoded tails float far above 1.2 V, and the bench checked only the active
        point.
      - serious
      - Cascodes or clamps on the amplifier, FIR, sampler and converter tails.
-     - The lane bench prints device voltages at its idle operating point (``idle_vce_max_tail_v``
-       and the rest); ``benches/fir_idle.sp`` and ``benches/cml_amp_tb.sp`` print their idle
-       tails.
+     - The ``lane_points`` bench (``make lane-points``) prints device voltages at the whole
+       lane's active and idle operating points (``idle_vce_max_tail_v`` and the rest);
+       ``benches/fir_idle.sp`` and ``benches/cml_amp_tb.sp`` print their idle tails. CI does not
+       run ``lane_points``; this is listed in ``signoff/pending``.
    * - L5
      - The FIR output eye was about 38 mVppd at best against 60, and more FIR gain alone would
        push the amplifier past the sampler's range.
@@ -230,12 +239,13 @@ list), and a few short decks were run on the landed netlists. These findings and
      - Calibration leaves the input pair's mismatch, about 5 mV sigma at the sampler input.
      - serious
      - Open, with the offset bench.
-     - Not built yet (``signoff/pending``).
+     - Not built yet (``signoff/pending``, rows ``review:s5_calibration_pair`` and
+       ``lane:spec:sampler_offset``).
    * - L9
      - The power-up VCM charge runs about twice the termination's rated current through it.
      - minor
      - Open, with the return-loss bench.
-     - Not built yet (``signoff/pending``).
+     - Not built yet (``signoff/pending``, row ``review:l9_termination_current``).
    * - L10
      - Three pending rows claimed three recorded attempts that the design notes record only in
        part.

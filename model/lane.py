@@ -121,6 +121,10 @@ def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, s
     period after start. Before that the clock rests at the bottom of its first cycle, p low and n
     high. The waveform has no corners, so it sets no breakpoints, which halved the lane's time
     points against pulse sources with the same edges.
+
+    Each side is a DC source at its resting level in series with a behavioural source that stays at
+    0 V until the clock starts. With the whole level in the behavioural source, the lane's
+    transient operating point failed where the same circuit with DC clocks converged.
     """
     high, low = clock_levels(levels)
     first = delay % period
@@ -128,11 +132,13 @@ def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, s
         first += period
     rest = first - period / 4
     sharpness = clock_sharpness(CLOCK_EDGE, period)
-    middle = f"{{vcc-{levels['cm_below_vcc']}}}"
-    wave = (f"{levels['swing'] / 2}*tanh({sharpness:.6f}*sin(2*pi*(time-{first:.6e})/{period:.6e}))"
-            f"/tanh({sharpness:.6f})")
-    return (f"b{name}p {name}sp 0 v = time < {rest:.6e} ? {low} : {middle}+{wave}\n"
-            f"b{name}n {name}sn 0 v = time < {rest:.6e} ? {high} : {middle}-{wave}\n"
+    swing = levels["swing"]
+    wave = (f"{swing / 2}*(1+tanh({sharpness:.6f}*sin(2*pi*(time-{first:.6e})/{period:.6e}))"
+            f"/tanh({sharpness:.6f}))")
+    return (f"v{name}p {name}sp {name}mp {low}\n"
+            f"b{name}p {name}mp 0 v = time < {rest:.6e} ? 0 : {wave}\n"
+            f"v{name}n {name}sn {name}mn {high}\n"
+            f"b{name}n {name}mn 0 v = time < {rest:.6e} ? 0 : -{wave}\n"
             f"r{name}p {name}sp {positive} 50\n"
             f"r{name}n {name}sn {negative} 50\n")
 
@@ -244,13 +250,14 @@ def inline_includes(path):
 
 
 # stand-ins for the blocks that a run leaves out
-def stand_in_body(name, ports):
+def stand_in_body(name, ports, loads=None):
     """Body of a block's stand-in: what its neighbours need at DC and nothing else
 
     Inputs that take no DC current rest on 1 Gohm to vss. A bias input that a current source
     feeds rests on 5 kohm, because an unloaded current output is a hard operating point of its
-    own, and outputs rest on 1 kohm.
+    own, and outputs rest on 1 kohm. loads gives a capacitance in farads for named inputs.
     """
+    loads = loads or {}
     if name == "sampler":
         # The amplifier sees the real input stage; the latch behind it is left out.
         inp, inn, clkp, clkn, qp, qn, itp, itn, ib, supply, ground = ports
@@ -265,27 +272,33 @@ def stand_in_body(name, ports):
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
         inputs = [port for port in ports if port not in outputs and port not in ("vdd", "vss")]
         return ("".join(f"r{port} {port} vss 1k\n" for port in outputs)
-                + "".join(f"r{port} {port} vss 1g\n" for port in inputs))
+                + "".join(f"r{port} {port} vss 1g\n" for port in inputs)
+                + "".join(f"c{port} {port} vss {loads[port]:.4g}\n" for port in inputs if port in loads))
     raise ValueError(f"no stand-in for {name}")
 
 
 SUBCKT = r"(?ims)^\.subckt\s+{name}\s(.*?)^\.ends\b[^\n]*$"
 
 
-def with_stand_ins(text, names):
+def header_ports(body):
+    """Port names from the text after '.subckt NAME', continuation lines joined"""
+    header = body.split("\n")
+    port_text, index = header[0], 1
+    while index < len(header) and header[index].startswith("+"):
+        port_text += " " + header[index][1:]
+        index += 1
+    return [word for word in port_text.split() if "=" not in word and word.lower() != "params:"]
+
+
+def with_stand_ins(text, names, loads=None):
     """A netlist's text with the named blocks replaced by their stand-ins, ports unchanged"""
     for name in names:
         pattern = re.compile(SUBCKT.format(name=re.escape(name)))
         match = pattern.search(text)
         if match is None or len(pattern.findall(text)) != 1:
             raise measure.MeasureError(f"netlist has no single {name} subcircuit to stand in for")
-        header = match[1].split("\n")
-        port_text, index = header[0], 1
-        while index < len(header) and header[index].startswith("+"):
-            port_text += " " + header[index][1:]
-            index += 1
-        ports = [word for word in port_text.split() if "=" not in word and word.lower() != "params:"]
-        body = stand_in_body(name, ports)
+        ports = header_ports(match[1])
+        body = stand_in_body(name, ports, loads)
         text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
     return text
 
@@ -325,16 +338,107 @@ def instance_nets(text, instance, parent):
     raise measure.MeasureError(f"no instance {instance} in {parent}")
 
 
-def deser_state(values):
-    """.nodeset values of the deserialiser's nodes and outputs from the lane's two-part op"""
-    held = {name: value for name, value in values.items()
-            if name.startswith("xlane.xdes.") or re.fullmatch(r"q\d+|qe\d+|wclk", name)}
-    if not held:
-        raise measure.MeasureError("operating point has no deserialiser nodes")
-    return "".join(f".nodeset v({name})={value:.10g}\n" for name, value in sorted(held.items()))
+# the deserialiser's inputs and the lane nets that drive them, and how closely they are replayed
+PLAYBACK_TOLERANCE = 2e-3
+DESER_INPUTS = ("d0", "d1", "d2", "d3", "e0", "clk", "en")
+DESER_NETS = {"d0": "xlane.d0", "d1": "xlane.d1", "d2": "xlane.d2", "d3": "xlane.d3", "e0": "xlane.e0",
+              "clk": "xlane.clkd", "en": "en"}
+
+
+def lane_ports_of(name, text):
+    """Ports of a subcircuit in a netlist's text, continuation lines joined"""
+    match = re.search(SUBCKT.format(name=re.escape(name)), text)
+    if match is None:
+        raise measure.MeasureError(f"netlist has no {name} subcircuit")
+    return header_ports(match[1])
+
+
+def deser_instance(ports):
+    """The deserialiser alone on the bench's VDD rail, its other ports on nets of their own names"""
+    nets = ["rail_vdd" if port == "vdd" else "0" if port == "vss" else port for port in ports]
+    return f"xdes {' '.join(nets)} deser\n"
+
+
+def simplify(time, value, tolerance=PLAYBACK_TOLERANCE):
+    """Indices of the points that keep a waveform within tolerance of its piecewise-linear path
+
+    Each kept point starts a segment that grows while every skipped point stays within tolerance
+    of the line to the segment's end.
+    """
+    kept = [0]
+    start = 0
+    for end in range(2, len(time)):
+        span = time[end] - time[start]
+        inner = slice(start + 1, end)
+        line = value[start] + (value[end] - value[start]) * (time[inner] - time[start]) / span
+        if np.max(np.abs(value[inner] - line)) > tolerance:
+            start = end - 1
+            kept.append(start)
+    kept.append(len(time) - 1)
+    return np.array(kept)
+
+
+def pwl_source(name, node, time, value):
+    """A voltage source that repeats a recorded waveform, within PLAYBACK_TOLERANCE
+
+    Every corner of a PWL source is a breakpoint of the transient, so the flat stretches are
+    merged.
+    """
+    kept = simplify(np.asarray(time), np.asarray(value))
+    pairs = [f"{time[index]:.6e} {value[index]:.6f}" for index in kept]
+    lines, line = [], f"{name} {node} 0 pwl("
+    for pair in pairs:
+        if len(line) > 200:
+            lines.append(line)
+            line = "+"
+        line += " " + pair
+    lines.append(line + " )")
+    return "\n".join(lines) + "\n"
+
+
+def read_table(path):
+    """Columns of a wrdata file with vector names, by lower-case name, and its time as 'time'"""
+    path = Path(path)
+    if not path.exists():
+        raise measure.MeasureError(f"no waveform file {path}")
+    names = [name.lower() for name in path.read_text().split("\n", 1)[0].split()]
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or len(table) < 2:
+        raise measure.MeasureError(f"waveform file {path} does not match its header")
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    columns["time"] = table[:, 0]
+    return columns
+
+
+def merge_parts(first, second, outputs):
+    """One table on the first part's time points: its columns, the deserialiser's outputs, and the
+    deserialiser's supply current added to the lane's VDD and put in its own branch"""
+    time = first["time"]
+    if second["time"][0] > time[0] or second["time"][-1] < time[-1]:
+        raise measure.MeasureError("deserialiser run does not cover the lane run")
+    deser_current = np.interp(time, second["time"], second["i(vvdd)"])
+    columns = {name: value for name, value in first.items() if name != "time"}
+    columns["i(vvdd)"] = first["i(vvdd)"] + deser_current
+    columns["i(v.xlane.vidd_des)"] = deser_current
+    for port in outputs:
+        columns[f"v({port})"] = np.interp(time, second["time"], second[f"v({port})"])
+    names = ["time"] + list(columns)
+    return np.column_stack([time] + list(columns.values())), names
 
 
 OP_CONTROL = ".control\nop\nrusage all\nlisting expand\nprint all\n.endc\n"
+
+# The whole lane's operating point skips direct Newton and goes straight to gmin stepping.
+# Direct Newton fails on npn13G2 devices left at zero current (the kit's quasi-saturation terms)
+# and leaves NaN that the stepping then inherits. Whether the stepping gets through depends on
+# its path, which moved with gmin, its step factor and details far from any block, so the lane's
+# decks try a fixed list of settings in order and take the first that converges. Every gmin in
+# it is 1 nS or less, which is 1 nA a volt, far below every branch current of the lane.
+LANE_OP_ATTEMPTS = ("gmin=1e-9", "gmin=1e-10", "gmin=1e-9 gminfactor=3", "gmin=1e-11",
+                    "gmin=1e-10 gminfactor=3", "gmin=1e-12")
+LANE_OP_START = "optran 0 1 0 0 1n 0\n"
+OP_FAILED = ("operating point could not be simulated", "Transient op failed")
+LANE_OP_CONTROL = "op\nrusage all\nlisting expand\nprint all\n"
 
 BIAS_OUTPUTS = ("ibuf", "ib1", "idly", "iamp", "is0", "is1", "is2", "is3", "is4", "ic0", "ic1", "ic2", "ic3",
                 "ic4", "ick")
@@ -358,10 +462,10 @@ class Bench:
     """One corner's lane runs in one folder
 
     No transient starts with uic, so every device's internal and thermal nodes start at their
-    operating point. Every op is Newton's, steered to the bias core's running state by .nodeset
-    values from an op of the bias block alone. A pulse run also takes .nodeset values of every
-    node from one op of the front end. The lane run takes those of its deserialiser's latches
-    from the lane's two-part op (lane_state), which picks one state for each of them.
+    operating point. Every op starts from .nodeset values of the bias block's inner nodes, from an
+    op of the block alone. A pulse run also takes .nodeset values of every node from one op of the
+    front end, from which direct Newton converges. The whole lane's ops go straight to dynamic gmin
+    stepping (LANE_OP_START), whose first step starts from the .nodeset values.
     """
 
     def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane"):
@@ -372,6 +476,8 @@ class Bench:
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
         self.front_point = None
+        self.front_log = None
+        self.op_attempts = {}
         self.bias_point = None
 
     def deck(self, title, body, header=None, netlist=None):
@@ -423,8 +529,9 @@ class Bench:
         start = 0.1e-9
         circuit = self.pulse_circuit(bits, start, settings)
         if self.front_point is None:
-            self.front_point = nodesets(self.run("op_front_end", circuit + self.bias_state() + OP_CONTROL,
-                                                 netlist=self.front_end()))
+            self.front_log = self.run("op_front_end", circuit + self.bias_state() + OP_CONTROL,
+                                      netlist=self.front_end())
+            self.front_point = nodesets(self.front_log)
         body = (circuit + self.front_point
                 + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
                 + ".control\nset wr_singlescale\nset wr_vecnames\n"
@@ -500,52 +607,91 @@ class Bench:
         return (supplies() + bench_front(sent, start, idle_level=0.0) + enable
                 + lane_instance(all_codes(settings), "en") + "\n" + clocks)
 
-    def without_deser(self):
-        """The cells with the deserialiser stood in"""
-        path = self.folder / "cells_without_deser.sp"
-        if not path.exists():
-            self.folder.mkdir(parents=True, exist_ok=True)
-            path.write_text(with_stand_ins(inline_includes(self.netlist), ["deser"]))
-        return path
+    def run_from_op(self, name, circuit, control, netlist=None):
+        """A whole-lane deck whose op goes to gmin stepping, tried with LANE_OP_ATTEMPTS in order
+
+        Only a failed operating point moves on to the next setting; any other error stops.
+        Returns the log and records the number of settings tried in op_attempts.
+        """
+        for index, options in enumerate(LANE_OP_ATTEMPTS):
+            body = circuit + f".options {options}\n.control\n" + LANE_OP_START + control + ".endc\n"
+            try:
+                log = self.run(name if index == 0 else f"{name}_{index + 1}", body, netlist=netlist)
+            except spice.SpiceError as error:
+                if not any(text in str(error) for text in OP_FAILED):
+                    raise
+                print(f"lane: {name} operating point failed with {options}", flush=True)
+                continue
+            self.op_attempts[name] = index + 1
+            if index:
+                (self.folder / name).mkdir(parents=True, exist_ok=True)
+                for path in (self.folder / f"{name}_{index + 1}").iterdir():
+                    path.replace(self.folder / name / path.name)
+            return log
+        raise spice.SpiceError(f"{name}: no operating point with any of {len(LANE_OP_ATTEMPTS)} settings")
 
     def lane_state(self, name, settings, enable):
         """Operating point of the whole lane with its clocks held and the line at rest
 
-        It is solved in two parts. The deserialiser's inputs are CMOS gates, so the rest of the lane
-        does not depend on it: that rest is solved with the deserialiser stood in, and then the
-        deserialiser alone with its inputs held at the values found. Returns the node voltages
-        under the whole lane's names, and both logs.
+        It is solved in the two parts of the lane run: the lane with the deserialiser stood in,
+        then the deserialiser alone with its inputs held at the values found. Returns both logs.
         """
         circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable, self.quiet_clocks())
-        rest = self.run(f"{name}_rest", circuit + self.bias_state() + OP_CONTROL, netlist=self.without_deser())
+        rest = self.run_from_op(f"{name}_rest", circuit + self.bias_state(), LANE_OP_CONTROL,
+                                netlist=self.without_deser(self.deser_loads()))
         values = node_values(rest)
+        ports = lane_ports_of("deser", inline_includes(self.netlist))
+        held = "".join(f"v{port} {port} 0 {values[DESER_NETS[port]]:.10g}\n" for port in DESER_INPUTS)
+        body = ("vvdd rail_vdd 0 {vdd}\n" + held
+                + deser_instance(ports)
+                + OP_CONTROL)
+        return rest, self.run(f"{name}_deser", body)
 
-        # deserialiser alone, its nets named as in the lane
+    def deser_loads(self):
+        """Input capacitance of each deserialiser port at its operating point, by port name
+
+        Every input is driven low with 1 V of ac at 1 GHz and its current read; the value is
+        rounded up to 0.5 fF, so that small changes inside the deserialiser leave the lane's
+        deck unchanged.
+        """
         lane_text = (ROOT / "circuits" / "lane.sp").read_text()
         nets = instance_nets(lane_text, "xdes", "lane")
-        top = set(lane_ports())
-        names = {net: (net if net in top else f"xlane.{net}") for net in nets}
-        outputs = [net for net in nets if net.startswith("q") or net == "wclk"]
-        sources = []
-        for net in nets:
-            if net in outputs or net == "vss":
-                continue
-            level = "{vdd}" if net == "vdd_des" else f"{values[names[net].lower()]:.10g}"
-            sources.append(f"v_{net} {net} 0 {level}")
-        ports = " ".join("0" if net == "vss" else net for net in nets)
-        body = "\n".join(sources) + f"\nxdes {ports} deser\n" + OP_CONTROL
-        deser = self.run(f"{name}_deser", body)
-        for node, value in node_values(deser).items():
-            values[f"xlane.{node}" if node.startswith("xdes.") else names.get(node, f"xlane.{node}").lower()] = value
-        return values, rest, deser
+        ports = lane_ports_of("deser", inline_includes(self.netlist))
+        inputs = [port for port, net in zip(ports, nets) if port in DESER_INPUTS]
+        sources = "".join(f"v{port} {port} 0 dc 0 ac 1\n" for port in inputs if port != "en")
+        body = (supplies() + sources + "ven en 0 dc {vdd} ac 1\n"
+                + deser_instance(ports)
+                + ".control\nac lin 1 1g 1g\n"
+                + "".join(f"let load_{port} = imag(-i(v{port}))/(2*pi*1e9)\nprint load_{port}\n" for port in inputs)
+                + ".endc\n")
+        log = self.run("deser_loads", body)
+        loads = {}
+        for port in inputs:
+            match = re.search(rf"^load_{port}\s*=\s*([-+0-9.eE]+)", log, re.M)
+            if match is None:
+                raise measure.MeasureError(f"no input capacitance for deserialiser port {port}")
+            value = float(match[1])
+            if not 0 < value < 1e-12:
+                raise measure.MeasureError(f"deserialiser port {port} reads {value:.3g} F")
+            loads[port] = np.ceil(value / 0.5e-15) * 0.5e-15
+        return loads
 
-        # the whole lane
-    def lane(self, settings, point, sample_delay, converter_delay):
-        """PRBS7 through the whole lane with an idle stretch, from the active operating point
+    def without_deser(self, loads):
+        """The cells with the deserialiser stood in by its input capacitances"""
+        path = self.folder / "cells_without_deser.sp"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(with_stand_ins(inline_includes(self.netlist), ["deser"], loads))
+        return path
 
-        point holds the node voltages of lane_state at the same settings. The clocks start once
-        data reaches the samplers, because a latch clocked on an exactly balanced input stalls the
-        transient.
+    def lane(self, settings, sample_delay, converter_delay):
+        """PRBS7 through the whole lane with an idle stretch, from its own operating point
+
+        The clocks start once data reaches the samplers, because a latch clocked on an exactly
+        balanced input stalls the transient. The run has two parts. The first is the lane with
+        the deserialiser stood in by the capacitance of its inputs, and records the converters'
+        outputs and en. The second is the deserialiser alone, driven by those waveforms. Its
+        inputs are CMOS gates, so it loads the converters with its capacitance only, and the op
+        of the whole lane with it in one deck failed at ff_hot where each part converged.
         """
         bits = measure.prbs7(127)
         total_bits = LEAD_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
@@ -558,20 +704,33 @@ class Bench:
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
                                       SAMPLER_CLOCK, start=clocks_from) for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK, start=clocks_from)
-        words = " ".join(f"v(q{index})" for index in range(WORD))
-        errors = " ".join(f"v(qe{index})" for index in range(ERROR_WORD))
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
+
+        # lane up to the converters
+        interface = " ".join(f"v({DESER_NETS[port]})" for port in DESER_INPUTS)
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
-        probes = f"v(wclk) v(xlane.firp) v(xlane.firn) {words} {errors} {currents}"
+        probes = f"v(xlane.firp) v(xlane.firn) {interface} {currents}"
         circuit = self.lane_circuit(settings, sent, start, enable_source((idle_from, idle_to)), clocks)
-        body = (circuit + self.bias_state() + deser_state(point)
-                + f".save {probes}\n"
-                + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
-                + f"wrdata lane.txt {probes}\n.endc\n")
-        self.run("lane", body)
-        table = np.loadtxt(self.folder / "lane" / "lane.txt", skiprows=1)
-        names = (self.folder / "lane" / "lane.txt").read_text().split("\n", 1)[0].split()
+        self.run_from_op("lane", circuit + self.bias_state() + f".save {probes}\n",
+                         "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata lane.txt {probes}\n",
+                         netlist=self.without_deser(self.deser_loads()))
+        first = read_table(self.folder / "lane" / "lane.txt")
+
+        # deserialiser on the recorded waveforms
+        ports = lane_ports_of("deser", inline_includes(self.netlist))
+        drive = "".join(pwl_source(f"v{port}", port, first["time"], first[f"v({DESER_NETS[port]})"])
+                        for port in DESER_INPUTS)
+        outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
+        saved = " ".join(f"v({port})" for port in outputs) + " i(vvdd)"
+        body = ("vvdd rail_vdd 0 {vdd}\n" + drive
+                + deser_instance(ports)
+                + f".save {saved}\n.control\nset wr_singlescale\nset wr_vecnames\n" + transient
+                + f"wrdata deser.txt {saved}\n.endc\n")
+        self.run("deser", body)
+        second = read_table(self.folder / "deser" / "deser.txt")
+
+        table, names = merge_parts(first, second, outputs)
         return {"table": table, "names": names, "sent": sent, "start": start,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
 
@@ -611,7 +770,7 @@ meas dc crossing when v(itp)=v(itn) cross=1
         The bias core has a state with no current beside its running one, and the lane's op from a
         zero start wandered between them for minutes or failed at the core's diode (xbias.xq1).
         The block alone, with its start-up, settles in the running state at once, and these values
-        steer the lane's Newton iterations to it.
+        start each op there.
         """
         if self.bias_point is None:
             log = self.run("op_bias", bias_alone() + OP_CONTROL)
@@ -713,14 +872,17 @@ def report(values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop-after", choices=["trim", "taps"], help="end after a step, while designing")
+    parser.add_argument("--points", action="store_true",
+                        help="solve the whole lane's active and idle operating points and print device voltages, "
+                             "in place of the PRBS run")
     args = parser.parse_args()
     bench = Bench(Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
                   os.environ["SIGNOFF_DIR"])
-    run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after)
+    run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after, args.points)
     return 0
 
 
-def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
+def run_lane(bench, vdd, vcc, stop_after=None, points=False):
     """Trim, tap search and the whole lane at one corner; prints and returns the figures"""
     figures = {}
 
@@ -745,16 +907,16 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
     if stop_after == "taps":
         return figures
 
-    # operating points, active and idle, their device voltages and the error threshold's reach
-    active = bench.lane_state("op_lane", settings, enable_source(None))
-    if stress:
+    # Whole-lane operating points and their device voltages, as a bench of their own. Each op
+    # took 5 to over 14 minutes at tt, so the lane bench that CI runs leaves them out.
+    if points:
+        active = bench.lane_state("op_lane", settings, enable_source(None))
         idle = bench.lane_state("op_idle", settings, enable_source("low"))
-        values = {f"active_{key}": value for key, value in device_stress(*active[1:]).items()}
-        values.update({f"idle_{key}": value for key, value in device_stress(*idle[1:]).items()})
-        common = node_voltage(active[1], "xlane.ampp")
-        values["threshold_full_scale_mv"] = 1e3 * bench.threshold_full_scale(common)
+        values = {f"active_{key}": value for key, value in device_stress(*active).items()}
+        values.update({f"idle_{key}": value for key, value in device_stress(*idle).items()})
         report(values)
         figures.update(values)
+        return figures
 
     # clocks from the amplifier's cursor
     latency = amp_peak - sent
@@ -764,12 +926,20 @@ def run_lane(bench, vdd, vcc, stop_after=None, stress=True):
     figures["latency_ps"] = 1e12 * latency
 
     # whole lane
-    run = bench.lane(settings, active[0], sample_delay, converter_delay)
+    run = bench.lane(settings, sample_delay, converter_delay)
+    report({"lane_op_attempts": bench.op_attempts["lane"]})
+    figures["lane_op_attempts"] = bench.op_attempts["lane"]
     lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
     eye_plot(run, bench.folder / "eye.png",
              f"FIR output, {lane_figures['bits_compared']} PRBS7 bits, {bench.label}")
     report(lane_figures)
     figures.update(lane_figures)
+
+    # error threshold's reach at the amplifier's output common mode
+    common = node_voltage(bench.front_log, "xlane.ampp")
+    threshold = {"threshold_full_scale_mv": 1e3 * bench.threshold_full_scale(common)}
+    report(threshold)
+    figures.update(threshold)
 
     # simulator time of this corner
     figures["bench_cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60

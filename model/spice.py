@@ -56,7 +56,7 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="run", timeout=3600):
+def run(deck, folder, name="run"):
     """Run a deck in batch mode in its own folder and return the log; fail on any simulator error"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,7 +65,7 @@ def run(deck, folder, name="run", timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                            timeout=timeout, env={**os.environ, "PDK": "ihp-sg13g2"})
+                            env={**os.environ, "PDK": "ihp-sg13g2"})
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     bad = ERROR.findall(log)

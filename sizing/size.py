@@ -613,26 +613,37 @@ def idac(tables):
 
 # hand-sized logic, sizes as drawn
 DESER_SIZES = """
-deser_tspc   xp1 xp2 xp7        w=0.8 l=0.13 ng=1 m=1  | series pmos set the setup time for falling data
-deser_tspc   xn3                w=0.3 l=0.13 ng=1 m=1  | small n3 sets the hold time
-deser_tspc   xp4                w=0.5 l=0.13 ng=1 m=1  | precharge
-deser_tspc   xn5 xn6 xn8 xn9    w=0.6 l=0.13 ng=1 m=1  | evaluate stack
-deser_inv    xn                 w={wn} l=0.13 ng=1 m=1 | width passed in
-deser_inv    xp                 w={wp} l=0.13 ng=1 m=1 | width passed in
-deser_nand2  xna xnb            w={wn} l=0.13 ng=1 m=1 | width passed in
-deser_nand2  xpa xpb            w={wp} l=0.13 ng=1 m=1 | width passed in
-deser_pulse  xna xnb xnc xpi    w=0.6 l=0.13 ng=1 m=1  | slot pulse decode
-deser_pulse  xpa xpb xpc xni    w=0.3 l=0.13 ng=1 m=1  | slot pulse decode
-deser_bit    xtn xtp xn1        w=0.3 l=0.13 ng=1 m=1  | slot gate and latch input
-deser_bit    xp1                w=0.6 l=0.13 ng=1 m=1  | latch input
-deser_bit    xp2 xn2            w=0.45 l=0.13 ng=1 m=1 | equal clocked widths cancel feedthrough
-deser_stream xdrive             wn=0.6 wp=1.2          | slot drive
-deser        xckq1 xckp3 xdiv3 xwc1  wn=0.6 wp=1.2     | clock chain stage
-deser        xckq2 xckp4 xdiv4 xwc2 xclkb  wn=1 wp=2   | clock chain stage
-deser        xgater xgatef      wn=2 wp=2              | clock gate
-deser        xckr               wn=3 wp=6              | rising clock driver
-deser        xckf               wn=1.5 wp=3            | falling clock driver
-deser        xwd1 xwd2          wn=2 wp=4              | word clock driver
+deser_inv     xn                      w={wn} l=0.13 ng=1 m=1 | width passed in
+deser_inv     xp                      w={wp} l=0.13 ng=1 m=1 | width passed in
+deser_nand2   xna xnb                 w={wn} l=0.13 ng=1 m=1 | width passed in
+deser_nand2   xpa xpb                 w={wp} l=0.13 ng=1 m=1 | width passed in
+deser_oai211  xna xnb xnc xnd         w=1.5 l=0.13 ng=1 m=1  | three in series drive the word load buffer
+deser_oai211  xpa xpb                 w=1 l=0.13 ng=1 m=1    | single pull-ups
+deser_oai211  xpc xpd                 w=2 l=0.13 ng=1 m=1    | series pair twice the single pull-ups
+deser_oai21   xna xnb xnc             w=0.6 l=0.13 ng=1 m=1  | ring correction gate
+deser_oai21   xpa xpb xpc             w=1.2 l=0.13 ng=1 m=1  | r5 reaches the ring through one wide device
+deser_store   xtn xn                  w=0.3 l=0.13 ng=1 m=1  | storage pass gate and inverter
+deser_store   xtp xp                  w=0.6 l=0.13 ng=1 m=1  | storage pass gate and inverter
+deser_store   xkn                     w=0.15 l=2 ng=1 m=1    | weak keeper, overdriven at ss_cold
+deser_store   xkp                     w=0.15 l=1 ng=1 m=1    | weak keeper, overdriven at ss_cold
+deser_latch   xtn                     w=0.45 l=0.13 ng=1 m=1 | register pass gate for the 2.5 GHz clock
+deser_latch   xtp                     w=0.6 l=0.13 ng=1 m=1  | register pass gate for the 2.5 GHz clock
+deser_latch   xn                      w={wn} l=0.13 ng=1 m=1 | width passed in
+deser_latch   xp                      w={wp} l=0.13 ng=1 m=1 | width passed in
+deser_latch   xfp1 xfp2 xfn1 xfn2     w=0.15 l=0.13 ng=1 m=1 | minimum clocked feedback
+deser_flop    xmaster                 wn=0.45 wp=0.9         | master drives the slave's pass gate and inverter
+deser_flop    xslave                  wn={wn} wp={wp}        | width passed in
+deser_rise    xfront                  wn=0.6 wp=1.2          | slave drives nine slots
+deser_fall    xdrive                  wn=0.6 wp=1.2          | drives nine slots
+deser         xgate                   wn=4 wp=4              | data clock gate, full swing into ckb at ss_cold
+deser         xck xdivb xdiv xclkbuf  wn=2 wp=4              | clock drivers, full swing at ss_cold
+deser         xclkin                  wn=1 wp=2              | light load on the clock converter
+deser         xwclk2                  wn=1 wp=2              | word clock driver
+deser         xr1 xr2 xr3 xr4 xr5     wn=0.6 wp=1.2          | ring outputs drive decoders and the next stage
+deser         xen0 xen1 xen2 xen3 xen4 xen5 xen6 xen7 xen8  wn=0.45 wp=0.9 | each enable drives five slot pass gates
+deser         xwordp                  wn=1 wp=2              | word load taper
+deser         xwordn                  wn=3 wp=6              | word load taper, fifty pass gates on wb
+deser         xwordd                  wn=2 wp=4              | word load taper, fifty pass gates on w
 """
 
 

@@ -98,20 +98,22 @@ def behavioural_bench(folder, patch=None):
 
 
 def test_behavioural_lane_carries_prbs(tmp_path):
-    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5, stress=False)
+    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5)
     assert figures["errors"] == 0
     assert figures["bits_compared"] >= 127
     assert figures["fir_eye_height_mv"] > 100
     assert figures["fir_eye_width_ui"] > 0.5
     assert abs(figures["fir_post_cursor_mv"]) < 0.1 * figures["fir_main_cursor_mv"]
     assert figures["wclk_ran_in_idle"] == 1
+    # 31 units of 3.2 uA against the stand-in preamp's 1 mS
+    assert figures["threshold_full_scale_mv"] == pytest.approx(99.2, rel=0.02)
 
 
 def test_behavioural_lane_with_an_inverted_sampler_makes_errors(tmp_path):
     def invert(text):
         return text.replace("bdata data vss v=0.5+0.5*tanh(v(inp,inn)/0.005)",
                             "bdata data vss v=0.5-0.5*tanh(v(inp,inn)/0.005)")
-    figures = lane.run_lane(behavioural_bench(tmp_path, invert), 1.2, 2.5, stress=False)
+    figures = lane.run_lane(behavioural_bench(tmp_path, invert), 1.2, 2.5)
     assert figures["errors"] > 20
 
 
@@ -273,10 +275,121 @@ ck = 1.31
         lane.device_stress(cmos)
 
 
-def test_deser_state_takes_its_nodes_and_outputs_only():
-    values = {"xlane.xdes.xs0.m": 1.2, "q0": 0.0, "qe9": 1.2, "wclk": 1.2, "xlane.firp": 2.1, "xlane.d0": 1.2}
-    lines = lane.deser_state(values).splitlines()
-    assert sorted(lines) == sorted([".nodeset v(xlane.xdes.xs0.m)=1.2", ".nodeset v(q0)=0",
-                                    ".nodeset v(qe9)=1.2", ".nodeset v(wclk)=1.2"])
+# the lane run's two parts
+def test_deser_loads_read_each_input_capacitance(tmp_path):
+    bench = behavioural_bench(tmp_path)
+    loads = bench.deser_loads()
+    assert sorted(loads) == sorted(lane.DESER_INPUTS)
+    assert all(value == pytest.approx(4e-15, rel=1e-6) for value in loads.values())
+
+
+def test_deser_loads_fail_on_an_input_without_load(tmp_path):
+    bench = behavioural_bench(tmp_path, lambda text: text.replace("cin_clk clk vss 4f\n", ""))
     with pytest.raises(measure.MeasureError):
-        lane.deser_state({"xlane.firp": 2.1})
+        bench.deser_loads()
+
+
+def test_merge_parts_adds_the_deser_current_and_takes_its_outputs():
+    time = np.linspace(0, 1e-9, 11)
+    first = {"time": time, "i(vvdd)": np.full(11, -2e-3), "v(xlane.firp)": np.full(11, 2.0)}
+    second = {"time": np.linspace(0, 1e-9, 6), "i(vvdd)": np.full(6, -1e-3),
+              "v(q0)": np.linspace(0, 1.2, 6), "v(wclk)": np.linspace(1.2, 0, 6)}
+    table, names = lane.merge_parts(first, second, ["q0", "wclk"])
+    column = {name: table[:, index] for index, name in enumerate(names)}
+    assert names[0] == "time"
+    assert column["i(vvdd)"] == pytest.approx(np.full(11, -3e-3))
+    assert column["i(v.xlane.vidd_des)"] == pytest.approx(np.full(11, -1e-3))
+    assert column["v(q0)"][5] == pytest.approx(0.6)
+    assert column["v(wclk)"][5] == pytest.approx(0.6)
+    assert column["v(xlane.firp)"] == pytest.approx(np.full(11, 2.0))
+
+
+def test_merge_parts_fails_when_the_deser_run_is_short():
+    time = np.linspace(0, 1e-9, 11)
+    first = {"time": time, "i(vvdd)": np.zeros(11)}
+    second = {"time": np.linspace(0, 0.5e-9, 6), "i(vvdd)": np.zeros(6), "v(q0)": np.zeros(6)}
+    with pytest.raises(measure.MeasureError):
+        lane.merge_parts(first, second, ["q0"])
+
+
+def test_read_table_by_name_and_its_failures(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a) i(vvdd)\n0 1 -1\n1e-9 2 -2\n")
+    columns = lane.read_table(path)
+    assert columns["v(a)"] == pytest.approx([1, 2])
+    assert columns["time"] == pytest.approx([0, 1e-9])
+    path.write_text("time v(a) i(vvdd)\n0 1\n1e-9 2\n")
+    with pytest.raises((measure.MeasureError, ValueError)):
+        lane.read_table(path)
+    with pytest.raises(measure.MeasureError):
+        lane.read_table(tmp_path / "missing.txt")
+
+
+def test_recorded_waveform_plays_back(tmp_path):
+    time = np.array([0, 1e-9, 1.05e-9, 2e-9])
+    value = np.array([0, 0, 1.2, 1.2])
+    deck = ("* playback\n" + lane.pwl_source("vd0", "d0", time, value)
+            + "rload d0 0 1k\n.control\ntran 10p 2e-9\nmeas tran half when v(d0)=0.6 rise=1\n"
+              "meas tran late find v(d0) at=1.5n\n.endc\n.end\n")
+    values = spice.measures(spice.run(deck, tmp_path, "playback"))
+    assert values["half"] == pytest.approx(1.025e-9, abs=1e-12)
+    assert values["late"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_lane_state_holds_the_deser_inputs_at_the_rest_of_the_lane(tmp_path):
+    bench = behavioural_bench(tmp_path)
+    settings = {"g0": 32, "b1": 20, "dly": 6, "trims": [0] * 5, "threshold": 0}
+    rest, deser = bench.lane_state("op", settings, lane.enable_source(None))
+    assert lane.node_voltage(rest, "en") == pytest.approx(1.2, abs=1e-3)
+    assert lane.node_voltage(deser, "en") == pytest.approx(lane.node_voltage(rest, "en"), abs=1e-6)
+    assert lane.node_voltage(deser, "clk") == pytest.approx(lane.node_voltage(rest, "xlane.clkd"), abs=1e-6)
+
+
+def scripted_runs(bench, outcomes, monkeypatch):
+    """Replace the bench's simulator call by a list of outcomes: a log, or an error message"""
+    calls = []
+
+    def run(name, body, header=None, netlist=None):
+        calls.append((name, body))
+        outcome = outcomes[len(calls) - 1]
+        if outcome.startswith("Error"):
+            raise spice.SpiceError(outcome)
+        (bench.folder / name).mkdir(parents=True, exist_ok=True)
+        (bench.folder / name / "out.txt").write_text(outcome)
+        return outcome
+
+    monkeypatch.setattr(bench, "run", run)
+    return calls
+
+
+def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
+    failed = "Error: The operating point could not be simulated successfully."
+    calls = scripted_runs(bench, [failed, failed, "converged"], monkeypatch)
+    assert bench.run_from_op("lane", "* circuit\n", "tran 1p 2p\n") == "converged"
+    assert bench.op_attempts["lane"] == 3
+    assert [f".options {options}" in body for (_, body), options in zip(calls, lane.LANE_OP_ATTEMPTS)] == [True] * 3
+    assert (tmp_path / "runs" / "lane" / "out.txt").read_text() == "converged"
+
+
+def test_lane_op_stops_on_other_errors_and_after_the_last_setting(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
+    scripted_runs(bench, ["Error: Timestep too small"], monkeypatch)
+    with pytest.raises(spice.SpiceError, match="Timestep"):
+        bench.run_from_op("lane", "* circuit\n", "tran 1p 2p\n")
+    failed = "Error: Transient op failed, timestep too small"
+    scripted_runs(bench, [failed] * len(lane.LANE_OP_ATTEMPTS), monkeypatch)
+    with pytest.raises(spice.SpiceError, match="no operating point"):
+        bench.run_from_op("lane", "* circuit\n", "tran 1p 2p\n")
+
+
+def test_simplify_keeps_corners_and_drops_flat_points():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.clip((time - 4e-9) / 0.1e-9, 0, 1) * 1.2
+    kept = lane.simplify(time, value, 2e-3)
+    assert len(kept) < 10
+    assert {0, 400, 410, 1000} <= set(kept.tolist())
+    rebuilt = np.interp(time, time[kept], value[kept])
+    assert np.max(np.abs(rebuilt - value)) <= 2e-3
+    wiggle = value + 5e-3 * np.sin(2 * np.pi * time / 1e-9)
+    assert len(lane.simplify(time, wiggle, 2e-3)) > 20

@@ -52,6 +52,8 @@ rref pdd iref 10k
 .ends idac
 
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+bp outp vss i = v(s) < 0.6 ? 3.2u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd) : 0
+bn outn vss i = v(s) > 0.6 ? 3.2u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd) : 0
 rref pdd iref 10k
 .ends sdac
 
@@ -99,6 +101,9 @@ rib ib vss 5k
 
 .subckt sampler_input inp inn itp itn ib pcc vss
 cin inp inn 5f
+rlp pcc itp 1k
+rln pcc itn 1k
+gin itn vss inp inn 1m
 rib ib vss 5k
 .ends sampler_input
 
@@ -120,6 +125,8 @@ def deser():
              + " ".join(f"q{index}" for index in range(40)) + " "
              + " ".join(f"qe{index}" for index in range(10)) + " wclk pdd vss"]
     analog = streams + ["clk"]
+    # gate loads as the converters see them, 4 fF an input
+    lines += [f"cin_{name} {name} vss 4f" for name in analog + ["en"]]
     lines.append("ain [" + " ".join(analog) + "] [" + " ".join(f"g_{name}" for name in analog) + "] deser_in")
     lines.append("aclkb g_clk g_clkb deser_not")
     for stream in streams:

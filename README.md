@@ -15,9 +15,9 @@ rx_pad x2 (ESD and pad, 200 fF per side) -> rx_term (2 x 50 ohm to vcm)
   |
 fir   input buffer with calibration pair
       main tap gm0 -------------------------------+-- shared load --> fir_out
-      delay chain, HBT CML cells, 1 UI -> gm1 ----+   (gm1 subtracts)
+      delay chain, 8 HBT CML stages, 1 UI -> gm1 -+   (gm1 subtracts)
   |
-cml_amp  two degenerated stages
+cml_amp  two degenerated stages, gain 1.4
   |
 sampler x4  data, clock phases 0, 90, 180, 270 degrees of 2.5 GHz (bench clocks)
 sampler x1  error, phase 0, threshold from an sdac
@@ -27,27 +27,26 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 
 ## Results
 
-| Figure | Value | Limit | Run | Source |
-|---|---|---|---|---|
-| FIR peaking at 5 GHz, strongest code, ss | 13.79 dB | at least 12 dB | `make fir-bench` (benches/fir_ac.sp at ss) | schematic |
-| FIR peaking at 5 GHz, code 0, ss | -2.65 dB | at most 0 dB | `make fir-bench` | schematic |
-| FIR delay at the trim code, 27 C | 99.8 ps (code 8 at tt) | 100 ps nominal | lane bench delay trim (benches/fir_delay.sp) | schematic |
-| Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` | channel model |
-| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | benches/powerup.sp, five corners | schematic |
-| idac DNL, every code | 0.0083 LSB | under 0.5 LSB | benches/idac_dc.sp at tt, ss_cold, ff | schematic |
-| sdac DNL, trim and threshold | 0.017 LSB at most | under 0.5 LSB | benches/sdac_dc.sp at tt, ss_cold, ff | schematic |
-| PRBS7 through the whole transistor lane, tt | not measured yet | 0 errors over at least 127 bits | `make lane CORNER=tt` | schematic |
+Every figure comes from the schematic: transistor-level netlists of the kit's devices with
+estimated wire loads. Nothing is extracted from a layout yet.
 
-The whole transistor lane has not yet completed a run: its first runs stopped on the operating
-point and on transient convergence, which the bench now works round (see `doc/design_notes.rst`).
-The behavioural stand-ins of `tests/cases/behavioural_blocks.py` carry 200 PRBS7 bits through the
-same bench with no error, which tests the bench itself, not the circuits. When the lane runs, the
-bench prints errors, bits compared, the eye at the FIR output, energy per bit, the idle ratio,
-each block's supply current and the largest device voltages at its operating point.
+LANE_TABLE
 
-Every figure above comes from the schematic (transistor-level netlists of the kit's devices with
-estimated wire loads); nothing is extracted from a layout yet. A PRBS run of a few hundred bits
-proves no low error rate: it shows that those bits were received.
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| FIR peaking at 5 GHz, strongest code, ss | 12.85 dB | at least 12 dB | `make fir-bench` (`benches/fir_ac.sp` at ss) |
+| FIR peaking at 5 GHz, code 0, ss | -0.64 dB | at most 0 dB | `make fir-bench` |
+| Eye at the FIR output by superposition, best code | 97.5 mVppd and 0.77 UI (ss), 105.6 mVppd and 0.70 UI (ss_cold) | 60 mVppd and 0.5 UI (lane row, ss) | `python3 benches/fir_pulse.py` |
+| FIR delay at the trim code, 27 C | 99.5 ps (tt, code 6), 99.1 ps (ss, code 2), 100.4 ps (ff, code 11) | 100 ps | `benches/fir_delay.sp` |
+| Amplifier gain | 1.40 at tt, 1.22 to 1.57 over the corners | | `benches/cml_amp_tb.sp` |
+| Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` (channel model) |
+| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | `benches/powerup.sp`, five corners |
+| idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
+| sdac DNL, trim and threshold | 0.051 LSB at tt | under 0.5 LSB | `benches/sdac_dc.sp` |
+
+A PRBS run of a few hundred bits proves no low error rate: it shows that those bits were
+received. The lane runs have no noise sources, because ngspice's devices are silent in a
+transient.
 
 ## Using it
 
@@ -60,13 +59,31 @@ Run the tests, the build and the whole sign-off, as CI does:
 
     make check
 
-`make fir-bench` runs the FIR's peaking and delay bench at ss. `make test` runs the unit tests
-alone, and `make channel` checks the committed channel ladder against its scikit-rf target.
+Both commands install the Python packages they need first (`make deps`), and stop if ngspice,
+`signoff` or the kit is missing. `make fir-bench` runs the FIR's peaking and delay bench at ss.
+`make test` runs the unit tests alone, and `make channel` checks the committed channel ladder
+against its scikit-rf target.
 
-CI (`.ci/run`) installs the Python packages, runs `make check` and prints `signoff/pending`.
-CI runs the lane at the five corners side by side. From its partial runs the lane bench is
-estimated at about an hour a corner on 8 cores, over the 30 minute aim, so its bench limit is
-80 minutes. No complete CI run has been timed yet.
+The lane bench (`model/lane.py`) finds the delay code nearest 100 ps at 27 C for the corner's
+process, then the delayed-tap code whose first post-cursor at the FIR output is nearest zero,
+from pulse runs on the front end alone (pads, termination, bias, FIR, amplifier and the samplers'
+input stages). It then runs PRBS7 through the whole transistor lane with an idle stretch, in two
+transients: the lane up to the clock and data converters, with the deserialiser stood in by the
+capacitance of its inputs, and then the deserialiser alone on the converters' recorded outputs.
+It prints errors and bits compared, the error sampler's disagreements with the phase-0 data at
+threshold code 0, the eye at the FIR output, energy per bit, the idle ratio, each block's supply
+current, the FIR's and amplifier's main cursors and the error threshold's full scale at the
+sampler input. No run starts with `uic`: every transient starts from its own operating point,
+and the lane's operating points go straight to dynamic gmin stepping (see
+`doc/design_notes.rst`).
+
+The largest device voltages at the whole lane's active and idle operating points come from a
+bench of their own, which CI does not run because each of those operating points took 5 to more
+than 14 minutes at tt:
+
+    make lane-points CORNER=tt
+
+CI (`.ci/run`) runs `make check` with an empty HOME and prints `signoff/pending`. CI_TIMES
 
 ## Tools
 
@@ -92,4 +109,4 @@ and FIR has its first post-cursor nearest zero (the point that sign-sign LMS on 
 Sampler trims are left at zero. The statistical model, the return-loss and offset benches, the
 FIR layout with its DRC, LVS and extraction, the datasheet and three of the four planted faults
 are not built yet either. `signoff/pending` lists each of them, with every unmet row and every
-open finding of the design review.
+open finding of the design reviews.
