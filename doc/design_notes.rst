@@ -113,6 +113,13 @@ Converters and deserialiser in one operating point
    operating point and rounded up to 0.5 fF. It records the converters' outputs and en. The
    second is the deserialiser alone, driven by those waveforms, whose op converges by itself.
 
+Deserialiser transient on recorded waveforms
+   The deserialiser's transient on the converters' recorded outputs, each a PWL source with all
+   9357 time points of the lane's first part at tt, had not finished after 20 minutes, against
+   628 s for the lane's first part. Every PWL corner is a breakpoint. The sources now merge
+   stretches that stay within 2 mV of a straight line, which keeps 4064 of the 9357 points at
+   tt; the run time with them has not been measured yet.
+
 Exact starting values of every node were slow
    ``.nodeset`` or ``.ic`` values of all 2100 plain nodes of the lane, from an op of the same
    deck, made each Newton iteration eight times slower (0.18 against 0.022 s at tt), because
@@ -422,6 +429,11 @@ Deserialiser operating point
    and the lane bench once started the transient from the rest of the lane's op with ``uic``.
    The storage is now static and the divider needs no reset, so the deserialiser alone has a
    proper op, and no run uses ``uic``.
+
+Deserialiser bench too slow for the unit tests
+   A bench for the static deserialiser that sweeps each front register's clock by +-40 ps at
+   four corners took more than 20 minutes a run, also on its behavioural stand-ins in the unit
+   tests, so it is not landed and ``benches/deser_tb.sp`` still measures the dynamic design.
 
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now

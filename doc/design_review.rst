@@ -204,8 +204,9 @@ list), and a few short decks were run on the landed netlists. These findings and
      - serious
      - Static storage throughout, and a divider that needs no reset (see the deserialiser's
        notes).
-     - ``benches/deser_tb.sp`` at ff_hot and ss_cold, with each front register's margins, and the
-       lane's deserialiser run at every corner.
+     - The lane run at tt, whose deserialiser transient gave 0 errors in 200 bits. The static
+       deserialiser's own bench, with each front register's margins at ff_hot and ss_cold, is not
+       landed (``signoff/pending``, row ``review:deser:r5_margins``).
    * - L4
      - In idle the uncascoded tails float far above 1.2 V, and the bench checked only the active
        point.

@@ -30,7 +30,24 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 Every figure comes from the schematic: transistor-level netlists of the kit's devices with
 estimated wire loads. Nothing is extracted from a layout yet.
 
-LANE_TABLE
+The lane bench (`model/lane.py`) was run by hand at each corner on the circuits of this
+version. Its front-end runs completed everywhere. At tt the whole lane carried PRBS7 with no
+error in the 200 bits compared; at the other corners no whole-lane run has ended in an error
+count yet.
+
+| Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
+|---|---|---|---|---|---|
+| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits, error sampler 0 of 50 bits off; FIR eye 109.8 mVppd and 0.67 UI; 7.78 pJ/bit (77.8 mW); idle 20.2 % of active; op at the second gmin setting; 42.0 CPU-minutes |
+| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | op failed with all six gmin settings |
+| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | op at the third gmin setting; the deserialiser's transient was stopped unfinished |
+| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | op failed with all six gmin settings |
+| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | op at the first gmin setting; the deserialiser's transient was stopped unfinished |
+
+At tt the error threshold's full scale at the sampler input is 266 mV. The eye of that run is
+`doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
+input, at the b1 code whose first post-cursor is nearest zero. At ff_hot the `lane_points`
+bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at 0.348 V and
+every sg13_lv terminal within 1.26 V, at the whole lane's idle operating point.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
