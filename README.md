@@ -31,17 +31,18 @@ Every figure comes from the schematic: transistor-level netlists of the kit's de
 estimated wire loads. Nothing is extracted from a layout yet.
 
 The lane bench (`model/lane.py`) was run by hand at each corner on the circuits of this
-version. Its front-end runs completed everywhere. At tt the whole lane carried PRBS7 with no
-error in the 200 bits compared; at the other corners no whole-lane run has ended in an error
-count yet.
+version, and CI ran it again at each corner (commit 702e15a). Its front-end runs completed
+everywhere. In CI the whole lane carried PRBS7 with no error in 200 bits at tt and ff_hot, and
+with one error in 160 bits at ss_cold; at ss and ff the lane's operating point failed with all
+six gmin settings.
 
 | Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
 |---|---|---|---|---|---|
-| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits, error sampler 0 of 50 bits off; FIR eye 109.8 mVppd and 0.67 UI; 7.78 pJ/bit (77.8 mW); idle 20.2 % of active; op at the second gmin setting; 42.0 CPU-minutes |
+| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits, error sampler 0 of 50 bits off; FIR eye 109.8 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 20.2 % of active; op at the second gmin setting; 31.6 CPU-minutes in CI, 42.0 by hand |
 | ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | op failed with all six gmin settings |
-| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | op at the third gmin setting; the deserialiser's transient was stopped unfinished |
+| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | CI: 1 error in 160 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 25.6 %; op at the third gmin setting; 38.3 CPU-minutes |
 | ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | op failed with all six gmin settings |
-| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | op at the first gmin setting; the deserialiser's transient was stopped unfinished |
+| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | CI: 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 17.5 %; op at the first gmin setting; 41.5 CPU-minutes |
 
 At tt the error threshold's full scale at the sampler input is 266 mV. The eye of that run is
 `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
@@ -101,9 +102,10 @@ than 14 minutes at tt:
     make lane-points CORNER=tt
 
 CI (`.ci/run`) runs `make check` with an empty HOME and prints `signoff/pending`. CI runs the
-lane bench at the five corners side by side, each within a 75-minute limit. By hand the lane
-bench took 42.0 CPU-minutes (42.7 minutes of wall time) at tt; each corner's time in CI is read
-from CI's signoff report (`bench_cpu_minutes`). The previous version's CI took 3571 s.
+lane bench at the five corners side by side, each within a 75-minute limit. On commit 702e15a
+CI took 2712 s of wall time, and the lane bench took 31.6 CPU-minutes at tt, 38.3 at ss_cold
+and 41.5 at ff_hot (`bench_cpu_minutes` in CI's signoff report); at ss and ff it stopped when
+no gmin setting gave an operating point.
 
 ## Tools
 
