@@ -5,7 +5,8 @@ deser testbench
 .param swing=0.25
 .param cm='vcc-0.25'
 .param t_idle=12.2n
-.param vernier_start=-170p
+.param vernier_start=-110p
+.param vernier_step=20p
 
 * supplies, the deserialiser on its own source
 vvcc vcc 0 {vcc}
@@ -27,7 +28,7 @@ fic vdd ibc vsense 1
 * sampler stand-ins, 50 ohm per side, 20 ps edges
 * Stream s changes at t0 + s x 100 ps and repeats h ones then p - h zeros: d0 3 of 7, d1 4 of 9,
 * d2 5 of 11, d3 6 of 13, e0 2 of 5. The periods share no factor with 10, so a bit in the wrong
-* place of a word shows up as an error.
+* place of a word shows up as an error. The error sampler shares phase 0 with d0.
 vd0p a0p 0 pulse('cm-swing/4' 'cm+swing/4' 't0+000p' 20p 20p 1180p 2800p)
 vd0n a0n 0 pulse('cm+swing/4' 'cm-swing/4' 't0+000p' 20p 20p 1180p 2800p)
 r0p a0p i0p 50
@@ -44,8 +45,8 @@ vd3p a3p 0 pulse('cm-swing/4' 'cm+swing/4' 't0+300p' 20p 20p 2380p 5200p)
 vd3n a3n 0 pulse('cm+swing/4' 'cm-swing/4' 't0+300p' 20p 20p 2380p 5200p)
 r3p a3p i3p 50
 r3n a3n i3n 50
-ve0p a4p 0 pulse('cm-swing/4' 'cm+swing/4' 't0+400p' 20p 20p 780p 2000p)
-ve0n a4n 0 pulse('cm+swing/4' 'cm-swing/4' 't0+400p' 20p 20p 780p 2000p)
+ve0p a4p 0 pulse('cm-swing/4' 'cm+swing/4' 't0+000p' 20p 20p 780p 2000p)
+ve0n a4n 0 pulse('cm+swing/4' 'cm-swing/4' 't0+000p' 20p 20p 780p 2000p)
 r4p a4p i4p 50
 r4n a4n i4n 50
 
@@ -124,81 +125,129 @@ cqe8 qe8 0 2f
 cqe9 qe9 0 2f
 cwclk wclk 0 10f
 
-* setup and hold of the front register on its own
-* A copy of the register is clocked through the same gate and buffers as the front registers, with
-* about the same loads. Its data pulse repeats every two clock cycles plus 20 ps, so the data edge
-* walks across the clock edge, rising in one copy and falling in the other.
-vvck vck0 0 pulse(0 {vdd} 't0+clock_phase' 20p 20p 180p 400p)
-xvck1 vck0 vck1 vdd 0 deser_inv wn=1u wp=2u
-xvgate vck1 vdd vck2 vdd 0 deser_nand2 wn=2u wp=2u
-xvck3 vck2 vck3 vdd 0 deser_inv wn=3u wp=6u
-cvck3 vck3 0 30f
-xvck4 vck3 vck4 vdd 0 deser_inv wn=0.6u wp=1.2u
-xvck vck4 vck vdd 0 deser_inv wn=1u wp=2u
-cvck vck 0 5f
-vvr vr0 0 pulse({vdd} 0 't0+clock_phase+vernier_start+40p' 20p 20p 250p 820p)
-xvr vr0 vdr vdd 0 deser_inv wn=1u wp=2u
-vvf vf0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start+40p' 20p 20p 250p 820p)
-xvf vf0 vdf vdd 0 deser_inv wn=1u wp=2u
+* operating point aids
+* The converters' bias mirrors leave the bench without an operating point at ss_cold unless their
+* diodes start near a Vbe. The 10 Gohm shunts and the DC iteration limits are the lane bench's.
+.nodeset v(ib0)=0.85 v(ib1)=0.85 v(ib2)=0.85 v(ib3)=0.85 v(ib4)=0.85 v(ibc)=0.85
+.options rshunt=1e10 itl1=400 itl2=200
+
+* front registers on their own
+* Copies of the rising-edge register and of the falling-edge latch run from a copy of the data
+* clock path, with about the loads of the real ones. Each data pulse repeats every two clock
+* cycles plus vernier_step, so its leading edge walks across the capture edge, rising in one copy
+* and falling in the other.
+vvck vck0 0 pulse({vdd} 0 't0+clock_phase' 20p 20p 180p 400p)
+xvclk vck0 vclk vdd 0 deser_inv wn=1u wp=2u
+cvclk vclk 0 20f
+xvclkin vclk vclkb vdd 0 deser_inv wn=1u wp=2u
+xvclkbuf vclkb vclkr vdd 0 deser_inv wn=2u wp=4u
+xvgate vclkr vdd vckb vdd 0 deser_nand2 wn=4u wp=4u
+xvck vckb vck vdd 0 deser_inv wn=2u wp=4u
+cvck vck 0 8f
+cvckb vckb 0 8f
+vvr vr0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start' 20p 20p 250p '800p+vernier_step')
+vvf vf0 0 pulse({vdd} 0 't0+clock_phase+vernier_start' 20p 20p 250p '800p+vernier_step')
+vvlr vlr0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
+vvlf vlf0 0 pulse({vdd} 0 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
+xvr vr0 vdrb vdd 0 deser_inv wn=1u wp=2u
+xvr2 vdrb vdr vdd 0 deser_inv wn=1u wp=2u
+xvf vf0 vdfb vdd 0 deser_inv wn=1u wp=2u
+xvf2 vdfb vdf vdd 0 deser_inv wn=1u wp=2u
+xvlr vlr0 vdlrb vdd 0 deser_inv wn=1u wp=2u
+xvlr2 vdlrb vdlr vdd 0 deser_inv wn=1u wp=2u
+xvlf vlf0 vdlfb vdd 0 deser_inv wn=1u wp=2u
+xvlf2 vdlfb vdlf vdd 0 deser_inv wn=1u wp=2u
 cvr vdr 0 20f
 cvf vdf 0 20f
-xregr vdr vck vqr vdd 0 deser_tspc
-xregf vdf vck vqf vdd 0 deser_tspc
-cvqr vqr 0 10f
-cvqf vqf 0 10f
-
-* Dynamic nodes in the deserialiser leave the operating point without a solution at ss, so every
-* node gets 10 Gohm to ground. It drains a held 2 fF node by at most 60 mV per ns.
-.options rshunt=1e10
+cvlr vdlr 0 20f
+cvlf vdlf 0 20f
+xregr vdr vckb vck vmr vqr vxr vdd 0 deser_flop wn=0.6u wp=1.2u
+xregf vdf vckb vck vmf vqf vxf vdd 0 deser_flop wn=0.6u wp=1.2u
+xlatr vdlr vck vckb vylr vqlr vdd 0 deser_latch
+xlatf vdlf vck vckb vylf vqlf vdd 0 deser_latch
+cvqr vqr 0 15f
+cvqf vqf 0 15f
+cvqlr vqlr 0 5f
+cvqlf vqlf 0 5f
 
 .control
 set delays = ( 0 -40p 40p )
+compose pattern_high values 3 4 5 6 2
+compose pattern_period values 7 9 11 13 5
+
+* figures kept across runs live in the const plot
+setplot const
 let run = 0
 let errors = 0
 let bits_checked = 0
-let flips_rise_lo = -1
+let read_margin = 1
 compose setup_slack values 1 1 1 1 1
 compose hold_slack values 1 1 1 1 1
 let setup_nominal = vector(5)
 let hold_nominal = vector(5)
-let rise_new_max = -1
-let rise_old_min = 1
-let fall_new_max = -1
-let fall_old_min = 1
-compose pattern_high values 3 4 5 6 2
-compose pattern_period values 7 9 11 13 5
+let new_max = vector(4)*0 - 1
+let old_min = vector(4)*0 + 1
+let slot_hold = 0
+let word_hold = 0
+let droop = 0
+let power_active_mw = 0
+let power_idle_mw = 0
+let idd_idle_ua = 0
+let wclk_idle_half_period_ns = 0
 foreach delay $delays
   alterparam clock_delay = $delay
-  if run > 0
+  if run gt 0
     alterparam t_idle = 1
   end
-  let vstart = -170p + 7p*run
+  let vstart = -110p + 7p*run
   alterparam vernier_start = $&vstart
   reset
-  tran 1p 14n
+  if run = 0
+    tran 5p 17n 0 20p
+  else
+    tran 5p 11.2n 0 20p
+  end
   meas tran supply find v(vddd) at=1n
   let half = supply/2
 
-  * read two words on the falling edge of wclk
-  let got = vector(100)
+  * read each word on the falling edge of wclk and again at the end of its hold
+  * The second read is 50 ps before the word latches start to open for the next word, which is
+  * when wb falls.
+  let words = 1
+  if run = 0
+    let words = 2
+  end
+  let got = vector(200)
+  let reads = 0
   let w = 0
-  while w < 2
+  while w lt words
     let edge = w + 1
-    meas tran tread when v(wclk)=half fall=$&edge from=7n
-    let s = 0
-    while s < 5
-      let i = 0
-      while i < 10
-        if s < 4
-          let bitnode = 4*i+s
-          meas tran level find v(q$&bitnode) at=$&tread
-        else
-          meas tran level find v(qe$&i) at=$&tread
-        end
-        let got[50*w+10*s+i] = level > half
-        let i = i + 1
+    meas tran tmid when v(wclk)=half fall=$&edge from=5.5n
+    meas tran topen when v(xdes.wb)=half fall=1 from=$&tmid
+    let tlate = topen - 50p
+    let r = 0
+    while r lt 2
+      let tread = tmid
+      if r = 1
+        let tread = tlate
       end
-      let s = s + 1
+      let s = 0
+      while s lt 5
+        let i = 0
+        while i lt 10
+          if s lt 4
+            let bitnode = 4*i+s
+            meas tran level find v(q$&bitnode) at=$&tread
+          else
+            meas tran level find v(qe$&i) at=$&tread
+          end
+          let got[50*(2*w+r)+10*s+i] = level gt half
+          let read_margin = min(read_margin, abs(level - half))
+          let i = i + 1
+        end
+        let s = s + 1
+      end
+      let r = r + 1
     end
     let w = w + 1
   end
@@ -206,63 +255,69 @@ foreach delay $delays
   * compare with the pattern at the best alignment
   let best = 1000
   let start = 0
-  while start < 40
+  while start lt 40
     let miss = 0
-    let w = 0
-    while w < 2
+    let k = 0
+    while k lt 2*words
+      let w = floor(k/2)
       let s = 0
-      while s < 5
+      while s lt 5
         let i = 0
-        while i < 10
+        while i lt 10
           let n = start + 10*w + i
           let n = n - pattern_period[s]*floor(n/pattern_period[s])
-          let expect = n < pattern_high[s]
-          if got[50*w+10*s+i] <> expect
+          let expect = n lt pattern_high[s]
+          if got[50*k+10*s+i] <> expect
             let miss = miss + 1
           end
           let i = i + 1
         end
         let s = s + 1
       end
-      let w = w + 1
+      let k = k + 1
     end
-    if miss < best
+    if miss lt best
       let best = miss
     end
     let start = start + 1
   end
   let errors = errors + best
-  let bits_checked = bits_checked + 100
+  let bits_checked = bits_checked + 100*words
 
-  * slack of each front register between 7 and 12 ns
+  * slack of each front register between 4.5 and 9 ns
+  * d0, d1 and e0 are captured on the rising edge of the data clock, d2 and d3 on its falling edge.
+  * A data edge's capture edge is the first one more than 80 ps after it, because the registers
+  * sample about that long before their clock edge. The slack to the edge before that one is the
+  * previous bit's hold slack.
   let s = 0
-  while s < 5
+  while s lt 5
     let k = 1
     let setup_run = 1
     let hold_run = 1
-    while k <= 6
+    while k le 2
       if s = 0
-        meas tran tdata when v(d0)=half cross=$&k from=7n
+        meas tran tdata when v(d0)=half cross=$&k from=4.5n
       end
       if s = 1
-        meas tran tdata when v(d1)=half cross=$&k from=7n
+        meas tran tdata when v(d1)=half cross=$&k from=4.5n
       end
       if s = 2
-        meas tran tdata when v(d2)=half cross=$&k from=7n
+        meas tran tdata when v(d2)=half cross=$&k from=4.5n
       end
       if s = 3
-        meas tran tdata when v(d3)=half cross=$&k from=7n
+        meas tran tdata when v(d3)=half cross=$&k from=4.5n
       end
       if s = 4
-        meas tran tdata when v(e0)=half cross=$&k from=7n
+        meas tran tdata when v(e0)=half cross=$&k from=4.5n
       end
-      let tback = tdata - 400p
+      let tfrom = tdata + 80p
+      let tback = tfrom - 400p
       if s = 2 | s = 3
-        meas tran tnext when v(xdes.ckf)=half rise=1 from=$&tdata
-        meas tran tprev when v(xdes.ckf)=half rise=1 from=$&tback
+        meas tran tnext when v(xdes.ck)=half fall=1 from=$&tfrom
+        meas tran tprev when v(xdes.ck)=half fall=1 from=$&tback
       else
-        meas tran tnext when v(xdes.ckr)=half rise=1 from=$&tdata
-        meas tran tprev when v(xdes.ckr)=half rise=1 from=$&tback
+        meas tran tnext when v(xdes.ck)=half rise=1 from=$&tfrom
+        meas tran tprev when v(xdes.ck)=half rise=1 from=$&tback
       end
       let setup_run = min(setup_run, tnext - tdata)
       let hold_run = min(hold_run, tdata - tprev)
@@ -277,79 +332,174 @@ foreach delay $delays
     let s = s + 1
   end
 
-  * vernier register: data edge against clock edge, and what was captured
-  let j = 1
-  while j <= 16
-    meas tran tdr when v(vdr)=half rise=$&j
-    let tfrom = tdr - 100p
-    meas tran ter when v(vck)=half rise=1 from=$&tfrom
-    let tlook = ter + 250p
-    meas tran qr find v(vqr) at=$&tlook
-    let offset = tdr - ter
-    if qr < half
-      let rise_new_max = max(rise_new_max, offset)
-    else
-      let rise_old_min = min(rise_old_min, offset)
-    end
-    meas tran tdf when v(vdf)=half fall=$&j
-    let tfrom = tdf - 100p
-    meas tran tef when v(vck)=half rise=1 from=$&tfrom
-    let tlook = tef + 250p
-    meas tran qf find v(vqf) at=$&tlook
-    let offset = tdf - tef
-    if qf > half
-      let fall_new_max = max(fall_new_max, offset)
-    else
-      let fall_old_min = min(fall_old_min, offset)
+  * register copies: data edge against capture edge, and what was captured
+  * Copy 0 is the register with rising data, 1 with falling data, 2 and 3 the latch likewise.
+  * The register's output follows its data and the latch's output is inverted.
+  let j = 2
+  while j le 12
+    let c = 0
+    while c lt 4
+      if c = 0
+        meas tran tdat when v(vdr)=half rise=$&j
+      end
+      if c = 1
+        meas tran tdat when v(vdf)=half fall=$&j
+      end
+      if c = 2
+        meas tran tdat when v(vdlr)=half rise=$&j
+      end
+      if c = 3
+        meas tran tdat when v(vdlf)=half fall=$&j
+      end
+      let tfrom = tdat - 150p
+      if c lt 2
+        meas tran tclk when v(vck)=half rise=1 from=$&tfrom
+        let tlook = tclk + 300p
+      else
+        meas tran tclk when v(vck)=half fall=1 from=$&tfrom
+        let tlook = tclk + 150p
+      end
+      if c = 0
+        meas tran out find v(vqr) at=$&tlook
+        let captured = out gt half
+      end
+      if c = 1
+        meas tran out find v(vqf) at=$&tlook
+        let captured = out lt half
+      end
+      if c = 2
+        meas tran out find v(vqlr) at=$&tlook
+        let captured = out lt half
+      end
+      if c = 3
+        meas tran out find v(vqlf) at=$&tlook
+        let captured = out gt half
+      end
+      let offset = tdat - tclk
+      if captured
+        let new_max[c] = max(new_max[c], offset)
+      else
+        let old_min[c] = min(old_min[c], offset)
+      end
+      let c = c + 1
     end
     let j = j + 1
   end
 
-  * deserialiser supply with en high and, in the first run, en low
+  * slot and word storage through their longest holds, and supply current
+  * Slot 0 holds from the end of state 0 until it opens again, and each word latch from the end of
+  * one load to the start of the next. A pass gate is fully closed once its pmos gate has risen
+  * and starts to open as that gate falls. The droop is how far a held node is from its nearer
+  * rail 100 ps before its gate starts to open.
   if run = 0
-    meas tran idd_active avg i(vvddd) from=7n to=12n
-    meas tran idd_idle avg i(vvddd) from=12.6n to=14n
-    meas tran wclk_in_idle when v(wclk)=half rise=1 from=12.6n
+    meas tran tslot when v(xdes.pb0)=half rise=1 from=6n
+    meas tran tslot_open when v(xdes.pb0)=half fall=1 from=$&tslot
+    meas tran tload when v(xdes.wb)=half rise=1 from=6n
+    meas tran tload_open when v(xdes.wb)=half fall=1 from=$&tload
+    let slot_hold = tslot_open - tslot
+    let word_hold = tload_open - tload
+    let tsample = tslot_open - 100p
+    let wsample = tload_open - 100p
+    let held = vector(10)
+    meas tran level find v(xdes.xs0.xslots.sx0) at=$&tsample
+    let held[0] = level
+    meas tran level find v(xdes.xs1.xslots.sx0) at=$&tsample
+    let held[1] = level
+    meas tran level find v(xdes.xs2.xslots.sx0) at=$&tsample
+    let held[2] = level
+    meas tran level find v(xdes.xs3.xslots.sx0) at=$&tsample
+    let held[3] = level
+    meas tran level find v(xdes.xse.xslots.sx0) at=$&tsample
+    let held[4] = level
+    meas tran level find v(xdes.xs0.xslots.wx0) at=$&wsample
+    let held[5] = level
+    meas tran level find v(xdes.xs1.xslots.wx0) at=$&wsample
+    let held[6] = level
+    meas tran level find v(xdes.xs2.xslots.wx0) at=$&wsample
+    let held[7] = level
+    meas tran level find v(xdes.xs3.xslots.wx0) at=$&wsample
+    let held[8] = level
+    meas tran level find v(xdes.xse.xslots.wx0) at=$&wsample
+    let held[9] = level
+    let k = 0
+    while k lt 10
+      let level = held[k]
+      let droop = max(droop, min(abs(level), abs(supply - level)))
+      let k = k + 1
+    end
+    meas tran idd_active avg i(vvddd) from=6.5n to=10.5n
+    meas tran idd_idle avg i(vvddd) from=12.8n to=16.8n
+    meas tran wclk_idle_rise when v(wclk)=half rise=1 from=12.8n
+    meas tran wclk_idle_fall when v(wclk)=half fall=1 from=12.8n
+    let wclk_idle_half_period_ns = abs(wclk_idle_fall - wclk_idle_rise)*1e9
     let power_active_mw = -idd_active*supply*1e3
     let power_idle_mw = -idd_idle*supply*1e3
+    let idd_idle_ua = -idd_idle*1e6
   end
   let run = run + 1
 end
 
-* register's own setup and hold from the flip points of the vernier
-let flip_rise = (rise_new_max + rise_old_min)/2
-let flip_fall = (fall_new_max + fall_old_min)/2
-let register_setup_ps = -min(flip_rise, flip_fall)*1e12
-let register_hold_ps = max(flip_rise, flip_fall)*1e12
-let setup_margin_ps_d0 = setup_slack[0]*1e12 - register_setup_ps
-let setup_margin_ps_d1 = setup_slack[1]*1e12 - register_setup_ps
-let setup_margin_ps_d2 = setup_slack[2]*1e12 - register_setup_ps
-let setup_margin_ps_d3 = setup_slack[3]*1e12 - register_setup_ps
-let setup_margin_ps_e0 = setup_slack[4]*1e12 - register_setup_ps
-let hold_margin_ps_d0 = hold_slack[0]*1e12 - register_hold_ps
-let hold_margin_ps_d1 = hold_slack[1]*1e12 - register_hold_ps
-let hold_margin_ps_d2 = hold_slack[2]*1e12 - register_hold_ps
-let hold_margin_ps_d3 = hold_slack[3]*1e12 - register_hold_ps
-let hold_margin_ps_e0 = hold_slack[4]*1e12 - register_hold_ps
-let setup_nominal_ps_d0 = setup_nominal[0]*1e12 - register_setup_ps
-let setup_nominal_ps_d1 = setup_nominal[1]*1e12 - register_setup_ps
-let setup_nominal_ps_d2 = setup_nominal[2]*1e12 - register_setup_ps
-let setup_nominal_ps_d3 = setup_nominal[3]*1e12 - register_setup_ps
-let setup_nominal_ps_e0 = setup_nominal[4]*1e12 - register_setup_ps
-let hold_nominal_ps_d0 = hold_nominal[0]*1e12 - register_hold_ps
-let hold_nominal_ps_d1 = hold_nominal[1]*1e12 - register_hold_ps
-let hold_nominal_ps_d2 = hold_nominal[2]*1e12 - register_hold_ps
-let hold_nominal_ps_d3 = hold_nominal[3]*1e12 - register_hold_ps
-let hold_nominal_ps_e0 = hold_nominal[4]*1e12 - register_hold_ps
+* each copy's own setup and hold from its flip points
+setplot const
+let flip = (new_max + old_min)/2
+if new_max[0] ge old_min[0] | new_max[1] ge old_min[1] | new_max[2] ge old_min[2] | new_max[3] ge old_min[3]
+  echo Error: a register copy captured out of order, so its flip point is undefined
+end
+if new_max[0] lt -0.5 | new_max[1] lt -0.5 | new_max[2] lt -0.5 | new_max[3] lt -0.5
+  echo Error: a register copy captured no edge, so the sweep missed its flip point
+end
+if old_min[0] gt 0.5 | old_min[1] gt 0.5 | old_min[2] gt 0.5 | old_min[3] gt 0.5
+  echo Error: a register copy captured every edge, so the sweep missed its flip point
+end
+let rise_register_setup_ps = -min(flip[0], flip[1])*1e12
+let rise_register_hold_ps = max(flip[0], flip[1])*1e12
+let fall_register_setup_ps = -min(flip[2], flip[3])*1e12
+let fall_register_hold_ps = max(flip[2], flip[3])*1e12
+let register_setup = vector(5)*0 + rise_register_setup_ps
+let register_hold = vector(5)*0 + rise_register_hold_ps
+let register_setup[2] = fall_register_setup_ps
+let register_setup[3] = fall_register_setup_ps
+let register_hold[2] = fall_register_hold_ps
+let register_hold[3] = fall_register_hold_ps
+let setup_margin = setup_slack*1e12 - register_setup
+let hold_margin = hold_slack*1e12 - register_hold
+let setup_nominal_margin = setup_nominal*1e12 - register_setup
+let hold_nominal_margin = hold_nominal*1e12 - register_hold
+let setup_margin_ps_d0 = setup_margin[0]
+let setup_margin_ps_d1 = setup_margin[1]
+let setup_margin_ps_d2 = setup_margin[2]
+let setup_margin_ps_d3 = setup_margin[3]
+let setup_margin_ps_e0 = setup_margin[4]
+let hold_margin_ps_d0 = hold_margin[0]
+let hold_margin_ps_d1 = hold_margin[1]
+let hold_margin_ps_d2 = hold_margin[2]
+let hold_margin_ps_d3 = hold_margin[3]
+let hold_margin_ps_e0 = hold_margin[4]
+let setup_nominal_ps_d0 = setup_nominal_margin[0]
+let setup_nominal_ps_d1 = setup_nominal_margin[1]
+let setup_nominal_ps_d2 = setup_nominal_margin[2]
+let setup_nominal_ps_d3 = setup_nominal_margin[3]
+let setup_nominal_ps_e0 = setup_nominal_margin[4]
+let hold_nominal_ps_d0 = hold_nominal_margin[0]
+let hold_nominal_ps_d1 = hold_nominal_margin[1]
+let hold_nominal_ps_d2 = hold_nominal_margin[2]
+let hold_nominal_ps_d3 = hold_nominal_margin[3]
+let hold_nominal_ps_e0 = hold_nominal_margin[4]
 let vernier_step_ps = 7
+let read_margin_mv = read_margin*1e3
+let slot_hold_ns = slot_hold*1e9
+let word_hold_ns = word_hold*1e9
+let hold_longest_ns = max(slot_hold_ns, word_hold_ns)
+let storage_droop_mv = droop*1e3
 echo
 echo results
-print errors bits_checked
-print register_setup_ps register_hold_ps vernier_step_ps
+print errors bits_checked read_margin_mv
+print rise_register_setup_ps rise_register_hold_ps fall_register_setup_ps fall_register_hold_ps vernier_step_ps
 print setup_margin_ps_d0 setup_margin_ps_d1 setup_margin_ps_d2 setup_margin_ps_d3 setup_margin_ps_e0
 print hold_margin_ps_d0 hold_margin_ps_d1 hold_margin_ps_d2 hold_margin_ps_d3 hold_margin_ps_e0
 print setup_nominal_ps_d0 setup_nominal_ps_d1 setup_nominal_ps_d2 setup_nominal_ps_d3 setup_nominal_ps_e0
 print hold_nominal_ps_d0 hold_nominal_ps_d1 hold_nominal_ps_d2 hold_nominal_ps_d3 hold_nominal_ps_e0
-print power_active_mw power_idle_mw
+print slot_hold_ns word_hold_ns hold_longest_ns storage_droop_mv
+print power_active_mw power_idle_mw idd_idle_ua wclk_idle_half_period_ns
 .endc
 .end

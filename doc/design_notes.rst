@@ -431,9 +431,10 @@ Deserialiser operating point
    proper op, and no run uses ``uic``.
 
 Deserialiser bench too slow for the unit tests
-   A bench for the static deserialiser that sweeps each front register's clock by +-40 ps at
-   four corners took more than 20 minutes a run, also on its behavioural stand-ins in the unit
-   tests, so it is not landed and ``benches/deser_tb.sp`` still measures the dynamic design.
+   The static deserialiser's bench ran for more than 20 minutes in the unit tests, because its
+   behavioural stand-ins used 1 fs delay lines for zero delays, which stalled the time step
+   under the 10 Gohm shunts. Zero delays are now a direct copy, and the stand-in tests take 27
+   to 46 s each. On the real circuit one corner takes 15 to 24 minutes.
 
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now

@@ -204,9 +204,9 @@ list), and a few short decks were run on the landed netlists. These findings and
      - serious
      - Static storage throughout, and a divider that needs no reset (see the deserialiser's
        notes).
-     - The lane run at tt, whose deserialiser transient gave 0 errors in 200 bits. The static
-       deserialiser's own bench, with each front register's margins at ff_hot and ss_cold, is not
-       landed (``signoff/pending``, row ``review:deser:r5_margins``).
+     - ``benches/deser_tb.sp`` at all five corners (words error-free, held nodes within 2.4 mV
+       after 3.68 ns at ff_hot, front-register margins printed; the hold margins short of 80 ps
+       are in ``signoff/pending``, row ``review:deser:r5_margins``), and the lane runs in CI.
    * - L4
      - In idle the uncascoded tails float far above 1.2 V, and the bench checked only the active
        point.

@@ -1,7 +1,7 @@
-"""Known-answer tests of the measurements in the cml2cmos bench
+"""Known-answer tests of the measurements in the cml2cmos and deserialiser benches
 
-The bench's own .control section runs on a stand-in converter whose output edges come a set time
-after the bench clock's crossings, so its delay, duty, current and gate figures are known.
+Each bench's own .control section runs on stand-in cells whose timing, levels and currents are set
+here, so every figure it prints has a known value.
 """
 from pathlib import Path
 
@@ -121,3 +121,219 @@ def test_cml2cmos_bench_fails_when_the_output_never_switches(tmp_path):
     stuck = converter_cell(150, 150).replace("vout out vss pulse(0 1.2", "vout out vss pulse(0 0")
     with pytest.raises(spice.SpiceError):
         run_bench("cml2cmos_tb.sp", stuck, tmp_path)
+
+
+# deserialiser bench stand-ins
+# The converters are ideal comparators, so every data and clock pin crosses half supply in the
+# middle of its source's 20 ps edge. The deserialiser's data clock ck is clk delayed by exactly
+# CLOCK_DELAY_PS, and the register copies sample their data at their clock's crossing unless
+# told otherwise.
+VDD = 1.2
+CLOCK_DELAY_PS = 60
+SWEEP_PS = 40
+STEP_PS = 7
+# crossings are read from time points up to 20 ps apart
+SLACK_TOLERANCE_PS = 10
+PATTERN_HIGH = (3, 4, 5, 6, 2)
+PATTERN_PERIOD = (7, 9, 11, 13, 5)
+WORD_START = 13
+SWITCH_NS = 9.0
+
+# data of stream s change at t0 + s x 100 ps (e0 with d0), the clock rises at t0 + 200 ps, and
+# d2 and d3 are captured on the falling edge of ck
+EDGE_PS = {"d0": 0, "d1": 100, "d2": 200, "d3": 300, "e0": 0}
+CAPTURE_PS = {"d0": 200, "d1": 200, "d2": 400, "d3": 400, "e0": 200}
+
+
+def expected_slack(stream):
+    """Setup and hold slack of one stream with the clock at its nominal phase"""
+    setup = (CAPTURE_PS[stream] + CLOCK_DELAY_PS - EDGE_PS[stream]) % 400
+    return setup, 400 - setup
+
+
+def delayed(name, source, target, delay_ps):
+    """Exact copy of node source on node target, delay_ps later"""
+    # Zero delay takes no line: a femtosecond line stalls the time step under the bench's rshunt.
+    if not delay_ps:
+        return f"b{name}out {target} vss v=v({source})\n"
+    return f"""b{name}in {name}a vss v=v({source})
+r{name}s {name}a {name}b 50
+t{name} {name}b vss {name}c vss z0=50 td={delay_ps}p
+r{name}t {name}c vss 50
+b{name}out {target} vss v=2*v({name}c)
+"""
+
+
+def word_bits(word, flips=()):
+    """Expected bits of word 0 or 1 by output name, with the named outputs inverted"""
+    bits = {}
+    for stream in range(5):
+        for slot in range(10):
+            index = (WORD_START + 10 * word + slot) % PATTERN_PERIOD[stream]
+            name = f"qe{slot}" if stream == 4 else f"q{4 * slot + stream}"
+            bits[name] = int(index < PATTERN_HIGH[stream])
+    for name in flips:
+        bits[name] ^= 1
+    return bits
+
+
+def sampler(name, data, gate, delays):
+    """Switch and hold capacitor that samples data when gate crosses half supply
+
+    delays = (rise, fall, clock) in ps: a rising data edge reaches the switch rise ps late, a
+    falling one fall ps late, and the switch opens clock ps after its gate's crossing.
+    """
+    rise, fall, clock = delays
+    # min follows the later copy on a rising edge and the earlier on a falling one; max the reverse
+    pick = "min" if rise >= fall else "max"
+    return (delayed(f"{name}r", data, f"{name}dr", rise) + delayed(f"{name}f", data, f"{name}df", fall)
+            + delayed(f"{name}g", gate, f"{name}g", clock)
+            + f"b{name}d {name}d vss v={pick}(v({name}dr), v({name}df))\n"
+            + f"s{name} {name}d {name}x {name}g vss standin_switch\nc{name}x {name}x vss 10f\n")
+
+
+def deser_cell(flips=(), late_flip=None, weak_high=None, droop_mv=(0, 0), idle_ua=30, flop=(0, 0, 0),
+               latch=(0, 0, 0), wclk_stuck=False, never_capture=False):
+    """Stand-in deserialiser and register cells with known outputs
+
+    Word A is on the outputs until SWITCH_NS and word B after. The named flips invert bits of
+    word A, late_flip inverts one bit of word A from 7.5 ns only, and droop_mv lowers the held
+    level of slot 0 and of word latch 0 in stream d1.
+    """
+    first, second = word_bits(0, flips), word_bits(1)
+    outputs = []
+    for name in first:
+        level_1 = (0.95 if name == weak_high else VDD) * first[name]
+        level_2 = VDD * second[name]
+        points = f"0 {level_1} {SWITCH_NS}n {level_1} {SWITCH_NS + 0.05}n {level_2}"
+        if name == late_flip:
+            flipped = VDD - level_1
+            points = f"0 {level_1} 7.5n {level_1} 7.55n {flipped} {SWITCH_NS}n {flipped} {SWITCH_NS + 0.05}n {level_2}"
+        outputs.append(f"v{name} {name} vss pwl({points})")
+    ports = " ".join(f"q{i}" for i in range(40)) + " " + " ".join(f"qe{i}" for i in range(10))
+    slot, word = (VDD - droop / 1000 for droop in droop_mv)
+    wclk = "0" if wclk_stuck else "pulse(0 1.2 0.4n 20p 20p 1.98n 4n)"
+    threshold = 5 if never_capture else 0.6
+    streams = "\n".join(f"x{name} vdd vss standin_stream" for name in ("s0", "s2", "s3", "se"))
+    return f"""
+.model standin_switch sw vt={threshold} vh=0.01 ron=1 roff=1e12
+.subckt standin_slots vdd vss slot=1.2 word=1.2
+vsx0 sx0 vss {{slot}}
+vwx0 wx0 vss {{word}}
+.ends standin_slots
+.subckt standin_stream vdd vss slot=1.2 word=1.2
+xslots vdd vss standin_slots slot={{slot}} word={{word}}
+.ends standin_stream
+.subckt deser d0 d1 d2 d3 e0 clk en {ports} wclk vdd vss
+{delayed("ck", "clk", "ck", CLOCK_DELAY_PS)}vpb0 pb0 vss pulse(1.2 0 0.2n 20p 20p 380p 4n)
+vwb wb vss pulse(1.2 0 8.2n 20p 20p 200p 4n)
+vwclk wclk vss {wclk}
+bidd vdd vss i=v(en) > 0.6 ? 500u : {idle_ua}u
+{streams}
+xs1 vdd vss standin_stream slot={slot} word={word}
+{chr(10).join(outputs)}
+.ends deser
+.subckt deser_inv a y vdd vss wn=0.3u wp=0.6u
+by y vss v=v(vdd)-v(a)
+.ends deser_inv
+.subckt deser_nand2 a b y vdd vss wn=0.6u wp=0.6u
+by y vss v=v(vdd)*(1-(v(a)/v(vdd))*(v(b)/v(vdd)))
+.ends deser_nand2
+.subckt deser_flop d g gb m q qb vdd vss wn=0.3u wp=0.6u
+{sampler("m", "d", "g", flop)}s2 mx sx gb vss standin_switch
+cs sx vss 10f
+bq q vss v=v(sx)
+bqb qb vss v=v(vdd)-v(sx)
+bm m vss v=v(vdd)-v(mx)
+.ends deser_flop
+.subckt deser_latch d g gb x y vdd vss wn=0.3u wp=0.6u
+{sampler("l", "d", "g", latch)}bx x vss v=v(lx)
+by y vss v=v(vdd)-v(lx)
+.ends deser_latch
+.subckt cml2cmos inp inn out ib vcc vdd vss
+bout out vss v=v(vdd)*(0.5+0.5*tanh(20*(v(inp)-v(inn))))
+rib ib vss 1k
+rvcc vcc vss 1meg
+.ends cml2cmos
+"""
+
+
+def slack(values, kind, stream):
+    """Slack of one stream as the bench saw it, its register's own figure added back"""
+    edge = "fall" if stream in ("d2", "d3") else "rise"
+    return values[f"{kind}_ps_{stream}"] + values[f"{edge}_register_{kind.split('_')[0]}_ps"]
+
+
+def test_deser_bench_slack_and_words_of_a_known_signal(tmp_path):
+    values = run_bench("deser_tb.sp", deser_cell(), tmp_path)
+    assert values["errors"] == 0
+    assert values["bits_checked"] == 400
+    assert values["read_margin_mv"] == pytest.approx(600, abs=1)
+    for name in ("rise_register_setup_ps", "rise_register_hold_ps", "fall_register_setup_ps",
+                 "fall_register_hold_ps"):
+        assert abs(values[name]) <= STEP_PS, name
+    for stream in EDGE_PS:
+        setup, hold = expected_slack(stream)
+        assert slack(values, "setup_nominal", stream) == pytest.approx(setup, abs=SLACK_TOLERANCE_PS), stream
+        assert slack(values, "hold_nominal", stream) == pytest.approx(hold, abs=SLACK_TOLERANCE_PS), stream
+        assert slack(values, "setup_margin", stream) == pytest.approx(setup - SWEEP_PS, abs=SLACK_TOLERANCE_PS), stream
+        assert slack(values, "hold_margin", stream) == pytest.approx(hold - SWEEP_PS, abs=SLACK_TOLERANCE_PS), stream
+
+
+@pytest.mark.parametrize("flop", [(40, 0, 0), (0, 40, 0)])
+def test_deser_bench_register_setup_from_either_data_edge(tmp_path, flop):
+    values = run_bench("deser_tb.sp", deser_cell(flop=flop), tmp_path)
+    assert values["rise_register_setup_ps"] == pytest.approx(40, abs=STEP_PS)
+    assert values["rise_register_hold_ps"] == pytest.approx(0, abs=STEP_PS)
+    assert abs(values["fall_register_setup_ps"]) <= STEP_PS
+    assert slack(values, "setup_margin", "d0") == pytest.approx(expected_slack("d0")[0] - SWEEP_PS,
+                                                                  abs=SLACK_TOLERANCE_PS)
+    assert values["setup_margin_ps_d0"] == pytest.approx(expected_slack("d0")[0] - SWEEP_PS - 40,
+                                                         abs=SLACK_TOLERANCE_PS + STEP_PS)
+
+
+def test_deser_bench_latch_hold_of_a_late_capture(tmp_path):
+    values = run_bench("deser_tb.sp", deser_cell(latch=(0, 0, 30)), tmp_path)
+    assert values["fall_register_hold_ps"] == pytest.approx(30, abs=STEP_PS)
+    assert values["fall_register_setup_ps"] == pytest.approx(-30, abs=STEP_PS)
+    assert abs(values["rise_register_hold_ps"]) <= STEP_PS
+    assert slack(values, "hold_margin", "d3") == pytest.approx(expected_slack("d3")[1] - SWEEP_PS,
+                                                                 abs=SLACK_TOLERANCE_PS)
+    assert values["hold_margin_ps_d3"] == pytest.approx(expected_slack("d3")[1] - SWEEP_PS - 30,
+                                                        abs=SLACK_TOLERANCE_PS + STEP_PS)
+
+
+def test_deser_bench_counts_flipped_bits_a_late_flip_and_a_weak_level(tmp_path):
+    cell = deser_cell(flips=("q5", "q22", "qe7"), late_flip="q31", weak_high="q4")
+    values = run_bench("deser_tb.sp", cell, tmp_path)
+    # word A is read twice in each of the three runs, the late flip once in each
+    assert values["errors"] == 3 * 2 * 3 + 3
+    assert values["read_margin_mv"] == pytest.approx(350, abs=1)
+
+
+@pytest.mark.parametrize("droop_mv", [(80, 30), (30, 80)])
+def test_deser_bench_hold_droop_and_supply_of_known_nodes(tmp_path, droop_mv):
+    values = run_bench("deser_tb.sp", deser_cell(droop_mv=droop_mv), tmp_path)
+    assert values["slot_hold_ns"] == pytest.approx(3.60, abs=0.005)
+    assert values["word_hold_ns"] == pytest.approx(3.78, abs=0.005)
+    assert values["hold_longest_ns"] == pytest.approx(3.78, abs=0.005)
+    assert values["storage_droop_mv"] == pytest.approx(80, abs=1)
+    assert values["power_active_mw"] == pytest.approx(0.5 * VDD, rel=0.01)
+    assert values["power_idle_mw"] == pytest.approx(0.03 * VDD, rel=0.01)
+    assert values["idd_idle_ua"] == pytest.approx(30, rel=0.01)
+    assert values["wclk_idle_half_period_ns"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_deser_bench_fails_without_its_cells(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench("deser_tb.sp", "", tmp_path)
+
+
+def test_deser_bench_fails_when_wclk_never_switches(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench("deser_tb.sp", deser_cell(wclk_stuck=True), tmp_path)
+
+
+def test_deser_bench_fails_when_a_register_copy_never_captures(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench("deser_tb.sp", deser_cell(never_capture=True), tmp_path)
