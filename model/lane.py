@@ -478,6 +478,7 @@ class Bench:
         self.front_point = None
         self.front_log = None
         self.op_attempts = {}
+        self.deser_port_names = None
         self.bias_point = None
 
     def deck(self, title, body, header=None, netlist=None):
@@ -640,12 +641,18 @@ class Bench:
         rest = self.run_from_op(f"{name}_rest", circuit + self.bias_state(), LANE_OP_CONTROL,
                                 netlist=self.without_deser(self.deser_loads()))
         values = node_values(rest)
-        ports = lane_ports_of("deser", inline_includes(self.netlist))
+        ports = self.deser_ports()
         held = "".join(f"v{port} {port} 0 {values[DESER_NETS[port]]:.10g}\n" for port in DESER_INPUTS)
         body = ("vvdd rail_vdd 0 {vdd}\n" + held
                 + deser_instance(ports)
                 + OP_CONTROL)
         return rest, self.run(f"{name}_deser", body)
+
+    def deser_ports(self):
+        """Ports of the netlist's deserialiser, read once"""
+        if self.deser_port_names is None:
+            self.deser_port_names = lane_ports_of("deser", inline_includes(self.netlist))
+        return self.deser_port_names
 
     def deser_loads(self):
         """Input capacitance of each deserialiser port at its operating point, by port name
@@ -654,10 +661,8 @@ class Bench:
         rounded up to 0.5 fF, so that small changes inside the deserialiser leave the lane's
         deck unchanged.
         """
-        lane_text = (ROOT / "circuits" / "lane.sp").read_text()
-        nets = instance_nets(lane_text, "xdes", "lane")
-        ports = lane_ports_of("deser", inline_includes(self.netlist))
-        inputs = [port for port, net in zip(ports, nets) if port in DESER_INPUTS]
+        ports = self.deser_ports()
+        inputs = [port for port in ports if port in DESER_INPUTS]
         sources = "".join(f"v{port} {port} 0 dc 0 ac 1\n" for port in inputs if port != "en")
         body = (supplies() + sources + "ven en 0 dc {vdd} ac 1\n"
                 + deser_instance(ports)
@@ -718,7 +723,7 @@ class Bench:
         first = read_table(self.folder / "lane" / "lane.txt")
 
         # deserialiser on the recorded waveforms
-        ports = lane_ports_of("deser", inline_includes(self.netlist))
+        ports = self.deser_ports()
         drive = "".join(pwl_source(f"v{port}", port, first["time"], first[f"v({DESER_NETS[port]})"])
                         for port in DESER_INPUTS)
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
