@@ -118,7 +118,48 @@ Deserialiser transient on recorded waveforms
    9357 time points of the lane's first part at tt, had not finished after 20 minutes, against
    628 s for the lane's first part. Every PWL corner is a breakpoint. The sources now merge
    stretches that stay within 2 mV of a straight line, which keeps 4064 of the 9357 points at
-   tt; the run time with them has not been measured yet.
+   tt. That run took 711 s in CI at tt, nearly as long as the lane's first part (834 s).
+   Each source is now a behavioural source whose ``pwl()`` function sets no breakpoints. On the
+   first 12 ns of the tt run it took 3010 time points and 100 s against 7008 and 222 s, and
+   its outputs stayed within 21 mV and its edges within 3 ps of the PWL sources' run.
+
+Held latches in the operating point
+   The lane's ops held every clock with p low. Each sampler's slave latch then held an exactly
+   balanced input, since the line is AC-coupled and has no mismatch, and its input pair, its
+   master's latch pair and both clock pairs' off sides sat at zero current. The op was run alone
+   on the lane's first part (gmin 1 nS, ``op`` in place of the transient) in variants. At ss
+   the deck as it stood failed after 203 s, and so did a copy with the Cbc dummies replaced by
+   capacitors. With the clocks held balanced it converged by dynamic gmin stepping in 56 s, and
+   57 s with the dummies replaced as well, so the held latches and not the dummies stopped it
+   there. At ff the balanced clocks failed gmin stepping, and so did 0.1 nS, KLU, the dummies
+   replaced and the trims at +1 LSB, while source stepping converged in 44 s. Source stepping failed within 30 s at tt,
+   ss, ss_cold and ff_hot, where gmin stepping converged at 1 nS in 165 s (tt), 56 s (ss), 40 s
+   (ss_cold) and 116 s (ff_hot). The clocks now rest balanced at every op and until they start,
+   and the lane's ops try source stepping first and then the list of gmin settings. Why gmin
+   stepping fails at ff is not found.
+
+Lead-in bits in the first compared word
+   In CI the lane gave one error in 160 bits at ss_cold. It was the first bit of the first
+   compared word, sent as bit 16 in a run of four zeros, and the FIR output stayed between -91
+   and -119 mV across it. The comparison window opened at the lead-in's end plus the
+   deserialiser's fill time, but a word read at time t carries bits sent about 100 UI earlier,
+   so the first word held bits 16 to 55 of the lead-in. Bit 16 reaches its sampler at the third
+   clock edge after the clocks start. Words that carry any bit sent before ``LEAD_BITS`` are now
+   dropped, and the active stretch grew from 230 to 270 bits, so that four words or more remain
+   at every corner.
+
+Clock path stops in idle at ss_cold
+   With the idle stretch moved 4 ns later, the word clock's count in idle read 0 at ss_cold. The
+   earlier window had caught a wclk edge that came before the clock path stopped. The clock
+   converter's output stops about 1.5 ns after en falls, with 5 of its 10 edges left in the
+   4 ns idle stretch, and the other corners keep 9 or 10. A run of the bias block and the clock
+   converter alone at ss_cold shows where it starts. When en falls, the series switches of the
+   bias block's gated outputs open, and the gate node that their source devices share with the
+   ungated ``ick`` output (``pa``) moves from 0.605 to 0.652 V. ``ick`` falls with it, and so
+   does the converter's CMOS bias. The likely path is the gate charge of the source devices as
+   they leave saturation, which no run has isolated yet. The bench now counts the converter's
+   clock edges in idle as well as wclk's. The fix in the bias block is not made yet and is
+   listed.
 
 Exact starting values of every node were slow
    ``.nodeset`` or ``.ic`` values of all 2100 plain nodes of the lane, from an op of the same

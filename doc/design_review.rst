@@ -79,9 +79,11 @@ First review of the plan
    * - R9
      - Idle stopped the logic's only clock, so nothing could wake the lane.
      - serious
-     - The clock path (its cml2cmos, the divider and wclk) is never idled.
-     - The lane bench counts wclk edges through its idle stretch. The logic's idle and wake case
-       is not built yet.
+     - The clock path (its cml2cmos, the divider and wclk) is never idled. At ss_cold the clock
+       converter still stops in idle, because its bias ``ick`` shares a gate node with the gated
+       outputs (``signoff/pending``, design notes).
+     - The lane bench counts the clock converter's edges and wclk's through its idle stretch. The
+       logic's idle and wake case is not built yet.
    * - R10
      - Training could start before the AC-coupled input has settled at power-up.
      - serious
@@ -190,15 +192,16 @@ list), and a few short decks were run on the landed netlists. These findings and
        clock converter stalled at the clocks' start, and the lane read a 20 mV main cursor.
      - serious
      - No run uses ``uic``. Pulse runs start from ``.nodeset`` values of the front end's op. The
-       lane's ops skip direct Newton, which the kit's zero-current HBTs stop, and go to gmin
-       stepping with a fixed list of settings; the deserialiser, which broke the op together
-       with the converters, runs in a second transient. The sdac got a floor current. The stall
-       was the HBT model's self-heating receiving NaN on long steps at the first clock edges, and
-       the 20 mV cursor the partial start.
+       lane's ops skip direct Newton, which the kit's zero-current HBTs stop. The clocks rest
+       balanced until they start, so no sampler latch holds a balanced input at the op, and the
+       op tries source stepping and then a fixed list of gmin settings. The deserialiser, which
+       broke the op together with the converters, runs in a second transient. The sdac got a
+       floor current. The stall was the HBT model's self-heating receiving NaN on long steps at
+       the first clock edges, and the 20 mV cursor the partial start.
      - The lane bench at every corner in CI, which ends in an error count or stops with the
-       simulator's message; the tests of ``tests/test_lane_bench.py`` for the settings list, the
-       deserialiser's input loads and the two parts' merge. Corners without a run are listed in
-       ``signoff/pending``.
+       simulator's message; the tests of ``tests/test_lane_bench.py`` for the clocks' balanced
+       rest, the settings list, the deserialiser's input loads and the two parts' merge. Corners
+       without a run are listed in ``signoff/pending``.
    * - L3
      - The deserialiser's dynamic storage loses its data at ff_hot.
      - serious

@@ -30,10 +30,10 @@ SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, s
 CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sampler output
 
 # run plan, in bits of 100 ps
-LEAD_BITS = 40            # channel delay and start-up, not compared
+LEAD_BITS = 40            # sent first and never compared: channel delay and the clocks' start
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
 PULSE_LEAD = 25           # bits of -1 ahead of the isolated +1
-ACTIVE_BITS = 230
+ACTIVE_BITS = 270         # four words or more after the lead-in at every corner
 IDLE_BITS = 40
 WAKE_BITS = 20
 
@@ -99,12 +99,6 @@ ccn chn padn {COUPLING:.3e}
 """
 
 
-def clock_levels(levels):
-    """High and low levels of a CML clock side, as expressions of vcc"""
-    return (f"{{vcc-{levels['cm_below_vcc']}+{levels['swing'] / 2}}}",
-            f"{{vcc-{levels['cm_below_vcc']}-{levels['swing'] / 2}}}")
-
-
 def clock_sharpness(edge, period):
     """k of tanh(k sin(wt)) / tanh(k) whose swing goes from 20 to 80 % in the given time"""
     angle = np.pi * edge / period
@@ -117,36 +111,49 @@ def clock_sharpness(edge, period):
 def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
     """Differential CML clock behind 50 ohm: a sine squared off by tanh to CLOCK_EDGE (20 to 80 %)
 
-    The p side rises through its middle at delay (modulo the period), no earlier than a quarter
-    period after start. Before that the clock rests at the bottom of its first cycle, p low and n
-    high. The waveform has no corners, so it sets no breakpoints, which halved the lane's time
-    points against pulse sources with the same edges.
+    The p side rises through its middle at delay (modulo the period), no earlier than half a
+    period after start. Before that the clock rests balanced, both sides at its common level, and
+    it starts where p falls through its middle. The waveform has no corners, so it sets no
+    breakpoints, which halved the lane's time points against pulse sources with the same edges.
 
-    Each side is a DC source at its resting level in series with a behavioural source that stays at
+    Each side is a DC source at the common level in series with a behavioural source that stays at
     0 V until the clock starts. With the whole level in the behavioural source, the lane's
-    transient operating point failed where the same circuit with DC clocks converged.
+    transient operating point failed where the same circuit with DC clocks converged. The
+    balanced rest keeps every clock pair of the samplers on at the operating point (see
+    static_clock).
     """
-    high, low = clock_levels(levels)
+    common = clock_common(levels)
     first = delay % period
-    while first - period / 4 < start:
+    while first - period / 2 < start:
         first += period
-    rest = first - period / 4
+    rest = first - period / 2
     sharpness = clock_sharpness(CLOCK_EDGE, period)
     swing = levels["swing"]
-    wave = (f"{swing / 2}*(1+tanh({sharpness:.6f}*sin(2*pi*(time-{first:.6e})/{period:.6e}))"
-            f"/tanh({sharpness:.6f}))")
-    return (f"v{name}p {name}sp {name}mp {low}\n"
+    wave = (f"{swing / 2}*tanh({sharpness:.6f}*sin(2*pi*(time-{first:.6e})/{period:.6e}))"
+            f"/tanh({sharpness:.6f})")
+    return (f"v{name}p {name}sp {name}mp {common}\n"
             f"b{name}p {name}mp 0 v = time < {rest:.6e} ? 0 : {wave}\n"
-            f"v{name}n {name}sn {name}mn {high}\n"
+            f"v{name}n {name}sn {name}mn {common}\n"
             f"b{name}n {name}mn 0 v = time < {rest:.6e} ? 0 : -{wave}\n"
             f"r{name}p {name}sp {positive} 50\n"
             f"r{name}n {name}sn {negative} 50\n")
 
 
+def clock_common(levels):
+    """Common level of a CML clock, as an expression of vcc"""
+    return f"{{vcc-{levels['cm_below_vcc']}}}"
+
+
 def static_clock(name, positive, negative, levels):
-    """A clock held with p low, for runs that need no sampling"""
-    high, low = clock_levels(levels)
-    return (f"v{name}p {name}sp 0 {low}\nv{name}n {name}sn 0 {high}\n"
+    """A clock held balanced, both sides at its common level, for runs that need no sampling
+
+    Held with p low, every sampler's slave latch held a balanced input with its input pair and
+    the master's latch pair at zero current; the whole lane's op then failed with every gmin
+    setting at ss, where it converged with the clocks balanced (doc/design_notes.rst, Held
+    latches in the operating point).
+    """
+    common = clock_common(levels)
+    return (f"v{name}p {name}sp 0 {common}\nv{name}n {name}sn 0 {common}\n"
             f"r{name}p {name}sp {positive} 50\nr{name}n {name}sn {negative} 50\n")
 
 
@@ -379,20 +386,22 @@ def simplify(time, value, tolerance=PLAYBACK_TOLERANCE):
 
 
 def pwl_source(name, node, time, value):
-    """A voltage source that repeats a recorded waveform, within PLAYBACK_TOLERANCE
+    """A behavioural voltage source that repeats a recorded waveform, within PLAYBACK_TOLERANCE
 
-    Every corner of a PWL source is a breakpoint of the transient, so the flat stretches are
-    merged.
+    A PWL voltage source makes every corner a breakpoint of the transient. The pwl() function of a
+    behavioural source makes none, and the deserialiser's run on the recorded waveforms at tt then
+    took 3010 time points and 100 s for its first 12 ns, against 7008 and 222 s, with outputs
+    within 21 mV and edges within 3 ps. The flat stretches are still merged.
     """
     kept = simplify(np.asarray(time), np.asarray(value))
-    pairs = [f"{time[index]:.6e} {value[index]:.6f}" for index in kept]
-    lines, line = [], f"{name} {node} 0 pwl("
-    for pair in pairs:
+    pairs = [f"{time[index]:.6e}, {value[index]:.6f}" for index in kept]
+    lines, line = [], f"{name} {node} 0 v = pwl(time,"
+    for index, pair in enumerate(pairs):
         if len(line) > 200:
             lines.append(line)
             line = "+"
-        line += " " + pair
-    lines.append(line + " )")
+        line += " " + pair + ("," if index < len(pairs) - 1 else "")
+    lines.append(line + ")")
     return "\n".join(lines) + "\n"
 
 
@@ -428,15 +437,19 @@ def merge_parts(first, second, outputs):
 
 OP_CONTROL = ".control\nop\nrusage all\nlisting expand\nprint all\n.endc\n"
 
-# The whole lane's operating point skips direct Newton and goes straight to gmin stepping.
-# Direct Newton fails on npn13G2 devices left at zero current (the kit's quasi-saturation terms)
-# and leaves NaN that the stepping then inherits. Whether the stepping gets through depends on
-# its path, which moved with gmin, its step factor and details far from any block, so the lane's
-# decks try a fixed list of settings in order and take the first that converges. Every gmin in
-# it is 1 nS or less, which is 1 nA a volt, far below every branch current of the lane.
-LANE_OP_ATTEMPTS = ("gmin=1e-9", "gmin=1e-10", "gmin=1e-9 gminfactor=3", "gmin=1e-11",
-                    "gmin=1e-10 gminfactor=3", "gmin=1e-12")
-LANE_OP_START = "optran 0 1 0 0 1n 0\n"
+# The whole lane's operating point skips direct Newton. Direct Newton fails on npn13G2 devices
+# left at zero current (the kit's quasi-saturation terms) and leaves NaN that a later step would
+# inherit. The clocks rest balanced (static_clock), so no sampler latch holds a balanced input at
+# the op. Source stepping then converged at ff and failed at ss within a minute, where gmin
+# stepping converged at ss and failed at ff, so the lane's decks try source stepping first and
+# then gmin stepping with a fixed list of settings, and take the first that converges. Every gmin
+# in it is 1 nS or less, which is 1 nA a volt, far below every branch current of the lane.
+SOURCE_STEPPING = "optran 0 0 1 0 1n 0\n"
+GMIN_STEPPING = "optran 0 1 0 0 1n 0\n"
+LANE_OP_ATTEMPTS = (("gmin=1e-9", SOURCE_STEPPING), ("gmin=1e-9", GMIN_STEPPING),
+                    ("gmin=1e-10", GMIN_STEPPING), ("gmin=1e-9 gminfactor=3", GMIN_STEPPING),
+                    ("gmin=1e-11", GMIN_STEPPING), ("gmin=1e-10 gminfactor=3", GMIN_STEPPING),
+                    ("gmin=1e-12", GMIN_STEPPING))
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 LANE_OP_CONTROL = "op\nrusage all\nlisting expand\nprint all\n"
 
@@ -464,8 +477,8 @@ class Bench:
     No transient starts with uic, so every device's internal and thermal nodes start at their
     operating point. Every op starts from .nodeset values of the bias block's inner nodes, from an
     op of the block alone. A pulse run also takes .nodeset values of every node from one op of the
-    front end, from which direct Newton converges. The whole lane's ops go straight to dynamic gmin
-    stepping (LANE_OP_START), whose first step starts from the .nodeset values.
+    front end, from which direct Newton converges. The whole lane's ops skip direct Newton and go to
+    source or gmin stepping (LANE_OP_ATTEMPTS), whose first step starts from the .nodeset values.
     """
 
     def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane"):
@@ -573,7 +586,7 @@ class Bench:
         return peak_time, main, post
 
     def quiet_clocks(self):
-        """Clocks held still, p low: every master tracks and every slave holds"""
+        """Clocks held balanced, which leaves every latch's pairs half on"""
         return "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", SAMPLER_CLOCK)
                        for phase in range(4)) + static_clock("ckd", "ckdp", "ckdn", CONVERTER_CLOCK)
 
@@ -609,19 +622,20 @@ class Bench:
                 + lane_instance(all_codes(settings), "en") + "\n" + clocks)
 
     def run_from_op(self, name, circuit, control, netlist=None):
-        """A whole-lane deck whose op goes to gmin stepping, tried with LANE_OP_ATTEMPTS in order
+        """A whole-lane deck whose op tries LANE_OP_ATTEMPTS in order
 
         Only a failed operating point moves on to the next setting; any other error stops.
         Returns the log and records the number of settings tried in op_attempts.
         """
-        for index, options in enumerate(LANE_OP_ATTEMPTS):
-            body = circuit + f".options {options}\n.control\n" + LANE_OP_START + control + ".endc\n"
+        for index, (options, start) in enumerate(LANE_OP_ATTEMPTS):
+            body = circuit + f".options {options}\n.control\n" + start + control + ".endc\n"
             try:
                 log = self.run(name if index == 0 else f"{name}_{index + 1}", body, netlist=netlist)
             except spice.SpiceError as error:
                 if not any(text in str(error) for text in OP_FAILED):
                     raise
-                print(f"lane: {name} operating point failed with {options}", flush=True)
+                method = "source stepping" if start == SOURCE_STEPPING else "gmin stepping"
+                print(f"lane: {name} operating point failed with {method} and {options}", flush=True)
                 continue
             self.op_attempts[name] = index + 1
             if index:
@@ -724,7 +738,7 @@ class Bench:
 
         # deserialiser on the recorded waveforms
         ports = self.deser_ports()
-        drive = "".join(pwl_source(f"v{port}", port, first["time"], first[f"v({DESER_NETS[port]})"])
+        drive = "".join(pwl_source(f"b{port}", port, first["time"], first[f"v({DESER_NETS[port]})"])
                         for port in DESER_INPUTS)
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
         saved = " ".join(f"v({port})" for port in outputs) + " i(vvdd)"
@@ -976,14 +990,21 @@ def evaluate(run, vdd, vcc, fir_latency):
     window = (run["start"] + LEAD_BITS * UI + WORD_SETTLE, run["idle_from"])
     columns = [column(run, f"v(q{index})") for index in range(WORD)]
     instants, words = read_words(time, column(run, "v(wclk)"), columns, vdd, window)
-    received = measure.words_to_bits(words)
+    error_columns = [column(run, f"v(qe{index})") for index in range(ERROR_WORD)]
+    error_words = read_words(time, column(run, "v(wclk)"), error_columns, vdd, window)[1]
     pattern = measure.prbs7(127)
+
+    # words that carry any bit of the lead-in stay out
+    offset = measure.compare(pattern, measure.words_to_bits(words), min_bits=WORD)[2]
+    skip = lead_in_words(first_sent_bit(instants[0], offset, run["start"]))
+    instants, words, error_words = instants[skip:], words[skip:], error_words[skip:]
+    if not words:
+        raise measure.MeasureError("no word after the lead-in")
+    received = measure.words_to_bits(words)
     errors, compared, offset = measure.compare(pattern, received)
     figures.update({"errors": errors, "bits_compared": compared, "words_compared": len(words)})
 
     # error sampler against the phase-0 data sampler, threshold at code 0
-    error_columns = [column(run, f"v(qe{index})") for index in range(ERROR_WORD)]
-    error_words = read_words(time, column(run, "v(wclk)"), error_columns, vdd, window)[1]
     figures["error_bits_disagree"] = error_disagreements(words, error_words)
     figures["error_bits_compared"] = ERROR_WORD * len(error_words)
 
@@ -1008,13 +1029,23 @@ def evaluate(run, vdd, vcc, fir_latency):
         mask = (time >= instants[0] - WORD * UI) & (time <= instants[-1])
         figures[f"i{supply_name}_{block}_ma"] = 1e3 * abs(float(np.mean(current[mask])))
 
-    # word clock through idle
-    wclk = column(run, "v(wclk)") > vdd / 2
-    edges = np.nonzero(wclk[:-1] & ~wclk[1:])[0]
-    in_idle = [index for index in edges if run["idle_from"] <= time[index] <= run["idle_to"]]
-    expected = int((run["idle_to"] - run["idle_from"]) // (10 * CLOCK_PERIOD))
-    figures.update({"wclk_edges_idle": len(in_idle), "wclk_ran_in_idle": int(len(in_idle) >= expected)})
+    # word clock and its converter through idle
+    idle = (run["idle_from"], run["idle_to"])
+    wclk_edges = rising_edges(time, -column(run, "v(wclk)"), -vdd / 2, idle)
+    clock_edges = rising_edges(time, column(run, "v(xlane.clkd)"), vdd / 2, idle)
+    wclk_expected = int((idle[1] - idle[0]) // (10 * CLOCK_PERIOD))
+    clock_expected = int(round((idle[1] - idle[0]) / CLOCK_PERIOD))
+    figures.update({"wclk_edges_idle": len(wclk_edges), "clkd_edges_idle": len(clock_edges),
+                    "wclk_ran_in_idle": int(len(wclk_edges) >= wclk_expected
+                                            and len(clock_edges) >= clock_expected - 1)})
     return figures
+
+
+def rising_edges(time, value, threshold, window):
+    """Times at which value rises through threshold inside the window"""
+    above = np.asarray(value) > threshold
+    crossings = np.nonzero(~above[:-1] & above[1:])[0] + 1
+    return [time[index] for index in crossings if window[0] <= time[index] <= window[1]]
 
 
 def error_disagreements(words, error_words):
@@ -1027,6 +1058,17 @@ def error_disagreements(words, error_words):
             raise measure.MeasureError("word of the wrong width")
         count += sum(int(word[4 * index] != error_word[index]) for index in range(ERROR_WORD))
     return count
+
+
+def lead_in_words(first_bit):
+    """How many words from the first carry a bit sent before LEAD_BITS
+
+    Those bits reach the samplers within the first clock cycles after the clocks start, and at
+    ss_cold the first of them came out wrong while the FIR output held it between -91 and -119 mV.
+    """
+    if first_bit < 0:
+        raise measure.MeasureError(f"first word starts at sent bit {first_bit}")
+    return max(0, -(-(LEAD_BITS - first_bit) // WORD))
 
 
 def first_sent_bit(first_read, offset, start):

@@ -38,12 +38,14 @@ def clock_run(folder, delay, start):
 .control
 tran 0.2p 3n 0 0.2p
 let d = v(p) - v(n)
-meas tran cross when d=0 rise=1
-meas tran fall when d=0 fall=1
+meas tran cross when d=1e-9 rise=1
+meas tran fall when d=-1e-9 fall=1 td={delay + 20e-12:.4e}
 meas tran t20 when d=-0.12 rise=1
 meas tran t80 when d=0.12 rise=1
 meas tran rest find v(p) at=0.1n
+meas tran rest_n find v(n) at=0.1n
 meas tran high max v(p)
+meas tran low min v(p)
 .endc
 .end
 """
@@ -55,8 +57,19 @@ def test_clock_rises_at_its_delay_with_20_ps_edges(tmp_path):
     assert values["cross"] == pytest.approx(330e-12, abs=0.3e-12)
     assert values["fall"] - values["cross"] == pytest.approx(lane.CLOCK_PERIOD / 2, abs=0.3e-12)
     assert values["t80"] - values["t20"] == pytest.approx(lane.CLOCK_EDGE, abs=0.5e-12)
-    assert values["rest"] == pytest.approx(2.5 - 1.0 - 0.1, abs=1e-6)
+    assert values["rest"] == pytest.approx(2.5 - 1.0, abs=1e-6)
+    assert values["rest_n"] == pytest.approx(2.5 - 1.0, abs=1e-6)
     assert values["high"] == pytest.approx(2.5 - 1.0 + 0.1, abs=1e-4)
+    assert values["low"] == pytest.approx(2.5 - 1.0 - 0.1, abs=1e-4)
+
+
+def test_static_clock_rests_balanced(tmp_path):
+    text = lane.static_clock("ck", "p", "n", lane.CONVERTER_CLOCK)
+    deck = (f"* held clock\n.param vcc=2.5\n{text}rp p 0 1g\nrn n 0 1g\n"
+            ".control\nop\nlet vp = v(p)\nlet vn = v(n)\nprint vp vn\n.endc\n.end\n")
+    values = spice.measures(spice.run(deck, tmp_path, "held"))
+    assert values["vp"] == pytest.approx(2.5 - 0.14, abs=1e-6)
+    assert values["vn"] == pytest.approx(2.5 - 0.14, abs=1e-6)
 
 
 def test_clock_waits_for_its_start(tmp_path):
@@ -80,6 +93,26 @@ def test_read_words_on_falling_word_clock():
     instants, words = lane.read_words(time, wclk, columns, 1.2, (1e-9, 19e-9))
     assert instants == pytest.approx([2e-9, 6e-9, 10e-9, 14e-9, 18e-9], abs=2e-12)
     assert all(sample == word for sample in words)
+
+
+def test_rising_edges_count_a_clock_that_stops():
+    time = np.linspace(0, 4e-9, 4001)
+    clock = 0.6 + 0.6 * np.sign(np.sin(2 * np.pi * time / lane.CLOCK_PERIOD))
+    assert len(lane.rising_edges(time, clock, 0.6, (0.05e-9, 3.95e-9))) == 9
+    assert len(lane.rising_edges(time, -clock, -0.6, (0.05e-9, 3.95e-9))) == 10
+    stopped = np.where(time < 2e-9, clock, 0.0)
+    assert len(lane.rising_edges(time, stopped, 0.6, (0.05e-9, 3.95e-9))) == 4
+    assert lane.rising_edges(time, np.zeros_like(time), 0.6, (0, 4e-9)) == []
+
+
+def test_lead_in_words_drop_every_word_with_a_lead_bit():
+    assert lane.lead_in_words(16) == 1
+    assert lane.lead_in_words(lane.LEAD_BITS) == 0
+    assert lane.lead_in_words(lane.LEAD_BITS - 1) == 1
+    assert lane.lead_in_words(0) == 1
+    assert lane.lead_in_words(300) == 0
+    with pytest.raises(measure.MeasureError):
+        lane.lead_in_words(-3)
 
 
 def test_first_sent_bit_takes_the_period_nearest_the_pipeline():
@@ -328,7 +361,7 @@ def test_read_table_by_name_and_its_failures(tmp_path):
 def test_recorded_waveform_plays_back(tmp_path):
     time = np.array([0, 1e-9, 1.05e-9, 2e-9])
     value = np.array([0, 0, 1.2, 1.2])
-    deck = ("* playback\n" + lane.pwl_source("vd0", "d0", time, value)
+    deck = ("* playback\n" + lane.pwl_source("bd0", "d0", time, value)
             + "rload d0 0 1k\n.control\ntran 10p 2e-9\nmeas tran half when v(d0)=0.6 rise=1\n"
               "meas tran late find v(d0) at=1.5n\n.endc\n.end\n")
     values = spice.measures(spice.run(deck, tmp_path, "playback"))
@@ -368,7 +401,9 @@ def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
     calls = scripted_runs(bench, [failed, failed, "converged"], monkeypatch)
     assert bench.run_from_op("lane", "* circuit\n", "tran 1p 2p\n") == "converged"
     assert bench.op_attempts["lane"] == 3
-    assert [f".options {options}" in body for (_, body), options in zip(calls, lane.LANE_OP_ATTEMPTS)] == [True] * 3
+    assert [f".options {options}\n" in body and start in body
+            for (_, body), (options, start) in zip(calls, lane.LANE_OP_ATTEMPTS)] == [True] * 3
+    assert lane.SOURCE_STEPPING in calls[0][1] and lane.GMIN_STEPPING in calls[1][1]
     assert (tmp_path / "runs" / "lane" / "out.txt").read_text() == "converged"
 
 

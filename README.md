@@ -30,25 +30,33 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 Every figure comes from the schematic: transistor-level netlists of the kit's devices with
 estimated wire loads. Nothing is extracted from a layout yet.
 
-The lane bench (`model/lane.py`) was run by hand at each corner on the circuits of this
-version, and CI ran it again at each corner (commit 702e15a). Its front-end runs completed
-everywhere. In CI the whole lane carried PRBS7 with no error in 200 bits at tt and ff_hot, and
-with one error in 160 bits at ss_cold; at ss and ff the lane's operating point failed with all
-six gmin settings.
+The lane bench (`model/lane.py`) was run by hand at each corner on this version, one corner a
+process, with the deserialiser's inputs played back by PWL voltage sources; the figures of the
+words were then taken again with the behavioural playback that the bench now uses, on the same
+first transient, and they agree. The whole lane carried PRBS7 with no error in 200 compared bits
+at all five corners, and the error sampler disagreed with the phase-0 data on none of 50 bits.
+The bits compared are those sent after the 40-bit lead-in.
 
 | Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
 |---|---|---|---|---|---|
-| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits, error sampler 0 of 50 bits off; FIR eye 109.8 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 20.2 % of active; op at the second gmin setting; 31.6 CPU-minutes in CI, 42.0 by hand |
-| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | op failed with all six gmin settings |
-| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | CI: 1 error in 160 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 25.6 %; op at the third gmin setting; 38.3 CPU-minutes |
-| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | op failed with all six gmin settings |
-| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | CI: 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 17.5 %; op at the first gmin setting; 41.5 CPU-minutes |
+| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits; FIR eye 109.9 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 20.2 % of active; op by gmin stepping; 38.3 CPU-minutes |
+| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | 0 errors in 200 bits; FIR eye 98.4 mVppd and 0.64 UI; 7.51 pJ/bit; idle 28.2 %; op by gmin stepping; 35.7 CPU-minutes |
+| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | 0 errors in 200 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 25.3 %; clock converter stops in idle; op by gmin stepping; 41.2 CPU-minutes |
+| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | 0 errors in 200 bits; FIR eye 130.7 mVppd and 0.75 UI; 7.69 pJ/bit; idle 15.2 %; op by source stepping; 33.6 CPU-minutes |
+| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 17.5 %; op by gmin stepping; 41.8 CPU-minutes |
 
-At tt the error threshold's full scale at the sampler input is 266 mV. The eye of that run is
-`doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
-input, at the b1 code whose first post-cursor is nearest zero. At ff_hot the `lane_points`
-bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at 0.348 V and
-every sg13_lv terminal within 1.26 V, at the whole lane's idle operating point.
+The CPU-minutes are `bench_cpu_minutes` of those runs, with the PWL playback, on a machine that
+ran the five corners and other jobs at once. At tt the error threshold's full scale at the
+sampler input is 266 mV. The eye of the tt run of commit 702e15a is `doc/plots/eye_tt.png`,
+which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's
+peak over its -1 level at the FIR output and at the sampler input, at the b1 code whose first
+post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
+`lane_points` bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at
+0.348 V and every sg13_lv terminal within 1.26 V, at the whole lane's idle operating point.
+
+The rows prbs_10g, fir_eye_height and fir_eye_width are met here on the schematic. The
+specification judges them on the extracted FIR, which waits for the FIR's layout (listed in
+`signoff/pending`).
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
@@ -91,9 +99,9 @@ capacitance of its inputs, and then the deserialiser alone on the converters' re
 It prints errors and bits compared, the error sampler's disagreements with the phase-0 data at
 threshold code 0, the eye at the FIR output, energy per bit, the idle ratio, each block's supply
 current, the FIR's and amplifier's main cursors and the error threshold's full scale at the
-sampler input. No run starts with `uic`: every transient starts from its own operating point,
-and the lane's operating points go straight to dynamic gmin stepping (see
-`doc/design_notes.rst`).
+sampler input. No run starts with `uic`: every transient starts from its own operating point.
+The clocks rest balanced until they start, and the lane's operating points skip direct Newton
+and try source stepping and then gmin stepping (see `doc/design_notes.rst`).
 
 The largest device voltages at the whole lane's active and idle operating points come from a
 bench of their own, which CI does not run because each of those operating points took 5 to more
