@@ -136,7 +136,12 @@ Held latches in the operating point
    ss, ss_cold and ff_hot, where gmin stepping converged at 1 nS in 165 s (tt), 56 s (ss), 40 s
    (ss_cold) and 116 s (ff_hot). The clocks now rest balanced at every op and until they start,
    and the lane's ops try source stepping first and then the list of gmin settings. Why gmin
-   stepping fails at ff is not found.
+   stepping fails at ff is not found. KLU in place of the default solver made the tt op fail
+   at 1 nS, so the decks keep the default. With every code at either extreme (b1 0, dly 0, trims
+   +63, threshold +31, and b1 63, dly 15, trims -63, threshold -31) the op converged at tt and ff
+   and failed every setting at ss. At ss one gmin setting also failed with the trims alone at
+   +63 or the threshold alone at +31, and converged with b1 and dly alone at 0, so the DACs at
+   full scale stop it there. This is open and listed.
 
 Lead-in bits in the first compared word
    In CI the lane gave one error in 160 bits at ss_cold. It was the first bit of the first
@@ -147,6 +152,18 @@ Lead-in bits in the first compared word
    clock edge after the clocks start. Words that carry any bit sent before ``LEAD_BITS`` are now
    dropped, and the active stretch grew from 230 to 270 bits, so that four words or more remain
    at every corner.
+
+Idle power read while the tails turned off
+   The lane run's idle stretch lasts 4 ns, and its power was averaged over the stretch's last
+   2 ns, which gave 15 to 28 % of the active power. The blocks' currents show that the tails
+   were still turning off there. At ss the FIR's VCC current went from 10.9 mA before en fell
+   to 6.9 mA after 2 ns and 3.9 mA after 3.9 ns, still falling by about a quarter each
+   nanosecond, and the amplifier's from 2.6 to 0.3 mA. The idle power now comes from a run of
+   its own. It starts at the lane's operating point with en low, runs the clocks from the
+   start, and averages the last 1.6 ns of 3 ns, whose currents stayed within a few percent.
+   The deserialiser's share is taken from the end of the lane run's idle stretch, where its
+   CMOS current has settled. The lane run still prints the stretch's figure as
+   ``idle_stretch_mw``.
 
 Clock path stops in idle at ss_cold
    With the idle stretch moved 4 ns later, the word clock's count in idle read 0 at ss_cold. The

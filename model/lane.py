@@ -48,6 +48,8 @@ TRANSIENT_MAX_STEP = "4p"
 LANE_START = 0.2e-9
 WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
 IDLE_SETTLE = 2e-9        # end of the idle stretch that is averaged
+IDLE_RUN = 3e-9           # the idle run, from the idle operating point
+IDLE_AVERAGE = 1.6e-9     # four clock periods at its end
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
@@ -753,6 +755,26 @@ class Bench:
         return {"table": table, "names": names, "sent": sent, "start": start,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
 
+    def idle_power(self, settings):
+        """Steady supply power of the lane up to the converters with en low, clocks running
+
+        The lane run's idle stretch lasts 4 ns, and the FIR's tails were still turning off at its
+        end (3.9 mA of VCC current at ss, falling by a quarter a nanosecond). This run starts at
+        the lane's operating point with en low, runs the clocks from the start and averages the
+        last IDLE_AVERAGE of IDLE_RUN. The deserialiser stays stood in by its input capacitance.
+        """
+        clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
+                         for phase in range(4))
+        clocks += clock_source("ckd", "ckdp", "ckdn", SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0, CONVERTER_CLOCK)
+        circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable_source("low"), clocks)
+        probes = "i(vvcc) i(vvdd) v(xlane.clkd)"
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
+        self.run_from_op("idle", circuit + self.bias_state() + f".save {probes}\n",
+                         "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata idle.txt {probes}\n",
+                         netlist=self.without_deser(self.deser_loads()))
+        table = read_table(self.folder / "idle" / "idle.txt")
+        return table
+
     # error threshold at the sampler input
     def threshold_full_scale(self, common):
         """Input of the error sampler's preamp that balances the threshold DAC at either full scale
@@ -954,6 +976,17 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False):
     report(lane_figures)
     figures.update(lane_figures)
 
+    # steady idle power
+    table = bench.idle_power(settings)
+    idle = idle_supply_power(table, vdd, vcc) + 1e-3 * lane_figures["deser_idle_mw"]
+    end = table["time"][-1]
+    idle_figures = {"idle_op_attempts": bench.op_attempts["idle"], "idle_mw": 1e3 * idle,
+                    "idle_ratio_pct": 100 * idle / (1e-3 * lane_figures["active_mw"]),
+                    "idle_run_clkd_edges": len(rising_edges(table["time"], table["v(xlane.clkd)"], vdd / 2,
+                                                            (end - IDLE_AVERAGE, end)))}
+    report(idle_figures)
+    figures.update(idle_figures)
+
     # error threshold's reach at the amplifier's output common mode
     common = node_voltage(bench.front_log, "xlane.ampp")
     threshold = {"threshold_full_scale_mv": 1e3 * bench.threshold_full_scale(common)}
@@ -1020,10 +1053,11 @@ def evaluate(run, vdd, vcc, fir_latency):
     # power, active and idle
     supply = [(-column(run, "i(vvcc)"), vcc), (-column(run, "i(vvdd)"), vdd)]
     active = measure.mean_power(time, supply, instants[0] - WORD * UI, instants[-1])
-    idle = measure.mean_power(time, supply, run["idle_to"] - IDLE_SETTLE, run["idle_to"])
-    figures.update({"active_mw": 1e3 * active, "idle_mw": 1e3 * idle,
-                    "energy_pj_per_bit": measure.energy_pj_per_bit(active, 1 / UI),
-                    "idle_ratio_pct": 100 * idle / active})
+    stretch = measure.mean_power(time, supply, run["idle_to"] - IDLE_SETTLE, run["idle_to"])
+    deser = measure.mean_power(time, [(-column(run, "i(v.xlane.vidd_des)"), vdd)],
+                               run["idle_to"] - IDLE_SETTLE, run["idle_to"])
+    figures.update({"active_mw": 1e3 * active, "idle_stretch_mw": 1e3 * stretch, "deser_idle_mw": 1e3 * deser,
+                    "energy_pj_per_bit": measure.energy_pj_per_bit(active, 1 / UI)})
     for supply_name, block in BLOCK_SUPPLIES:
         current = column(run, f"i(v.xlane.vi{supply_name}_{block})")
         mask = (time >= instants[0] - WORD * UI) & (time <= instants[-1])
@@ -1046,6 +1080,17 @@ def rising_edges(time, value, threshold, window):
     above = np.asarray(value) > threshold
     crossings = np.nonzero(~above[:-1] & above[1:])[0] + 1
     return [time[index] for index in crossings if window[0] <= time[index] <= window[1]]
+
+
+def idle_supply_power(table, vdd, vcc):
+    """Mean power from both supplies over the last IDLE_AVERAGE of the idle run"""
+    if "time" not in table or "i(vvcc)" not in table or "i(vvdd)" not in table:
+        raise measure.MeasureError("idle run lacks time or a supply current")
+    time = table["time"]
+    if time[-1] < IDLE_RUN * (1 - 1e-6):
+        raise measure.MeasureError(f"idle run ends at {time[-1]:.3e} s")
+    supply = [(-table["i(vvcc)"], vcc), (-table["i(vvdd)"], vdd)]
+    return measure.mean_power(time, supply, time[-1] - IDLE_AVERAGE, time[-1])
 
 
 def error_disagreements(words, error_words):

@@ -105,6 +105,19 @@ def test_rising_edges_count_a_clock_that_stops():
     assert lane.rising_edges(time, np.zeros_like(time), 0.6, (0, 4e-9)) == []
 
 
+def test_idle_supply_power_averages_the_end_of_the_idle_run():
+    time = np.linspace(0, lane.IDLE_RUN, 301)
+    vcc_current = np.where(time < lane.IDLE_RUN - lane.IDLE_AVERAGE, -9e-3, -2e-3)
+    table = {"time": time, "i(vvcc)": vcc_current, "i(vvdd)": np.full(301, -1e-3)}
+    assert lane.idle_supply_power(table, 1.2, 2.5) == pytest.approx(2e-3 * 2.5 + 1e-3 * 1.2, rel=0.02)
+    swapped = {"time": time, "i(vvcc)": np.full(301, -1e-3), "i(vvdd)": vcc_current}
+    assert lane.idle_supply_power(swapped, 1.2, 2.5) == pytest.approx(1e-3 * 2.5 + 2e-3 * 1.2, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        lane.idle_supply_power({"time": time, "i(vvcc)": vcc_current}, 1.2, 2.5)
+    with pytest.raises(measure.MeasureError):
+        lane.idle_supply_power({key: value[:150] for key, value in table.items()}, 1.2, 2.5)
+
+
 def test_lead_in_words_drop_every_word_with_a_lead_bit():
     assert lane.lead_in_words(16) == 1
     assert lane.lead_in_words(lane.LEAD_BITS) == 0
@@ -138,6 +151,7 @@ def test_behavioural_lane_carries_prbs(tmp_path):
     assert figures["fir_eye_width_ui"] > 0.5
     assert abs(figures["fir_post_cursor_mv"]) < 0.1 * figures["fir_main_cursor_mv"]
     assert figures["wclk_ran_in_idle"] == 1
+    assert figures["idle_op_attempts"] >= 1 and 0 <= figures["idle_ratio_pct"] < 100
     # 31 units of 3.2 uA against the stand-in preamp's 1 mS
     assert figures["threshold_full_scale_mv"] == pytest.approx(99.2, rel=0.02)
 

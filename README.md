@@ -30,25 +30,28 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 Every figure comes from the schematic: transistor-level netlists of the kit's devices with
 estimated wire loads. Nothing is extracted from a layout yet.
 
-The lane bench (`model/lane.py`) was run by hand at each corner on this version, one corner a
-process, with the deserialiser's inputs played back by PWL voltage sources; the figures of the
-words were then taken again with the behavioural playback that the bench now uses, on the same
-first transient, and they agree. The whole lane carried PRBS7 with no error in 200 compared bits
-at all five corners, and the error sampler disagreed with the phase-0 data on none of 50 bits.
-The bits compared are those sent after the 40-bit lead-in.
+The lane bench (`model/lane.py`) was run by hand at each corner on this version, the five
+corners side by side. The whole lane carried PRBS7 with no error in 200 compared bits at all five
+corners, and the error sampler disagreed with the phase-0 data on none of 50 bits. The bits
+compared are those sent after the 40-bit lead-in. The idle ratio is the steady idle power, from
+its own run at the idle operating point, over the active power.
 
 | Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
 |---|---|---|---|---|---|
-| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits; FIR eye 109.9 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 20.2 % of active; op by gmin stepping; 38.3 CPU-minutes |
-| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | 0 errors in 200 bits; FIR eye 98.4 mVppd and 0.64 UI; 7.51 pJ/bit; idle 28.2 %; op by gmin stepping; 35.7 CPU-minutes |
-| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | 0 errors in 200 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 25.3 %; clock converter stops in idle; op by gmin stepping; 41.2 CPU-minutes |
-| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | 0 errors in 200 bits; FIR eye 130.7 mVppd and 0.75 UI; 7.69 pJ/bit; idle 15.2 %; op by source stepping; 33.6 CPU-minutes |
-| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 17.5 %; op by gmin stepping; 41.8 CPU-minutes |
+| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits; FIR eye 109.9 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 7.6 % of active; 33.1 CPU-minutes |
+| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | 0 errors in 200 bits; FIR eye 98.4 mVppd and 0.64 UI; 7.51 pJ/bit; idle 6.8 %; 31.0 CPU-minutes |
+| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | 0 errors in 200 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 7.7 %; clock converter stops after en falls; 36.7 CPU-minutes |
+| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | 0 errors in 200 bits; FIR eye 130.7 mVppd and 0.75 UI; 7.69 pJ/bit; idle 8.8 %; 26.2 CPU-minutes |
+| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 6.9 %; 38.7 CPU-minutes |
 
-The CPU-minutes are `bench_cpu_minutes` of those runs, with the PWL playback, on a machine that
-ran the five corners and other jobs at once. At tt the error threshold's full scale at the
-sampler input is 266 mV. The eye of the tt run of commit 702e15a is `doc/plots/eye_tt.png`,
-which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's
+The CPU-minutes are `bench_cpu_minutes` of those runs, on a machine that ran the five corners
+and other jobs at once. The whole lane's operating point converged by source stepping at ff and
+by gmin stepping at the other corners, for the lane run and for the idle run. At ss_cold the
+deserialiser's share of the idle power (0.04 mW, against 0.40 to 0.55 mW elsewhere) is low
+because its clock had stopped, which `signoff/pending` lists.
+
+At tt the error threshold's full scale at the sampler input is 266 mV. The eye of the tt run
+above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's
 peak over its -1 level at the FIR output and at the sampler input, at the b1 code whose first
 post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
 `lane_points` bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at
@@ -97,9 +100,11 @@ input stages). It then runs PRBS7 through the whole transistor lane with an idle
 transients: the lane up to the clock and data converters, with the deserialiser stood in by the
 capacitance of its inputs, and then the deserialiser alone on the converters' recorded outputs.
 It prints errors and bits compared, the error sampler's disagreements with the phase-0 data at
-threshold code 0, the eye at the FIR output, energy per bit, the idle ratio, each block's supply
-current, the FIR's and amplifier's main cursors and the error threshold's full scale at the
-sampler input. No run starts with `uic`: every transient starts from its own operating point.
+threshold code 0, the eye at the FIR output, energy per bit, each block's supply current, the
+clock converter's and wclk's edges through the idle stretch, the FIR's and amplifier's main
+cursors and the error threshold's full scale at the sampler input. The idle ratio comes from a
+third run, which starts at the lane's operating point with en low and the clocks running,
+because the tails are still turning off at the end of the 4 ns idle stretch. No run starts with `uic`: every transient starts from its own operating point.
 The clocks rest balanced until they start, and the lane's operating points skip direct Newton
 and try source stepping and then gmin stepping (see `doc/design_notes.rst`).
 
