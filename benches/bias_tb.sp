@@ -1,9 +1,10 @@
 bias testbench
 
 * supplies ramp in for the start-up run, dc values for the operating points
+* en idles from 26 to 28 us, after the load step has settled
 vvcc vcc 0 dc {vcc} pwl(0 0 2u 0 7u {vcc})
 vvdd vdd 0 dc {vdd} pwl(0 0 4u 0 9u {vdd})
-ven en 0 dc {vdd} pwl(0 0 4u 0 9u {vdd})
+ven en 0 dc {vdd} pwl(0 0 4u 0 9u {vdd} 26u {vdd} 26.00005u 0 28u 0 28.00005u {vdd})
 
 * receiving mirror diode, four npn13G2 Nx=1, behind an ammeter
 .subckt load100 in vss
@@ -131,7 +132,10 @@ print idle_vcm_drop_mv idle_icc_ma idle_idd_ma
 alter ven dc = {vdd}
 
 * start-up: both supplies ramp from zero, vdd after vcc
-tran 20n 30u
+* Steps are held to 2 ns, because with 20 ns steps the run stopped on a too small step at the
+* hbts as en fell, with either integration method.
+option method=gear
+tran 20n 30u 0 2n
 meas tran su_ibuf find i(v.xlbuf.vm) at=19u
 meas tran su_iamp find i(v.xlamp.vm) at=19u
 meas tran su_vcm find v(vcm) at=19u
@@ -150,9 +154,28 @@ let step_dip_mv = (vcm_before - vcm_dip)*1e3
 let step_late_mv = (vcm_before - vcm_late)*1e3
 print step_dip_mv step_late_mv
 
-* keep the worst hbt stresses over the ramp and the step
-let vce_core = mx(vecmax(v(xbias.pa) - v(xbias.e2)), vecmax(v(xbias.k5)))
-let vbc_core = mx(vecmax(v(xbias.d1) - v(xbias.pa)), vecmax(v(xbias.n5) - v(xbias.k5)))
+* idle and wake: ick's largest move, and the gated outputs' time to 90 % from en's midpoint
+meas tran ick_before find i(v.xlck.vm) at=25.99u
+meas tran ick_low min i(v.xlck.vm) from=25.99u to=30u
+meas tran ick_high max i(v.xlck.vm) from=25.99u to=30u
+let ick_step_pct = mx(ick_high - ick_before, ick_before - ick_low)/ick_before*100
+meas tran ibuf_before find i(v.xlbuf.vm) at=25.99u
+meas tran iamp_before find i(v.xlamp.vm) at=25.99u
+let en_half = v(vdd)[length(v(vdd)) - 1]/2
+let ibuf_90 = 0.9*ibuf_before
+let iamp_90 = 0.9*iamp_before
+meas tran en_up when v(en)=$&en_half rise=1 from=27u
+meas tran ibuf_up when i(v.xlbuf.vm)=$&ibuf_90 rise=1 from=27u
+meas tran iamp_up when i(v.xlamp.vm)=$&iamp_90 rise=1 from=27u
+let wake_ibuf_ns = (ibuf_up - en_up)*1e9
+let wake_iamp_ns = (iamp_up - en_up)*1e9
+print ick_step_pct wake_ibuf_ns wake_iamp_ns
+
+* keep the worst hbt stresses over the ramp, the step and the idle
+let vce_ptat = mx(vecmax(v(xbias.pa) - v(xbias.e2)), vecmax(v(xbias.pg) - v(xbias.e3)))
+let vbc_ptat = mx(vecmax(v(xbias.d1) - v(xbias.pa)), vecmax(v(xbias.d1) - v(xbias.pg)))
+let vce_core = mx(vce_ptat, vecmax(v(xbias.k5)))
+let vbc_core = mx(vbc_ptat, vecmax(v(xbias.n5) - v(xbias.k5)))
 print vce_core vbc_core
 .endc
 .end

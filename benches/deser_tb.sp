@@ -161,8 +161,8 @@ cvr vdr 0 20f
 cvf vdf 0 20f
 cvlr vdlr 0 20f
 cvlf vdlf 0 20f
-xregr vdr vckb vck vmr vqr vxr vdd 0 deser_flop wn=0.6u wp=1.2u
-xregf vdf vckb vck vmf vqf vxf vdd 0 deser_flop wn=0.6u wp=1.2u
+xregr vdr vckb vck vmr vqr vxr vdd 0 deser_flop wn=0.6u wp=1.2u tn=0.15u tp=0.3u tl=0.26u
+xregf vdf vckb vck vmf vqf vxf vdd 0 deser_flop wn=0.6u wp=1.2u tn=0.15u tp=0.3u tl=0.26u
 xlatr vdlr vck vckb vylr vqlr vdd 0 deser_latch
 xlatf vdlf vck vckb vylf vqlf vdd 0 deser_latch
 cvqr vqr 0 15f

@@ -53,20 +53,33 @@ xcn5 n5 vss cap_cmim w=80u l=80u
 xinp enb en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xinn enb en vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
+* gate node of the gated outputs, a third core branch into its own diode
+* A gated source takes up gate charge as its switch opens and it leaves saturation. On pa that
+* charge cut ick by half 2 ns after en fell and held it over 5 % low for 0.6 us, so the gated
+* sources hang on pg instead. xq3 copies xq2 at the same Vce, since pg sits one diode below vdd.
+xq3 pg d1 e3 vss npn13G2 Nx=1 m=16
+xr3 e3 vss vss rppd w=1u l=20.55u
+xmpg pg pg vdd bias_punit
+
+* gate capacitance kept on pa
+* Without the gated sources' gates on pa, xq2's Vbc rose by 25 to 55 mV while vdd ramps in,
+* past 0.4 V at tt and ss. This gate area stands in for theirs.
+xcpa vdd pa vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=134 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+
 * ptat 100 uA outputs, gated
-xoibuf ibuf pa enb vdd vss bias_out100
-xoib1 ib1 pa enb vdd vss bias_out100
-xoidly idly pa enb vdd vss bias_out100
-xois0 is0 pa enb vdd vss bias_out100
-xois1 is1 pa enb vdd vss bias_out100
-xois2 is2 pa enb vdd vss bias_out100
-xois3 is3 pa enb vdd vss bias_out100
-xois4 is4 pa enb vdd vss bias_out100
-xoic0 ic0 pa enb vdd vss bias_out100
-xoic1 ic1 pa enb vdd vss bias_out100
-xoic2 ic2 pa enb vdd vss bias_out100
-xoic3 ic3 pa enb vdd vss bias_out100
-xoic4 ic4 pa enb vdd vss bias_out100
+xoibuf ibuf pg enb vdd vss bias_out100
+xoib1 ib1 pg enb vdd vss bias_out100
+xoidly idly pg enb vdd vss bias_out100
+xois0 is0 pg enb vdd vss bias_out100
+xois1 is1 pg enb vdd vss bias_out100
+xois2 is2 pg enb vdd vss bias_out100
+xois3 is3 pg enb vdd vss bias_out100
+xois4 is4 pg enb vdd vss bias_out100
+xoic0 ic0 pg enb vdd vss bias_out100
+xoic1 ic1 pg enb vdd vss bias_out100
+xoic2 ic2 pg enb vdd vss bias_out100
+xoic3 ic3 pg enb vdd vss bias_out100
+xoic4 ic4 pg enb vdd vss bias_out100
 
 * clock path output, never idled
 * Its switch is held on so it drops the same as the gated outputs.
@@ -76,7 +89,7 @@ xoick ick pa vss vdd vss bias_out100
 * The amplifier needs a nearly fixed I x R so its swing and headroom hold at both ends of the
 * range. 4.3 ptat units and 5 ctat units rise 700 ppm/K, which was set against a tail mirror of
 * ratio 60; with the present ratio of 30 the amplifier's I x R rises 5 to 8 % from -40 to 105 C.
-xoamp_p mamp pa vdd vdd sg13_lv_pmos w=10.75u l=1u ng=2 m=4 ad=3.12p as=3.12p pd=22.1u ps=22.1u
+xoamp_p mamp pg vdd vdd sg13_lv_pmos w=10.75u l=1u ng=2 m=4 ad=3.12p as=3.12p pd=22.1u ps=22.1u
 xoamp_c mamp pc vdd vdd sg13_lv_pmos w=6.29u l=1u ng=2 m=8 ad=1.82p as=1.82p pd=13.2u ps=13.2u
 xoamp_sw iamp enb mamp vdd sg13_lv_pmos w=20u l=0.13u ng=4 ad=5.8p as=5.8p pd=41.2u ps=41.2u
 xoamp_pd iamp enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u

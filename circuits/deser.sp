@@ -54,10 +54,10 @@ xkp x y vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 ad=0.0435p as=0.0435p pd=0.88u ps
 
 * register latch, open while g is high, y = not d
 * The feedback is switched off while the latch is open, so a write never fights it.
-.subckt deser_latch d g gb x y vdd vss wn=0.3u wp=0.6u
-* pass gate wider than the storage latch's, for the 2.5 GHz clock
-xtn d g x vss sg13_lv_nmos w=0.45u l=0.13u ng=1 ad=0.1305p as=0.1305p pd=1.48u ps=1.48u
-xtp d gb x vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
+.subckt deser_latch d g gb x y vdd vss wn=0.3u wp=0.6u tn=0.45u tp=0.6u tl=0.13u
+* pass gate, by default wider than the storage latch's, for the 2.5 GHz clock
+xtn d g x vss sg13_lv_nmos w={tn} l={tl} ng=1 ad={tn*0.29u} as={tn*0.29u} pd={2*(tn+0.29u)} ps={2*(tn+0.29u)}
+xtp d gb x vdd sg13_lv_pmos w={tp} l={tl} ng=1 ad={tp*0.29u} as={tp*0.29u} pd={2*(tp+0.29u)} ps={2*(tp+0.29u)}
 xn y x vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 ad={wn*0.29u} as={wn*0.29u} pd={2*(wn+0.29u)} ps={2*(wn+0.29u)}
 xp y x vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 ad={wp*0.29u} as={wp*0.29u} pd={2*(wp+0.29u)} ps={2*(wp+0.29u)}
 * minimum clocked feedback
@@ -68,9 +68,9 @@ xfn1 fn y vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.0435p as=0.0435p pd=0.8
 .ends deser_latch
 
 * register on the falling edge of g, q = d and qb = not d, m = not d from the master
-.subckt deser_flop d g gb m q qb vdd vss wn=0.3u wp=0.6u
+.subckt deser_flop d g gb m q qb vdd vss wn=0.3u wp=0.6u tn=0.45u tp=0.6u tl=0.13u
 * master inverter drives the slave's pass gate and its output inverter
-xmaster d g gb xm m vdd vss deser_latch wn=0.45u wp=0.9u
+xmaster d g gb xm m vdd vss deser_latch wn=0.45u wp=0.9u tn={tn} tp={tp} tl={tl}
 xslave m gb g qb q vdd vss deser_latch wn={wn} wp={wp}
 .ends deser_flop
 
@@ -104,7 +104,10 @@ xw9 hw w wb wx9 q9 vdd vss deser_store
 .subckt deser_rise d ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 + w wb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss
 * slave inverter drives nine slots
-xfront d ckb ck hm h hx vdd vss deser_flop wn=0.6u wp=1.2u
+* The master's pass gate is narrow and long. Its delay on the data moves with the corner as the
+* four clock stages do, which brings capture back toward the middle of the data window, and
+* rising and falling data flip the master within a few picoseconds of each other.
+xfront d ckb ck hm h hx vdd vss deser_flop wn=0.6u wp=1.2u tn=0.15u tp=0.3u tl=0.26u
 xinvert h hw vdd vss deser_inv
 xslots h hw p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 + w wb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss deser_slots

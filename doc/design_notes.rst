@@ -139,9 +139,9 @@ Held latches in the operating point
    stepping fails at ff is not found. KLU in place of the default solver made the tt op fail
    at 1 nS, so the decks keep the default. With every code at either extreme (b1 0, dly 0, trims
    +63, threshold +31, and b1 63, dly 15, trims -63, threshold -31) the op converged at tt and ff
-   and failed every setting at ss. At ss one gmin setting also failed with the trims alone at
-   +63 or the threshold alone at +31, and converged with b1 and dly alone at 0, so the DACs at
-   full scale stop it there. This is open and listed.
+   and failed every setting at ss, ss_cold and ff_hot. At ss one gmin setting also failed with
+   the trims alone at +63 or the threshold alone at +31, and converged with b1 and dly alone at
+   0, so the DACs at full scale stop it there. This is open and listed.
 
 Lead-in bits in the first compared word
    In CI the lane gave one error in 160 bits at ss_cold. It was the first bit of the first
@@ -163,7 +163,9 @@ Idle power read while the tails turned off
    start, and averages the last 1.6 ns of 3 ns, whose currents stayed within a few percent.
    The deserialiser's share is taken from the end of the lane run's idle stretch, where its
    CMOS current has settled. The lane run still prints the stretch's figure as
-   ``idle_stretch_mw``.
+   ``idle_stretch_mw``. With every gated tail at zero current, the idle op failed every setting
+   of the lane's list at ss_cold once the bias block had its second gate node, and gmin stepping
+   that stops at 10 nS converged in 25 s, so the idle run tries that setting first.
 
 Clock path stops in idle at ss_cold
    With the idle stretch moved 4 ns later, the word clock's count in idle read 0 at ss_cold. The
@@ -173,10 +175,25 @@ Clock path stops in idle at ss_cold
    converter alone at ss_cold shows where it starts. When en falls, the series switches of the
    bias block's gated outputs open, and the gate node that their source devices share with the
    ungated ``ick`` output (``pa``) moves from 0.605 to 0.652 V. ``ick`` falls with it, and so
-   does the converter's CMOS bias. The likely path is the gate charge of the source devices as
-   they leave saturation, which no run has isolated yet. The bench now counts the converter's
-   clock edges in idle as well as wclk's. The fix in the bias block is not made yet and is
-   listed.
+   does the converter's CMOS bias. With the gated sources' gates moved onto a node that an
+   ideal copy held equal to pa, pa stayed at 0.6048 V, and the copy delivered 0.62 pC as the
+   switches opened, about the channel charge that 140 sources take up as they leave
+   saturation. The gated outputs now hang on a gate node of their own (``pg``), a diode fed by a
+   third core branch (``xq3`` and ``xr3``, copies of ``xq2`` and ``xr1`` at the same Vce). An
+   NMOS mirror feeding pg made the gated outputs 8.4 % high at ss_cold, because its drains sat
+   0.18 V from their diodes in weak inversion. With pg alone, xq2's Vbc while VDD ramps rose
+   past 0.4 V at tt and ss, because pa had lost the gates' capacitance, so a PMOS gate of the
+   same area (``xcpa``) stays on pa. In ``benches/bias_tb.sp`` ick now moves at most 0.064 % over
+   idle and wake, where it moved 80 to 100 %, and the clock converter keeps all 50 edges of a
+   10 ns idle at every corner, where ss_cold kept 11. The lane bench counts the converter's
+   clock edges in idle as well as wclk's, and with the fix it counted all 10 in the idle stretch
+   at every corner.
+
+Bias bench stopped as en fell
+   With the idle step added to ``benches/bias_tb.sp`` and 20 ns steps, the run stopped on a too
+   small step at an HBT 14 ns after en fell, with the trapezoidal rule and with gear alike. Gear
+   with steps of at most 2 ns runs at every corner. 5 ns steps also ran but moved the core's
+   Vbc by up to 2 mV.
 
 Exact starting values of every node were slow
    ``.nodeset`` or ``.ic`` values of all 2100 plain nodes of the lane, from an op of the same
@@ -493,6 +510,23 @@ Deserialiser bench too slow for the unit tests
    behavioural stand-ins used 1 fs delay lines for zero delays, which stalled the time step
    under the 10 Gohm shunts. Zero delays are now a direct copy, and the stand-in tests take 27
    to 46 s each. On the real circuit one corner takes 15 to 24 minutes.
+
+Front registers captured late
+   ``benches/deser_tb.sp`` gave hold margins of 38.5 ps (d0), 41.0 ps (d2) and 40.8 ps (e0) at
+   ss against 80 ps, with 96 ps or more of setup, because capture sits behind four CMOS clock
+   stages. Four versions that took the enable gate or the divider off the capture path moved
+   capture 40 to 100 ps earlier, but spread the flip points of rising and falling data to 41 to
+   88 ps, because the pass gate's NMOS and PMOS then turned off a whole slow stage apart. The
+   rising-edge register's master now has a narrow, long pass gate (0.15 and 0.3 um at 0.26 um),
+   whose delay on the data moves with the corner as the clock stages do. Rising and falling
+   data then flip within 10 to 13 ps of each other at ss, ss_cold and tt (32 ps before at ss),
+   and d0 and e0 hold 88 ps or more there. The same gate on the falling-edge latch of d2 and d3
+   met every margin at ss and ff but gave 6 errors at ss, all in bit 9 of d2, whose word latch
+   reads the latch's output directly behind the slow pull-up; a stronger inverter there cleared
+   ss but gave 12 errors at ss_cold, so that latch is unchanged and d2's hold is listed. With the
+   narrow master the data need about 170 ps to capture at ss, so the transparent half period
+   sets the limit as well, which the bench's sweep of its register copies does not see; only
+   its error count catches it.
 
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now

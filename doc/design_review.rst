@@ -79,11 +79,12 @@ First review of the plan
    * - R9
      - Idle stopped the logic's only clock, so nothing could wake the lane.
      - serious
-     - The clock path (its cml2cmos, the divider and wclk) is never idled. At ss_cold the clock
-       converter still stops in idle, because its bias ``ick`` shares a gate node with the gated
-       outputs (``signoff/pending``, design notes).
-     - The lane bench counts the clock converter's edges and wclk's through its idle stretch. The
-       logic's idle and wake case is not built yet.
+     - The clock path (its cml2cmos, the divider and wclk) is never idled. The gated bias outputs
+       have a gate node of their own, so idling them no longer moves the clock converter's bias
+       ``ick`` (design notes, "Clock path stops in idle at ss_cold").
+     - The lane bench counts the clock converter's edges and wclk's through its idle stretch, and
+       ``benches/bias_tb.sp`` prints ick's largest move over idle and wake. The logic's idle and
+       wake case is not built yet.
    * - R10
      - Training could start before the AC-coupled input has settled at power-up.
      - serious

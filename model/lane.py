@@ -452,6 +452,10 @@ LANE_OP_ATTEMPTS = (("gmin=1e-9", SOURCE_STEPPING), ("gmin=1e-9", GMIN_STEPPING)
                     ("gmin=1e-10", GMIN_STEPPING), ("gmin=1e-9 gminfactor=3", GMIN_STEPPING),
                     ("gmin=1e-11", GMIN_STEPPING), ("gmin=1e-10 gminfactor=3", GMIN_STEPPING),
                     ("gmin=1e-12", GMIN_STEPPING))
+# The idle op leaves every gated tail at zero current. At ss_cold every setting above failed
+# there, and gmin stepping that stops at 10 nS converged in 25 s; 10 nA a volt is still far below
+# the idle run's supply currents of about 2 mA.
+IDLE_OP_ATTEMPTS = (("gmin=1e-8", GMIN_STEPPING),) + LANE_OP_ATTEMPTS
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 LANE_OP_CONTROL = "op\nrusage all\nlisting expand\nprint all\n"
 
@@ -623,13 +627,13 @@ class Bench:
         return (supplies() + bench_front(sent, start, idle_level=0.0) + enable
                 + lane_instance(all_codes(settings), "en") + "\n" + clocks)
 
-    def run_from_op(self, name, circuit, control, netlist=None):
-        """A whole-lane deck whose op tries LANE_OP_ATTEMPTS in order
+    def run_from_op(self, name, circuit, control, netlist=None, attempts=LANE_OP_ATTEMPTS):
+        """A whole-lane deck whose op tries the settings of attempts in order
 
         Only a failed operating point moves on to the next setting; any other error stops.
         Returns the log and records the number of settings tried in op_attempts.
         """
-        for index, (options, start) in enumerate(LANE_OP_ATTEMPTS):
+        for index, (options, start) in enumerate(attempts):
             body = circuit + f".options {options}\n.control\n" + start + control + ".endc\n"
             try:
                 log = self.run(name if index == 0 else f"{name}_{index + 1}", body, netlist=netlist)
@@ -645,7 +649,7 @@ class Bench:
                 for path in (self.folder / f"{name}_{index + 1}").iterdir():
                     path.replace(self.folder / name / path.name)
             return log
-        raise spice.SpiceError(f"{name}: no operating point with any of {len(LANE_OP_ATTEMPTS)} settings")
+        raise spice.SpiceError(f"{name}: no operating point with any of {len(attempts)} settings")
 
     def lane_state(self, name, settings, enable):
         """Operating point of the whole lane with its clocks held and the line at rest
@@ -771,7 +775,7 @@ class Bench:
         transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
         self.run_from_op("idle", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata idle.txt {probes}\n",
-                         netlist=self.without_deser(self.deser_loads()))
+                         netlist=self.without_deser(self.deser_loads()), attempts=IDLE_OP_ATTEMPTS)
         table = read_table(self.folder / "idle" / "idle.txt")
         return table
 

@@ -219,6 +219,7 @@ BIAS_PUNIT_CURRENT = 10e-6
 BIAS_PUNIT_WIDTH = 10.0
 BIAS_OUTPUT = 100e-6
 BIAS_AMP_PTAT_UNITS = 4.3
+BIAS_GATED_OUTPUTS = 13
 BIAS_AMP_CTAT_UNITS = 5
 BIAS_SINK = 20e-6
 BIAS_VCM_RESISTANCE = 37.7e3
@@ -548,12 +549,17 @@ def cml2cmos(tables):
 
 def bias(tables):
     sheet = Sheet(tables, "bias")
-    sheet.fixed("bias", "xq1 xq2 xq5", "ptat and ctat units", nx_=1)
+    sheet.fixed("bias", "xq1 xq2 xq3 xq5", "ptat and ctat units", nx_=1)
     sheet.fixed("bias", "xq1", "ptat diode, 2 x Nx=1 units as one instance", m=BIAS_DIODE_UNITS)
     sheet.derived("bias", "xq2", "m", BIAS_DENSITY_RATIO * BIAS_DIODE_UNITS,
                   "8:1 density against xq1's two units, one instance")
+    sheet.derived("bias", "xq3", "m", BIAS_DENSITY_RATIO * BIAS_DIODE_UNITS, "copy of xq2 for the gated outputs' diode")
     sheet.fixed("bias", "xq5", "ctat device, 4 x Nx=1 units as one instance", m=BIAS_CTAT_UNITS)
     sheet.resistor("bias", "xr1", "rppd", BIAS_PTAT_RESISTANCE, 1.0, "delta vbe of 8:1 density at 10 uA")
+    sheet.resistor("bias", "xr3", "rppd", BIAS_PTAT_RESISTANCE, 1.0, "copy of xr1")
+    sheet.derived("bias", "xcpa", "m", BIAS_GATED_OUTPUTS * units(BIAS_OUTPUT, BIAS_PUNIT_CURRENT)
+                  + round(BIAS_AMP_PTAT_UNITS), "gate area of the gated outputs' ptat units")
+    sheet.fixed("bias", "xcpa", "pmos unit", w=BIAS_PUNIT_WIDTH, l=1.0, ng=2)
     sheet.resistor("bias", "xr5", "rppd", BIAS_CTAT_RESISTANCE, 0.5, "72 kohm ctat resistor")
     sheet.resistor("bias", "xrk", "rppd", BIAS_CTAT_LOAD, 0.5, "ctat load")
     sheet.capacitor("bias", "xcn5", BIAS_CN5, "dominant pole near 200 kHz")
@@ -626,14 +632,16 @@ deser_store   xtn xn                  w=0.3 l=0.13 ng=1 m=1  | storage pass gate
 deser_store   xtp xp                  w=0.6 l=0.13 ng=1 m=1  | storage pass gate and inverter
 deser_store   xkn                     w=0.15 l=2 ng=1 m=1    | weak keeper, overdriven at ss_cold
 deser_store   xkp                     w=0.15 l=1 ng=1 m=1    | weak keeper, overdriven at ss_cold
-deser_latch   xtn                     w=0.45 l=0.13 ng=1 m=1 | register pass gate for the 2.5 GHz clock
-deser_latch   xtp                     w=0.6 l=0.13 ng=1 m=1  | register pass gate for the 2.5 GHz clock
+deser_latch   xtn                     w={tn} l={tl} ng=1 m=1 | pass gate passed in
+deser_latch   xtp                     w={tp} l={tl} ng=1 m=1 | pass gate passed in
 deser_latch   xn                      w={wn} l=0.13 ng=1 m=1 | width passed in
 deser_latch   xp                      w={wp} l=0.13 ng=1 m=1 | width passed in
 deser_latch   xfp1 xfp2 xfn1 xfn2     w=0.15 l=0.13 ng=1 m=1 | minimum clocked feedback
 deser_flop    xmaster                 wn=0.45 wp=0.9         | master drives the slave's pass gate and inverter
+deser_flop    xmaster                 tn={tn} tp={tp} tl={tl} | pass gate passed in
 deser_flop    xslave                  wn={wn} wp={wp}        | width passed in
 deser_rise    xfront                  wn=0.6 wp=1.2          | slave drives nine slots
+deser_rise    xfront                  tn=0.15 tp=0.3 tl=0.26 | narrow long pass gate delays data as the clock stages do
 deser_fall    xdrive                  wn=0.6 wp=1.2          | drives nine slots
 deser         xgate                   wn=4 wp=4              | data clock gate, full swing into ckb at ss_cold
 deser         xck xdivb xdiv xclkbuf  wn=2 wp=4              | clock drivers, full swing at ss_cold

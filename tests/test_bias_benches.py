@@ -199,8 +199,20 @@ def test_powerup_bench_fails_without_its_cells(tmp_path):
 
 
 # bias: distinct ideal currents on each output, so a swapped ammeter or sign shows
-def bias_cell(leak_buf=0.0, leak_c4=0.0):
-    """Ideal outputs; leak_buf and leak_c4 stay on in idle, in uA"""
+EN_EDGE_NS = 0.05
+ICK_SETTLE_NS = 100
+
+
+def bias_cell(leak_buf=0.0, leak_c4=0.0, wake_buf_ns=1.0, wake_amp_ns=2.0, ick_fall_pct=0.0, ick_rise_pct=0.0,
+              stress=None):
+    """Ideal outputs; leak_buf and leak_c4 stay on in idle, in uA
+
+    ibuf and iamp follow en through RC delays of wake_buf_ns and wake_amp_ns. ick steps by ick_fall_pct
+    down as en falls and ick_rise_pct up as it rises, then settles back with a 100 ns time constant.
+    stress sets the core nodes the stress checks read, in V.
+    """
+    nodes = {"pa": 0.0, "e2": 0.0, "pg": 0.0, "e3": 0.0, "d1": 0.0, "n5": 0.0, "k5": 0.0, **(stress or {})}
+    sources = "".join(f"v{name} {name} vss {value}\n" for name, value in nodes.items())
     return f"""
 .subckt rx_term inp inn vcm vss
 rp inp vcm 50
@@ -209,10 +221,16 @@ rn inn vcm 50
 
 .subckt bias en vcm ibuf ib1 idly iamp is0 is1 is2 is3 is4 ic0 ic1 ic2 ic3 ic4 ick irg it0 it1 it2 it3 it4 ith
 + vcc vdd vss
-bbuf vdd ibuf i = 101u*u(v(en) - 0.6) + {leak_buf}u
+rwbuf en enbuf 1k
+cwbuf enbuf vss {wake_buf_ns}p
+rwamp en enamp 1k
+cwamp enamp vss {wake_amp_ns}p
+rslow en enslow 1k
+cslow enslow vss {ICK_SETTLE_NS}p
+bbuf vdd ibuf i = 101u*v(enbuf)/1.2 + {leak_buf}u
 bb1 vdd ib1 i = 102u*u(v(en) - 0.6)
 bdly vdd idly i = 103u*u(v(en) - 0.6)
-bamp vdd iamp i = 104u*u(v(en) - 0.6)
+bamp vdd iamp i = 104u*v(enamp)/1.2
 bs0 vdd is0 i = 105u*u(v(en) - 0.6)
 bs1 vdd is1 i = 100u*u(v(en) - 0.6)
 bs2 vdd is2 i = 100u*u(v(en) - 0.6)
@@ -223,7 +241,8 @@ bc1 vdd ic1 i = 100u*u(v(en) - 0.6)
 bc2 vdd ic2 i = 100u*u(v(en) - 0.6)
 bc3 vdd ic3 i = 100u*u(v(en) - 0.6)
 bc4 vdd ic4 i = 108u*u(v(en) - 0.6) + {leak_c4}u
-ick vdd ick 109u
+bck vdd ick i = 109u*(1 + {ick_rise_pct / 100}*max(v(en) - v(enslow), 0)/1.2
++ - {ick_fall_pct / 100}*max(v(enslow) - v(en), 0)/1.2)
 irg irg vss 21u
 it0 it0 vss 22u
 it1 it1 vss 20u
@@ -234,13 +253,14 @@ ith ith vss 124u
 rvcm vcc vcm 1k
 rload vcm vss 2.125k
 * internal nodes the stress checks read
-rpa pa vss 1k
-re2 e2 vss 1k
-rd1 d1 vss 1k
-rn5 n5 vss 1k
-rk5 k5 vss 1k
-.ends bias
+{sources}.ends bias
 """
+
+
+def wake_ns(tau_ns):
+    """Time from en's midpoint until an RC copy of en's linear edge reaches 90 %"""
+    start = tau_ns * math.log(10 * tau_ns * (math.exp(EN_EDGE_NS / tau_ns) - 1) / EN_EDGE_NS)
+    return start - EN_EDGE_NS / 2
 
 
 def test_bias_bench_reads_each_output(tmp_path):
@@ -254,12 +274,31 @@ def test_bias_bench_reads_each_output(tmp_path):
     assert values["idle_ick_ua"] == pytest.approx(109, rel=1e-3)
     assert values["idle_ith_ua"] == pytest.approx(124, rel=1e-3)
     assert values["vcm_drop_mv"] == pytest.approx(800, abs=1)
+    assert values["ick_step_pct"] == pytest.approx(0, abs=1e-3)
+    print("the bench's 2 ns steps put the wake 2 to 3 % early against the closed form")
+    assert values["wake_ibuf_ns"] == pytest.approx(wake_ns(1.0), rel=0.05)
+    assert values["wake_iamp_ns"] == pytest.approx(wake_ns(2.0), rel=0.05)
 
 
 @pytest.mark.parametrize("leak_buf, leak_c4", [(3.0, 5.0), (5.0, 3.0)])
 def test_bias_idle_keeps_the_largest_leak_in_either_order(tmp_path, leak_buf, leak_c4):
     values = run_bench("bias_tb.sp", bias_cell(leak_buf, leak_c4), tmp_path)
     assert values["idle_gated_max_ua"] == pytest.approx(5.0, rel=0.01)
+
+
+@pytest.mark.parametrize("fall, rise", [(3.0, 5.0), (5.0, 3.0)])
+def test_bias_ick_step_keeps_the_larger_edge_in_either_order(tmp_path, fall, rise):
+    values = run_bench("bias_tb.sp", bias_cell(ick_fall_pct=fall, ick_rise_pct=rise), tmp_path)
+    print("ick's 100 ns settle takes back 0.025 % of the step during en's 50 ps edge")
+    assert values["ick_step_pct"] == pytest.approx(5.0 * (1 - EN_EDGE_NS / 2 / ICK_SETTLE_NS), abs=0.01)
+
+
+@pytest.mark.parametrize("pa, pg", [(0.7, 0.9), (0.9, 0.7)])
+def test_bias_stress_keeps_the_worst_ptat_branch_in_either_order(tmp_path, pa, pg):
+    stress = {"pa": pa, "pg": pg, "d1": 1.0, "n5": 0.75, "k5": 0.5}
+    values = run_bench("bias_tb.sp", bias_cell(stress=stress), tmp_path)
+    assert values["vce_core"] == pytest.approx(0.9, abs=1e-3)
+    assert values["vbc_core"] == pytest.approx(0.3, abs=1e-3)
 
 
 def test_bias_bench_fails_without_its_cells(tmp_path):

@@ -239,14 +239,14 @@ by y vss v=v(vdd)-v(a)
 .subckt deser_nand2 a b y vdd vss wn=0.6u wp=0.6u
 by y vss v=v(vdd)*(1-(v(a)/v(vdd))*(v(b)/v(vdd)))
 .ends deser_nand2
-.subckt deser_flop d g gb m q qb vdd vss wn=0.3u wp=0.6u
+.subckt deser_flop d g gb m q qb vdd vss wn=0.3u wp=0.6u tn=0.45u tp=0.6u tl=0.13u
 {sampler("m", "d", "g", flop)}s2 mx sx gb vss standin_switch
 cs sx vss 10f
 bq q vss v=v(sx)
 bqb qb vss v=v(vdd)-v(sx)
 bm m vss v=v(vdd)-v(mx)
 .ends deser_flop
-.subckt deser_latch d g gb x y vdd vss wn=0.3u wp=0.6u
+.subckt deser_latch d g gb x y vdd vss wn=0.3u wp=0.6u tn=0.45u tp=0.6u tl=0.13u
 {sampler("l", "d", "g", latch)}bx x vss v=v(lx)
 by y vss v=v(vdd)-v(lx)
 .ends deser_latch
@@ -280,27 +280,27 @@ def test_deser_bench_slack_and_words_of_a_known_signal(tmp_path):
         assert slack(values, "hold_margin", stream) == pytest.approx(hold - SWEEP_PS, abs=SLACK_TOLERANCE_PS), stream
 
 
-@pytest.mark.parametrize("flop", [(40, 0, 0), (0, 40, 0)])
-def test_deser_bench_register_setup_from_either_data_edge(tmp_path, flop):
-    values = run_bench("deser_tb.sp", deser_cell(flop=flop), tmp_path)
-    assert values["rise_register_setup_ps"] == pytest.approx(40, abs=STEP_PS)
-    assert values["rise_register_hold_ps"] == pytest.approx(0, abs=STEP_PS)
-    assert abs(values["fall_register_setup_ps"]) <= STEP_PS
-    assert slack(values, "setup_margin", "d0") == pytest.approx(expected_slack("d0")[0] - SWEEP_PS,
-                                                                  abs=SLACK_TOLERANCE_PS)
-    assert values["setup_margin_ps_d0"] == pytest.approx(expected_slack("d0")[0] - SWEEP_PS - 40,
-                                                         abs=SLACK_TOLERANCE_PS + STEP_PS)
+# stand-in delay, edge whose register figures follow from it, its setup and hold, the other
+# edge's figure that must stay zero, and the margin that loses the delay
+REGISTER_CASES = [
+    ({"flop": (40, 0, 0)}, "rise", 40, 0, "fall_register_setup_ps", "setup", "d0"),
+    ({"flop": (0, 40, 0)}, "rise", 40, 0, "fall_register_setup_ps", "setup", "d0"),
+    ({"latch": (0, 0, 30)}, "fall", -30, 30, "rise_register_hold_ps", "hold", "d3"),
+]
 
 
-def test_deser_bench_latch_hold_of_a_late_capture(tmp_path):
-    values = run_bench("deser_tb.sp", deser_cell(latch=(0, 0, 30)), tmp_path)
-    assert values["fall_register_hold_ps"] == pytest.approx(30, abs=STEP_PS)
-    assert values["fall_register_setup_ps"] == pytest.approx(-30, abs=STEP_PS)
-    assert abs(values["rise_register_hold_ps"]) <= STEP_PS
-    assert slack(values, "hold_margin", "d3") == pytest.approx(expected_slack("d3")[1] - SWEEP_PS,
-                                                                 abs=SLACK_TOLERANCE_PS)
-    assert values["hold_margin_ps_d3"] == pytest.approx(expected_slack("d3")[1] - SWEEP_PS - 30,
-                                                        abs=SLACK_TOLERANCE_PS + STEP_PS)
+@pytest.mark.parametrize("delays, edge, setup_ps, hold_ps, untouched, kind, stream", REGISTER_CASES,
+                         ids=["flop_rising_data", "flop_falling_data", "latch_late_capture"])
+def test_deser_bench_register_figures_of_a_known_delay(tmp_path, delays, edge, setup_ps, hold_ps, untouched,
+                                                       kind, stream):
+    values = run_bench("deser_tb.sp", deser_cell(**delays), tmp_path)
+    assert values[f"{edge}_register_setup_ps"] == pytest.approx(setup_ps, abs=STEP_PS)
+    assert values[f"{edge}_register_hold_ps"] == pytest.approx(hold_ps, abs=STEP_PS)
+    assert abs(values[untouched]) <= STEP_PS
+    nominal = expected_slack(stream)[0 if kind == "setup" else 1] - SWEEP_PS
+    lost = setup_ps if kind == "setup" else hold_ps
+    assert slack(values, f"{kind}_margin", stream) == pytest.approx(nominal, abs=SLACK_TOLERANCE_PS)
+    assert values[f"{kind}_margin_ps_{stream}"] == pytest.approx(nominal - lost, abs=SLACK_TOLERANCE_PS + STEP_PS)
 
 
 def test_deser_bench_counts_flipped_bits_a_late_flip_and_a_weak_level(tmp_path):

@@ -421,6 +421,16 @@ def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
     assert (tmp_path / "runs" / "lane" / "out.txt").read_text() == "converged"
 
 
+def test_idle_op_tries_its_own_setting_first(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
+    failed = "Error: The operating point could not be simulated successfully."
+    calls = scripted_runs(bench, [failed, "converged"], monkeypatch)
+    assert bench.run_from_op("idle", "* circuit\n", "tran 1p 2p\n", attempts=lane.IDLE_OP_ATTEMPTS) == "converged"
+    assert ".options gmin=1e-8\n" in calls[0][1] and lane.GMIN_STEPPING in calls[0][1]
+    assert ".options gmin=1e-9\n" in calls[1][1] and lane.SOURCE_STEPPING in calls[1][1]
+    assert bench.op_attempts["idle"] == 2
+
+
 def test_lane_op_stops_on_other_errors_and_after_the_last_setting(tmp_path, monkeypatch):
     bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
     scripted_runs(bench, ["Error: Timestep too small"], monkeypatch)

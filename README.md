@@ -31,29 +31,29 @@ Every figure comes from the schematic: transistor-level netlists of the kit's de
 estimated wire loads. Nothing is extracted from a layout yet.
 
 The lane bench (`model/lane.py`) was run by hand at each corner on this version, the five
-corners side by side. The whole lane carried PRBS7 with no error in 200 compared bits at all five
-corners, and the error sampler disagreed with the phase-0 data on none of 50 bits. The bits
-compared are those sent after the 40-bit lead-in. The idle ratio is the steady idle power, from
+corners side by side. The whole lane carried PRBS7 with no error at all five corners, in four or
+five compared words (160 or 200 bits), and the error sampler disagreed with the phase-0 data on
+none of its 40 or 50 bits. The bits compared are those sent after the 40-bit lead-in. The idle ratio is the steady idle power, from
 its own run at the idle operating point, over the active power.
 
 | Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
 |---|---|---|---|---|---|
-| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 200 bits; FIR eye 109.9 mVppd and 0.67 UI; 7.77 pJ/bit (77.7 mW); idle 7.6 % of active; 33.1 CPU-minutes |
-| ss | 2 (99.16 ps) | 53 | 91.6 mV | 110.2 mV | 0 errors in 200 bits; FIR eye 98.4 mVppd and 0.64 UI; 7.51 pJ/bit; idle 6.8 %; 31.0 CPU-minutes |
-| ss_cold | 2 (99.16 ps) | 46 | 88.9 mV | 128.0 mV | 0 errors in 200 bits; FIR eye 115.4 mVppd and 0.73 UI; 5.20 pJ/bit; idle 7.7 %; clock converter stops after en falls; 36.7 CPU-minutes |
-| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.3 mV | 0 errors in 200 bits; FIR eye 130.7 mVppd and 0.75 UI; 7.69 pJ/bit; idle 8.8 %; 26.2 CPU-minutes |
-| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.4 mVppd and 0.70 UI; 11.44 pJ/bit; idle 6.9 %; 38.7 CPU-minutes |
+| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 160 bits; FIR eye 110.1 mVppd and 0.67 UI; 7.76 pJ/bit (77.6 mW); idle 7.9 % of active; 22.3 CPU-minutes |
+| ss | 2 (99.16 ps) | 53 | 91.5 mV | 110.1 mV | 0 errors in 200 bits; FIR eye 98.5 mVppd and 0.64 UI; 7.49 pJ/bit; idle 6.9 %; 26.8 CPU-minutes |
+| ss_cold | 2 (99.16 ps) | 47 | 88.7 mV | 127.4 mV | 0 errors in 200 bits; FIR eye 113.2 mVppd and 0.72 UI; 5.20 pJ/bit; idle 8.5 % |
+| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.2 mV | 0 errors in 200 bits; FIR eye 130.8 mVppd and 0.75 UI; 7.68 pJ/bit; idle 8.9 %; 22.8 CPU-minutes |
+| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.3 mVppd and 0.70 UI; 11.42 pJ/bit; idle 7.0 %; 38.5 CPU-minutes |
 
 The CPU-minutes are `bench_cpu_minutes` of those runs, on a machine that ran the five corners
-and other jobs at once. The whole lane's operating point converged by source stepping at ff and
-by gmin stepping at the other corners, for the lane run and for the idle run. At ss_cold the
-deserialiser's share of the idle power (0.04 mW, against 0.40 to 0.55 mW elsewhere) is low
-because its clock had stopped, which `signoff/pending` lists.
+and other jobs at once. At ss_cold the idle run's op failed every setting, so the idle run now
+tries gmin stepping to 10 nS first, and the idle figures come from the idle run repeated alone
+at each corner with that setting; ss_cold therefore has no CPU figure. The whole lane's
+operating point converged by source stepping at ff and by gmin stepping at the other corners.
 
 At tt the error threshold's full scale at the sampler input is 266 mV. The eye of the tt run
-above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`). The cursors are half the pulse's
-peak over its -1 level at the FIR output and at the sampler input, at the b1 code whose first
-post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
+above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`).
+The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
+input, at the b1 code whose first post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
 `lane_points` bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at
 0.348 V and every sg13_lv terminal within 1.26 V, at the whole lane's idle operating point.
 
@@ -69,7 +69,9 @@ specification judges them on the extracted FIR, which waits for the FIR's layout
 | FIR delay at the trim code, 27 C | 99.5 ps (tt, code 6), 99.1 ps (ss, code 2), 100.4 ps (ff, code 11) | 100 ps | `benches/fir_delay.sp` |
 | Amplifier gain | 1.40 at tt, 1.22 to 1.57 over the corners | | `benches/cml_amp_tb.sp` |
 | Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` (channel model) |
-| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | `benches/powerup.sp`, five corners |
+| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | `benches/powerup.sp`, five corners, commit 702e15a |
+| ick's largest move over idle and wake | 0.048 to 0.064 % | | `benches/bias_tb.sp`, five corners |
+| Deserialiser front-register margins, clock swept +-40 ps | d2 hold 41.1 ps (ss_cold) to 84.2 ps (ff); every other stream 88 ps or more of hold and 90 ps or more of setup | 80 ps | `benches/deser_tb.sp`, five corners |
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
 | sdac DNL, trim and threshold | 0.051 LSB at tt | under 0.5 LSB | `benches/sdac_dc.sp` |
 
