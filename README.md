@@ -31,7 +31,7 @@ Every figure comes from the schematic: transistor-level netlists of the kit's de
 estimated wire loads. Nothing is extracted from a layout yet.
 
 The lane bench (`model/lane.py`) was run by hand at each corner on this version, the five
-corners side by side. The whole lane carried PRBS7 with no error at all five corners, in four or
+corners side by side, and CI ran it again on commit 5d6ca74 with the same figures. The whole lane carried PRBS7 with no error at all five corners, in four or
 five compared words (160 or 200 bits), and the error sampler disagreed with the phase-0 data on
 none of its 40 or 50 bits. The bits compared are those sent after the 40-bit lead-in. The idle ratio is the steady idle power, from
 its own run at the idle operating point, over the active power.
@@ -117,10 +117,10 @@ than 14 minutes at tt:
     make lane-points CORNER=tt
 
 CI (`.ci/run`) runs `make check` with an empty HOME and prints `signoff/pending`. CI runs the
-lane bench at the five corners side by side, each within a 75-minute limit. On commit 702e15a
-CI took 2712 s of wall time, and the lane bench took 31.6 CPU-minutes at tt, 38.3 at ss_cold
-and 41.5 at ff_hot (`bench_cpu_minutes` in CI's signoff report); at ss and ff it stopped when
-no gmin setting gave an operating point.
+lane bench at the five corners side by side, each within a 75-minute limit. On commit 5d6ca74
+CI took 2595 s of wall time and gave the lane figures of the table above, and the lane bench
+took 18.8 CPU-minutes at tt, 24.4 at ss, 22.1 at ff, 22.9 at ss_cold and 33.4 at ff_hot
+(`bench_cpu_minutes` in CI's signoff report), against the plan's 15.
 
 ## Tools
 
