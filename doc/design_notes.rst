@@ -143,13 +143,13 @@ Held latches in the operating point
    the trims alone at +63 or the threshold alone at +31, and converged with b1 and dly alone at
    0, so the DACs at full scale stop it there. This is open and listed.
 
-Lead-in bits in the first compared word
+Preamble bits in the first compared word
    In CI the lane gave one error in 160 bits at ss_cold. It was the first bit of the first
    compared word, sent as bit 16 in a run of four zeros, and the FIR output stayed between -91
-   and -119 mV across it. The comparison window opened at the lead-in's end plus the
+   and -119 mV across it. The comparison window opened at the preamble's end plus the
    deserialiser's fill time, but a word read at time t carries bits sent about 100 UI earlier,
-   so the first word held bits 16 to 55 of the lead-in. Bit 16 reaches its sampler at the third
-   clock edge after the clocks start. Words that carry any bit sent before ``LEAD_BITS`` are now
+   so the first word held bits 16 to 55 of the preamble. Bit 16 reaches its sampler at the third
+   clock edge after the clocks start. Words that carry any bit sent before ``PREAMBLE_BITS`` are now
    dropped, and the active stretch grew from 230 to 270 bits, so that four words or more remain
    at every corner.
 

@@ -30,10 +30,10 @@ SAMPLER_CLOCK = {"cm_below_vcc": 1.0, "swing": 0.2}     # sampler latch clock, s
 CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sampler output
 
 # run plan, in bits of 100 ps
-LEAD_BITS = 40            # sent first and never compared: channel delay and the clocks' start
+PREAMBLE_BITS = 40            # sent first and never compared: channel delay and the clocks' start
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
 PULSE_LEAD = 25           # bits of -1 ahead of the isolated +1
-ACTIVE_BITS = 270         # four words or more after the lead-in at every corner
+ACTIVE_BITS = 270         # four words or more after the preamble at every corner
 IDLE_BITS = 40
 WAKE_BITS = 20
 
@@ -570,7 +570,7 @@ class Bench:
         """Main cursor time and the pulse's first post-cursor, relative to the settled -1 level
 
         The -1 step from rest arrives first; the +1 follows PULSE_LEAD bits after it, so the peak
-        is searched from half that lead after the step's arrival, and the -1 level is taken just
+        is searched from half that stretch after the step's arrival, and the -1 level is taken just
         ahead of the peak, before its precursor.
         """
         start = sent - PULSE_LEAD * UI
@@ -719,10 +719,10 @@ class Bench:
         of the whole lane with it in one deck failed at ff_hot where each part converged.
         """
         bits = measure.prbs7(127)
-        total_bits = LEAD_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
+        total_bits = PREAMBLE_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
         sent = np.resize(bits, total_bits)
         start = LANE_START
-        idle_from = start + (LEAD_BITS + ACTIVE_BITS) * UI
+        idle_from = start + (PREAMBLE_BITS + ACTIVE_BITS) * UI
         idle_to = idle_from + IDLE_BITS * UI
         stop = idle_to + WAKE_BITS * UI
         clocks_from = start + CLOCK_START_BITS * UI
@@ -1024,19 +1024,19 @@ def evaluate(run, vdd, vcc, fir_latency):
     figures = {}
 
     # words in the active stretch
-    window = (run["start"] + LEAD_BITS * UI + WORD_SETTLE, run["idle_from"])
+    window = (run["start"] + PREAMBLE_BITS * UI + WORD_SETTLE, run["idle_from"])
     columns = [column(run, f"v(q{index})") for index in range(WORD)]
     instants, words = read_words(time, column(run, "v(wclk)"), columns, vdd, window)
     error_columns = [column(run, f"v(qe{index})") for index in range(ERROR_WORD)]
     error_words = read_words(time, column(run, "v(wclk)"), error_columns, vdd, window)[1]
     pattern = measure.prbs7(127)
 
-    # words that carry any bit of the lead-in stay out
+    # words that carry any bit of the preamble stay out
     offset = measure.compare(pattern, measure.words_to_bits(words), min_bits=WORD)[2]
-    skip = lead_in_words(first_sent_bit(instants[0], offset, run["start"]))
+    skip = preamble_words(first_sent_bit(instants[0], offset, run["start"]))
     instants, words, error_words = instants[skip:], words[skip:], error_words[skip:]
     if not words:
-        raise measure.MeasureError("no word after the lead-in")
+        raise measure.MeasureError("no word after the preamble")
     received = measure.words_to_bits(words)
     errors, compared, offset = measure.compare(pattern, received)
     figures.update({"errors": errors, "bits_compared": compared, "words_compared": len(words)})
@@ -1109,15 +1109,15 @@ def error_disagreements(words, error_words):
     return count
 
 
-def lead_in_words(first_bit):
-    """How many words from the first carry a bit sent before LEAD_BITS
+def preamble_words(first_bit):
+    """How many words from the first carry a bit sent before PREAMBLE_BITS
 
     Those bits reach the samplers within the first clock cycles after the clocks start, and at
     ss_cold the first of them came out wrong while the FIR output held it between -91 and -119 mV.
     """
     if first_bit < 0:
         raise measure.MeasureError(f"first word starts at sent bit {first_bit}")
-    return max(0, -(-(LEAD_BITS - first_bit) // WORD))
+    return max(0, -(-(PREAMBLE_BITS - first_bit) // WORD))
 
 
 def first_sent_bit(first_read, offset, start):

@@ -118,14 +118,14 @@ def test_idle_supply_power_averages_the_end_of_the_idle_run():
         lane.idle_supply_power({key: value[:150] for key, value in table.items()}, 1.2, 2.5)
 
 
-def test_lead_in_words_drop_every_word_with_a_lead_bit():
-    assert lane.lead_in_words(16) == 1
-    assert lane.lead_in_words(lane.LEAD_BITS) == 0
-    assert lane.lead_in_words(lane.LEAD_BITS - 1) == 1
-    assert lane.lead_in_words(0) == 1
-    assert lane.lead_in_words(300) == 0
+def test_preamble_words_drop_every_word_with_a_preamble_bit():
+    assert lane.preamble_words(16) == 1
+    assert lane.preamble_words(lane.PREAMBLE_BITS) == 0
+    assert lane.preamble_words(lane.PREAMBLE_BITS - 1) == 1
+    assert lane.preamble_words(0) == 1
+    assert lane.preamble_words(300) == 0
     with pytest.raises(measure.MeasureError):
-        lane.lead_in_words(-3)
+        lane.preamble_words(-3)
 
 
 def test_first_sent_bit_takes_the_period_nearest_the_pipeline():

@@ -33,7 +33,7 @@ estimated wire loads. Nothing is extracted from a layout yet.
 The lane bench (`model/lane.py`) was run by hand at each corner on this version, the five
 corners side by side, and CI ran it again on commit 5d6ca74 with the same figures. The whole lane carried PRBS7 with no error at all five corners, in four or
 five compared words (160 or 200 bits), and the error sampler disagreed with the phase-0 data on
-none of its 40 or 50 bits. The bits compared are those sent after the 40-bit lead-in. The idle ratio is the steady idle power, from
+none of its 40 or 50 bits. The bits compared are those sent after the 40-bit preamble. The idle ratio is the steady idle power, from
 its own run at the idle operating point, over the active power.
 
 | Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
