@@ -498,6 +498,7 @@ class Bench:
         self.front_log = None
         self.op_attempts = {}
         self.deser_port_names = None
+        self.deser_stood_in = None
         self.bias_point = None
 
     def deck(self, title, body, header=None, netlist=None):
@@ -659,7 +660,7 @@ class Bench:
         """
         circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable, self.quiet_clocks())
         rest = self.run_from_op(f"{name}_rest", circuit + self.bias_state(), LANE_OP_CONTROL,
-                                netlist=self.without_deser(self.deser_loads()))
+                                netlist=self.without_deser())
         values = node_values(rest)
         ports = self.deser_ports()
         held = "".join(f"v{port} {port} 0 {values[DESER_NETS[port]]:.10g}\n" for port in DESER_INPUTS)
@@ -701,12 +702,14 @@ class Bench:
             loads[port] = np.ceil(value / 0.5e-15) * 0.5e-15
         return loads
 
-    def without_deser(self, loads):
-        """The cells with the deserialiser stood in by its input capacitances"""
-        path = self.folder / "cells_without_deser.sp"
-        self.folder.mkdir(parents=True, exist_ok=True)
-        path.write_text(with_stand_ins(inline_includes(self.netlist), ["deser"], loads))
-        return path
+    def without_deser(self):
+        """The cells with the deserialiser stood in by its input capacitances, written once"""
+        if self.deser_stood_in is None:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            path = self.folder / "cells_without_deser.sp"
+            path.write_text(with_stand_ins(inline_includes(self.netlist), ["deser"], self.deser_loads()))
+            self.deser_stood_in = path
+        return self.deser_stood_in
 
     def lane(self, settings, sample_delay, converter_delay):
         """PRBS7 through the whole lane with an idle stretch, from its own operating point
@@ -739,7 +742,7 @@ class Bench:
         circuit = self.lane_circuit(settings, sent, start, enable_source((idle_from, idle_to)), clocks)
         self.run_from_op("lane", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata lane.txt {probes}\n",
-                         netlist=self.without_deser(self.deser_loads()))
+                         netlist=self.without_deser())
         first = read_table(self.folder / "lane" / "lane.txt")
 
         # deserialiser on the recorded waveforms
@@ -775,9 +778,8 @@ class Bench:
         transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
         self.run_from_op("idle", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata idle.txt {probes}\n",
-                         netlist=self.without_deser(self.deser_loads()), attempts=IDLE_OP_ATTEMPTS)
-        table = read_table(self.folder / "idle" / "idle.txt")
-        return table
+                         netlist=self.without_deser(), attempts=IDLE_OP_ATTEMPTS)
+        return read_table(self.folder / "idle" / "idle.txt")
 
     # error threshold at the sampler input
     def threshold_full_scale(self, common):
