@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
 TOOLS := ngspice signoff
 
-.PHONY: all deps build sizing channel test lane lane-points fir-bench signoff check clean \
+.PHONY: all deps build sizing channel test lane lane-points fir-bench sign signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
@@ -44,6 +44,10 @@ lane-points: deps
 
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
+
+# signed trip points of the threshold and trim DACs
+sign: deps
+	$(PYTHON) benches/sign.py --corner $(CORNER)
 
 # every configuration, whole
 signoff:

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 UI = 100e-12

@@ -11,7 +11,7 @@ from scipy.optimize import brentq, least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import spice  # noqa: E402
+from benches import spice  # noqa: E402
 
 NETLIST = ROOT / "channel" / "channel.sp"
 PLOT = ROOT / "doc" / "plots" / "channel_loss.png"

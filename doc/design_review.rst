@@ -143,7 +143,7 @@ the shortest simulation that shows it, where the part exists.
      - The lane bench trims once per process, at 27 C and nominal supplies, and uses that code at
        the process's hot and cold corners. At process ss the code found at 27 C gives 105.3 ps at
        ss and 100.8 ps at ss_cold.
-     - ``model/lane.py`` (its delay_trim run); the hot and cold delays come from the FIR's block
+     - ``benches/lane.py`` (its delay_trim run); the hot and cold delays come from the FIR's block
        runs.
    * - S4
      - The 100 nF coupling capacitors start discharged, and charging them to VCM at the bias

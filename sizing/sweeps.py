@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import spice  # noqa: E402
+from benches import spice  # noqa: E402
 
 TABLES = spice.ROOT / "build" / "sizing"
 WORK = spice.ROOT / "build" / "work" / "sizing"

@@ -303,7 +303,7 @@ def main():
         parser.print_help()
         return
     sys.path.insert(0, str(ROOT))
-    from model import spice
+    from benches import spice
     try:
         report(Tables(args.folder), args.corners or list(spice.corners()))
     except TableError as error:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from model import spice
+from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"

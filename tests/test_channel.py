@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "channel"))
 sys.path.insert(0, str(ROOT))
 import fit  # noqa: E402
-from model import spice  # noqa: E402
+from benches import spice  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "channel" / "tests"
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import spice
+from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"

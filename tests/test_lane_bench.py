@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import lane, measure, spice
+from benches import lane, measure, spice
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import behavioural_blocks  # noqa: E402
@@ -79,7 +79,10 @@ def test_clock_waits_for_its_start(tmp_path):
 
 def test_signed_code_bits():
     bits = lane.signed_bits("t0", -5)
-    assert bits["t0_s"] == 1 and [bits[f"t0_{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert bits["t0_s"] == 0 and [bits[f"t0_{k}"] for k in range(6)] == [1, 0, 1, 0, 0, 0]
+    bits = lane.signed_bits("t0", 6)
+    assert bits["t0_s"] == 1 and [bits[f"t0_{k}"] for k in range(6)] == [0, 1, 1, 0, 0, 0]
+    assert lane.signed_bits("th", 0, 5)["th_s"] == 0
     with pytest.raises(ValueError):
         lane.signed_bits("t0", 64)
 
@@ -268,8 +271,8 @@ def test_error_words_against_phase_zero_bits():
 # error threshold's full scale at the sampler input
 THRESHOLD_BLOCKS = """
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
-bp outp vss i = v(s) < 0.6 ? 100u : 0
-bn outn vss i = v(s) > 0.6 ? 100u : 0
+bp outp vss i = v(s) > 0.6 ? 100u/31*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/v(pdd) : 0
+bn outn vss i = v(s) < 0.6 ? 100u/31*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/v(pdd) : 0
 rref pdd iref 10k
 .ends sdac
 
@@ -296,10 +299,24 @@ def threshold_bench(folder, gm="1m", swap=False):
 
 
 def test_threshold_full_scale_is_current_over_gm(tmp_path):
-    # 100 uA against 1 mS balances at 100 mV of differential input, at either sign
+    # 100 uA against 1 mS balances at 100 mV of differential input
     assert threshold_bench(tmp_path).threshold_full_scale(2.2) == pytest.approx(0.1, rel=0.02)
     assert threshold_bench(tmp_path / "half", gm="2m").threshold_full_scale(2.2) == pytest.approx(0.05, rel=0.02)
-    assert threshold_bench(tmp_path / "swap", swap=True).threshold_full_scale(2.2) == pytest.approx(0.1, rel=0.02)
+
+
+def test_threshold_full_scale_keeps_a_swapped_sign(tmp_path):
+    assert threshold_bench(tmp_path, swap=True).threshold_full_scale(2.2) == pytest.approx(-0.1, rel=0.02)
+
+
+def test_trip_point_rises_with_the_code(tmp_path):
+    bench = threshold_bench(tmp_path)
+    trips = [bench.trip_point(2.2, "threshold", code) for code in (-31, -10, 0, 10, 31)]
+    assert trips == pytest.approx([-0.1, -0.1 * 10 / 31, 0.0, 0.1 * 10 / 31, 0.1], abs=2e-3)
+    assert bench.trip_point(2.2, "trim", 31) == pytest.approx(0.1, rel=0.02)
+    swapped = threshold_bench(tmp_path / "swap", swap=True)
+    assert swapped.trip_point(2.2, "trim", 31) == pytest.approx(-0.1, rel=0.02)
+    with pytest.raises(ValueError):
+        bench.trip_point(2.2, "gain", 31)
 
 
 def test_threshold_out_of_the_sweep_fails(tmp_path):

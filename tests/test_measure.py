@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from model import measure
-from model.measure import MeasureError
+from benches import measure
+from benches.measure import MeasureError
 
 
 # PRBS7

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from model import spice
+from benches import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "sampler_tb.sp"

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from model import measure, spice  # noqa: E402
+from benches import measure, spice  # noqa: E402
 
 ROOT = spice.ROOT
 UI = 100e-12
@@ -166,9 +166,15 @@ def code_bits(name, code, width):
 
 
 def signed_bits(name, code, width=6):
+    """Sign and magnitude bits of a trim or threshold code
+
+    A positive code raises its sampler's trip point. The sdac steers its current out of the
+    preamp's itp side while its sign bit is set, and that raises the trip, so the sign bit is set
+    for positive codes.
+    """
     if not -(2 ** width) < code < 2 ** width:
         raise ValueError(f"signed code {name}={code} outside {width} bits")
-    bits = {f"{name}_s": int(code < 0)}
+    bits = {f"{name}_s": int(code > 0)}
     bits.update(code_bits(name, abs(code), width))
     return bits
 
@@ -781,35 +787,46 @@ class Bench:
                          netlist=self.without_deser(), attempts=IDLE_OP_ATTEMPTS)
         return read_table(self.folder / "idle" / "idle.txt")
 
-    # error threshold at the sampler input
-    def threshold_full_scale(self, common):
-        """Input of the error sampler's preamp that balances the threshold DAC at either full scale
+    # trip points at the sampler input
+    def trip_point(self, common, dac, code):
+        """Differential input at which a sampler's preamp balances with one sdac at a signed code
 
-        A DC sweep of the preamp's input at the amplifier's output common mode, with the bias block
-        and the threshold DAC as in the lane, finds the differential input at which the preamp's
-        outputs cross; half the distance between the two signs' crossings is the full scale.
+        dac is "threshold" (the error sampler's threshold DAC) or "trim" (sampler 0's trim DAC).
+        A DC sweep of the preamp's input at the common level, with the bias block and the DAC as in
+        the lane, finds where the preamp's outputs cross. A positive code must give a positive trip.
         """
-        crossings = []
-        for sign in (0, 1):
-            body = (bias_alone(loaded=("is4", "ith")) + f"""
-vsign thr_s 0 {{{'vdd' if sign else 0}}}
-{"".join(f"vb{bit} thr_{bit} 0 {{vdd}}{chr(10)}" for bit in range(5))}
-xthr thr_s thr_0 thr_1 thr_2 thr_3 thr_4 0 en itp itn ith rail_vcc rail_vdd 0 sdac
-vcm cm 0 {common:.4f}
+        if dac == "threshold":
+            prefix, width, reference, tail = "th", 5, "ith", "is4"
+        elif dac == "trim":
+            prefix, width, reference, tail = "t0", 6, "it0", "is0"
+        else:
+            raise ValueError(f"no sdac {dac}")
+        bits = signed_bits(prefix, code, width)
+        ports = [f"{prefix}_s"] + [f"{prefix}_{bit}" for bit in range(6)]
+        sources = "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
+        body = (bias_alone(loaded=(tail, reference)) + sources
+                + f"xdac {' '.join(ports)} en itp itn {reference} rail_vcc rail_vdd 0 sdac\n"
+                + f"""vcm cm 0 {common:.4f}
 vin inp cm 0
 ein inn cm inp cm -1
-xin inp inn itp itn is4 rail_vcc 0 sampler_input
+xin inp inn itp itn {tail} rail_vcc 0 sampler_input
 .control
 dc vin -0.2 0.2 2m
 meas dc crossing when v(itp)=v(itn) cross=1
 .endc
 """)
-            log = self.run(f"threshold_{'negative' if sign else 'positive'}", body)
-            values = spice.measures(log)
-            if "crossing" not in values:
-                raise measure.MeasureError("threshold full scale outside the preamp's sweep")
-            crossings.append(2 * values["crossing"])
-        return abs(crossings[0] - crossings[1]) / 2
+        name = f"trip_{dac}_{'m' if code < 0 else 'p'}{abs(code)}"
+        values = spice.measures(self.run(name, body))
+        if "crossing" not in values:
+            raise measure.MeasureError(f"{dac} code {code} trips outside the preamp's sweep")
+        return 2 * values["crossing"]
+
+    def threshold_full_scale(self, common):
+        """Half the distance from the error sampler's trip at threshold code -31 to that at +31
+
+        The figure keeps its sign, so a DAC whose sign is swapped reads negative.
+        """
+        return (self.trip_point(common, "threshold", 31) - self.trip_point(common, "threshold", -31)) / 2
 
     def bias_state(self):
         """.nodeset values of the bias block's inner nodes and vcm, from an op of the block alone

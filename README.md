@@ -30,7 +30,7 @@ cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz wi
 Every figure comes from the schematic: transistor-level netlists of the kit's devices with
 estimated wire loads. Nothing is extracted from a layout yet.
 
-The lane bench (`model/lane.py`) was run by hand at each corner on this version, the five
+The lane bench (`benches/lane.py`) was run by hand at each corner on this version, the five
 corners side by side, and CI ran it again on commit 5d6ca74 with the same figures. The whole lane carried PRBS7 with no error at all five corners, in four or
 five compared words (160 or 200 bits), and the error sampler disagreed with the phase-0 data on
 none of its 40 or 50 bits. The bits compared are those sent after the 40-bit preamble. The idle ratio is the steady idle power, from
@@ -51,7 +51,7 @@ at each corner with that setting; ss_cold therefore has no CPU figure. The whole
 operating point converged by source stepping at ff and by gmin stepping at the other corners.
 
 At tt the error threshold's full scale at the sampler input is 266 mV. The eye of the tt run
-above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `model/lane.py`).
+above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `benches/lane.py`).
 The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
 input, at the b1 code whose first post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
 `lane_points` bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at
@@ -95,7 +95,7 @@ Both commands install the Python packages they need first (`make deps`), and sto
 `make test` runs the unit tests alone, and `make channel` checks the committed channel ladder
 against its scikit-rf target.
 
-The lane bench (`model/lane.py`) finds the delay code nearest 100 ps at 27 C for the corner's
+The lane bench (`benches/lane.py`) finds the delay code nearest 100 ps at 27 C for the corner's
 process, then the delayed-tap code whose first post-cursor at the FIR output is nearest zero,
 from pulse runs on the front end alone (pads, termination, bias, FIR, amplifier and the samplers'
 input stages). It then runs PRBS7 through the whole transistor lane with an idle stretch, in two
