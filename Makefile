@@ -6,12 +6,15 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
-TOOLS := ngspice signoff
+TOOLS := ngspice signoff verilator iverilog vvp yosys g++
 
 .PHONY: all deps build sizing channel test lane lane-points fir-bench sign signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
+
+# Verilated logic, its bench and the training binary
+include benches/logic/logic.mk
 
 # Python packages, and the simulator and sign-off tool that must already be on the PATH
 deps:
@@ -20,7 +23,7 @@ deps:
 	@[ -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "missing kit ihp-sg13g2 under PDK_ROOT" >&2; exit 1; }
 
 # sources to tables and checked views
-build: sizing channel
+build: sizing channel logic-build
 
 sizing:
 	$(PYTHON) sizing/sweeps.py
@@ -45,6 +48,11 @@ lane-points: deps
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
 
+# logic bench and reset test; the training trace goes to build/plots
+logic: deps
+	$(PYTHON) benches/logic/run.py
+	$(PYTHON) benches/logic/plot_trace.py build/logic/trace_tt.csv build/plots/training_trace.png
+
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
@@ -57,7 +65,7 @@ check: deps
 	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
-rl offset model logic flow layout datasheet:
+rl offset model flow layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
