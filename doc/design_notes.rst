@@ -542,3 +542,25 @@ Clock duty over the corners
    (242 ps at tt) and 0.5 mW more. Pulling the comparator's output low in idle drew 160 uA from
    VDD, and switching the preamp load off broke gmin and source stepping, so the first inverters
    are switched off on both rails instead.
+
+Logic
+-----
+
+These figures come from the logic bench (``make logic``) on the stand-in model tables.
+
+Training ended before b1 arrived
+   The first LMS ended training once b1 and the threshold had each turned four times. Sign-sign
+   votes turn b1 now and then while it is still climbing, so at tt training stopped at b1 = 44
+   against the null at 49, and every corner stopped 4 to 5 codes short. Training now ends after
+   two windows of 512 words in a row in which neither code moved more than one step, and b1
+   lands within 1 code of the null at all five corners.
+
+Register writes lost in the reset synchroniser
+   The training binary wrote g0 and dly on the first cycles after ``rst_n`` rose, while the reset
+   synchroniser still held the registers in reset, so ``--g0`` and ``--dly`` had no effect
+   (``tests/test_logic.py`` caught it). The harness now clocks through the synchroniser's two
+   edges before it writes.
+
+Verilator's output folder on a clean copy
+   Verilator does not make the parents of its ``--Mdir``, so the first build in a fresh copy of the
+   project failed. The build rule makes the folder first.
