@@ -79,7 +79,7 @@ std::pair<double, double> ideal_threshold(const ModelTable &table, int b1, int t
     return {(low - origin) / table.threshold_lsb, (high - origin) / table.threshold_lsb};
 }
 
-// records the codes whenever one moves
+// record the codes whenever one moves
 struct Trace {
     std::FILE *file = nullptr;
     Codes last;
@@ -97,7 +97,7 @@ struct Trace {
     }
 };
 
-// Watches every word: the threshold port must read code 0 whenever cal is high.
+// Watch every word, because the threshold port must read code 0 whenever cal is high.
 struct Watch {
     long cal_rise = -1;
     long threshold_in_cal = 0;
