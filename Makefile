@@ -3,12 +3,13 @@
 CORNER ?= tt
 PYTHON ?= python3
 SIGNOFF ?= signoff
+CROSSED_JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
 TOOLS := ngspice signoff
 
-.PHONY: all deps build sizing channel test lane lane-points fir-bench sign signoff check clean \
+.PHONY: all deps build sizing channel test lane lane-points fir-bench sign crossed signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
@@ -48,6 +49,10 @@ fir-bench: deps
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
+
+# block benches at the crossed corners of benches/crossed.toml, outside CI
+crossed: deps
+	$(PYTHON) benches/crossed.py --jobs $(CROSSED_JOBS)
 
 # every configuration, whole
 signoff:

@@ -15,6 +15,11 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(
                    r"^Too (few|many) parameters for subcircuit|could not find a valid modelname", re.M)
 
 
+# kit sections each corner key may name
+SECTIONS = {"process": ("tt", "ss", "ff"), "res": ("typ", "bcs", "wcs"), "cap": ("typ", "bcs", "wcs"),
+            "hbt": ("typ", "bcs", "wcs")}
+
+
 class SpiceError(RuntimeError):
     pass
 
@@ -26,15 +31,22 @@ def corners():
 
 
 def header(name, mismatch=False, seed=1):
-    """Model sections, temperature and supplies of one corner"""
-    corner = corners()[name]
+    """Model sections, temperature and supplies of one corner
+
+    name is a locked corner's name, or a table with a locked corner's keys (a crossing of the
+    locked corners, for example).
+    """
+    corner = corners()[name] if isinstance(name, str) else name
     process = corner["process"]
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
+    for key, value in (("process", process), ("res", res), ("cap", cap), ("hbt", hbt)):
+        if value not in SECTIONS[key]:
+            raise ValueError(f"corner {corner.get('name')}: {key} {value!r} is none of the kit's {SECTIONS[key]}")
     tail = "_mismatch" if mismatch else ""
     lines = [
-        f"* corner {name}",
+        f"* corner {corner['name']}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}{tail}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}{tail}",
         f".lib {MODELS}/cornerRES.lib res_{res}{tail}",
