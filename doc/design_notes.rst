@@ -542,3 +542,226 @@ Clock duty over the corners
    (242 ps at tt) and 0.5 mW more. Pulling the comparator's output low in idle drew 160 uA from
    VDD, and switching the preamp load off broke gmin and source stepping, so the first inverters
    are switched off on both rails instead.
+
+Crossed corners
+---------------
+
+The five locked corners move the passives and the HBTs with the MOS, and pair cold with low
+supplies and hot with high ones. Four crossings inside the specification's ranges fall between
+them. Each block's shortest bench runs once at each crossing on the schematic, with
+``make crossed`` (``benches/crossed.py``, with the crossings and the checks in
+``benches/crossed.toml``). CI does not run it. Its run on the circuits of commit a2b3f77 took
+96.9 CPU-minutes and 48.7 minutes of wall time with two benches at once, and the deserialiser's
+bench took 46.6 of those CPU-minutes. The runner fails while a miss has no row in
+``signoff/pending`` or a listed crossing no longer misses.
+
+.. list-table:: Crossings
+   :header-rows: 1
+
+   * - Crossing
+     - MOS
+     - rppd and MIM
+     - HBT
+     - Junction
+     - VDD
+     - VCC
+   * - ss_cold_high
+     - ss
+     - wcs
+     - wcs
+     - -40 C
+     - 1.26 V
+     - 2.625 V
+   * - ff_hot_low
+     - ff
+     - bcs
+     - bcs
+     - 105 C
+     - 1.14 V
+     - 2.375 V
+   * - ff_slow_rc
+     - ff
+     - wcs
+     - bcs
+     - -40 C
+     - 1.26 V
+     - 2.625 V
+   * - ss_fast_rc
+     - ss
+     - bcs
+     - wcs
+     - 105 C
+     - 1.14 V
+     - 2.375 V
+
+The FIR's figures come from ``fir_delay.sp``, ``fir_ac.sp`` and the pulse runs of
+``benches/fir_pulse.py``, because only the pulse runs give an eye. Its peaking and eye are held
+to the specification's limits at the two crossings of the ss process, since the specification
+names the slow corner for them, and printed at the other two. The DAC full scales are held
+within 10 % of the same bench at tt (idac 314.0 uA, trim 85.04 mV, threshold 247.1 mV). Every
+deck ran at every crossing as written. ``fir_pulse.py`` and ``sign.py`` take a locked corner's
+name, so the runner calls their functions with the crossing's model sections.
+
+Each cell of the next table names the figure that decides it, which is the worst miss or, where
+the block works, the figure nearest its limit.
+
+.. list-table:: Blocks at the crossed corners (schematic, ``make crossed``)
+   :header-rows: 1
+
+   * - Block
+     - ss_cold_high
+     - ff_hot_low
+     - ff_slow_rc
+     - ss_fast_rc
+   * - bias
+     - misses, Vbc 0.457 V
+     - works, Vbc 0.360 V
+     - misses, Vbc 0.493 V
+     - works, Vbc 0.386 V
+   * - idac
+     - works, diode 824 mV
+     - works, diode 646 mV
+     - works, diode 813 mV
+     - works, diode 664 mV
+   * - sdac
+     - works, diode 0.803 V
+     - misses, trim DNL 0.562 LSB
+     - works, diode 0.793 V
+     - works, threshold full scale 7.8 % low
+   * - fir
+     - works, range at b1 = 0 407 mV
+     - misses, range at b1 = 63 310 mV
+     - misses, range at b1 = 63 110 mV
+     - works, peaking 12.17 dB
+   * - cml_amp
+     - works, Vbc 0.345 V
+     - works, Vbc 0.359 V
+     - works, Vbc 0.367 V
+     - works, Vbc 0.322 V
+   * - sampler
+     - misses, aperture 34.2 ps
+     - misses, aperture 25.8 ps
+     - misses, aperture 31.4 ps
+     - misses, aperture 30.5 ps
+   * - cml2cmos
+     - works, duty 50.9 %
+     - works, duty 50.5 %
+     - works, duty 52.3 %
+     - works, duty 47.5 %
+   * - deser
+     - misses, d2 hold 47.6 ps and 134 errors counted by the bench
+     - misses, d2 hold 66.3 ps
+     - misses, d2 hold 76.4 ps
+     - misses, d2 hold 49.4 ps
+   * - powerup
+     - misses, Vbc 0.448 V
+     - works, Vbc 0.308 V
+     - misses, Vbc 0.433 V
+     - works, Vbc 0.385 V
+   * - sign
+     - works
+     - works
+     - works
+     - works
+
+.. list-table:: Other figures of the same run
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_high
+     - ff_hot_low
+     - ff_slow_rc
+     - ss_fast_rc
+   * - FIR delay over the 16 codes
+     - 88.9 to 162.4 ps
+     - 65.3 to 118.2 ps
+     - 76.9 to 138.9 ps
+     - 76.2 to 139.9 ps
+   * - Factory code (nearest 100 ps at 27 C), its delay here
+     - 2, 97.0 ps
+     - 11, 103.8 ps
+     - 5, 96.3 ps
+     - 8, 103.6 ps
+   * - FIR peaking at b1 = 0 and 63
+     - -0.28 and 18.1 dB
+     - -0.22 and 25.8 dB
+     - +0.36 and 55.9 dB
+     - -0.74 and 12.17 dB
+   * - FIR eye behind the channel, best b1
+     - 106.3 mVppd, 0.72 UI (42)
+     - 110.2 mVppd, 0.69 UI (46)
+     - 124.9 mVppd, 0.72 UI (39)
+     - 87.2 mVppd, 0.70 UI (55)
+   * - Amplifier gain
+     - 1.46
+     - 1.34
+     - 1.67
+     - 1.15
+   * - Trip at threshold and trim code +31 (``sign.py``)
+     - 208.0 and 36.0 mV
+     - 336.3 and 58.9 mV
+     - 222.0 and 38.5 mV
+     - 317.5 and 55.8 mV
+   * - Converter delay
+     - 270 ps
+     - 217 ps
+     - 225 ps
+     - 278 ps
+   * - VCM settle at power-up
+     - 54.6 us
+     - 49.9 us
+     - 54.4 us
+     - 49.7 us
+
+The amplifier bench drives its input at a common mode fitted to the FIR's output at the locked
+corners. At the crossings the FIR's own output common mode (``fir_ac.sp``) lies within 49 mV of
+that fit, inside the bench's +-100 mV sweep. The trips of ``sign.py`` come through the bias
+block's PTAT references, so the threshold's full scale at the sampler input follows absolute
+temperature there (22 % under tt's 266 mV at -40 C and 26 % over it at 105 C), while
+``sdac_dc.sp`` with its fixed references keeps it within 10 %. The 10 % rule is judged on
+``sdac_dc.sp``, as it is for the locked corners.
+
+Bias core Vbc while VDD ramps
+   At ss_cold_high the bias core's xq2 reaches Vbc 0.457 V 6.7 us into ``bias_tb.sp``, with VDD
+   near 0.67 V, and 0.448 V in ``powerup.sp``. This is the ramp of ss_cold (0.456 V), which
+   the high supplies do not change.
+
+CTAT device in steady operation at fast cold MOS
+   At ff_slow_rc the CTAT core's xq5 sits at Vbc 0.432 V in steady operation and reaches
+   0.493 V as en rises from idle, and the same bench at the locked ff gives 0.418 V and 0.492 V.
+   The figures come from a copy of ``bias_tb.sp`` that prints each core device's Vbc. Its Vbc is
+   its Vbe less the gate voltage of xm7, which fast MOS at -40 C makes low. In a copy of
+   ``circuits/bias.sp`` with xm7 at l = 4 um in place of 1 um, not committed, xq5 stayed at
+   0.381 V at ff_slow_rc and 0.368 V at ff, with 0.31 and 0.29 V in steady operation, 0.359 V
+   in ``powerup.sp`` at ff_slow_rc, and iamp 0.3 to 0.6 % lower.
+
+Leakage of the sdac's off unit switches
+   At ff_hot_low the trim DAC's step from code -1 to 0 is 1.56 LSB (DNL 0.562 LSB), and every
+   other step is within 0.01 LSB. At code 0 the DAC gives 0.36 uA where its floor is meant to
+   give about 0.02 uA. The rest is the subthreshold leakage of the 63 off unit switches (0.13 um
+   PMOS), which the sign pair moves to the other side as the code changes sign. The same bench at
+   the locked ff_hot gives 0.603 LSB. In a copy of ``circuits/sdac.sp`` with the unit switches at
+   l = 0.5 um, not committed, the trim DNL was 0.116 LSB at ff_hot_low and 0.115 LSB at ff_hot,
+   with 0.049 LSB and a trim full scale of 84.9 mV at tt (85.0 mV as drawn).
+
+FIR linear range at full tap weight
+   At ff_hot_low and ff_slow_rc the 1 dB input range at b1 = 63 is 310 and 110 mV, because the
+   delayed tap cancels the DC gain to 0.046 and 0.0015, and the error at 400 mV is 3.4 and
+   12.6 mV. This is the case of the same name above.
+
+Sampler aperture
+   The aperture is 25.8 to 34.2 ps at the crossings, as at the locked corners (Slow tracking).
+
+Deserialiser hold and the bench's first word
+   d2 keeps 47.6 to 76.4 ps of hold margin against 80 ps, as at the locked corners (Front
+   registers captured late). At ss_cold_high the bench also counted 134 errors in 400 bits. The
+   divider came out of its operating point in a state that loaded the first word read at
+   3.72 ns, when slots 0 to 2 had not been written since the operating point, so that word
+   starts three bits before the data. The bench aligns words by a start of 0 to 39 bits and
+   can't represent such a word, so d1, d2 and d3 read as wrong in both words of the first run,
+   while d0 and e0, whose periods divide 35, matched in the second word. A copy of the first run
+   that writes out the front registers' outputs, the slot enables and the word load shows that
+   the second word held exactly what the front registers gave at each slot's closing edge, and
+   that those outputs followed all five source patterns at one common bit offset. The error
+   count therefore belongs to the bench. The two shorter runs with the clock moved by 40 ps
+   were not rerun this way.
