@@ -293,6 +293,36 @@ def compare_pending(outcomes, rows):
     return problems
 
 
+def run_all(jobs, workers):
+    """Run every job, the deserialiser's first because its bench is the longest by far"""
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, workers)) as pool:
+        order = sorted(jobs, key=lambda key: key[0] != "deser")
+        futures = {pool.submit(run_job, jobs[key]): key for key in order}
+        for future in concurrent.futures.as_completed(futures):
+            key = futures[future]
+            results[key] = future.result()
+            cpu = results[key]["cpu_s"]
+            print(f"crossed: {key[0]} at {key[1]} done"
+                  + (f" in {cpu:.0f} CPU-s" if cpu is not None else f", failed: {results[key]['error']}"), flush=True)
+    return results
+
+
+def earlier(path, keys):
+    """Results of an earlier run for the given (block, crossing) keys; a key it lacks fails"""
+    try:
+        data = json.loads(Path(path).read_text())
+        results = {(run["block"], run["crossing"]): {"figures": run["figures"], "cpu_s": run["cpu_s"],
+                                                      "error": run.get("error")} for run in data["runs"]}
+        results.update({(block, "tt"): value for block, value in data["tt"].items()})
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CrossedError(f"{path}: {error}") from error
+    missing = sorted(keys - set(results))
+    if missing:
+        raise CrossedError(f"{path} lacks the runs {missing}")
+    return {key: results[key] for key in keys}
+
+
 def outcome(rows):
     if any(row["status"] == "unmeasured" for row in rows):
         return "unmeasured"
@@ -310,6 +340,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="block runs at once, one ngspice each")
     parser.add_argument("--dir", default=str(ROOT / "build" / "crossed"))
     parser.add_argument("--data", default=str(DATA))
+    parser.add_argument("--results", help="judge the figures of an earlier run's results.json instead of running")
     args = parser.parse_args()
 
     # crossings, checks and the runs they need
@@ -325,18 +356,13 @@ def main():
         if any(check["block"] == block and "within_pct" in check for check in checks):
             jobs[(block, "tt")] = (block, "tt", folder / "tt" / block)
 
-    # run every block at every crossing
+    # run every block at every crossing, or read an earlier run
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        # The deserialiser's bench is the longest by far, so its runs start first.
-        order = sorted(jobs, key=lambda key: key[0] != "deser")
-        futures = {pool.submit(run_job, jobs[key]): key for key in order}
-        for future in concurrent.futures.as_completed(futures):
-            key = futures[future]
-            results[key] = future.result()
-            cpu = results[key]["cpu_s"]
-            print(f"crossed: {key[0]} at {key[1]} done"
-                  + (f" in {cpu:.0f} CPU-s" if cpu is not None else f", failed: {results[key]['error']}"), flush=True)
+    if args.results:
+        results = earlier(args.results, set(jobs))
+    else:
+        results = run_all(jobs, args.jobs)
+
 
     # judge each figure
     report, outcomes = [], {}
@@ -358,7 +384,8 @@ def main():
                     rows.append(row)
             outcomes[(block, name)] = outcome(rows)
             report.append({"block": block, "crossing": name, "outcome": outcomes[(block, name)],
-                           "cpu_s": result["cpu_s"], "checks": rows, "figures": result["figures"]})
+                           "cpu_s": result["cpu_s"], "error": result["error"], "checks": rows,
+                           "figures": result["figures"]})
             for row in rows:
                 print(f"{name:13s} {block:9s} {row['status']:10s} {row['figure']:22s} {show(row['value']):>9s} "
                       f"{row['limit']:24s} {row['rule']}")
@@ -366,7 +393,8 @@ def main():
     # keep the figures and compare the misses with signoff/pending
     folder.mkdir(parents=True, exist_ok=True)
     references = {key[0]: value for key, value in results.items() if key[1] == "tt"}
-    (folder / "results.json").write_text(json.dumps({"runs": report, "tt": references}, indent=1, default=float))
+    if not args.results:
+        (folder / "results.json").write_text(json.dumps({"runs": report, "tt": references}, indent=1, default=float))
     print("\ncrossed: block against crossing")
     print(f"{'block':9s} " + " ".join(f"{name:13s}" for name in names))
     for block in blocks:

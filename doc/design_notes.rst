@@ -553,7 +553,10 @@ them. Each block's shortest bench runs once at each crossing on the schematic, w
 ``benches/crossed.toml``). CI does not run it. Its run on the circuits of commit a2b3f77 took
 96.9 CPU-minutes and 48.7 minutes of wall time with two benches at once, and the deserialiser's
 bench took 46.6 of those CPU-minutes. The runner fails while a miss has no row in
-``signoff/pending`` or a listed crossing no longer misses.
+``signoff/pending`` or a listed crossing no longer misses. It keeps every figure in
+``build/crossed/results.json``, and ``python3 benches/crossed.py --results
+build/crossed/results.json`` judges them again without running, for example after a change to
+``signoff/pending``. ``--crossing`` and ``--block`` run a part of it.
 
 .. list-table:: Crossings
    :header-rows: 1

@@ -199,3 +199,23 @@ def test_garbled_pending_row_fails(tmp_path):
     path.write_text("crossed:bias\n")
     with pytest.raises(crossed.CrossedError):
         crossed.pending_rows(path)
+
+
+# earlier results
+def test_earlier_results_are_read_back_and_a_missing_run_fails(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text('{"runs": [{"block": "idac", "crossing": "ff_hot_low", "cpu_s": 6.0, "error": null,'
+                    ' "figures": {"fullscale_ua": 316.3}}], "tt": {"idac": {"figures": {"fullscale_ua": 314.0},'
+                    ' "cpu_s": 4.0, "error": null}}}')
+    results = crossed.earlier(path, {("idac", "ff_hot_low"), ("idac", "tt")})
+    assert results[("idac", "ff_hot_low")]["figures"]["fullscale_ua"] == pytest.approx(316.3)
+    assert results[("idac", "tt")]["figures"]["fullscale_ua"] == pytest.approx(314.0)
+    with pytest.raises(crossed.CrossedError):
+        crossed.earlier(path, {("sdac", "ff_hot_low")})
+
+
+def test_earlier_results_that_are_garbled_fail(tmp_path):
+    path = tmp_path / "results.json"
+    path.write_text('{"runs": [{"block": "idac"}]')
+    with pytest.raises(crossed.CrossedError):
+        crossed.earlier(path, {("idac", "ff_hot_low")})
