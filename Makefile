@@ -1,6 +1,7 @@
 # copper-tap
 
 CORNER ?= tt
+RATE ?= full
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -45,6 +46,20 @@ lane-points: deps
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
 
+# statistical model at one corner, RATE=full or half
+# signoff sim exits non-zero while a row is open, so the bench's own log decides whether the run
+# completed; the bathtub plot goes to build/plots.
+MODEL_RUN = build/signoff/lane.sim.model/spec/model/$(CORNER)
+model: deps
+	@mkdir -p build/model build/plots
+	rm -f $(MODEL_RUN)/command.log
+	-$(SIGNOFF) sim signoff/lane.toml model --corner $(CORNER) > build/model/sim_$(CORNER).log 2>&1
+	@cat build/model/sim_$(CORNER).log
+	$(PYTHON) benches/model_report.py $(MODEL_RUN)/command.log --sim build/model/sim_$(CORNER).log \
+	    --rate $(RATE) --corner $(CORNER)
+	$(PYTHON) benches/model_plot.py $(MODEL_RUN) build/plots/bathtub_$(CORNER).png \
+	    --run "make model CORNER=$(CORNER), commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
@@ -57,7 +72,7 @@ check: deps
 	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
-rl offset model logic flow layout datasheet:
+rl offset logic flow layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

@@ -939,7 +939,19 @@ def main():
     parser.add_argument("--points", action="store_true",
                         help="solve the whole lane's active and idle operating points and print device voltages, "
                              "in place of the PRBS run")
+    parser.add_argument("--model", action="store_true",
+                        help="the block runs and the statistical model at both rates, in place of the transistor lane")
+    parser.add_argument("--table-out", help="with --model, the folder for the model tables (default: run folder/tables)")
+    parser.add_argument("--corner", default="tt",
+                        help="with --model outside signoff, the corner to run (default tt), in build/work/model-CORNER")
     args = parser.parse_args()
+    if args.table_out and not args.model:
+        parser.error("--table-out needs --model")
+    if args.model:
+        from benches import model_bench
+        bench, corner = model_bench.bench_from(os.environ, args.corner)
+        model_bench.run_model(bench, corner, args.table_out)
+        return 0
     bench = Bench(Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
                   os.environ["SIGNOFF_DIR"])
     run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after, args.points)
