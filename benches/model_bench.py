@@ -239,10 +239,16 @@ def wake_figures(bench, parts, codes):
     settings = {"g0": lane.MAIN_TAP_CODE, "b1": codes["b1"], "dly": parts.delay_code, "trims": codes["trims"],
                 "threshold": codes["threshold"]}
     settle = blocks.wake(bench, settings)
+    settled = all(value is not None for value in settle.values())
+    # A supply still settling at the end of the run leaves only a lower bound, the run's length.
+    bound = blocks.WAKE_RUN - blocks.WAKE_AT
+    settle = {name: bound if value is None else value for name, value in settle.items()}
     slowest = max(settle.values())
     figures = {f"wake_settle_{name}_ns": 1e9 * value for name, value in settle.items()}
-    figures.update({"wake_settle_ns": 1e9 * slowest, "wake_deser_ns": 1e9 * DESER_LATENCY,
+    figures.update({"wake_settled": int(settled), "wake_settle_ns": 1e9 * slowest, "wake_deser_ns": 1e9 * DESER_LATENCY,
                     "wake_logic_ns": 1e9 * LOGIC_LATENCY, "wake_ns": 1e9 * (slowest + DESER_LATENCY + LOGIC_LATENCY)})
+    if not settled:
+        print("model: a supply was still settling at the end of the wake run; wake_ns is a lower bound", flush=True)
     report(figures)
     return figures
 

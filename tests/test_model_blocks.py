@@ -235,10 +235,11 @@ def test_settle_time_of_an_exponential():
     assert blocks.settle_time(time, falling, since) == pytest.approx(100e-9 * np.log(50), rel=0.01)
 
 
-def test_settle_time_fails_while_still_settling():
+def test_settle_time_is_none_while_still_settling():
     time = np.linspace(0, 2e-6, 20001)
     value = 1e-3 * (1 + np.exp(-time / 1e-6))
-    with pytest.raises(BlockError):
-        blocks.settle_time(time, value, 1e-9)
+    assert blocks.settle_time(time, value, 1e-9) is None
     with pytest.raises(BlockError):
         blocks.settle_time(time[:5], value[:5], 0.0)
+    with pytest.raises(BlockError):
+        blocks.settle_time(time, np.where(time > 1e-6, np.nan, value), 1e-9)
