@@ -232,6 +232,55 @@ Pulse runs on the front end
    through the -1 stretch after the step arrives, and its -1 level is taken just ahead of the
    peak.
 
+Model bench
+-----------
+
+Delay per code from ac runs
+   The lane bench's delay trim runs 17 transients of the FIR and amplifier, 47 s at tt on a quiet
+   machine. The model bench drives the same deck's circuit with ac instead and sums the response
+   to the deck's 4 ns square wave as a Fourier series, then times both steps at their last
+   midpoint crossings as the deck does. At tt the 16 delays agreed with the transient deck's
+   within 0.07 to 0.42 ps and gave the same code (6); 200 harmonics to 50 GHz gave the same
+   delays as 400 within 0.03 ps. Each op failed direct Newton after 400 iterations first, so the
+   ac deck goes straight to gmin stepping, 722 iterations an op against 1123.
+
+Pulse over a settling -1 level
+   At b1 = 0 the -1 level ahead of the isolated +1 still fell by 0.44 mV a UI, because the
+   channel's step settles slowly, and a flat -1 level gave the pulse a tail of -3 mV at 25 UI
+   where the step says +0.4 mV. Each pulse run now starts with a step from rest to -1, whose
+   response is read until the +1 arrives and is carried on by its own geometric decay, and the
+   pulse is taken over that settling level.
+
+Amplifier pulses not linear in the code
+   At tt the amplifier's pulse at b1 = 32 lay 8.2 mV from the line between codes 0 and 63, where
+   the FIR output's lay 0.81 mV from its line. At code 0 the -1 level of a long run sits near
+   -320 mV at the amplifier's output, past its 250 mV linear range, so the code-0 pulse is
+   compressed there. The model takes the samplers' pulses piecewise linear through codes 0, 32
+   and 63 when the mid code misses by more than 2 mV, and the FIR output's stay linear.
+
+200 ps symbols
+   The 200 ps symbol's pulse differed from the sum of two 100 ps pulses by up to 16.2 mV at tt,
+   most at the amplifier's output at code 0 (a main cursor of 211 against 194 mV), and by
+   3.5 mV at the FIR output. Each pulse run also sends a 200 ps +1, and the half-rate model uses
+   those pulses.
+
+Front end and trip decks skip direct Newton
+   The front end's op failed direct Newton after 400 iterations and gmin stepping then took 3014
+   more, where gmin stepping alone took 1225 (6.4 against 18.5 s). The trip decks' op, five
+   preamps with their DACs at code 0, behaves the same way. Both go straight to gmin stepping.
+
+Pulse runs at 5 ps steps
+   Pulse runs hold their clocks, so the 4 ps limit that guards the lane's clock edges is not
+   needed there. At code 63 and tt a 5 ps limit moved no cursor by more than 0.3 mV and the eye
+   over PRBS7 by 0.5 mV, and took a fifth less time. 10 ps moved cursors by up to 7 mV.
+
+Tails after wake
+   In the front end's run from its idle operating point, the samplers' preamps drew 6.1 mA 4 ns
+   after en rose against 3.1 mA settled, and the bias block's VDD current 3.4 against 1.7 mA.
+   Every tail and bias supply came within 1 % of its settled current 437 ns after en rose at tt,
+   the preamps last, then the FIR (422 ns) and the bias block's VDD (417 ns). The cause is not found yet, and the
+   model's wake time includes the whole settling.
+
 Device tables
 -------------
 
