@@ -39,15 +39,13 @@ SPREAD_SEEDS = (1, 2, 3)
 
 # wake from idle
 WAKE_AT = 1e-9
-WAKE_RUN = 1.5e-6
-# 5 ns steps stopped on a too small step at ff_hot 15 ns after en rose; 2 ns and 1 ns gave the
-# same settling times there within 0.2 ns.
-WAKE_MAX_STEP = "2n"
+WAKE_RUN = 1.2e-6
+# Transient settings tried in turn while a run stops on a too small step. At ff_hot and b1 = 48
+# the default reltol stopped 15 ns after en rose with 5 ns and 2 ns steps alike, and reltol 1e-4
+# ran; 0.5 ns steps ran as well and gave the same settling times within 1 ns.
+WAKE_ATTEMPTS = (("2n", "reltol=1e-4"), ("500p", "reltol=1e-4"))
 WAKE_TOLERANCE = 0.01
 WAKE_SUPPLIES = ("cc_bias", "dd_bias", "cc_fir", "cc_amp", "cc_smp", "dd_dac")
-
-CODES = 64
-MID_CODE = 32
 
 
 class BlockError(measure.MeasureError):
@@ -55,12 +53,13 @@ class BlockError(measure.MeasureError):
 
 
 # delay per trim code
-def ac_delay_deck(codes, path=DELAY_DECK):
+def ac_delay_deck(codes, path=DELAY_DECK, chain=None):
     """The FIR delay deck's circuit with its step sources driven by ac, and one ac run per code
 
     The first run is the main tap alone at b1 = 0, then b1 = 63 at each dly code. Every run
-    appends its differential response to response.txt. Returns the deck body and the step source's
-    pulse parameters.
+    appends its differential response to response.txt. With chain set to a dly code, one run at
+    b1 = 63 and that code records the chain's start and end (n0 and n4 of the FIR) instead.
+    Returns the deck body and the step source's pulse parameters.
     """
     text = Path(path).read_text().split("\n", 1)[1]
     circuit = text.split("\n.control", 1)[0]
@@ -73,13 +72,25 @@ def ac_delay_deck(codes, path=DELAY_DECK):
     parameters = [spice_number(word) for word in dict((side, shape) for side, _, _, shape in pulses)["p"].split()]
 
     sweep = f"ac lin {AC_POINTS} {AC_SPACING:.6e} {AC_POINTS * AC_SPACING:.6e}\n"
-    record = "let hr = real(v(outp)-v(outn))\nlet hi = imag(v(outp)-v(outn))\nwrdata response.txt hr hi\n"
+
+    def record(positive, negative):
+        return (f"let hr = real(v({positive})-v({negative}))\nlet hi = imag(v({positive})-v({negative}))\n"
+                "wrdata response.txt hr hi\n")
+
+    def code_bits(code):
+        return "".join(f"alter vd{bit} dc={'$&vddc' if (code >> bit) & 1 else 0}\n" for bit in range(4))
+
     # Skip direct Newton: it fails on the FIR's idle slices and costs 400 iterations before gmin stepping.
-    control = ".control\nset appendwrite\n" + lane.GMIN_STEPPING + sweep + record
-    control += "".join(f"alter vb{bit} dc=$&vddc\n" for bit in range(6))
-    for code in codes:
-        control += "".join(f"alter vd{bit} dc={'$&vddc' if (code >> bit) & 1 else 0}\n" for bit in range(4))
-        control += sweep + record
+    control = ".control\nset appendwrite\n" + lane.GMIN_STEPPING
+    if chain is not None:
+        circuit += "\n.save v(xf.n0p) v(xf.n0n) v(xf.n4p) v(xf.n4n)"
+        control += "".join(f"alter vb{bit} dc=$&vddc\n" for bit in range(6)) + code_bits(chain)
+        control += sweep + record("xf.n0p", "xf.n0n") + record("xf.n4p", "xf.n4n")
+    else:
+        control += sweep + record("outp", "outn")
+        control += "".join(f"alter vb{bit} dc=$&vddc\n" for bit in range(6))
+        for code in codes:
+            control += code_bits(code) + sweep + record("outp", "outn")
     return circuit + "\n" + control + "rusage all\n.endc\n", parameters
 
 
@@ -186,9 +197,22 @@ def mismatch_header(header, seed):
 
 
 def delay_spread(bench, code, seeds=SPREAD_SEEDS):
-    """Tap-to-tap delay at one code for each fixed mismatch seed"""
-    return {seed: delay_per_code(bench, mismatch_header(bench.header, seed), f"spread_{seed}", [code])[code]
-            for seed in seeds}
+    """Delay of the delay chain, buffer output to the delayed tap's input, at one code for each seed
+
+    One ac run a seed, at b1 = 63 and the trimmed code, times the step at the chain's end
+    against the step at its start. The chain holds the delay cells, whose spread the model takes.
+    """
+    body, parameters = ac_delay_deck([], chain=code)
+    delays = {}
+    for seed in seeds:
+        name = f"spread_{seed}"
+        bench.run(name, body, mismatch_header(bench.header, seed))
+        frequency, responses = read_responses(bench.folder / name / "response.txt", 2)
+        times = np.arange(0, 800e-12, 0.5e-12)
+        start, end = (last_midpoint_crossing(times, periodic_response(frequency, response, parameters, times))
+                      for response in responses)
+        delays[seed] = end - start
+    return delays
 
 
 # pulse runs on the front end
@@ -200,6 +224,7 @@ class PulseRun:
     start: float          # the step to -1 ends here
     single: float         # the isolated +1 is sent here
     double: float         # the 200 ps +1 is sent here
+    common: float         # the amplifier's output common level at the operating point
 
 
 def pulse_bits():
@@ -207,18 +232,15 @@ def pulse_bits():
     return np.array([0] * STEP_BITS + [1] + [0] * SINGLE_BITS + [1, 1, 0])
 
 
-def front_point(bench, circuit):
-    """.nodeset values from one op of the front end, shared by every front-end run
+def front_start(bench):
+    """Start of every front-end run: the bias block's .nodeset values and straight gmin stepping
 
-    The op goes straight to gmin stepping: direct Newton failed after its 400 iterations at tt,
-    and the op then took 3414 iterations against 1225.
+    Direct Newton failed on the front end's op after 400 iterations at tt. .nodeset values of every
+    node from one op let a pulse run at that op's code converge in 13 iterations, but at another
+    code, and at ss at any code, the op fell to gmin stepping with every node held and took up to
+    57 s of a 70 s run.
     """
-    if bench.front_point is None:
-        control = lane.OP_CONTROL.replace(".control\n", ".control\n" + lane.GMIN_STEPPING, 1)
-        bench.front_log = bench.run("op_front_end", circuit + bench.bias_state() + control,
-                                    netlist=bench.front_end())
-        bench.front_point = lane.nodesets(bench.front_log)
-    return bench.front_point
+    return bench.bias_state(), lane.GMIN_STEPPING
 
 
 def pulse_run(bench, settings, name):
@@ -227,9 +249,10 @@ def pulse_run(bench, settings, name):
     start = 0.1e-9
     stop = start + (len(bits) - 1 + LATENCY_BITS + RECORD_BITS) * UI
     circuit = bench.pulse_circuit(bits, start, settings)
+    nodes, stepping = front_start(bench)
     probes = "v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)"
-    body = (circuit + front_point(bench, circuit) + f".save {probes}\n"
-            + ".control\nset wr_singlescale\nset wr_vecnames\n" + lane.TRANSIENT_OPTIONS
+    body = (circuit + nodes + f".save {probes}\n"
+            + ".control\n" + stepping + "set wr_singlescale\nset wr_vecnames\n" + lane.TRANSIENT_OPTIONS
             + f"tran {lane.TRANSIENT_STEP} {stop:.6e} 0 {PULSE_MAX_STEP}\nrusage all\n"
             + f"wrdata pulse.txt {probes}\n.endc\n")
     bench.run(name, body, netlist=bench.front_end())
@@ -238,7 +261,9 @@ def pulse_run(bench, settings, name):
         raise BlockError(f"{name} ends at {table['time'][-1]:.3e} s")
     fir = table["v(xlane.firp)"] - table["v(xlane.firn)"]
     amp = table["v(xlane.ampp)"] - table["v(xlane.ampn)"]
-    return PulseRun(table["time"], fir, amp, start, start + STEP_BITS * UI, start + (STEP_BITS + 1 + SINGLE_BITS) * UI)
+    common = (table["v(xlane.ampp)"][0] + table["v(xlane.ampn)"][0]) / 2
+    return PulseRun(table["time"], fir, amp, start, start + STEP_BITS * UI, start + (STEP_BITS + 1 + SINGLE_BITS) * UI,
+                    common)
 
 
 # pulses from a pulse run
@@ -346,7 +371,7 @@ class SamplerTiming:
     clock_to_q: float
 
 
-SEARCH_WINDOW = (230e-12, 360e-12)
+SEARCH_WINDOW = (250e-12, 340e-12)
 
 
 def sampler_timing(bench, deck=SAMPLER_DECK):
@@ -385,8 +410,8 @@ def noise(bench, settings):
     control = ""
     for name, output in (("fir", "v(xlane.firp,xlane.firn)"), ("preamp", "v(xlane.i0p,xlane.i0n)")):
         control += f"noise {output} vtxp {sweep}\nlet {name}_noise_v = onoise_total\nprint {name}_noise_v\n"
-    log = bench.run("noise", circuit + front_point(bench, circuit) + ".control\n" + control + ".endc\n",
-                    netlist=bench.front_end())
+    nodes, stepping = front_start(bench)
+    log = bench.run("noise", circuit + nodes + ".control\n" + stepping + control + ".endc\n", netlist=bench.front_end())
     values = {}
     for name in ("fir", "preamp"):
         match = re.search(rf"^{name}_noise_v\s*=\s*([-+0-9.eE]+)", log, re.M)
@@ -400,8 +425,15 @@ def noise(bench, settings):
 
 # trip points at the samplers' inputs
 SAMPLERS = 5
+SIMULATED = (0, 4)        # the first data sampler and the error sampler
 TRIP_CODE = 31
-TRIP_SWEEP = (-0.2, 0.2, 5e-3)
+# The preamps are linear past +-250 mV, so 20 mV steps of differential input place each crossing
+# within microvolts; the sweep covers the largest trip, the threshold's at code +31.
+TRIP_SWEEP = (-0.01, 0.19, 0.01)
+# The trip deck's op failed direct Newton at every corner. Source stepping failed at tt and ss,
+# where gmin stepping took 1015 and 5500 iterations, and converged at ss_cold in 3792, where gmin
+# stepping took 16000. The first run tries both, and the second starts with the one that worked.
+TRIP_OP_ATTEMPTS = (("gmin=1e-12", lane.SOURCE_STEPPING), ("gmin=1e-12", lane.GMIN_STEPPING))
 
 
 @dataclass
@@ -413,13 +445,15 @@ class Trips:
 
 
 def trip_deck(common, trims, threshold, start=""):
-    """Five preamps on one input, each with its trim DAC, and the error sampler's threshold DAC
+    """Preamps 0 and 4 on one input, each with its trim DAC, and the error sampler's threshold DAC
 
-    start holds .nodeset lines for the bias block's nodes.
+    trims gives the trim codes of samplers 0 and 4. The bias outputs of samplers 1 to 3 rest on
+    the loads of lane.bias_alone. start holds .nodeset lines for the bias block's nodes. Returns
+    the circuit and the lines of its control block after the op's setting.
     """
-    sinks = [f"is{index}" for index in range(SAMPLERS)] + [f"it{index}" for index in range(SAMPLERS)] + ["ith"]
+    sinks = [f"is{index}" for index in SIMULATED] + [f"it{index}" for index in SIMULATED] + ["ith"]
     lines = [lane.bias_alone(loaded=sinks) + start]
-    for index, trim in enumerate(trims):
+    for index, trim in zip(SIMULATED, trims):
         bits = lane.signed_bits(f"t{index}", trim)
         ports = [f"t{index}_s"] + [f"t{index}_{bit}" for bit in range(6)]
         lines += [f"v{port} {port} 0 {'{vdd}' if bits[port] else 0}" for port in ports]
@@ -430,19 +464,18 @@ def trip_deck(common, trims, threshold, start=""):
     lines += [f"v{port} {port} 0 {'{vdd}' if bits[port] else 0}" for port in ports]
     lines.append(f"xthr {' '.join(ports)} 0 en i4p i4n ith rail_vcc rail_vdd 0 sdac")
     lines += [f"vcm cm 0 {common:.4f}", "vin inp cm 0", "ein inn cm inp cm -1"]
-    outputs = " ".join(f"v(i{index}p) v(i{index}n)" for index in range(SAMPLERS))
+    outputs = " ".join(f"v(i{index}p) v(i{index}n)" for index in SIMULATED)
     low, high, step = TRIP_SWEEP
-    # Skip direct Newton, which fails on an sdac at code 0 and costs 400 iterations first.
-    lines += [".control", lane.GMIN_STEPPING.strip(), "set wr_singlescale", "set wr_vecnames",
-              f"dc vin {low} {high} {step}", f"wrdata sweep.txt {outputs}", "rusage all", ".endc"]
-    return "\n".join(lines) + "\n"
+    control = ["set wr_singlescale", "set wr_vecnames", f"dc vin {low} {high} {step}",
+               f"wrdata sweep.txt {outputs}", "rusage all"]
+    return "\n".join(lines) + "\n", "\n".join(control) + "\n"
 
 
-def crossings(table):
-    """Differential input at which each preamp's outputs cross, and sampler 0's gain there"""
+def crossings(table, samplers=SIMULATED):
+    """Differential input at which each named preamp's outputs cross, and the first one's gain there"""
     sweep = 2 * table["v-sweep"]
     trips, gain = [], None
-    for index in range(SAMPLERS):
+    for index in samplers:
         output = table[f"v(i{index}p)"] - table[f"v(i{index}n)"]
         rising = np.nonzero((output[:-1] <= 0) & (output[1:] > 0))[0]
         if rising.size != 1 or np.count_nonzero((output[:-1] > 0) & (output[1:] <= 0)):
@@ -450,7 +483,7 @@ def crossings(table):
         at = rising[0]
         slope = (output[at + 1] - output[at]) / (sweep[at + 1] - sweep[at])
         trips.append(float(sweep[at] - output[at] / slope))
-        if index == 0:
+        if gain is None:
             gain = float(slope)
     return trips, gain
 
@@ -458,23 +491,24 @@ def crossings(table):
 def trip_points(bench, common):
     """Trips at trim code 0, trim LSBs and the threshold LSB, from DC sweeps of the preamps
 
-    The LSBs are taken from code 0 to code +31, which must raise the trip.
+    The LSBs are taken from code 0 to code +31, which must raise the trip. The data samplers are
+    one circuit on bias branches of the same design, and the nominal netlist has no mismatch, so
+    samplers 1 to 3 take sampler 0's trip and LSB, and the error sampler its trim LSB; with all five
+    preamps and DACs in the deck at tt they agreed within a nanovolt and 2 ppm.
     """
-    runs = {}
-    for name, trims, threshold in (("trip_zero", [0] * SAMPLERS, 0),
-                                   ("trip_raised", [TRIP_CODE] * (SAMPLERS - 1) + [0], TRIP_CODE),
-                                   ("trip_error_trim", [0] * (SAMPLERS - 1) + [TRIP_CODE], 0)):
-        bench.run(name, trip_deck(common, trims, threshold, bias_start(bench)))
+    runs, attempts = {}, TRIP_OP_ATTEMPTS
+    for name, trims, threshold in (("trip_zero", [0, 0], 0), ("trip_raised", [TRIP_CODE, 0], TRIP_CODE)):
+        circuit, control = trip_deck(common, trims, threshold, bias_start(bench))
+        bench.run_from_op(name, circuit, control, attempts=attempts)
+        attempts = attempts[bench.op_attempts[name] - 1:]
         runs[name] = crossings(read_sweep(bench.folder / name / "sweep.txt"))
-    zero, gain = runs["trip_zero"]
-    raised = runs["trip_raised"][0]
-    error_trim = runs["trip_error_trim"][0][SAMPLERS - 1]
-    lsbs = [(raised[index] - zero[index]) / TRIP_CODE for index in range(SAMPLERS - 1)]
-    lsbs.append((error_trim - zero[SAMPLERS - 1]) / TRIP_CODE)
-    threshold_lsb = (raised[SAMPLERS - 1] - zero[SAMPLERS - 1]) / TRIP_CODE
-    if min(lsbs) <= 0 or threshold_lsb <= 0:
+    (zero, error_zero), gain = runs["trip_zero"]
+    raised, threshold_raised = runs["trip_raised"][0]
+    lsb = (raised - zero) / TRIP_CODE
+    threshold_lsb = (threshold_raised - error_zero) / TRIP_CODE
+    if min(lsb, threshold_lsb) <= 0:
         raise BlockError("a positive code does not raise its sampler's trip")
-    return Trips(zero, lsbs, threshold_lsb, gain)
+    return Trips([zero] * (SAMPLERS - 1) + [error_zero], [lsb] * SAMPLERS, threshold_lsb, gain)
 
 
 def bias_start(bench):
@@ -523,16 +557,28 @@ def settle_time(time, value, since, tolerance=WAKE_TOLERANCE):
 def wake(bench, settings):
     """Settle time of each block's supply current after en rises, from the front end's idle point
 
-    A supply still settling near the end of the run reads None.
+    A supply still settling near the end of the run reads None. Returns the times and how many
+    transient settings were tried.
     """
     enable = (f"ven enable 0 pwl(0 0 {WAKE_AT:.6e} 0 {WAKE_AT + 50e-12:.6e} {{vdd}})\n"
               "ren enable en 100\n")
     circuit = (lane.supplies() + lane.bench_front(np.zeros(2, dtype=int), 2 * WAKE_RUN, idle_level=0.0)
                + enable + lane.lane_instance(lane.all_codes(settings), "en") + "\n" + bench.quiet_clocks())
     probes = " ".join(f"i(v.xlane.vi{name})" for name in WAKE_SUPPLIES)
-    control = ("set wr_singlescale\nset wr_vecnames\n" + lane.TRANSIENT_OPTIONS
-               + f"tran 10p {WAKE_RUN:.6e} 0 {WAKE_MAX_STEP}\nrusage all\nwrdata wake.txt {probes}\n")
-    bench.run_from_op("wake", circuit + bench.bias_state() + f".save {probes}\n", control,
-                      netlist=bench.front_end(), attempts=lane.IDLE_OP_ATTEMPTS)
-    table = lane.read_table(bench.folder / "wake" / "wake.txt")
-    return {name: settle_time(table["time"], table[f"i(v.xlane.vi{name})"], WAKE_AT) for name in WAKE_SUPPLIES}
+    for index, (step, options) in enumerate(WAKE_ATTEMPTS):
+        name = "wake" if index == 0 else f"wake_{index + 1}"
+        control = ("set wr_singlescale\nset wr_vecnames\n" + lane.TRANSIENT_OPTIONS
+                   + (f"option {options}\n" if options else "")
+                   + f"tran 10p {WAKE_RUN:.6e} 0 {step}\nrusage all\nwrdata wake.txt {probes}\n")
+        try:
+            bench.run_from_op(name, circuit + bench.bias_state() + f".save {probes}\n", control,
+                              netlist=bench.front_end(), attempts=lane.IDLE_OP_ATTEMPTS)
+        except spice.SpiceError as error:
+            if "Timestep too small" not in str(error) or index == len(WAKE_ATTEMPTS) - 1:
+                raise
+            print(f"model: wake run stopped on a too small step with {step} steps {options}", flush=True)
+            continue
+        table = lane.read_table(bench.folder / name / "wake.txt")
+        settle = {supply: settle_time(table["time"], table[f"i(v.xlane.vi{supply})"], WAKE_AT)
+                  for supply in WAKE_SUPPLIES}
+        return settle, index + 1

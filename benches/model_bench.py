@@ -70,9 +70,10 @@ def measure_blocks(bench):
     settings = {"g0": lane.MAIN_TAP_CODE, "b1": 0, "dly": code, "trims": [0] * 5, "threshold": 0}
 
     # pulses at codes 0 and 63, and the mid code for superposition
-    fir, amp, fir_long, amp_long, long_errors = {}, {}, {}, {}, []
+    fir, amp, fir_long, amp_long, long_errors, commons = {}, {}, {}, {}, [], {}
     for b1 in (0, CODES - 1, MID_CODE):
         run = blocks.pulse_run(bench, {**settings, "b1": b1}, f"pulse_b1_{b1}")
+        commons[b1] = run.common
         for wave, store, long_store in ((run.fir, fir, fir_long), (run.amp, amp, amp_long)):
             store[b1], latency = blocks.single_pulse(run.time, wave, run.start, run.single, run.double)
             long_store[b1] = blocks.double_pulse(run.time, wave, run.double, latency)
@@ -95,8 +96,7 @@ def measure_blocks(bench):
     # sampler, noise, trips and the delay cell's spread
     timing = blocks.sampler_timing(bench)
     noise = blocks.noise(bench, settings)
-    common = lane.node_voltage(bench.front_log, "xlane.ampp")
-    trips = blocks.trip_points(bench, common)
+    trips = blocks.trip_points(bench, commons[0])
     spread = blocks.delay_spread(bench, code)
     spread_rms = float(np.std(list(spread.values()), ddof=1))
     figures = {"aperture_ps": 1e12 * timing.aperture, "sampling_instant_ps": 1e12 * timing.sampling_instant,
@@ -234,18 +234,31 @@ def write_table(lane_model, instant, trims, corner, folder):
     print(f"model: wrote {path}", flush=True)
 
 
+def model_against_transistors(parts, b1, sent, first_bit, count, transistor_height):
+    """The model's FIR-output eye over the transistor run's own bits and b1 code, and its error
+
+    sent holds every bit the lane's transmitter sent, first_bit and count the bits the lane bench
+    compared, and transistor_height the lane's fir_eye_height in volts. Both eyes come from
+    benches/measure.py's eye(), the model's on the superposed pulse without noise.
+    """
+    pulse = Lane(parts, "full").pulse("fir", b1)
+    height = eye.deterministic_eye(pulse, sent, first_bit, count, UI)[0]
+    return {"model_fir_eye_height_mv": 1e3 * height,
+            "eye_model_error_pct": eye.model_error_pct(height, transistor_height)}
+
+
 def wake_figures(bench, parts, codes):
     """Time from en rising to error-free data: the tails' settling, then the deserialiser and logic"""
     settings = {"g0": lane.MAIN_TAP_CODE, "b1": codes["b1"], "dly": parts.delay_code, "trims": codes["trims"],
                 "threshold": codes["threshold"]}
-    settle = blocks.wake(bench, settings)
+    settle, attempts = blocks.wake(bench, settings)
     settled = all(value is not None for value in settle.values())
     # A supply still settling at the end of the run leaves only a lower bound, the run's length.
     bound = blocks.WAKE_RUN - blocks.WAKE_AT
     settle = {name: bound if value is None else value for name, value in settle.items()}
     slowest = max(settle.values())
     figures = {f"wake_settle_{name}_ns": 1e9 * value for name, value in settle.items()}
-    figures.update({"wake_settled": int(settled), "wake_settle_ns": 1e9 * slowest, "wake_deser_ns": 1e9 * DESER_LATENCY,
+    figures.update({"wake_attempts": attempts, "wake_settled": int(settled), "wake_settle_ns": 1e9 * slowest, "wake_deser_ns": 1e9 * DESER_LATENCY,
                     "wake_logic_ns": 1e9 * LOGIC_LATENCY, "wake_ns": 1e9 * (slowest + DESER_LATENCY + LOGIC_LATENCY)})
     if not settled:
         print("model: a supply was still settling at the end of the wake run; wake_ns is a lower bound", flush=True)

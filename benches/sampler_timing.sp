@@ -19,8 +19,8 @@ rckp ckp clkp 50
 rckn ckn clkn 50
 
 * input, differential x around VCC-0.35 V, 200 ohm per side
-* bits 1 0 1 1 0 0 0 1 at +-5 mV, each centred on its clock edge
-vx x 0 pwl(0 5m 500p 5m 520p -5m 900p -5m 920p 5m 1700p 5m 1720p -5m 2900p -5m 2920p 5m)
+* bits 1 0 1 0 at +-5 mV, each centred on its clock edge
+vx x 0 pwl(0 5m 500p 5m 520p -5m 900p -5m 920p 5m 1300p 5m 1320p -5m)
 .param incm={vcc-0.35}
 vcm cm 0 {incm}
 einp dp cm x 0 0.5
@@ -46,14 +46,14 @@ xt ts 0 0 0 0 0 0 vddd itp itn irt vccd vddd 0 sdac
 setplot const
 
 * clock to output over the pattern's changes
-compose bits values 1 0 1 1 0 0 0 1
-tran 1p 3.5n 0 4p
+compose bits values 1 0 1 0
+tran 1p 1.9n 0 4p
 let qdiff = v(qp) - v(qn)
 let errors = 0
 let tqsum = 0
 let tqn = 0
 let k = 0
-while k lt 8
+while k lt 4
   let tsample = 310p + 400p*k + 300p
   meas tran qk find qdiff at=$&tsample
   if qk*(2*bits[k] - 1) lt 0
@@ -95,10 +95,10 @@ while idx lt 2
     let before = -9m
     let after = 1m
   end
-  let early = 230p
-  let late = 360p
+  let early = 250p
+  let late = 340p
   let step = 0
-  while step lt 8
+  while step lt 7
     let ts = (early + late)/2
     let ts2 = ts + 5p
     alter @vx[pwl] = [ 0 0 150p 0 155p $&before $&ts $&before $&ts2 $&after 2n $&after ]

@@ -264,15 +264,34 @@ Amplifier pulses not linear in the code
    3.5 mV at the FIR output. Each pulse run also sends a 200 ps +1, and the half-rate model uses
    those pulses.
 
-Front end and trip decks skip direct Newton
+Operating points of the model's runs
    The front end's op failed direct Newton after 400 iterations and gmin stepping then took 3014
-   more, where gmin stepping alone took 1225 (6.4 against 18.5 s). The trip decks' op, five
-   preamps with their DACs at code 0, behaves the same way. Both go straight to gmin stepping.
+   more, where gmin stepping alone took 1225 (6.4 against 18.5 s at tt). The pulse runs first
+   took ``.nodeset`` values of every node from that op. At its own code that start converged in
+   13 iterations at tt, but at the other codes, and at ss at every code, the op fell to gmin
+   stepping with every node held, and took up to 57 s of a 70 s run. Every front-end run now
+   starts from the bias block's values alone and goes straight to gmin stepping.
+
+Trip decks
+   The first trip deck held all five preamps with their six DACs. Its op failed direct Newton at
+   every corner, and gmin stepping took 1015 iterations at tt, 5500 at ss and 16000 at ss_cold,
+   up to 85 s a run, while source stepping failed at tt and ss and took 3792 at ss_cold. Samplers
+   0 to 3 gave the same trip and LSB within a nanovolt at tt, as they must on the nominal
+   netlist, and the error sampler's trim LSB agreed within 2 ppm. The deck now holds samplers 0
+   and 4 with their three DACs, which halves the time of each iteration, in two runs. The first
+   tries source stepping and then gmin stepping, and the second starts with the one that
+   converged.
 
 Pulse runs at 5 ps steps
    Pulse runs hold their clocks, so the 4 ps limit that guards the lane's clock edges is not
    needed there. At code 63 and tt a 5 ps limit moved no cursor by more than 0.3 mV and the eye
    over PRBS7 by 0.5 mV, and took a fifth less time. 10 ps moved cursors by up to 7 mV.
+
+Wake run at ff_hot
+   With steps of at most 5 ns, and again with 2 ns, the wake run at ff_hot stopped on a too small
+   step in the FIR buffer's mirror diode 15 ns after en rose, at b1 = 48; at b1 = 46 it ran. With
+   reltol 1e-4 it ran, and 0.5 ns steps gave the same settling times within 1 ns. The run uses
+   2 ns steps with reltol 1e-4, falls back to 0.5 ns, and prints how many settings it tried.
 
 Tails after wake
    In the front end's run from its idle operating point, the samplers' preamps drew 6.1 mA 4 ns

@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from benches import blocks, model_bench
-from model import table
+from benches import blocks, measure, model_bench
+from model import eye, table
 from model import pulse as pulses
 
 UI = 100e-12
@@ -93,3 +93,17 @@ def test_half_rate_uses_the_200_ps_pulses(tmp_path):
     assert lane.ui == 2 * UI
     assert figures["half_main_cursor_mv"] > 1.2e3 * MAIN
     assert figures["half_eye_height_mv"] > 0
+
+
+def test_model_against_transistors_on_the_same_bits():
+    parts = stand_in_parts()
+    sent = np.resize(measure.prbs7(127), 300)
+    pulse = model_bench.Lane(parts, "full").pulse("fir", 40)
+    height = eye.deterministic_eye(pulse, sent, 57, 160, UI)[0]
+    figures = model_bench.model_against_transistors(parts, 40, sent, 57, 160, 0.9 * height)
+    assert figures["model_fir_eye_height_mv"] == pytest.approx(1e3 * height)
+    assert figures["eye_model_error_pct"] == pytest.approx(100 / 9, rel=1e-6)
+    lower = model_bench.model_against_transistors(parts, 40, sent, 57, 160, 1.1 * height)
+    assert lower["eye_model_error_pct"] == pytest.approx(10 / 1.1, rel=1e-6)
+    other_code = model_bench.model_against_transistors(parts, 10, sent, 57, 160, height)
+    assert other_code["eye_model_error_pct"] > 1

@@ -32,6 +32,13 @@ def test_ac_deck_drives_the_delay_deck_with_ac():
     assert parameters == pytest.approx(PARAMETERS)
 
 
+def test_ac_deck_of_the_chain_records_its_ends():
+    body, _ = blocks.ac_delay_deck([], chain=6)
+    assert body.count(f"ac lin {blocks.AC_POINTS} ") == 1
+    assert "v(xf.n0p)-v(xf.n0n)" in body and "v(xf.n4p)-v(xf.n4n)" in body
+    assert "alter vd0 dc=0\nalter vd1 dc=$&vddc\nalter vd2 dc=$&vddc\nalter vd3 dc=0" in body
+
+
 def test_ac_deck_needs_both_step_sources(tmp_path):
     deck = tmp_path / "delay.sp"
     deck.write_text("title\nvstepp sp vcm pulse(-25m 25m 20p 25p 25p 2n 4n)\n.control\n.endc\n")
@@ -164,7 +171,8 @@ def test_geometric_tail_carries_on_the_decay():
 
 # trip points
 def sweep_table(trips, gain=0.37, level=2.3):
-    sweep = np.arange(-0.2, 0.2001, 5e-3)
+    low, high, step = blocks.TRIP_SWEEP
+    sweep = np.arange(low, high + step / 2, step)
     table = {"v-sweep": sweep}
     for index, trip in enumerate(trips):
         output = gain * (2 * sweep - trip)
@@ -175,16 +183,18 @@ def sweep_table(trips, gain=0.37, level=2.3):
 
 def test_crossings_give_each_trip_and_the_gain():
     trips = [-3e-3, 0.0, 2.2e-3, 46e-3, 266e-3]
-    found, gain = blocks.crossings(sweep_table(trips))
+    found, gain = blocks.crossings(sweep_table(trips), range(5))
     assert found == pytest.approx(trips, abs=1e-9)
     assert gain == pytest.approx(0.37)
+    found, _ = blocks.crossings(sweep_table(trips))
+    assert found == pytest.approx([-3e-3, 266e-3], abs=1e-9)
 
 
 def test_crossings_fail_on_a_missing_or_falling_crossing():
     with pytest.raises(BlockError):
         blocks.crossings(sweep_table([0.0, 0.0, 0.0, 0.0, 0.5]))
     table = sweep_table([0.0] * 5)
-    table["v(i2p)"], table["v(i2n)"] = table["v(i2n)"], table["v(i2p)"]
+    table["v(i4p)"], table["v(i4n)"] = table["v(i4n)"], table["v(i4p)"]
     with pytest.raises(BlockError):
         blocks.crossings(table)
 
