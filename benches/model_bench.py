@@ -213,8 +213,9 @@ def rate_figures(parts, rate, folder, table_out, corner):
 
     # bathtub at the sampler input, and the table for the logic
     phases, rates = sampler_eye.bathtub(offset)
+    assumed = f"# noise {1e3 * parts.noise_sampler:.2f} mV rms, jitter {1e12 * CLOCK_JITTER:.2g} ps rms\n"
     np.savetxt(Path(folder) / f"bathtub_{rate}.csv", np.column_stack([phases, np.maximum(rates, 1e-300)]),
-               delimiter=",", header="phase_ui,ber_estimate", comments="")
+               delimiter=",", header=assumed + "phase_ui,ber_estimate", comments="")
     if table_out:
         write_table(lane_model, instant, trims, corner, table_out)
     return figures

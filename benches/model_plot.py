@@ -10,14 +10,17 @@ RATES = {"full": "10 GBd", "half": "5 GBd"}
 
 
 def read_bathtub(path):
-    """Phase in UI and estimated error rate from a bench's bathtub file"""
+    """Phase in UI, estimated error rate and the noise and jitter assumed, from a bathtub file"""
     path = Path(path)
     if not path.exists():
         raise FileNotFoundError(f"no bathtub file {path}")
-    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    first = path.read_text().split("\n", 1)[0]
+    if not first.startswith("# noise "):
+        raise ValueError(f"{path} does not state its noise and jitter")
+    data = np.loadtxt(path, delimiter=",", skiprows=2, ndmin=2)
     if data.shape[1] != 2 or len(data) < 8 or not np.all(np.isfinite(data)) or np.any(data[:, 1] <= 0):
         raise ValueError(f"{path} is not a bathtub of phases and positive rates")
-    return data[:, 0], data[:, 1]
+    return data[:, 0], data[:, 1], first[2:]
 
 
 def draw(folder, path, title):
@@ -27,8 +30,9 @@ def draw(folder, path, title):
 
     figure, axes = plt.subplots(figsize=(4.5, 3.2), dpi=100)
     for rate, label in RATES.items():
-        phase, rate_estimate = read_bathtub(Path(folder) / f"bathtub_{rate}.csv")
+        phase, rate_estimate, assumed = read_bathtub(Path(folder) / f"bathtub_{rate}.csv")
         axes.plot(phase, np.log10(rate_estimate), marker=".", markersize=3, linewidth=1, label=label)
+    title = f"{title}, {assumed}"
     axes.axhline(-12, color="gray", linestyle="--", linewidth=0.8)
     axes.set_ylim(-40, 0)
     axes.set_xlabel("sampling phase (UI)")
@@ -48,7 +52,7 @@ def main():
     parser.add_argument("--run", required=True, help="the run that made the files, named in the title")
     args = parser.parse_args()
     print(f"model_plot: drawing {args.output} from {args.folder}", flush=True)
-    draw(args.folder, args.output, f"Sampler input, model estimate\n{args.run}")
+    draw(args.folder, args.output, f"{args.run}\nSampler input, model estimate")
     return 0
 
 

@@ -51,14 +51,14 @@ stages and the blocks behind them stood in, as in the lane bench's pulse runs.
      - ``.noise`` of the front end at its operating point, default solver, 10 MHz to 100 GHz
      - ``noise_fir_mv``, ``noise_sampler_mv``
    * - Trip points and LSBs
-     - DC sweeps of the five preamps with their trim DACs and the threshold DAC, at trim codes 0
-       and +31 and threshold codes 0 and +31
+     - DC sweeps of the preamps of samplers 0 and 4 with their trim DACs and the threshold DAC,
+       at codes 0 and +31
      - ``tripN_mv``, ``trim_lsbN_mv``, ``threshold_lsb_mv``
    * - Delay cell spread
      - the delay ac run at the trimmed code with the kit's mismatch, seeds 1, 2 and 3
      - ``delay_spread_ps``
    * - Wake
-     - front end from its idle operating point, en rising at 1 ns, 2.5 us
+     - front end from its idle operating point, en rising at 1 ns, 1.2 us
      - ``wake_settle_ns``, ``wake_ns``
 
 The pulse at a b1 code is linear in the code between codes 0 and 63 when the pulse simulated at
@@ -67,9 +67,10 @@ piecewise linear through the three simulated codes. The bench decides this separ
 FIR output and at the sampler input, and prints which it used. The 200 ps pulses of the half
 rate are simulated, not summed from 100 ps ones.
 
-The trip points come from the corner's nominal netlist, so they carry no mismatch. The residual
-offset is the one that the calibration rule below leaves from those trip points. The
-whole-path offset bench with fixed mismatch seeds replaces them once it lands.
+The trip points come from the corner's nominal netlist, so they carry no mismatch, and samplers
+1 to 3 take sampler 0's trip and LSB, as does the error sampler's trim LSB. The residual offset
+is the one that the calibration rule below leaves from those trip points. The whole-path offset
+bench with fixed mismatch seeds replaces them once it lands.
 
 Model
 -----

@@ -43,9 +43,10 @@ def test_report_fails_on_a_run_that_stopped(tmp_path):
     assert missing.returncode != 0
 
 
-def write_bathtub(path, rates):
+def write_bathtub(path, rates, assumed="# noise 3.30 mV rms, jitter 1 ps rms\n"):
     phases = (np.arange(64) + 0.5) / 64 - 0.5
-    np.savetxt(path, np.column_stack([phases, rates]), delimiter=",", header="phase_ui,ber_estimate", comments="")
+    np.savetxt(path, np.column_stack([phases, rates]), delimiter=",", header=assumed + "phase_ui,ber_estimate",
+               comments="")
 
 
 def test_plot_draws_both_rates(tmp_path):
@@ -54,10 +55,14 @@ def test_plot_draws_both_rates(tmp_path):
     write_bathtub(tmp_path / "bathtub_half.csv", 10.0 ** (-40 + 60 * np.abs(phases)))
     model_plot.draw(tmp_path, tmp_path / "bathtub.png", "test run")
     assert (tmp_path / "bathtub.png").read_bytes()[:4] == b"\x89PNG"
+    assert model_plot.read_bathtub(tmp_path / "bathtub_half.csv")[2] == "noise 3.30 mV rms, jitter 1 ps rms"
 
 
 def test_plot_refuses_a_garbled_bathtub(tmp_path):
     write_bathtub(tmp_path / "bathtub_full.csv", np.zeros(64))
+    with pytest.raises(ValueError):
+        model_plot.read_bathtub(tmp_path / "bathtub_full.csv")
+    write_bathtub(tmp_path / "bathtub_full.csv", np.full(64, 1e-3), assumed="")
     with pytest.raises(ValueError):
         model_plot.read_bathtub(tmp_path / "bathtub_full.csv")
     with pytest.raises(FileNotFoundError):
