@@ -948,6 +948,7 @@ def main():
     if args.table_out and not args.model:
         parser.error("--table-out needs --model")
     if args.model:
+        # imported here, because model_bench imports this module
         from benches import model_bench
         bench, corner = model_bench.bench_from(os.environ, args.corner)
         model_bench.run_model(bench, corner, args.table_out)

@@ -207,9 +207,11 @@ def rate_figures(parts, rate, folder, table_out, corner):
     sampler_eye = eye.StatisticalEye(sampler_pulse, ui, instant, parts.noise_sampler, CLOCK_JITTER, first, count)
     figures[f"{rate}_sampler_eye_height_mv"] = 1e3 * sampler_eye.height(EYE_PROBABILITY)[0]
     figures[f"{rate}_sampler_eye_width_ui"] = sampler_eye.width(EYE_PROBABILITY, offset)
-    estimate = max(sampler_eye.error_rate(0.0, offset), 1e-300)
-    figures[f"{rate}_log10_ber_estimate"] = float(np.log10(estimate))
+    estimate = sampler_eye.error_rate(0.0, offset)
+    figures[f"{rate}_log10_ber_estimate"] = float(np.log10(max(estimate, 1e-300)))
     report(figures)
+    if estimate < 1e-300:
+        print(f"model: the {rate}-rate error-rate estimate lies below 1e-300, where double precision ends", flush=True)
 
     # bathtub at the sampler input, and the table for the logic
     phases, rates = sampler_eye.bathtub(offset)
