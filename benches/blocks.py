@@ -12,10 +12,10 @@ ROOT = spice.ROOT
 UI = lane.UI
 EDGE = lane.TX_EDGE
 
-# pulse runs: a step to -1, an isolated +1, then a 200 ps +1, each after a settled -1 stretch
+# pulse runs: a step from rest to -1, an isolated +1, then a 200 ps +1
 STEP_BITS = 20
 SINGLE_BITS = 22
-LATENCY_BITS = 32         # channel, pads and FIR take about 29 UI at every corner
+LATENCY_BITS = 32         # channel, pads and FIR take about 28 UI at tt
 RECORD_BITS = 8           # kept after the last symbol arrives
 TAIL_FIT_BITS = 6         # last stretch of the step whose decay is carried on
 # The lane's 4 ps limit guards clock edges, and pulse runs hold their clocks. At code 63 and tt,

@@ -52,7 +52,7 @@ class Blocks:
     noise_fir: float        # V rms at the FIR output
     noise_sampler: float    # V rms, input-referred at the sampler input
     trips: blocks.Trips
-    spread: float           # rms of the tap-to-tap delay over mismatch seeds
+    spread: float           # rms of the delay chain's delay over mismatch seeds
 
 
 def report(values):

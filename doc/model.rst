@@ -24,6 +24,84 @@ Outside signoff the same mode runs on every cell of the project::
 
     python3 benches/lane.py --model --corner tt --table-out build/model/tables
 
+Results
+-------
+
+Every figure below comes from the model, built from block runs on the schematic. The tt row is
+``make model CORNER=tt`` on commit f610ba7, the others ``signoff sim signoff/lane.toml model
+--corner CORNER`` on commit 1e59a76, which prints the same figures. Eye heights are in mVppd at
+an estimated error rate of 1e-12, with the noise of each row and 1 ps rms of assumed jitter; the
+PRBS7 eye is over 127 bits without noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 8 12 14 12 12 14 10 10 8
+
+   * - Corner
+     - b1, 10 and 5 GBd
+     - FIR eye, 10 GBd
+     - FIR eye over PRBS7, 10 GBd
+     - Sampler eye, 10 GBd
+     - FIR eye, 5 GBd (half_rate_eye)
+     - Sampler noise, input-referred
+     - wake_ns
+     - CPU-minutes
+     - dly code
+   * - tt
+     - 49, 28
+     - 94.6, 0.56 UI
+     - 114.1
+     - 97.9
+     - 208.6
+     - 3.33 mV
+     - 461
+     - 2.92
+     - 6
+   * - ss
+     - 56, 31
+     - 75.2, 0.47 UI
+     - 95.2
+     - 48.5
+     - 211.5
+     - 3.64 mV
+     - 477
+     - 2.76
+     - 2
+   * - ff
+     - 45, 28
+     - 113.0, 0.64 UI
+     - 136.7
+     - 152.5
+     - 206.8
+     - 3.03 mV
+     - 451
+     - 2.54
+     - 11
+   * - ss_cold
+     - 48, 27
+     - 102.0, 0.61 UI
+     - 120.3
+     - 113.2
+     - 208.6
+     - 3.02 mV
+     - 467
+     - 2.18
+     - 2
+   * - ff_hot
+     - 48, 28
+     - 94.2, 0.55 UI
+     - 117.0
+     - 93.6
+     - 205.1
+     - 3.63 mV
+     - 455
+     - 3.84
+     - 11
+
+The CPU-minutes are ``bench_cpu_minutes`` (ngspice and the model's own Python) on a machine
+that ran three to six other simulations at the same time. The row half_rate_eye is met at every
+corner, and so is the stretch row wake_stretch.
+
 Block runs
 ----------
 
@@ -55,7 +133,8 @@ stages and the blocks behind them stood in, as in the lane bench's pulse runs.
        at codes 0 and +31
      - ``tripN_mv``, ``trim_lsbN_mv``, ``threshold_lsb_mv``
    * - Delay cell spread
-     - the delay ac run at the trimmed code with the kit's mismatch, seeds 1, 2 and 3
+     - ac run of the delay chain, buffer output to the delayed tap's input, at the trimmed code
+       with the kit's mismatch, seeds 1, 2 and 3
      - ``delay_spread_ps``
    * - Wake
      - front end from its idle operating point, en rising at 1 ns, 1.2 us
