@@ -296,9 +296,10 @@ Wake run at ff_hot
 Tails after wake
    In the front end's run from its idle operating point, the samplers' preamps drew 6.1 mA 4 ns
    after en rose against 3.1 mA settled, and the bias block's VDD current 3.4 against 1.7 mA.
-   Every tail and bias supply came within 1 % of its settled current 437 ns after en rose at tt,
-   the preamps last, then the FIR (422 ns) and the bias block's VDD (417 ns). The cause is not found yet, and the
-   model's wake time includes the whole settling.
+   In ``make model CORNER=tt`` on commit f610ba7 every tail and bias supply came within 1 % of its
+   settled current 435 ns after en rose, the preamps last, then the FIR (421 ns) and the bias
+   block's VDD (413 ns), and at the other corners within 425 to 451 ns. The cause is not found
+   yet, and the model's wake time includes the whole settling.
 
 Device tables
 -------------
