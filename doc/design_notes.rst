@@ -232,6 +232,75 @@ Pulse runs on the front end
    through the -1 stretch after the step arrives, and its -1 level is taken just ahead of the
    peak.
 
+Model bench
+-----------
+
+Delay per code from ac runs
+   The lane bench's delay trim runs 17 transients of the FIR and amplifier, 47 s at tt on a quiet
+   machine. The model bench drives the same deck's circuit with ac instead and sums the response
+   to the deck's 4 ns square wave as a Fourier series, then times both steps at their last
+   midpoint crossings as the deck does. At tt the 16 delays agreed with the transient deck's
+   within 0.07 to 0.42 ps and gave the same code (6); 200 harmonics to 50 GHz gave the same
+   delays as 400 within 0.03 ps. Each op failed direct Newton after 400 iterations first, so the
+   ac deck goes straight to gmin stepping, 722 iterations an op against 1123.
+
+Pulse over a settling -1 level
+   At b1 = 0 the -1 level ahead of the isolated +1 still fell by 0.44 mV a UI, because the
+   channel's step settles slowly, and a flat -1 level gave the pulse a tail of -3 mV at 25 UI
+   where the step says +0.4 mV. Each pulse run now starts with a step from rest to -1, whose
+   response is read until the +1 arrives and is carried on by its own geometric decay, and the
+   pulse is taken over that settling level.
+
+Amplifier pulses not linear in the code
+   At tt the amplifier's pulse at b1 = 32 lay 8.2 mV from the line between codes 0 and 63, where
+   the FIR output's lay 0.81 mV from its line. At code 0 the -1 level of a long run sits near
+   -320 mV at the amplifier's output, past its 250 mV linear range, so the code-0 pulse is
+   compressed there. The model takes the samplers' pulses piecewise linear through codes 0, 32
+   and 63 when the mid code misses by more than 2 mV, and the FIR output's stay linear.
+
+200 ps symbols
+   The 200 ps symbol's pulse differed from the sum of two 100 ps pulses by up to 16.2 mV at tt,
+   most at the amplifier's output at code 0 (a main cursor of 211 against 194 mV), and by
+   3.5 mV at the FIR output. Each pulse run also sends a 200 ps +1, and the half-rate model uses
+   those pulses.
+
+Operating points of the model's runs
+   The front end's op failed direct Newton after 400 iterations and gmin stepping then took 3014
+   more, where gmin stepping alone took 1225 (6.4 against 18.5 s at tt). The pulse runs first
+   took ``.nodeset`` values of every node from that op. At its own code that start converged in
+   13 iterations at tt, but at the other codes, and at ss at every code, the op fell to gmin
+   stepping with every node held, and took up to 57 s of a 70 s run. Every front-end run now
+   starts from the bias block's values alone and goes straight to gmin stepping.
+
+Trip decks
+   The first trip deck held all five preamps with their six DACs. Its op failed direct Newton at
+   every corner, and gmin stepping took 1015 iterations at tt, 5500 at ss and 16000 at ss_cold,
+   up to 85 s a run, while source stepping failed at tt and ss and took 3792 at ss_cold. Samplers
+   0 to 3 gave the same trip and LSB within a nanovolt at tt, as they must on the nominal
+   netlist, and the error sampler's trim LSB agreed within 2 ppm. The deck now holds samplers 0
+   and 4 with their three DACs, which halves the time of each iteration, in two runs. The first
+   tries source stepping and then gmin stepping, and the second starts with the one that
+   converged.
+
+Pulse runs at 5 ps steps
+   Pulse runs hold their clocks, so the 4 ps limit that guards the lane's clock edges is not
+   needed there. At code 63 and tt a 5 ps limit moved no cursor by more than 0.3 mV and the eye
+   over PRBS7 by 0.5 mV, and took a fifth less time. 10 ps moved cursors by up to 7 mV.
+
+Wake run at ff_hot
+   With steps of at most 5 ns, and again with 2 ns, the wake run at ff_hot stopped on a too small
+   step in the FIR buffer's mirror diode 15 ns after en rose, at b1 = 48; at b1 = 46 it ran. With
+   reltol 1e-4 it ran, and 0.5 ns steps gave the same settling times within 1 ns. The run uses
+   2 ns steps with reltol 1e-4, falls back to 0.5 ns, and prints how many settings it tried.
+
+Tails after wake
+   In the front end's run from its idle operating point, the samplers' preamps drew 6.1 mA 4 ns
+   after en rose against 3.1 mA settled, and the bias block's VDD current 3.4 against 1.7 mA.
+   In ``make model CORNER=tt`` on commit f610ba7 every tail and bias supply came within 1 % of its
+   settled current 435 ns after en rose, the preamps last, then the FIR (421 ns) and the bias
+   block's VDD (413 ns), and at the other corners within 425 to 451 ns. The cause is not found
+   yet, and the model's wake time includes the whole settling.
+
 Device tables
 -------------
 
