@@ -13,9 +13,11 @@ rtxn txn 0 50
 ccp txp padp 100n
 ccn txn padn 100n
 
-* pads, termination and the vcm driver, with an ammeter on the centre tap
-xpadp padp inp vcc 0 rx_pad
-xpadn padn inn vcc 0 rx_pad
+* pads, termination and the vcm driver, with ammeters on each side and on the centre tap
+xpadp padp corep vcc 0 rx_pad
+xpadn padn coren vcc 0 rx_pad
+vtermp corep inp 0
+vtermn coren inn 0
 xterm inp inn vterm 0 rx_term
 vmeas vcm vterm 0
 xbias en vcm ibuf ib1 idly iamp is0 is1 is2 is3 is4 ic0 ic1 ic2 ic3 ic4 ick irg it0 it1 it2 it3 it4 ith
@@ -62,7 +64,8 @@ meas tran settle_s when err=0 cross=last
 let vcm_settle_us = settle_s*1e6
 let vcm_peak_ma = vecmax(i(vmeas))*1e3
 let vcm_final = final
-print vcm_settle_us vcm_peak_ma vcm_final
+let term_peak_ma = mx(vecmax(abs(i(vtermp))), vecmax(abs(i(vtermn))))*1e3
+print vcm_settle_us vcm_peak_ma vcm_final term_peak_ma
 
 * keep the worst hbt stresses in the bias block
 let vce_core = mx(vecmax(v(xbias.pa) - v(xbias.e2)), vecmax(v(xbias.k5)))

@@ -294,6 +294,16 @@ VCM drive into the coupling capacitors
    The first driver gave 9.6 mA and settled in 67.5 us, beyond the 66 us settle count. A 4000 um
    pass device driven over the full gate swing gives 27 to 34 mA and settles in 49.7 to 54.6 us.
 
+Termination current at power-up
+   That charge runs through the two 50 ohm terminations, which were 10 um wide for 8 mA.
+   ``benches/powerup.sp`` now reads each side's current and gave a peak of 13.7 mA (ss) to
+   17.3 mA (ff) a side. The kit's resistor cell rates rppd at 1.2 mA per um of width, so the
+   terminations are 20 um wide (3.581 um long), which keeps the charge and a full-swing input's
+   4 mA under their rating. Limiting the driver instead would have slowed the settle, which an
+   ideal VCM source already puts near 51 us through the 100 ohm of each side. The settle time
+   stayed at 49.4 to 54.9 us over the five corners, and the return loss at 5 GHz fell by 0.1 to
+   0.2 dB (``benches/rl.sp``).
+
 PTAT amplifier bias
    With a PTAT tail the amplifier's I x R grows 26 % at 105 C and falls 22 % at -40 C, so the
    base-collector limit and the +-250 mV linear range can't both hold. iamp is nearly flat in

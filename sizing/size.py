@@ -117,7 +117,7 @@ class Sheet:
 
 # block intents
 RX_TERM_RESISTANCE = 50.0
-RX_TERM_WIDTH = 10.0
+RX_TERM_WIDTH = 20.0
 RX_TERM_DECOUPLING = 3.8e-12
 
 RX_PAD_METAL = 155e-15
@@ -234,7 +234,8 @@ IDAC_BITS = 6
 # blocks
 def rx_term(tables):
     sheet = Sheet(tables, "rx_term")
-    sheet.resistor("rx_term", "xrp xrn", "rppd", RX_TERM_RESISTANCE, RX_TERM_WIDTH, "50 ohm per side")
+    sheet.resistor("rx_term", "xrp xrn", "rppd", RX_TERM_RESISTANCE, RX_TERM_WIDTH,
+                   "50 ohm per side, 20 um for the 17.2 mA power-up charge at 1.2 mA/um")
     sheet.capacitor("rx_term", "xcvcm", RX_TERM_DECOUPLING, "centre tap decoupling")
     return sheet.rows
 

@@ -161,15 +161,15 @@ def test_amp_bench_fails_without_its_cell(tmp_path):
 
 
 # power-up: an ideal 1.7 V centre tap charges 100 nF through 50 + 50 ohm per side
-def powerup_cells():
-    return """
+def powerup_cells(term_p=50, term_n=50):
+    return f"""
 .subckt rx_pad pad core vcc vss
 rroute pad core 1m
 .ends rx_pad
 
 .subckt rx_term inp inn vcm vss
-rp inp vcm 50
-rn inn vcm 50
+rp inp vcm {term_p}
+rn inn vcm {term_n}
 .ends rx_term
 
 .subckt bias en vcm ibuf ib1 idly iamp is0 is1 is2 is3 is4 ic0 ic1 ic2 ic3 ic4 ick irg it0 it1 it2 it3 it4 ith
@@ -191,6 +191,15 @@ def test_powerup_settle_and_peak_match_the_rc(tmp_path):
     assert values["vcm_settle_us"] == pytest.approx(tau * math.log(0.85 / 0.01) * 1e6, rel=0.02)
     assert values["vcm_peak_ma"] == pytest.approx(2 * 1.7 / 100 * 1e3, rel=0.02)
     assert values["vcm_final"] == pytest.approx(1.7, abs=0.002)
+    assert values["term_peak_ma"] == pytest.approx(1.7 / 100 * 1e3, rel=0.02)
+
+
+@pytest.mark.parametrize("term_p, term_n", [(50, 70), (70, 50)])
+def test_powerup_termination_peak_keeps_the_larger_side(tmp_path, term_p, term_n):
+    values = run_bench("powerup.sp", powerup_cells(term_p, term_n), tmp_path)
+    print("the 50 ohm side draws 1.7 V over 100 ohm, the 70 ohm side over 120 ohm")
+    assert values["term_peak_ma"] == pytest.approx(17.0, rel=0.02)
+    assert values["vcm_peak_ma"] == pytest.approx(17.0 + 1.7 / 120 * 1e3, rel=0.02)
 
 
 def test_powerup_bench_fails_without_its_cells(tmp_path):

@@ -317,10 +317,10 @@ def test_missing_tables_fail(tmp_path):
 # planted circuit faults, each a patch applied to a copy
 RX_TERM = (ROOT / "circuits" / "rx_term.sp").read_text()
 PLANTED = {
-    "length doubled": ("rx_term.sp", "xrp inp vcm vss rppd w=10u l=1.655u", "xrp inp vcm vss rppd w=10u l=3.31u"),
-    "length halved": ("rx_term.sp", "xrp inp vcm vss rppd w=10u l=1.655u", "xrp inp vcm vss rppd w=10u l=0.8275u"),
-    "width and length swapped": ("rx_term.sp", "xrn inn vcm vss rppd w=10u l=1.655u",
-                                 "xrn inn vcm vss rppd w=1.655u l=10u"),
+    "length doubled": ("rx_term.sp", "xrp inp vcm vss rppd w=20u l=3.581u", "xrp inp vcm vss rppd w=20u l=7.162u"),
+    "length halved": ("rx_term.sp", "xrp inp vcm vss rppd w=20u l=3.581u", "xrp inp vcm vss rppd w=20u l=1.7905u"),
+    "width and length swapped": ("rx_term.sp", "xrn inn vcm vss rppd w=20u l=3.581u",
+                                 "xrn inn vcm vss rppd w=3.581u l=20u"),
     "cap side doubled": ("rx_term.sp", "cap_cmim w=50u l=50u", "cap_cmim w=100u l=50u"),
     "unlisted device": ("rx_term.sp", "xcvcm vcm", "xextra inp inn vss rppd w=1u l=2u\nxcvcm vcm"),
     "pair Nx doubled": ("cml_amp.sp", "xq2a outn s1p e2p vss npn13G2 Nx=2", "xq2a outn s1p e2p vss npn13G2 Nx=4"),
@@ -381,9 +381,9 @@ def test_missing_circuit_fails(tmp_path):
 
 
 @pytest.mark.parametrize("garbage", [
-    "xrp inp vcm vss rppd w=10u l=1.6x5u",
-    "xrp inp vcm vss rppd w=10u",
-    "xrp inp vcm vss rppd w= l=1.655u",
+    "xrp inp vcm vss rppd w=20u l=3.5x1u",
+    "xrp inp vcm vss rppd w=20u",
+    "xrp inp vcm vss rppd w= l=3.581u",
     "xrp inp vcm vss npn13G2 Nx=nan",
     "xrp inp vcm vss npn13G2 Nx=1 m=x",
     "xrp inp vcm vss npn13G2 Nx=1 m=inf",
@@ -393,7 +393,7 @@ def test_missing_circuit_fails(tmp_path):
 ])
 def test_garbled_circuit_fails(garbage, tmp_path):
     copy = tmp_path / "rx_term.sp"
-    copy.write_text(RX_TERM.replace("xrp inp vcm vss rppd w=10u l=1.655u", garbage, 1))
+    copy.write_text(RX_TERM.replace("xrp inp vcm vss rppd w=20u l=3.581u", garbage, 1))
     with pytest.raises(ValueError):
         parse_circuit(copy)
 
