@@ -45,6 +45,18 @@ lane-points: deps
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
 
+# A block bench through signoff at CORNER. signoff sim exits non-zero while a row is unmet, so the
+# target ignores that and fails only when the run printed no value for its row (a crash).
+define bench_figure
+	@rm -f build/signoff/lane.sim.$(1)/spec/values.csv
+	-$(SIGNOFF) sim signoff/lane.toml $(1) --corner $(CORNER)
+	@grep -Eq '^$(2),$(CORNER)[^,]*,[-+0-9.eE]+,' build/signoff/lane.sim.$(1)/spec/values.csv \
+	  || { echo "make $(1): the run at $(CORNER) printed no $(2)" >&2; exit 1; }
+endef
+
+rl: deps
+	$(call bench_figure,rl,return_loss)
+
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
@@ -57,7 +69,7 @@ check: deps
 	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
-rl offset model logic flow layout datasheet:
+offset model logic flow layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
