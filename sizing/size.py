@@ -155,6 +155,8 @@ FIR_BUFFER_DEGENERATION = 462.0
 FIR_BUFFER_LOAD = 280.0
 FIR_BUFFER_COMMON = 257.0
 FIR_BUFFER_BLEED = 9e3
+FIR_DUMMY_DROP = 4e3
+FIR_DUMMY_DIVIDER = 30e3
 FIR_STAGE_CURRENT = 0.75e-3
 FIR_STAGE_NX = 10
 FIR_STAGE_DEGENERATION = 800.0
@@ -399,6 +401,8 @@ def fir(tables):
                 "four separate Nx=1 instances a side, since the kit draws mismatch per instance and this "
                 "pair's offset is left after calibration", nx_=1, m=1, count=4)
     sheet.fixed("fir_buffer", "xqnp xqnn", "crossed dummies, 4 x Nx=1 units as one instance", nx_=1, m=4)
+    sheet.resistor("fir_buffer", "xrdt", "rppd", FIR_DUMMY_DROP, 0.5, "dummy emitters 0.12 vcm below it")
+    sheet.resistor("fir_buffer", "xrdb", "rppd", FIR_DUMMY_DIVIDER, 0.5, "dummy emitter divider, 50 uA from vcm")
     sheet.fixed("fir_buffer", "xmsin xmscal", "thick-oxide tail switch, 36 to 54 ohm at 1.25 mA",
                 w=60.0, l=0.45, ng=10, m=1)
     sheet.fixed("fir_buffer", "xmgin xmgcal", "gate level shifter pull-down, beats its pull-up at 1.14 V",

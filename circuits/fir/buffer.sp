@@ -46,10 +46,14 @@ xqinn4 outp inn eip vss npn13G2 Nx=1
 xrein ein tin vss rppd w=4u l=6.92u
 xreip eip tin vss rppd w=4u l=6.92u
 
-* cancel the input pair's base-collector coupling with crossed dummies, base and emitter shorted
+* cancel the input pair's base-collector coupling with crossed dummies
 * While cal is high the idle input pair would otherwise put 40 mV edge spikes on the output.
-xqnp outp inp inp vss npn13G2 Nx=1 m=4
-xqnn outn inn inn vss npn13G2 Nx=1 m=4
+* Their emitters sit 0.2 V below vcm on a divider, so each dummy has a small defined Vbe. With
+* base and emitter shorted they sat at zero current, where npn13G2 fails Newton.
+xqnp outp inp edum vss npn13G2 Nx=1 m=4
+xqnn outn inn edum vss npn13G2 Nx=1 m=4
+xrdt vcm edum vss rppd w=0.5u l=7.601u
+xrdb edum vss vss rppd w=0.5u l=58.801u
 
 * calibration pair, same as the input pair with both bases at vcm, separate instances too
 xqcalp1 outn vcm ecn vss npn13G2 Nx=1
