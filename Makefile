@@ -57,6 +57,10 @@ endef
 rl: deps
 	$(call bench_figure,rl,return_loss)
 
+# 20 mismatch samples at CORNER
+offset: deps
+	$(call bench_figure,offset,sampler_offset)
+
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
@@ -69,7 +73,7 @@ check: deps
 	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
-offset model logic flow layout datasheet:
+model logic flow layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:

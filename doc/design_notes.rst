@@ -434,6 +434,41 @@ Linear range at full tap weight
    chain mirror feeds about 1100 units from a 16-unit diode and loses 20 % of idly to base
    current at ss. This is open and listed.
 
+Buffer dummies at zero current
+   The crossed dummies ``xqnp`` and ``xqnn`` had base and emitter shorted, so they sat at
+   Vbe = 0, where npn13G2 fails Newton. The buffer alone failed its op for one seed of three at
+   tt. Their emitters now sit on a divider at 0.88 vcm (4 and 30 kohm, 50 uA from vcm), which
+   gives each dummy about 0.2 V of Vbe and fA to nA of current, and the buffer alone converged
+   for all 80 seeds tried. ``make fir-bench`` at ss gave 12.847 dB at b1 = 63 and -0.642 dB at
+   code 0 (12.851 and -0.639 dB before), the 1 dB range stayed at 600 mV with 8.75 and 0.84 mV
+   of error at 400 mV (8.75 and 0.84 before), ``benches/fir_pulse.py`` at ss gave 97.6 mVppd
+   and 0.77 UI at code 40. The dummies' base-emitter capacitance now loads the pads, and the
+   return loss at 5 GHz fell by 0.2 to 0.4 dB, to 12.85 dB at ss (``benches/rl.sp``).
+
+Input pair mismatch after release
+   The calibration pair trims its own mismatch, and the input pair's returns when cal falls.
+   A Monte Carlo of the buffer alone (80 seeds at tt, cal minus data at the buffer's input)
+   gave 3.4 to 3.6 mV sigma with four Nx=1 instances a side, of which the HBT area spread
+   makes about 3.6 mV and the emitter resistors 2.3 mV (20 seeds each with the other parts'
+   mismatch off). Three changes were tried, each with ``benches/fir_ac.sp`` at ss.
+
+   ======================================================  ===========  =====================
+   Change                                                  Sigma (tt)   Peaking at b1 = 63
+   ======================================================  ===========  =====================
+   both pairs 8 instances a side, emitter resistors 2x     2.5 mV       11.33 dB
+   both pairs 12 instances a side, emitter resistors 3x    2.2 mV       9.74 dB
+   emitter resistors 4x area (8 by 13.97 um) alone         3.1 mV       12.88 dB
+   ======================================================  ===========  =====================
+
+   Each instance adds its collector and base capacitance to the buffer's output, so the first
+   two break the 12 dB peaking row, and the third is within the spread of 80 seeds, so none was
+   taken. Calibrating through the input pair with its inputs held at vcm needs a quiet line,
+   since a switch across the pads can't short the host's swing, and the calibration at the
+   trained codes runs with data on the line. The residual reaches the sampler through the FIR's
+   DC gain, which falls with b1 (0.66 at code 0, 0.16 at code 63, ss). At b1 = 45, the lowest
+   code the lane's search found at any corner, the pad to sampler gain is 0.31 at tt against
+   about 1.0 at code 0, so the offset bench calibrates there (Offset bench, below).
+
 Sampler and sdac
 ----------------
 
@@ -474,6 +509,58 @@ sdac output held by leakage at code 0
    about 1/64 of a unit now runs at every code and in idle, and the zero-code logic is gone. It
    adds under 0.02 LSB at the sampler input; the largest DNL at tt is 0.051 LSB, at the step
    through zero.
+
+Offset bench
+------------
+
+Trims and cal stepped inside a transient
+   With the trims, cal and the pad stepped in one transient and read after 1 to 6 ns, the
+   masters and the amplifier output still drifted by 1 to 5 mV. npn13G2's self-heating has a
+   time constant near 5 ns (rth 11.4 K/mW and cth 0.43 pF at Nx=1, about the same at Nx=10),
+   and each step moves the pairs' power. A line through two codes read that way put the
+   balance code two codes off by hand. The codes now come from DC states, where every device
+   is at its own temperature.
+
+Every analysis solves its own operating point
+   A second ``op`` after ``alter``, a ``dc`` sweep and a transient each solved the whole path
+   from scratch, about 6000 Newton iterations through gmin stepping each at tt, and
+   ``.nodeset`` values of all 1500 plain nodes made the second op take 366 s. ``.ic`` on the
+   devices' internal nodes is refused. The bench therefore drives ngspice in pipe mode and
+   pauses one DC sweep after each point (``stop after``), changes sources with ``alter`` and
+   resumes, so each state converges from the last one.
+
+Operating points near a sampler's balance
+   With every master tracking near its balance, each slave holds a nearly balanced input, and
+   the op failed three settings of four at tt. Stepping all five trims from code B to the
+   settled codes in one sweep point ran out of iterations and fell back to gmin stepping, and
+   ramping the code bits through mid-rail failed outright. The DC states stay at codes A and B
+   (-40 and +40), where every master is far from its balance, and the residual after release
+   follows from the trim line. The clocked run's op starts from the slaves' outputs at code B.
+   Whether the first op converges still moves with the seed, the code and the clocks' rest.
+   At tt seed 2 it failed all eight settings at code -40 with the clocks held low and
+   converged at +63, at seeds 1 and 3 +63 failed, and at seed 3 -40 converged with the clocks
+   balanced and failed with them held low. Each attempt therefore starts from code A or B with
+   the clocks held low or balanced, and balanced clocks go to p low over four sweep points.
+   A failed attempt costs about a minute at tt.
+
+DC trips leave out the latch pair
+   At tt seed 1 the clocked run put the input one LSB above the highest DC trip and one below
+   the lowest, and all five samplers decided against the DC trip at one of the two levels.
+   Read in the run, masters that tracked +2.1 to +2.6 mV latched low and ones that tracked
+   -2.5 to -4.1 mV latched high. The master's latch pair (two Nx=1 instances) is off while
+   the master tracks, so its own mismatch, a few mV, is missing from every DC trip. The real
+   loop counts clocked decisions and trims that offset out with the rest, and stops within one
+   LSB of each sampler's clocked balance at the calibration input. Releasing cal then moves
+   every sampler's input by the same step, the calibration pair's offset less the input
+   pair's, which the amplifier output gives directly. The bench therefore reports the residual
+   as that step plus one LSB (``offset_mv``), beside the DC trips' own residual
+   (``dc_offset_mv``) and the count of decisions that disagree. A dead band from the slave's
+   kick at the sampling edge would add to it and is not measured.
+
+Pad steps overshoot at the sampler
+   At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times
+   over its final value after 100 ps and settled within 0.4 mV after 350 ps. Decisions count
+   400 ps or more after each level change.
 
 cml2cmos and deserialiser
 -------------------------

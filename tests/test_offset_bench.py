@@ -1,0 +1,196 @@
+"""Offset bench: the trim loop's arithmetic, its ngspice session and the whole bench on stand-ins"""
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from benches import offset, spice
+
+sys.path.insert(0, str(Path(__file__).parent / "cases"))
+import offset_blocks  # noqa: E402
+
+
+# trip line and trim loop
+def test_trip_line_through_two_codes():
+    line = offset.trip_line(-40, -0.05, 40, 0.07)
+    assert line.slope == pytest.approx(0.0015)
+    assert line.offset == pytest.approx(0.01)
+    assert line.at(10) == pytest.approx(0.025)
+    assert line.code_for(0.0) == pytest.approx(-20 / 3)
+
+
+def test_trip_line_in_either_order():
+    swapped, line = offset.trip_line(40, 0.07, -40, -0.05), offset.trip_line(-40, -0.05, 40, 0.07)
+    assert (swapped.offset, swapped.slope) == pytest.approx((line.offset, line.slope))
+
+
+def test_trip_line_refuses_a_swapped_sign_and_one_code():
+    with pytest.raises(offset.OffsetError):
+        offset.trip_line(-40, 0.07, 40, -0.05)
+    with pytest.raises(offset.OffsetError):
+        offset.trip_line(-40, 0.01, 40, 0.01)
+    with pytest.raises(offset.OffsetError):
+        offset.trip_line(5, 0.01, 5, 0.02)
+
+
+@pytest.mark.parametrize("level, expected", [(0.0, -7), (0.02, 7), (0.0145, 3), (0.0155, 4)])
+def test_settle_stops_past_the_balance(level, expected):
+    line = offset.TripLine(0.01, 0.0015)
+    print(f"balance at {line.code_for(level):.2f}, loop stops at {expected}")
+    assert offset.settle(line, level) == (expected, False)
+
+
+def test_settle_lowers_on_equal_counts():
+    line = offset.TripLine(0.0, 0.001)
+    assert offset.settle(line, 0.0) == (-1, False)
+    assert offset.settle(line, 0.003, start=3) == (2, False)
+
+
+def test_settle_from_a_start_code_on_either_side():
+    line = offset.TripLine(0.0, 0.001)
+    assert offset.settle(line, 0.0105, start=20) == (10, False)
+    assert offset.settle(line, 0.0105, start=-20) == (11, False)
+
+
+def test_settle_runs_out_of_codes_at_either_end():
+    assert offset.settle(offset.TripLine(0.1, 0.001), 0.0) == (-63, True)
+    assert offset.settle(offset.TripLine(-0.1, 0.001), 0.0) == (63, True)
+    with pytest.raises(offset.OffsetError):
+        offset.settle(offset.TripLine(0.0, 0.001), 0.0, start=64)
+
+
+def test_trip_from_master_signs():
+    assert offset.trip_from_master(0.004, 2.0) == pytest.approx(-0.002)
+    assert offset.trip_from_master(-0.004, 2.0) == pytest.approx(0.002)
+    with pytest.raises(offset.OffsetError):
+        offset.trip_from_master(0.004, -2.0)
+
+
+def test_trim_sources_set_the_sign_for_positive_codes():
+    values = offset.trim_sources([5, -3, 0, 63, -63], 1.2)
+    assert values["vcode_t0_s"] == 1.2 and values["vcode_t0_0"] == 1.2 and values["vcode_t0_2"] == 1.2
+    assert values["vcode_t0_1"] == 0.0
+    assert values["vcode_t1_s"] == 0.0 and values["vcode_t1_0"] == 1.2 and values["vcode_t1_1"] == 1.2
+    assert all(values[f"vcode_t3_{bit}"] == 1.2 for bit in range(6))
+    with pytest.raises(ValueError):
+        offset.trim_sources([64, 0, 0, 0, 0], 1.2)
+
+
+# ngspice session
+DIVIDER = """* divider
+v0 state 0 0
+v1 a 0 dc 1
+r1 a b 1k
+r2 b 0 1k
+c1 b 0 0.1p
+.end
+"""
+
+
+def test_session_pauses_a_sweep_between_points(tmp_path):
+    session = offset.Session(DIVIDER, tmp_path / "sweep", "divider")
+    try:
+        session.sweep("v0", 4)
+        session.next_point()
+        assert session.values({"b": "v(b)"})["b"] == pytest.approx(0.5)
+        session.send("alter v1 dc=3")
+        session.next_point()
+        assert session.values({"b": "v(b)", "twice": "2*v(b)"}) == pytest.approx({"b": 1.5, "twice": 3.0})
+        session.send("alter v1 dc=-1")
+        session.next_point()
+        assert session.values({"b": "v(b)"})["b"] == pytest.approx(-0.5)
+    finally:
+        session.close()
+
+
+def test_session_fails_on_a_simulator_error_and_a_missing_value(tmp_path):
+    session = offset.Session(DIVIDER, tmp_path / "bad", "divider")
+    try:
+        with pytest.raises(spice.SpiceError):
+            session.send("alter nosuch dc=1\nfrobnicate")
+        session.sweep("v0", 2)
+        session.next_point()
+        with pytest.raises((spice.SpiceError, offset.OffsetError)):
+            session.values({"x": "v(nosuch)"})
+    finally:
+        session.close()
+
+
+def test_session_fails_past_the_end_of_its_sweep(tmp_path):
+    session = offset.Session(DIVIDER, tmp_path / "short", "divider")
+    try:
+        session.sweep("v0", 1)
+        session.next_point()
+        with pytest.raises(offset.OffsetError):
+            session.next_point()
+    finally:
+        session.close()
+
+
+# the whole bench on stand-ins with a known residual
+def stand_in_bench(folder, **offsets):
+    cells = offset_blocks.write(folder / "blocks.sp", **offsets)
+    return offset.Bench(spice.header("tt"), cells, folder / "runs", 1.2, 2.5)
+
+
+def at_sampler(value):
+    """A FIR input offset at the sampler input, through the stand-in amplifier's tanh"""
+    return 0.3 * math.tanh(offset_blocks.AMP_GAIN * offset_blocks.FIR_GAIN * value / 0.3)
+
+
+def expected(cal_offset, data_offset):
+    """Settled code, trip after release and pair difference of the stand-ins"""
+    line = offset.TripLine(0.0, offset_blocks.trim_step())
+    code, _ = offset.settle(line, at_sampler(cal_offset))
+    return code, line.at(code) - at_sampler(data_offset), at_sampler(data_offset) - at_sampler(cal_offset)
+
+
+@pytest.mark.parametrize("cal_offset, data_offset", [(4e-3, 6e-3), (-4e-3, -6e-3), (6e-3, 4e-3)])
+def test_bench_finds_the_known_residual(tmp_path, cal_offset, data_offset):
+    figures = stand_in_bench(tmp_path, cal_offset=cal_offset, data_offset=data_offset).calibrate()
+    code, trip, pair = expected(cal_offset, data_offset)
+    bound = abs(pair) + offset_blocks.trim_step()
+    print(f"cal {cal_offset * 1e3} mV, data {data_offset * 1e3} mV: code {figures['code_s0']:g} (expected {code}), "
+          f"trip {figures['trip_s0_mv']:.3f} mV (expected {trip * 1e3:.3f}), "
+          f"offset {figures['offset_mv']:.3f} mV (expected {bound * 1e3:.3f})")
+    for k in range(offset.SAMPLERS):
+        assert figures[f"code_s{k}"] == code
+        assert figures[f"trip_s{k}_mv"] == pytest.approx(1e3 * trip, abs=0.02)
+        assert figures[f"lsb_s{k}_mv"] == pytest.approx(1e3 * offset_blocks.trim_step(), rel=0.01)
+        assert figures[f"sampler_gain_s{k}"] == pytest.approx(offset_blocks.MASTER_GAIN, rel=0.01)
+    assert figures["pair_mv"] == pytest.approx(1e3 * pair, abs=0.02)
+    assert figures["dc_offset_mv"] == pytest.approx(1e3 * abs(trip), abs=0.02)
+    assert figures["offset_mv"] == pytest.approx(1e3 * bound, abs=0.05)
+    assert figures["confirm_disagreements"] == 0
+
+
+@pytest.mark.parametrize("latch_offset", [6.4e-3, -6.4e-3])
+def test_confirmation_catches_a_clocked_trip_two_lsb_off(tmp_path, latch_offset):
+    figures = stand_in_bench(tmp_path, cal_offset=4e-3, data_offset=6e-3, latch_offset=latch_offset).calibrate()
+    print(f"latch offset {latch_offset * 1e3} mV: {figures['confirm_disagreements']:g} disagreements")
+    assert figures["confirm_disagreements"] == offset.SAMPLERS
+
+
+def test_bench_refuses_a_swapped_trim(tmp_path):
+    with pytest.raises(offset.OffsetError):
+        stand_in_bench(tmp_path, cal_offset=4e-3, data_offset=6e-3, swapped=True).calibrate()
+
+
+@pytest.mark.parametrize("start", [offset.Start(offset.CODE_B, 0.0), offset.Start(offset.CODE_A, 0.0)])
+def test_bench_gives_the_same_answer_from_another_start(tmp_path, start):
+    cells = offset_blocks.write(tmp_path / "blocks.sp", cal_offset=4e-3, data_offset=6e-3)
+    bench = offset.Bench(spice.header("tt"), cells, tmp_path / "runs", 1.2, 2.5,
+                         op_attempts=(("gmin=1e-9", offset.lane.GMIN_STEPPING, start),))
+    figures = bench.calibrate()
+    code, trip, pair = expected(4e-3, 6e-3)
+    print(f"from {start}: code {figures['code_s0']:g}, trip {figures['trip_s0_mv']:.3f} mV")
+    assert figures["code_s0"] == code
+    assert figures["trip_s0_mv"] == pytest.approx(1e3 * trip, abs=0.02)
+
+
+def test_bench_fails_without_its_blocks(tmp_path):
+    cells = tmp_path / "empty.sp"
+    cells.write_text("* no blocks\n")
+    with pytest.raises(Exception):
+        offset.Bench(spice.header("tt"), cells, tmp_path / "runs", 1.2, 2.5).calibrate()
