@@ -95,6 +95,20 @@ def settle(line, level, start=0, limit=TRIM_LIMIT):
             return code, False
 
 
+def residual_bound(pair, lsbs, trips, failed):
+    """Largest residual the loop can leave at any sampler's input, in volts
+
+    A loop that finds its balance stops within one LSB of the sampler's own clocked balance at
+    the calibration input, whatever its latch pair adds, and releasing cal then moves every
+    sampler's input by the same pair difference. A loop that ran out of codes leaves its trip
+    where the trim's last code put it, which only the DC trip gives.
+    """
+    if not len(lsbs) == len(trips) == len(failed) or not lsbs:
+        raise OffsetError("residual bound needs one LSB, trip and flag for each sampler")
+    worst = [abs(trip) if out else abs(pair) + lsb for lsb, trip, out in zip(lsbs, trips, failed)]
+    return max(worst)
+
+
 # ngspice in pipe mode, so that a DC sweep can pause while sources are changed
 class Session:
     MARK = "offset_session_ready"
@@ -385,12 +399,10 @@ class Bench:
             figures[f"sampler_gain_s{k}"] = gains[k]
             figures[f"trip_s{k}_mv"] = 1e3 * trips[k]
         disagree = sum(int(above[k] <= 0) + int(below[k] >= 0) for k in range(SAMPLERS))
-        # The loop stops within one LSB of each sampler's own clocked balance at the cal input,
-        # whatever its latch pair adds, and release then moves every input by the pair difference.
         figures.update({"confirm_high_mv": 1e3 * high, "confirm_low_mv": 1e3 * low,
                         "confirm_disagreements": disagree,
                         "dc_offset_mv": 1e3 * max(abs(trip) for trip in trips),
-                        "offset_mv": 1e3 * (abs(pair) + max(lsbs))})
+                        "offset_mv": 1e3 * residual_bound(pair, lsbs, trips, [failed for _, failed in settled])})
         return figures
 
     def decide(self, codes, high, low, slaves):

@@ -554,8 +554,10 @@ DC trips leave out the latch pair
    every sampler's input by the same step, the calibration pair's offset less the input
    pair's, which the amplifier output gives directly. The bench therefore reports the residual
    as that step plus one LSB (``offset_mv``), beside the DC trips' own residual
-   (``dc_offset_mv``) and the count of decisions that disagree. A dead band from the slave's
-   kick at the sampling edge would add to it and is not measured.
+   (``dc_offset_mv``) and the count of decisions that disagree. A sampler whose trim runs out
+   of codes (``cal_fail``) never reaches its balance, and its DC trip is reported instead. A
+   dead band from the slave's kick at the sampling edge would add to the residual and is not
+   measured.
 
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times

@@ -77,6 +77,21 @@ def test_trim_sources_set_the_sign_for_positive_codes():
         offset.trim_sources([64, 0, 0, 0, 0], 1.2)
 
 
+def test_residual_bound_keeps_the_worst_sampler_in_either_order():
+    lsbs, trips = [1.5e-3, 1.8e-3], [0.4e-3, -0.2e-3]
+    assert offset.residual_bound(0.7e-3, lsbs, trips, [False, False]) == pytest.approx(2.5e-3)
+    assert offset.residual_bound(0.7e-3, lsbs[::-1], trips[::-1], [False, False]) == pytest.approx(2.5e-3)
+    assert offset.residual_bound(-0.7e-3, lsbs, trips, [False, False]) == pytest.approx(2.5e-3)
+
+
+def test_residual_bound_takes_the_trip_of_a_trim_that_ran_out():
+    lsbs, trips = [1.5e-3, 1.8e-3], [0.4e-3, 10.4e-3]
+    assert offset.residual_bound(0.7e-3, lsbs, trips, [False, True]) == pytest.approx(10.4e-3)
+    assert offset.residual_bound(0.7e-3, lsbs[::-1], trips[::-1], [True, False]) == pytest.approx(10.4e-3)
+    with pytest.raises(offset.OffsetError):
+        offset.residual_bound(0.7e-3, lsbs, trips[:1], [False])
+
+
 # ngspice session
 DIVIDER = """* divider
 v0 state 0 0
@@ -163,6 +178,15 @@ def test_bench_finds_the_known_residual(tmp_path, cal_offset, data_offset):
     assert figures["dc_offset_mv"] == pytest.approx(1e3 * abs(trip), abs=0.02)
     assert figures["offset_mv"] == pytest.approx(1e3 * bound, abs=0.05)
     assert figures["confirm_disagreements"] == 0
+
+
+def test_bench_reports_a_trim_that_runs_out(tmp_path):
+    figures = stand_in_bench(tmp_path, cal_offset=-0.15, data_offset=-0.15).calibrate()
+    print(f"codes {figures['code_s0']:g}, offset {figures['offset_mv']:.2f} mV")
+    assert figures["code_s0"] == -offset.TRIM_LIMIT
+    assert figures["cal_fail_s0"] == 1
+    assert figures["offset_mv"] == pytest.approx(abs(figures["trip_s0_mv"]), rel=1e-6)
+    assert figures["offset_mv"] > 20
 
 
 @pytest.mark.parametrize("latch_offset", [6.4e-3, -6.4e-3])
