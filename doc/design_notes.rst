@@ -559,6 +559,14 @@ DC trips leave out the latch pair
    dead band from the slave's kick at the sampling edge would add to the residual and is not
    measured.
 
+Path offset beyond the trims' reach
+   The whole path's offset in calibration at b1 = 45, read at the amplifier output with cal
+   high, was -32, -100, -4, +31, -101 and -57 mV at tt for seeds 1, 3, 4, 5, 6 and 9. The
+   trims reach 63 codes of about 1.5 mV (94 mV), so at seeds 3 and 6 two samplers each ran out
+   of codes, and their DC trips sat 4.9 and 10.4 mV, and 12.4 and 27.7 mV, from the input after
+   release. Two seeds landing within 1 mV of each other suggest a limit in the path rather than
+   the tail of a spread; the cause is not found. This is open and listed.
+
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times
    over its final value after 100 ps and settled within 0.4 mV after 350 ps. Decisions count
