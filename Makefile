@@ -57,9 +57,10 @@ endef
 rl: deps
 	$(call bench_figure,rl,return_loss)
 
-# 20 mismatch samples at CORNER
+# Seeds 1 to 20 at CORNER by hand, with the draws of signoff's samples. The bench is not in
+# signoff/lane.toml yet, because its runs take minutes each (listed in signoff/pending).
 offset: deps
-	$(call bench_figure,offset,sampler_offset)
+	$(PYTHON) benches/offset.py --corner $(CORNER) --samples 20
 
 # signed trip points of the threshold and trim DACs
 sign: deps

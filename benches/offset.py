@@ -469,26 +469,56 @@ def report(values):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def worst_of(results):
+    """Largest offset_mv over the runs that gave one, and the seeds whose run failed (None)"""
+    values = [value for value in results.values() if value is not None]
+    failed = sorted(seed for seed, value in results.items() if value is None)
+    if not values:
+        raise OffsetError("no run gave an offset")
+    return max(values), failed
+
+
+def by_hand(corner, seed):
+    """Figures of one run outside signoff, in build/work, with the same draws as signoff's sample"""
+    folder = spice.ROOT / "build" / "work" / f"offset-{corner}-{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    cells = folder / "cells.sp"
+    cells.write_text("".join(f".include {path}\n" for path in sorted((spice.ROOT / "circuits").glob("*.sp"))
+                             if path.name != "lane.sp"))
+    corner_data = spice.corners()[corner]
+    return Bench(spice.header(corner, mismatch=True, seed=seed), cells, folder, corner_data["vdd"],
+                 corner_data["params"]["vcc"]).calibrate()
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed of a run by hand")
+    parser.add_argument("--samples", type=int, help="run seeds 1 to this many by hand and print the worst")
     args = parser.parse_args()
+    if args.samples:
+        if not args.corner:
+            parser.error("--samples needs --corner")
+        results = {}
+        for seed in range(1, args.samples + 1):
+            print(f"offset: {args.corner} seed {seed}", flush=True)
+            try:
+                results[seed] = by_hand(args.corner, seed)["offset_mv"]
+                report({f"offset_mv_seed{seed}": results[seed]})
+            except (spice.SpiceError, OffsetError) as error:
+                print(f"offset: seed {seed} failed: {error}", flush=True)
+                results[seed] = None
+        worst, failed = worst_of(results)
+        report({"offset_mv": worst, "failed_runs": len(failed),
+                "bench_cpu_seconds": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+        return 1 if failed else 0
     if args.corner:
-        folder = spice.ROOT / "build" / "work" / f"offset-{args.corner}-{args.seed}"
-        folder.mkdir(parents=True, exist_ok=True)
-        cells = folder / "cells.sp"
-        cells.write_text("".join(f".include {path}\n" for path in sorted((spice.ROOT / "circuits").glob("*.sp"))
-                                 if path.name != "lane.sp"))
-        header = spice.header(args.corner, mismatch=True, seed=args.seed)
-        vdd = spice.corners()[args.corner]["vdd"]
-        vcc = spice.corners()[args.corner]["params"]["vcc"]
+        figures = by_hand(args.corner, args.seed)
     else:
         folder, cells = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vcc = float(os.environ["SIGNOFF_VCC"])
-    figures = Bench(header, cells, folder, vdd, vcc).calibrate()
+        figures = Bench(header, cells, folder, float(os.environ["SIGNOFF_VDD"]),
+                        float(os.environ["SIGNOFF_VCC"])).calibrate()
     figures["bench_cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     report(figures)
     return 0

@@ -567,6 +567,12 @@ Path offset beyond the trims' reach
    release. Two seeds landing within 1 mV of each other suggest a limit in the path rather than
    the tail of a spread; the cause is not found. This is open and listed.
 
+Offset bench outside the sign-off
+   At 166 to 248 CPU-s a run where both ops converged, and with ops that often fail, the 100
+   runs of the sampler_offset row would take five CPU-hours or more, so the bench is not in
+   ``signoff/lane.toml`` yet. ``make offset`` runs seeds 1 to 20 at one corner by hand, with
+   the same draws as signoff's samples (seed 1 at tt gave 2.42299 mV both ways).
+
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times
    over its final value after 100 ps and settled within 0.4 mV after 350 ps. Decisions count

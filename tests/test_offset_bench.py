@@ -92,6 +92,13 @@ def test_residual_bound_takes_the_trip_of_a_trim_that_ran_out():
         offset.residual_bound(0.7e-3, lsbs, trips[:1], [False])
 
 
+def test_worst_of_seeds_in_either_order_and_with_failures():
+    assert offset.worst_of({1: 2.4, 2: 10.4, 3: 3.2}) == (10.4, [])
+    assert offset.worst_of({1: 10.4, 2: 2.4, 3: None}) == (10.4, [3])
+    with pytest.raises(offset.OffsetError):
+        offset.worst_of({1: None})
+
+
 # ngspice session
 DIVIDER = """* divider
 v0 state 0 0
