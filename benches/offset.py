@@ -10,7 +10,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import lane, measure, spice  # noqa: E402
+from benches import lane, spice  # noqa: E402
 
 SAMPLERS = 5
 CLOCK_RAMP = 4            # DC points over which a clock at rest balanced goes to p low
@@ -381,7 +381,9 @@ class Bench:
             raise OffsetError(f"pad to sampler gain {path_gain:.4g} is not positive")
         gains = [(step[f"master{k}"] - data[f"master{k}"]) / swing for k in range(SAMPLERS)]
         release = [states["cal_b"][f"master{k}"] - data[f"master{k}"] for k in range(SAMPLERS)]
-        trips = [(lines[k].at(codes[k]) + release[k]) / gains[k] for k in range(SAMPLERS)]
+        # each master's tracked output after release at its settled code, from the trim line
+        released = [-(lines[k].at(codes[k]) + release[k]) for k in range(SAMPLERS)]
+        trips = [trip_from_master(master, gain) for master, gain in zip(released, gains)]
         lsbs = [line.slope / gain for line, gain in zip(lines, gains)]
         pair = data["amp"] - states["cal_b"]["amp"]
 
