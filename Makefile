@@ -69,6 +69,23 @@ model: deps
 	$(PYTHON) benches/model_plot.py $(MODEL_RUN) build/plots/bathtub_$(CORNER).png \
 	    --run "make model CORNER=$(CORNER), commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
+# A block bench through signoff at CORNER. signoff sim exits non-zero while a row is unmet, so the
+# target ignores that and fails only when the run printed no value for its row (a crash).
+define bench_figure
+	@rm -f build/signoff/lane.sim.$(1)/spec/values.csv
+	-$(SIGNOFF) sim signoff/lane.toml $(1) --corner $(CORNER)
+	@grep -Eq '^$(2),$(CORNER)[^,]*,[-+0-9.eE]+,' build/signoff/lane.sim.$(1)/spec/values.csv \
+	  || { echo "make $(1): the run at $(CORNER) printed no $(2)" >&2; exit 1; }
+endef
+
+rl: deps
+	$(call bench_figure,rl,return_loss)
+
+# Seeds 1 to 20 at CORNER by hand, with the draws of signoff's samples. The bench is not in
+# signoff/lane.toml yet, because its runs take minutes each (listed in signoff/pending).
+offset: deps
+	$(PYTHON) benches/offset.py --corner $(CORNER) --samples 20
+
 # signed trip points of the threshold and trim DACs
 sign: deps
 	$(PYTHON) benches/sign.py --corner $(CORNER)
@@ -85,7 +102,7 @@ check: deps
 	$(MAKE) build test signoff
 
 # targets whose benches are not built yet
-rl offset flow layout datasheet:
+flow layout datasheet:
 	@echo "make $@: not built yet, listed in signoff/pending" >&2; exit 1
 
 clean:
