@@ -31,25 +31,35 @@ CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sample
 
 # run plan, in bits of 100 ps
 PREAMBLE_BITS = 40            # sent first and never compared: channel delay and the clocks' start
+COMPARED_BITS = 160       # every bit sent after the preamble up to here is compared
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
 PULSE_LEAD = 25           # bits of -1 ahead of the isolated +1
-ACTIVE_BITS = 270         # four words or more after the preamble at every corner
+WAKE_ACTIVE_BITS = 300    # active stretch of the wake run, whose words are read before idle
 IDLE_BITS = 40
 WAKE_BITS = 20
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 
-# Transients run with gear and at most 4 ps a step. Longer steps let the predictor carry a
+# Transients run with gear and at most 4 ps a step. Steps of 10 ps let the predictor carry a
 # junction far enough at a clock edge that the HBT model's self-heating received NaN, and the
 # step then collapsed. A run with the trapezoidal rule was stopped after three times gear's time.
 TRANSIENT_OPTIONS = "option method=gear\n"
 TRANSIENT_STEP = "1p"
 TRANSIENT_MAX_STEP = "4p"
+# The lane's own runs take up to 5 ps a step. Against 4 ps at tt the FIR output moved by at most
+# 1.0 mV (0.36 mV rms) and the converters' edges by at most 3.4 ps, with 18 % fewer time points.
+LANE_MAX_STEP = "5p"
+# The deserialiser alone is CMOS and takes up to 10 ps a step. Against 4 ps at tt its words and
+# wclk's edges were the same within 3 ps and its supply current within 0.2 %, in 54 % of the time.
+DESER_MAX_STEP = "10p"
 LANE_START = 0.2e-9
-WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are compared
+LANE_TAIL = 1e-9          # after the last compared bit reaches the samplers, until it is registered
+DESER_TAIL = 7e-9         # after the lane run, until the last compared bit is in a word
+WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are read
 IDLE_SETTLE = 2e-9        # end of the idle stretch that is averaged
 IDLE_RUN = 3e-9           # the idle run, from the idle operating point
 IDLE_AVERAGE = 1.6e-9     # four clock periods at its end
+DESER_IDLE_RUN = 12e-9    # the deserialiser's idle run, three word periods
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
@@ -413,6 +423,21 @@ def pwl_source(name, node, time, value):
     return "\n".join(lines) + "\n"
 
 
+def repeat_period(time, value, period, stop):
+    """A recorded clock carried on to stop by repeating its last period"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    end = time[-1]
+    if stop <= end:
+        return time, value
+    if end - time[0] < period:
+        raise measure.MeasureError("recording is shorter than one clock period")
+    last = time > end - period
+    copies = int(np.ceil((stop - end) / period))
+    later = np.concatenate([time[last] + copy * period for copy in range(1, copies + 1)])
+    return np.concatenate([time, later]), np.concatenate([value, np.tile(value[last], copies)])
+
+
 def read_table(path):
     """Columns of a wrdata file with vector names, by lower-case name, and its time as 'time'"""
     path = Path(path)
@@ -462,6 +487,17 @@ LANE_OP_ATTEMPTS = (("gmin=1e-9", SOURCE_STEPPING), ("gmin=1e-9", GMIN_STEPPING)
 # there, and gmin stepping that stops at 10 nS converged in 25 s; 10 nA a volt is still far below
 # the idle run's supply currents of about 2 mA.
 IDLE_OP_ATTEMPTS = (("gmin=1e-8", GMIN_STEPPING),) + LANE_OP_ATTEMPTS
+# The setting that converged at a corner's lane codes leads its list, so that no run pays first
+# for a setting that fails there.
+LANE_OP_LEAD = {"ff": 0}
+LANE_OP_DEFAULT_LEAD = 1
+
+
+def lane_op_attempts(corner):
+    """LANE_OP_ATTEMPTS with the corner's lead setting first"""
+    lead = LANE_OP_LEAD.get(corner, LANE_OP_DEFAULT_LEAD)
+    return (LANE_OP_ATTEMPTS[lead],) + tuple(setting for index, setting in enumerate(LANE_OP_ATTEMPTS)
+                                             if index != lead)
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 LANE_OP_CONTROL = "op\nrusage all\nlisting expand\nprint all\n"
 
@@ -493,8 +529,12 @@ class Bench:
     source or gmin stepping (LANE_OP_ATTEMPTS), whose first step starts from the .nodeset values.
     """
 
-    def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane"):
+    def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane",
+                 corner=None):
         self.label = label
+        self.corner = corner
+        self.cpu_seconds = {}
+        self.analysis_seconds = {}
         self.header = header
         self.netlist = Path(netlist)
         self.folder = Path(folder)
@@ -516,7 +556,11 @@ class Bench:
 
     def run(self, name, body, header=None, netlist=None):
         print(f"lane: running {name}", flush=True)
-        return spice.run(self.deck(f"* {name}", body, header, netlist), self.folder / name, name)
+        before = child_cpu_seconds()
+        try:
+            return spice.run(self.deck(f"* {name}", body, header, netlist), self.folder / name, name)
+        finally:
+            self.cpu_seconds[name] = self.cpu_seconds.get(name, 0.0) + child_cpu_seconds() - before
 
     def front_end(self):
         """The cells with samplers cut to their input stages and the blocks behind them stood in"""
@@ -651,6 +695,7 @@ class Bench:
                 print(f"lane: {name} operating point failed with {method} and {options}", flush=True)
                 continue
             self.op_attempts[name] = index + 1
+            self.analysis_seconds[name] = analysis_seconds(log)
             if index:
                 (self.folder / name).mkdir(parents=True, exist_ok=True)
                 for path in (self.folder / f"{name}_{index + 1}").iterdir():
@@ -666,7 +711,7 @@ class Bench:
         """
         circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable, self.quiet_clocks())
         rest = self.run_from_op(f"{name}_rest", circuit + self.bias_state(), LANE_OP_CONTROL,
-                                netlist=self.without_deser())
+                                netlist=self.without_deser(), attempts=lane_op_attempts(self.corner))
         values = node_values(rest)
         ports = self.deser_ports()
         held = "".join(f"v{port} {port} 0 {values[DESER_NETS[port]]:.10g}\n" for port in DESER_INPUTS)
@@ -717,8 +762,8 @@ class Bench:
             self.deser_stood_in = path
         return self.deser_stood_in
 
-    def lane(self, settings, sample_delay, converter_delay):
-        """PRBS7 through the whole lane with an idle stretch, from its own operating point
+    def lane(self, settings, sample_delay, converter_delay, latency, wake=False):
+        """PRBS7 through the whole lane from its own operating point
 
         The clocks start once data reaches the samplers, because a latch clocked on an exactly
         balanced input stalls the transient. The run has two parts. The first is the lane with
@@ -726,66 +771,97 @@ class Bench:
         outputs and en. The second is the deserialiser alone, driven by those waveforms. Its
         inputs are CMOS gates, so it loads the converters with its capacitance only, and the op
         of the whole lane with it in one deck failed at ff_hot where each part converged.
+
+        The lane part ends LANE_TAIL after the last compared bit reaches the samplers, once the
+        deserialiser has registered it. The deserialiser's part goes on for DESER_TAIL with its
+        clock repeated and its data held, until that bit is in a word. With wake set, the lane
+        sends WAKE_ACTIVE_BITS, goes idle for IDLE_BITS and wakes for WAKE_BITS, and both parts
+        run to the end.
         """
-        bits = measure.prbs7(127)
-        total_bits = PREAMBLE_BITS + ACTIVE_BITS + IDLE_BITS + WAKE_BITS
-        sent = np.resize(bits, total_bits)
         start = LANE_START
-        idle_from = start + (PREAMBLE_BITS + ACTIVE_BITS) * UI
-        idle_to = idle_from + IDLE_BITS * UI
-        stop = idle_to + WAKE_BITS * UI
+        if wake:
+            idle_from = start + WAKE_ACTIVE_BITS * UI
+            idle_to = idle_from + IDLE_BITS * UI
+            lane_stop = deser_stop = idle_to + WAKE_BITS * UI
+            enable = enable_source((idle_from, idle_to))
+        else:
+            idle_from = idle_to = None
+            lane_stop = start + (PREAMBLE_BITS + COMPARED_BITS) * UI + latency + LANE_TAIL
+            deser_stop = lane_stop + DESER_TAIL
+            enable = enable_source(None)
+        sent = np.resize(measure.prbs7(127), int(np.ceil((lane_stop - start) / UI)) + 1)
         clocks_from = start + CLOCK_START_BITS * UI
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
                                       SAMPLER_CLOCK, start=clocks_from) for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK, start=clocks_from)
-        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {lane_stop:.6e} 0 {LANE_MAX_STEP}\nrusage all\n"
 
         # lane up to the converters
         interface = " ".join(f"v({DESER_NETS[port]})" for port in DESER_INPUTS)
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
         probes = f"v(xlane.firp) v(xlane.firn) {interface} {currents}"
-        circuit = self.lane_circuit(settings, sent, start, enable_source((idle_from, idle_to)), clocks)
+        circuit = self.lane_circuit(settings, sent, start, enable, clocks)
         self.run_from_op("lane", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata lane.txt {probes}\n",
-                         netlist=self.without_deser())
+                         netlist=self.without_deser(), attempts=lane_op_attempts(self.corner))
         first = read_table(self.folder / "lane" / "lane.txt")
 
         # deserialiser on the recorded waveforms
+        second, outputs = self.deser_run("deser", first, deser_stop)
+        table, names = merge_parts(first, second, outputs)
+        return {"table": table, "names": names, "deser": second, "sent": sent, "start": start,
+                "active_from": start + PREAMBLE_BITS * UI + latency, "lane_stop": lane_stop,
+                "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop}
+
+    def deser_run(self, name, first, stop):
+        """The deserialiser alone on a lane part's recorded inputs, from its own op, until stop
+
+        Past the recording its clock repeats its last period and the other inputs hold their last
+        values. Returns its table and its output ports.
+        """
         ports = self.deser_ports()
-        drive = "".join(pwl_source(f"b{port}", port, first["time"], first[f"v({DESER_NETS[port]})"])
-                        for port in DESER_INPUTS)
+        drive = ""
+        for port in DESER_INPUTS:
+            time, value = first["time"], first[f"v({DESER_NETS[port]})"]
+            if port == "clk":
+                time, value = repeat_period(time, value, CLOCK_PERIOD, stop)
+            elif stop > time[-1]:
+                time, value = np.append(time, stop), np.append(value, value[-1])
+            drive += pwl_source(f"b{port}", port, time, value)
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
         saved = " ".join(f"v({port})" for port in outputs) + " i(vvdd)"
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {DESER_MAX_STEP}\nrusage all\n"
         body = ("vvdd rail_vdd 0 {vdd}\n" + drive
                 + deser_instance(ports)
                 + f".save {saved}\n.control\nset wr_singlescale\nset wr_vecnames\n" + transient
-                + f"wrdata deser.txt {saved}\n.endc\n")
-        self.run("deser", body)
-        second = read_table(self.folder / "deser" / "deser.txt")
-
-        table, names = merge_parts(first, second, outputs)
-        return {"table": table, "names": names, "sent": sent, "start": start,
-                "idle_from": idle_from, "idle_to": idle_to, "stop": stop}
+                + f"wrdata {name}.txt {saved}\n.endc\n")
+        self.run(name, body)
+        return read_table(self.folder / name / f"{name}.txt"), outputs
 
     def idle_power(self, settings):
-        """Steady supply power of the lane up to the converters with en low, clocks running
+        """Steady idle runs: the lane up to the converters, then the deserialiser on its outputs
 
-        The lane run's idle stretch lasts 4 ns, and the FIR's tails were still turning off at its
-        end (3.9 mA of VCC current at ss, falling by a quarter a nanosecond). This run starts at
-        the lane's operating point with en low, runs the clocks from the start and averages the
-        last IDLE_AVERAGE of IDLE_RUN. The deserialiser stays stood in by its input capacitance.
+        A lane run's idle stretch of 4 ns is too short, because the FIR's tails were still turning
+        off at its end (3.9 mA of VCC current at ss, falling by a quarter a nanosecond). This run
+        starts at the lane's operating point with en low, runs the clocks from the start and
+        averages the last IDLE_AVERAGE of IDLE_RUN. The deserialiser is stood in by its input
+        capacitance there, and then runs alone on the recorded converter outputs for
+        DESER_IDLE_RUN, three word periods, so that wclk's edges in idle can be counted. Returns
+        the two tables.
         """
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
                          for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0, CONVERTER_CLOCK)
         circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable_source("low"), clocks)
-        probes = "i(vvcc) i(vvdd) v(xlane.clkd)"
-        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
+        interface = " ".join(f"v({DESER_NETS[port]})" for port in DESER_INPUTS)
+        probes = f"i(vvcc) i(vvdd) {interface}"
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {LANE_MAX_STEP}\nrusage all\n"
         self.run_from_op("idle", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata idle.txt {probes}\n",
                          netlist=self.without_deser(), attempts=IDLE_OP_ATTEMPTS)
-        return read_table(self.folder / "idle" / "idle.txt")
+        lane_part = read_table(self.folder / "idle" / "idle.txt")
+        return lane_part, self.deser_run("deser_idle", lane_part, DESER_IDLE_RUN)[0]
 
     # trip points at the sampler input
     def trip_point(self, common, dac, code):
@@ -928,6 +1004,23 @@ def eye_plot(run, path, title):
     plt.close(figure)
 
 
+ANALYSIS_TIME = re.compile(r"^(Total|Transient) analysis time(?: \(seconds\))? = ([-+0-9.eE]+)", re.M)
+
+
+def analysis_seconds(log):
+    """ngspice's own total and transient analysis times from 'rusage all', 0 where it printed none"""
+    times = {"Total": 0.0, "Transient": 0.0}
+    for kind, value in ANALYSIS_TIME.findall(log):
+        times[kind] = float(value)
+    return times["Total"], times["Transient"]
+
+
+def child_cpu_seconds():
+    """User and system CPU time of every finished child process"""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def report(values):
     for name, value in values.items():
         print(f"{name} = {value:.6g}", flush=True)
@@ -936,18 +1029,26 @@ def report(values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--stop-after", choices=["trim", "taps"], help="end after a step, while designing")
-    parser.add_argument("--points", action="store_true",
-                        help="solve the whole lane's active and idle operating points and print device voltages, "
-                             "in place of the PRBS run")
+    runs = parser.add_mutually_exclusive_group()
+    runs.add_argument("--points", action="store_true",
+                      help="solve the whole lane's active and idle operating points and print device voltages, "
+                           "in place of the PRBS run")
+    runs.add_argument("--wake", action="store_true",
+                      help="run the lane through an idle and a wake stretch and count the clock path's edges, "
+                           "in place of the signed-off run and the idle runs")
     args = parser.parse_args()
     bench = Bench(Path(os.environ["SIGNOFF_HEADER"]).read_text(), os.environ["SIGNOFF_NETLIST"],
-                  os.environ["SIGNOFF_DIR"])
-    run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after, args.points)
+                  os.environ["SIGNOFF_DIR"], corner=os.environ.get("SIGNOFF_CORNER"))
+    run_lane(bench, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VCC"]), args.stop_after, args.points,
+             args.wake)
     return 0
 
 
-def run_lane(bench, vdd, vcc, stop_after=None, points=False):
-    """Trim, tap search and the whole lane at one corner; prints and returns the figures"""
+def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False):
+    """Trim, tap search and the whole lane at one corner; prints and returns the figures
+
+    With wake set the lane run goes idle and wakes, and the idle runs and trip points are left out.
+    """
     figures = {}
 
     # delay trim at 27 C
@@ -990,7 +1091,7 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False):
     figures["latency_ps"] = 1e12 * latency
 
     # whole lane
-    run = bench.lane(settings, sample_delay, converter_delay)
+    run = bench.lane(settings, sample_delay, converter_delay, latency, wake=wake)
     report({"lane_op_attempts": bench.op_attempts["lane"]})
     figures["lane_op_attempts"] = bench.op_attempts["lane"]
     lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
@@ -999,27 +1100,72 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False):
     report(lane_figures)
     figures.update(lane_figures)
 
-    # steady idle power
-    table = bench.idle_power(settings)
-    idle = idle_supply_power(table, vdd, vcc) + 1e-3 * lane_figures["deser_idle_mw"]
-    end = table["time"][-1]
-    idle_figures = {"idle_op_attempts": bench.op_attempts["idle"], "idle_mw": 1e3 * idle,
-                    "idle_ratio_pct": 100 * idle / (1e-3 * lane_figures["active_mw"]),
-                    "idle_run_clkd_edges": len(rising_edges(table["time"], table["v(xlane.clkd)"], vdd / 2,
-                                                            (end - IDLE_AVERAGE, end)))}
-    report(idle_figures)
-    figures.update(idle_figures)
+    # steady idle power and the clock path in idle
+    if not wake:
+        lane_part, deser_part = bench.idle_power(settings)
+        deser_idle, wclk_edges = idle_deser_figures(deser_part, vdd)
+        idle = idle_supply_power(lane_part, vdd, vcc) + deser_idle
+        end = lane_part["time"][-1]
+        clock_edges = len(rising_edges(lane_part["time"], lane_part["v(xlane.clkd)"], vdd / 2,
+                                       (end - IDLE_AVERAGE, end)))
+        idle_figures = {"idle_op_attempts": bench.op_attempts["idle"], "idle_mw": 1e3 * idle,
+                        "deser_idle_mw": 1e3 * deser_idle,
+                        "idle_ratio_pct": 100 * idle / (1e-3 * lane_figures["active_mw"]),
+                        "idle_run_clkd_edges": clock_edges, "idle_run_wclk_edges": wclk_edges,
+                        "wclk_ran_in_idle": int(wclk_edges >= 2 and clock_edges >= round(IDLE_AVERAGE / CLOCK_PERIOD) - 1)}
+        report(idle_figures)
+        figures.update(idle_figures)
 
-    # error threshold's reach at the amplifier's output common mode
-    common = node_voltage(bench.front_log, "xlane.ampp")
-    threshold = {"threshold_full_scale_mv": 1e3 * bench.threshold_full_scale(common)}
-    report(threshold)
-    figures.update(threshold)
+        # error threshold's reach at the amplifier's output common mode
+        common = node_voltage(bench.front_log, "xlane.ampp")
+        threshold = {"threshold_full_scale_mv": 1e3 * bench.threshold_full_scale(common)}
+        report(threshold)
+        figures.update(threshold)
 
-    # simulator time of this corner
-    figures["bench_cpu_minutes"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-    report({"bench_cpu_minutes": figures["bench_cpu_minutes"]})
+    # simulator time of this corner, by part
+    parts = cpu_minutes_by_part(bench)
+    parts["bench_cpu_minutes"] = child_cpu_seconds() / 60
+    report(parts)
+    figures.update(parts)
     return figures
+
+
+# the bench's parts and their runs: a name, or a prefix ending in _
+CPU_PARTS = (("trim", ("delay_trim",)), ("taps", ("op_bias", "op_front_end", "pulse_", "deser_loads")),
+             ("lane", ("lane",)), ("idle", ("idle", "deser_idle")), ("deser", ("deser",)),
+             ("trips", ("trip_",)), ("points", ("op_lane_", "op_idle_")))
+
+
+def run_part(name):
+    """The part of the bench that a run belongs to; op attempts are NAME_2, NAME_3 and so on"""
+    base = re.sub(r"_\d+$", "", name)
+    for part, names in CPU_PARTS:
+        if any(base == entry or (entry.endswith("_") and base.startswith(entry)) for entry in names):
+            return part
+    return "other"
+
+
+def cpu_minutes_by_part(bench):
+    """CPU-minutes of each part's runs, with the lane run split into its op and its transient
+
+    The split takes the transient's share of ngspice's own analysis times in the run that
+    converged, and counts every failed op setting as op.
+    """
+    seconds = {}
+    for name, value in bench.cpu_seconds.items():
+        seconds[run_part(name)] = seconds.get(run_part(name), 0.0) + value
+    parts = {f"{part}_cpu_minutes": value / 60 for part, value in seconds.items() if part != "lane"}
+    if "lane" in seconds:
+        attempt = bench.op_attempts.get("lane", 1)
+        total, transient = bench.analysis_seconds.get("lane", (0.0, 0.0))
+        converged = bench.cpu_seconds.get("lane" if attempt == 1 else f"lane_{attempt}", 0.0)
+        run_seconds = converged * transient / total if total > 0 else 0.0
+        parts["lane_op_cpu_minutes"] = (seconds["lane"] - run_seconds) / 60
+        parts["lane_run_cpu_minutes"] = run_seconds / 60
+    transistor = ("lane_op_cpu_minutes", "lane_run_cpu_minutes", "deser_cpu_minutes", "idle_cpu_minutes")
+    if all(name in parts for name in transistor):
+        parts["transistor_cpu_minutes"] = sum(parts[name] for name in transistor)
+    return parts
 
 
 def node_voltage(log, name):
@@ -1037,65 +1183,117 @@ def column(run, name):
     return run["table"][:, names.index(name.lower())]
 
 
+def table_column(table, name):
+    if name.lower() not in table:
+        raise measure.MeasureError(f"deserialiser run lacks {name}")
+    return table[name.lower()]
+
+
 def evaluate(run, vdd, vcc, fir_latency):
-    """Bits, eye, energy and idle figures of one lane run"""
+    """Bits, eye and energy figures of one lane run, and its idle stretch's where it has one"""
     time = run["table"][:, 0]
     figures = {}
 
-    # words in the active stretch
-    window = (run["start"] + PREAMBLE_BITS * UI + WORD_SETTLE, run["idle_from"])
-    columns = [column(run, f"v(q{index})") for index in range(WORD)]
-    instants, words = read_words(time, column(run, "v(wclk)"), columns, vdd, window)
-    error_columns = [column(run, f"v(qe{index})") for index in range(ERROR_WORD)]
-    error_words = read_words(time, column(run, "v(wclk)"), error_columns, vdd, window)[1]
-    pattern = measure.prbs7(127)
-
-    # words that carry any bit of the preamble stay out
-    offset = measure.compare(pattern, measure.words_to_bits(words), min_bits=WORD)[2]
-    skip = preamble_words(first_sent_bit(instants[0], offset, run["start"]))
-    instants, words, error_words = instants[skip:], words[skip:], error_words[skip:]
+    # words from the first whole word period after the clocks start
+    deser = run["deser"]
+    window = (run["start"] + CLOCK_START_BITS * UI + WORD * UI, run["idle_from"] or deser["time"][-1])
+    wclk = table_column(deser, "v(wclk)")
+    columns = [table_column(deser, f"v(q{index})") for index in range(WORD)]
+    instants, words = read_words(deser["time"], wclk, columns, vdd, window)
+    error_columns = [table_column(deser, f"v(qe{index})") for index in range(ERROR_WORD)]
+    error_words = read_words(deser["time"], wclk, error_columns, vdd, window)[1]
     if not words:
-        raise measure.MeasureError("no word after the preamble")
-    received = measure.words_to_bits(words)
-    errors, compared, offset = measure.compare(pattern, received)
-    figures.update({"errors": errors, "bits_compared": compared, "words_compared": len(words)})
+        raise measure.MeasureError("no word read after the preamble")
+
+    # PRBS alignment from the words read once the pipeline has filled and while the lane part ran
+    filled = [index for index, instant in enumerate(instants)
+              if run["start"] + PREAMBLE_BITS * UI + WORD_SETTLE <= instant <= run["lane_stop"]]
+    if len(filled) < 2:
+        raise measure.MeasureError("fewer than two words read during the lane run")
+    received = measure.words_to_bits([words[index] for index in filled])
+    offset = measure.compare(measure.prbs7(127), received, min_bits=2 * WORD)[2]
+    anchor = filled[0]
+    firsts = word_first_bits(instants, first_sent_bit(instants[anchor], offset, run["start"]), anchor)
+
+    # every bit sent after the preamble, up to COMPARED_BITS of them
+    compared_range = (PREAMBLE_BITS, PREAMBLE_BITS + COMPARED_BITS)
+    errors, slots = compare_range(run["sent"], words, firsts, *compared_range)
+    compared = sum(len(word_slots) for word_slots in slots)
+    figures.update({"errors": errors, "bits_compared": compared,
+                    "words_compared": sum(1 for word_slots in slots if word_slots)})
 
     # error sampler against the phase-0 data sampler, threshold at code 0
-    figures["error_bits_disagree"] = error_disagreements(words, error_words)
-    figures["error_bits_compared"] = ERROR_WORD * len(error_words)
+    figures["error_bits_disagree"] = error_disagreements(words, error_words, slots)
+    figures["error_bits_compared"] = sum(1 for word_slots in slots for slot in word_slots if slot % 4 == 0)
 
     # the same bits at the FIR output
-    first_bit = first_sent_bit(instants[0], offset, run["start"])
-    bits = run["sent"][first_bit:first_bit + compared]
+    bits = run["sent"][compared_range[0]:compared_range[0] + compared]
     fir = column(run, "v(xlane.firp)") - column(run, "v(xlane.firn)")
-    first = run["start"] + first_bit * UI + fir_latency - UI / 2
+    first = run["start"] + compared_range[0] * UI + fir_latency - UI / 2
     height, width, _ = measure.eye(time, fir, bits, first, UI)
     figures.update({"fir_eye_height_mv": 1e3 * height, "fir_eye_width_ui": width})
     run["eye"] = (time, fir, first, compared)
 
-    # power, active and idle
+    # active power over whole word periods up to the end of the active stretch
+    end = run["idle_from"] or run["lane_stop"]
+    periods = int((end - run["active_from"]) // (WORD * UI))
+    if periods < 1:
+        raise measure.MeasureError("active stretch holds no whole word period")
+    active_window = (end - periods * WORD * UI, end)
     supply = [(-column(run, "i(vvcc)"), vcc), (-column(run, "i(vvdd)"), vdd)]
-    active = measure.mean_power(time, supply, instants[0] - WORD * UI, instants[-1])
-    stretch = measure.mean_power(time, supply, run["idle_to"] - IDLE_SETTLE, run["idle_to"])
-    deser = measure.mean_power(time, [(-column(run, "i(v.xlane.vidd_des)"), vdd)],
-                               run["idle_to"] - IDLE_SETTLE, run["idle_to"])
-    figures.update({"active_mw": 1e3 * active, "idle_stretch_mw": 1e3 * stretch, "deser_idle_mw": 1e3 * deser,
-                    "energy_pj_per_bit": measure.energy_pj_per_bit(active, 1 / UI)})
+    active = measure.mean_power(time, supply, *active_window)
+    figures.update({"active_mw": 1e3 * active, "energy_pj_per_bit": measure.energy_pj_per_bit(active, 1 / UI)})
+    mask = (time >= active_window[0]) & (time <= active_window[1])
     for supply_name, block in BLOCK_SUPPLIES:
         current = column(run, f"i(v.xlane.vi{supply_name}_{block})")
-        mask = (time >= instants[0] - WORD * UI) & (time <= instants[-1])
         figures[f"i{supply_name}_{block}_ma"] = 1e3 * abs(float(np.mean(current[mask])))
+    if run["idle_from"] is None:
+        return figures
 
-    # word clock and its converter through idle
+    # idle stretch, and the word clock and its converter through it
     idle = (run["idle_from"], run["idle_to"])
+    stretch = measure.mean_power(time, supply, idle[1] - IDLE_SETTLE, idle[1])
+    deser_power = measure.mean_power(time, [(-column(run, "i(v.xlane.vidd_des)"), vdd)], idle[1] - IDLE_SETTLE,
+                                     idle[1])
     wclk_edges = rising_edges(time, -column(run, "v(wclk)"), -vdd / 2, idle)
     clock_edges = rising_edges(time, column(run, "v(xlane.clkd)"), vdd / 2, idle)
     wclk_expected = int((idle[1] - idle[0]) // (10 * CLOCK_PERIOD))
     clock_expected = int(round((idle[1] - idle[0]) / CLOCK_PERIOD))
-    figures.update({"wclk_edges_idle": len(wclk_edges), "clkd_edges_idle": len(clock_edges),
+    figures.update({"idle_stretch_mw": 1e3 * stretch, "deser_idle_mw": 1e3 * deser_power,
+                    "wclk_edges_idle": len(wclk_edges), "clkd_edges_idle": len(clock_edges),
                     "wclk_ran_in_idle": int(len(wclk_edges) >= wclk_expected
                                             and len(clock_edges) >= clock_expected - 1)})
     return figures
+
+
+def word_first_bits(instants, first, anchor=0):
+    """Sent index of each word's q0, from that of the word at index anchor and the word clock's period"""
+    firsts = [first + WORD * int(round((instant - instants[anchor]) / (WORD * UI))) for instant in instants]
+    if any(later <= earlier for earlier, later in zip(firsts, firsts[1:])):
+        raise measure.MeasureError("two words fall in one word period")
+    return firsts
+
+
+def compare_range(sent, words, firsts, low, high):
+    """Errors against the sent bits from index low up to high, and each word's compared slots"""
+    errors, slots = 0, []
+    for word, first in zip(words, firsts):
+        if len(word) != WORD:
+            raise measure.MeasureError("word of the wrong width")
+        word_slots = [slot for slot in range(WORD) if low <= first + slot < min(high, len(sent))]
+        errors += sum(int(word[slot] != sent[first + slot]) for slot in word_slots)
+        slots.append(word_slots)
+    return errors, slots
+
+
+def idle_deser_figures(table, vdd):
+    """The deserialiser's idle power over its last word period and wclk's edges in its last two"""
+    time = table_column(table, "time")
+    if time[-1] < DESER_IDLE_RUN * (1 - 1e-6):
+        raise measure.MeasureError(f"deserialiser's idle run ends at {time[-1]:.3e} s")
+    power = measure.mean_power(time, [(-table_column(table, "i(vvdd)"), vdd)], time[-1] - WORD * UI, time[-1])
+    edges = rising_edges(time, -table_column(table, "v(wclk)"), -vdd / 2, (time[-1] - 2 * WORD * UI, time[-1]))
+    return power, len(edges)
 
 
 def rising_edges(time, value, threshold, window):
@@ -1116,27 +1314,21 @@ def idle_supply_power(table, vdd, vcc):
     return measure.mean_power(time, supply, time[-1] - IDLE_AVERAGE, time[-1])
 
 
-def error_disagreements(words, error_words):
-    """Error-word bits that differ from the phase-0 data bits of the same words (q0, q4, .. q36)"""
+def error_disagreements(words, error_words, slots=None):
+    """Error-word bits that differ from the phase-0 data bits of the same words (q0, q4, .. q36)
+
+    slots lists each word's compared data slots; only phase-0 slots among them count, and every
+    one counts without it.
+    """
     if len(words) != len(error_words) or not words:
         raise measure.MeasureError("data and error words do not pair up")
+    slots = slots if slots is not None else [range(WORD)] * len(words)
     count = 0
-    for word, error_word in zip(words, error_words):
+    for word, error_word, word_slots in zip(words, error_words, slots):
         if len(word) != WORD or len(error_word) != ERROR_WORD:
             raise measure.MeasureError("word of the wrong width")
-        count += sum(int(word[4 * index] != error_word[index]) for index in range(ERROR_WORD))
+        count += sum(int(word[slot] != error_word[slot // 4]) for slot in word_slots if slot % 4 == 0)
     return count
-
-
-def preamble_words(first_bit):
-    """How many words from the first carry a bit sent before PREAMBLE_BITS
-
-    Those bits reach the samplers within the first clock cycles after the clocks start, and at
-    ss_cold the first of them came out wrong while the FIR output held it between -91 and -119 mV.
-    """
-    if first_bit < 0:
-        raise measure.MeasureError(f"first word starts at sent bit {first_bit}")
-    return max(0, -(-(PREAMBLE_BITS - first_bit) // WORD))
 
 
 def first_sent_bit(first_read, offset, start):

@@ -121,14 +121,72 @@ def test_idle_supply_power_averages_the_end_of_the_idle_run():
         lane.idle_supply_power({key: value[:150] for key, value in table.items()}, 1.2, 2.5)
 
 
-def test_preamble_words_drop_every_word_with_a_preamble_bit():
-    assert lane.preamble_words(16) == 1
-    assert lane.preamble_words(lane.PREAMBLE_BITS) == 0
-    assert lane.preamble_words(lane.PREAMBLE_BITS - 1) == 1
-    assert lane.preamble_words(0) == 1
-    assert lane.preamble_words(300) == 0
+def test_compare_range_counts_every_sent_bit_after_the_preamble_once():
+    sent = measure.prbs7(300)
+    firsts = [24, 64, 104, 144, 184]
+    words = [list(sent[first:first + lane.WORD]) for first in firsts]
+    errors, slots = lane.compare_range(sent, words, firsts, 40, 200)
+    assert errors == 0
+    assert [len(word_slots) for word_slots in slots] == [24, 40, 40, 40, 16]
+    assert slots[0][0] == 16 and slots[-1][-1] == 15
+    words[0][16] ^= 1
+    words[0][15] ^= 1
+    words[4][16] ^= 1
+    assert lane.compare_range(sent, words, firsts, 40, 200)[0] == 1
     with pytest.raises(measure.MeasureError):
-        lane.preamble_words(-3)
+        lane.compare_range(sent, [words[0][:-1]], firsts[:1], 40, 200)
+
+
+def test_word_first_bits_follow_the_word_clock():
+    instants = [12.16e-9, 16.16e-9, 24.16e-9]
+    assert lane.word_first_bits(instants, 24) == [24, 64, 144]
+    assert lane.word_first_bits(instants, 64, 1) == [24, 64, 144]
+    with pytest.raises(measure.MeasureError):
+        lane.word_first_bits([12.16e-9, 12.5e-9], 24)
+
+
+def test_repeat_period_carries_a_clock_on():
+    time = np.linspace(0, 2e-9, 2001)
+    clock = np.sin(2 * np.pi * time / lane.CLOCK_PERIOD + 0.3)
+    longer, value = lane.repeat_period(time, clock, lane.CLOCK_PERIOD, 5e-9)
+    assert longer[-1] >= 5e-9 and np.all(np.diff(longer) > 0)
+    later = longer > 2e-9
+    assert value[later] == pytest.approx(np.sin(2 * np.pi * longer[later] / lane.CLOCK_PERIOD + 0.3), abs=1e-9)
+    same = lane.repeat_period(time, clock, lane.CLOCK_PERIOD, 1e-9)
+    assert len(same[0]) == len(time)
+    with pytest.raises(measure.MeasureError):
+        lane.repeat_period(time[:100], clock[:100], lane.CLOCK_PERIOD, 5e-9)
+
+
+def test_lane_op_attempts_lead_with_the_corner_setting():
+    assert lane.lane_op_attempts("ff")[0] == lane.LANE_OP_ATTEMPTS[0]
+    assert lane.lane_op_attempts("ss")[0] == lane.LANE_OP_ATTEMPTS[lane.LANE_OP_DEFAULT_LEAD]
+    for corner in ("tt", "ss", "ff", "ss_cold", "ff_hot", None):
+        assert sorted(lane.lane_op_attempts(corner)) == sorted(lane.LANE_OP_ATTEMPTS)
+
+
+def test_cpu_minutes_by_part_splits_the_lane_run():
+    bench = lane.Bench("", "cells.sp", "runs")
+    bench.cpu_seconds = {"delay_trim": 60, "op_front_end": 30, "pulse_b1_0": 30, "lane": 12, "lane_2": 120,
+                         "deser": 90, "idle": 30, "deser_idle": 6, "trip_trim_p31": 6}
+    bench.op_attempts = {"lane": 2}
+    bench.analysis_seconds = {"lane": (100.0, 75.0)}
+    parts = lane.cpu_minutes_by_part(bench)
+    assert parts["trim_cpu_minutes"] == pytest.approx(1.0)
+    assert parts["taps_cpu_minutes"] == pytest.approx(1.0)
+    assert parts["lane_run_cpu_minutes"] == pytest.approx(1.5)
+    assert parts["lane_op_cpu_minutes"] == pytest.approx(0.7)
+    assert parts["deser_cpu_minutes"] == pytest.approx(1.5)
+    assert parts["idle_cpu_minutes"] == pytest.approx(0.6)
+    assert parts["trips_cpu_minutes"] == pytest.approx(0.1)
+    assert parts["transistor_cpu_minutes"] == pytest.approx(0.7 + 1.5 + 1.5 + 0.6)
+    assert lane.run_part("op_lane_rest_2") == "points" and lane.run_part("unknown") == "other"
+
+
+def test_analysis_seconds_reads_rusage():
+    log = "Total analysis time (seconds) = 350.9\nMatrix load time = 266\nTransient analysis time = 332.1\n"
+    assert lane.analysis_seconds(log) == (pytest.approx(350.9), pytest.approx(332.1))
+    assert lane.analysis_seconds("no times") == (0.0, 0.0)
 
 
 def test_first_sent_bit_takes_the_period_nearest_the_pipeline():
@@ -149,14 +207,33 @@ def behavioural_bench(folder, patch=None):
 def test_behavioural_lane_carries_prbs(tmp_path):
     figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5)
     assert figures["errors"] == 0
-    assert figures["bits_compared"] >= 127
+    assert figures["bits_compared"] == lane.COMPARED_BITS
+    assert figures["error_bits_compared"] == lane.COMPARED_BITS // 4
     assert figures["fir_eye_height_mv"] > 100
     assert figures["fir_eye_width_ui"] > 0.5
     assert abs(figures["fir_post_cursor_mv"]) < 0.1 * figures["fir_main_cursor_mv"]
-    assert figures["wclk_ran_in_idle"] == 1
+    assert figures["wclk_ran_in_idle"] == 1 and figures["idle_run_wclk_edges"] == 2
     assert figures["idle_op_attempts"] >= 1 and 0 <= figures["idle_ratio_pct"] < 100
+    assert figures["bench_cpu_minutes"] >= figures["transistor_cpu_minutes"] > 0
     # 31 units of 3.2 uA against the stand-in preamp's 1 mS
     assert figures["threshold_full_scale_mv"] == pytest.approx(99.2, rel=0.02)
+
+
+def test_behavioural_lane_wakes_with_its_clock_path_running(tmp_path):
+    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5, wake=True)
+    assert figures["errors"] == 0 and figures["bits_compared"] == lane.COMPARED_BITS
+    assert figures["wclk_ran_in_idle"] == 1 and figures["clkd_edges_idle"] >= lane.IDLE_BITS // 4 - 1
+    assert "idle_ratio_pct" not in figures
+
+
+def test_behavioural_clock_path_that_stops_in_idle_is_seen(tmp_path):
+    def stop_clock_in_idle(text):
+        text = text.replace("bick pdd ick i=100u", "bick pdd ick i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))")
+        return text.replace("bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))",
+                            "bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))*(0.5+0.5*tanh((v(ib)-0.25)/0.02))")
+    figures = lane.run_lane(behavioural_bench(tmp_path, stop_clock_in_idle), 1.2, 2.5)
+    assert figures["errors"] == 0
+    assert figures["idle_run_wclk_edges"] == 0 and figures["wclk_ran_in_idle"] == 0
 
 
 def test_behavioural_lane_with_an_inverted_sampler_makes_errors(tmp_path):
@@ -262,6 +339,8 @@ def test_error_words_against_phase_zero_bits():
     assert lane.error_disagreements([word, word], [phase_zero, flipped]) == lane.ERROR_WORD
     one_wrong = phase_zero[:3] + [1 - phase_zero[3]] + phase_zero[4:]
     assert lane.error_disagreements([word], [one_wrong]) == 1
+    assert lane.error_disagreements([word], [one_wrong], [range(13, 40)]) == 0
+    assert lane.error_disagreements([word], [one_wrong], [range(12, 13)]) == 1
     with pytest.raises(measure.MeasureError):
         lane.error_disagreements([word], [])
     with pytest.raises(measure.MeasureError):
