@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PIP_PACKAGES := "numpy>=2" "scipy>=1.11" "matplotlib>=3.8" "scikit-rf==2.3.*" "pytest>=8"
 TOOLS := ngspice signoff
 
-.PHONY: all deps build sizing channel test lane lane-points fir-bench sign signoff check clean \
+.PHONY: all deps build sizing channel test lane lane-points lane-wake op-ends fir-bench sign signoff check clean \
         rl offset model logic flow layout datasheet
 
 all: build
@@ -34,13 +34,33 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # benches through signoff, one corner
+LANE_RUN = build/signoff/lane.sim.lane/spec/lane/$(CORNER)
+WAKE_RUN = build/signoff/lane.sim.lane_wake/spec/lane_wake/$(CORNER)
+
+# signoff sim exits non-zero while any row is unmet or not built, so the lane counts as run when
+# its bench printed an error count and its CPU time and drew the eye
 lane: deps
-	$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER)
+	@rm -f $(LANE_RUN)/command.log $(LANE_RUN)/eye.png
+	@$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) || echo "make lane: signoff sim lists unmet or unbuilt rows"
+	@grep -Eq '^errors = [0-9]+$$' $(LANE_RUN)/command.log && grep -q '^bench_cpu_minutes = ' $(LANE_RUN)/command.log \
+		&& [ -f $(LANE_RUN)/eye.png ] || { echo "make lane: the lane bench did not finish at $(CORNER)" >&2; exit 1; }
 	mkdir -p build/plots
-	cp build/signoff/lane.sim.lane/spec/lane/$(CORNER)/eye.png build/plots/eye_$(CORNER).png
+	cp $(LANE_RUN)/eye.png build/plots/eye_$(CORNER).png
 
 lane-points: deps
 	$(SIGNOFF) sim signoff/lane.toml lane_points --corner $(CORNER)
+
+# the lane through idle and wake, which fails unless wclk and the clock converter ran throughout
+lane-wake: deps
+	@rm -f $(WAKE_RUN)/command.log
+	$(SIGNOFF) sim signoff/lane.toml lane_wake --corner $(CORNER)
+	@grep -q '^wclk_ran_in_idle = 1$$' $(WAKE_RUN)/command.log \
+		|| { echo "make lane-wake: the clock path stopped in idle or the bench did not finish at $(CORNER)" >&2; exit 1; }
+
+# the whole lane's operating point at both ends of every code, at the five corners or at CORNER
+OP_CORNERS = $(if $(filter command line,$(origin CORNER)),$(CORNER),tt ss ff ss_cold ff_hot)
+op-ends: deps
+	@for corner in $(OP_CORNERS); do $(SIGNOFF) sim signoff/lane.toml op_ends --corner $$corner || exit 1; done
 
 fir-bench: deps
 	$(SIGNOFF) sim signoff/lane.toml fir_bench --corner $(if $(filter command line,$(origin CORNER)),$(CORNER),ss)
