@@ -59,7 +59,7 @@ WORD_SETTLE = 6e-9        # deserialiser pipeline fill before words are read
 IDLE_SETTLE = 2e-9        # end of the idle stretch that is averaged
 IDLE_RUN = 3e-9           # the idle run, from the idle operating point
 IDLE_AVERAGE = 1.6e-9     # four clock periods at its end
-DESER_IDLE_RUN = 12e-9    # the deserialiser's idle run, three word periods
+DESER_IDLE_RUN = 9e-9     # the deserialiser's idle run, two word periods after the clock starts
 PIPELINE_BITS = 60
 
 # timing of the blocks, from their own benches
@@ -438,6 +438,16 @@ def repeat_period(time, value, period, stop):
     return np.concatenate([time, later]), np.concatenate([value, np.tile(value[last], copies)])
 
 
+def from_instant(time, value, start):
+    """A waveform's points from start on, with its value at start first"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= start < time[-1]:
+        raise measure.MeasureError(f"waveform does not hold {start:.3e} s")
+    later = time > start
+    return np.concatenate([[start], time[later]]), np.concatenate([[np.interp(start, time, value)], value[later]])
+
+
 def read_table(path):
     """Columns of a wrdata file with vector names, by lower-case name, and its time as 'time'"""
     path = Path(path)
@@ -454,10 +464,13 @@ def read_table(path):
 
 def merge_parts(first, second, outputs):
     """One table on the first part's time points: its columns, the deserialiser's outputs, and the
-    deserialiser's supply current added to the lane's VDD and put in its own branch"""
+    deserialiser's supply current added to the lane's VDD and put in its own branch
+
+    Before a deserialiser run that starts late, its first values hold.
+    """
     time = first["time"]
-    if second["time"][0] > time[0] or second["time"][-1] < time[-1]:
-        raise measure.MeasureError("deserialiser run does not cover the lane run")
+    if second["time"][-1] < time[-1]:
+        raise measure.MeasureError("deserialiser run ends before the lane run")
     deser_current = np.interp(time, second["time"], second["i(vvdd)"])
     columns = {name: value for name, value in first.items() if name != "time"}
     columns["i(vvdd)"] = first["i(vvdd)"] + deser_current
@@ -807,18 +820,20 @@ class Bench:
                          netlist=self.without_deser(), attempts=lane_op_attempts(self.corner))
         first = read_table(self.folder / "lane" / "lane.txt")
 
-        # deserialiser on the recorded waveforms
-        second, outputs = self.deser_run("deser", first, deser_stop)
+        # deserialiser on the recorded waveforms, from the clocks' start
+        second, outputs = self.deser_run("deser", first, deser_stop, start=clocks_from)
         table, names = merge_parts(first, second, outputs)
         return {"table": table, "names": names, "deser": second, "sent": sent, "start": start,
                 "active_from": start + PREAMBLE_BITS * UI + latency, "lane_stop": lane_stop,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop}
 
-    def deser_run(self, name, first, stop):
-        """The deserialiser alone on a lane part's recorded inputs, from its own op, until stop
+    def deser_run(self, name, first, stop, start=0.0):
+        """The deserialiser alone on a lane part's recorded inputs, from start until stop
 
-        Past the recording its clock repeats its last period and the other inputs hold their last
-        values. Returns its table and its output ports.
+        Its run starts from its own op at the inputs' values at start; no clock edge reaches it
+        earlier, so the words are the same. Past the recording its clock repeats its last period
+        and the other inputs hold their last values. Returns its table, on the lane's time, and its
+        output ports.
         """
         ports = self.deser_ports()
         drive = ""
@@ -828,16 +843,19 @@ class Bench:
                 time, value = repeat_period(time, value, CLOCK_PERIOD, stop)
             elif stop > time[-1]:
                 time, value = np.append(time, stop), np.append(value, value[-1])
-            drive += pwl_source(f"b{port}", port, time, value)
+            time, value = from_instant(time, value, start)
+            drive += pwl_source(f"b{port}", port, time - start, value)
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
         saved = " ".join(f"v({port})" for port in outputs) + " i(vvdd)"
-        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {DESER_MAX_STEP}\nrusage all\n"
+        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop - start:.6e} 0 {DESER_MAX_STEP}\nrusage all\n"
         body = ("vvdd rail_vdd 0 {vdd}\n" + drive
                 + deser_instance(ports)
                 + f".save {saved}\n.control\nset wr_singlescale\nset wr_vecnames\n" + transient
                 + f"wrdata {name}.txt {saved}\n.endc\n")
         self.run(name, body)
-        return read_table(self.folder / name / f"{name}.txt"), outputs
+        table = read_table(self.folder / name / f"{name}.txt")
+        table["time"] = table["time"] + start
+        return table, outputs
 
     def idle_power(self, settings):
         """Steady idle runs: the lane up to the converters, then the deserialiser on its outputs

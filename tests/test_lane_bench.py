@@ -447,6 +447,25 @@ def test_merge_parts_adds_the_deser_current_and_takes_its_outputs():
     assert column["v(xlane.firp)"] == pytest.approx(np.full(11, 2.0))
 
 
+def test_merge_parts_holds_the_first_values_of_a_late_deser_run():
+    time = np.linspace(0, 1e-9, 11)
+    first = {"time": time, "i(vvdd)": np.full(11, -2e-3)}
+    second = {"time": np.linspace(0.5e-9, 1e-9, 6), "i(vvdd)": np.linspace(-1e-3, -2e-3, 6),
+              "v(q0)": np.linspace(1.2, 0, 6)}
+    table, names = lane.merge_parts(first, second, ["q0"])
+    column = {name: table[:, index] for index, name in enumerate(names)}
+    assert column["i(v.xlane.vidd_des)"][:6] == pytest.approx(np.full(6, -1e-3))
+    assert column["v(q0)"][2] == pytest.approx(1.2) and column["v(q0)"][10] == pytest.approx(0)
+
+
+def test_from_instant_starts_at_the_value_there():
+    time, value = lane.from_instant([0, 1e-9, 2e-9], [0, 1.2, 0], 0.5e-9)
+    assert time.tolist() == pytest.approx([0.5e-9, 1e-9, 2e-9])
+    assert value.tolist() == pytest.approx([0.6, 1.2, 0])
+    with pytest.raises(measure.MeasureError):
+        lane.from_instant([0, 1e-9], [0, 1], 2e-9)
+
+
 def test_merge_parts_fails_when_the_deser_run_is_short():
     time = np.linspace(0, 1e-9, 11)
     first = {"time": time, "i(vvdd)": np.zeros(11)}
