@@ -74,15 +74,24 @@ xrv3 vcm vss vss rppd w=0.5u l=127.1u
 * a CMOS-driven pair needs cascodes, because its emitters sit below VDD and its
 * collectors near VCC would break the 1.6 V Vce limit; it stays on in idle so
 * the off side keeps its emitter up
-xqlp lcp spos le vss npn13G2 Nx=1
-xqln lcn sneg le vss npn13G2 Nx=1
+xqlp lcp bp le vss npn13G2 Nx=1
+xqln lcn bn le vss npn13G2 Nx=1
 xqlcp sn vcl lcp vss npn13G2 Nx=1
 xqlcn sp vcl lcn vss npn13G2 Nx=1
-* 16 kohm gives 18 to 37 uA over the corners; the loads keep 0.3 V of steering
-* and R0 keeps the high level 0.12 V or more below VCC for the sign pair's Vbc
+* base dividers put a low input at 0.72 VDD, so the off side keeps about 0.45 V of Vbe
+* A base at vss left it reverse biased at every code, and direct Newton then failed at tt even
+* from the DAC's own operating point. The 40 kohm they present costs the on side under 10 mV.
+xrbp1 spos bp vss rppd w=0.5u l=283.3u
+xrbp2 vdd bp vss rppd w=0.5u l=108u
+xrbn1 sneg bn vss rppd w=0.5u l=283.3u
+xrbn2 vdd bn vss rppd w=0.5u l=108u
+* 16 kohm gives 18 to 37 uA over the corners, and R0 keeps the high level 0.12 V or more
+* below VCC for the sign pair's Vbc
+* The 8 kohm loads keep 0.15 to 0.3 V of steering, still over 7 Vt at every corner. With more the
+* sign pair's off side fell to Vbe 0.12 V at code 0, where only the floor current flows.
 xrtl le vss vss rppd w=1u l=61.3u
 xr0 vcc top vss rppd w=1u l=25.1u
-xrcp top sp vss rppd w=1u l=62.0u
-xrcn top sn vss rppd w=1u l=62.0u
+xrcp top sp vss rppd w=1u l=31.0u
+xrcn top sn vss rppd w=1u l=31.0u
 
 .ends sdac

@@ -193,6 +193,8 @@ SDAC_VCM_FRACTION = 0.53
 SDAC_VCL_FRACTION = 0.68
 SDAC_VCC = 2.5
 SDAC_SHIFT_TAIL = 16e3
+SDAC_BASE_DIVIDER = 200e3
+SDAC_BASE_LOW = 0.72
 
 C2C_UNIT_CURRENT = 12.5e-6
 C2C_DIODE_CURRENT = 100e-6
@@ -456,6 +458,7 @@ def sampler(tables):
     sheet.fixed("sampler", "xrsp xrsn", "slave load, set by simulation", w=2.0, l=3.2)
     sheet.fixed("sampler", "xqm1 xqm2 xqm3 xqm4 xqm5 xqm6 xqs1 xqs2 xqs3 xqs4 xqs5 xqs6 xqk1 xqk2",
                 "unit devices for speed", nx_=1, m=1)
+    sheet.fixed("sampler", "xtk1 xtk2", "one mirror unit of bias for each Cbc dummy", nx_=1, m=1)
     return sheet.rows
 
 
@@ -474,7 +477,10 @@ def sdac(tables):
     sheet.resistor("sdac", "xrv3", "rppd", total * SDAC_VCM_FRACTION, 0.5, reason)
     sheet.resistor("sdac", "xrtl", "rppd", SDAC_SHIFT_TAIL, 1.0, "16 kohm level shift tail")
     sheet.fixed("sdac", "xr0", "keeps the high level 0.12 V below VCC, set by simulation", w=1.0, l=25.1)
-    sheet.fixed("sdac", "xrcp xrcn", "0.3 V of steering, set by simulation", w=1.0, l=62.0)
+    sheet.fixed("sdac", "xrcp xrcn", "0.15 to 0.3 V of steering, set by simulation", w=1.0, l=31.0)
+    reason = "level shift base divider, low input at 0.72 VDD"
+    sheet.resistor("sdac", "xrbp1 xrbn1", "rppd", SDAC_BASE_DIVIDER * SDAC_BASE_LOW, 0.5, reason)
+    sheet.resistor("sdac", "xrbp2 xrbn2", "rppd", SDAC_BASE_DIVIDER * (1 - SDAC_BASE_LOW), 0.5, reason)
     sheet.fixed("sdac", "xqcas", "cascode", nx_=8, m=1)
     sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1, m=1)
     sheet.fixed("sdac", "xfloor", "floor current, about 1/64 of a unit's w/l", w=1.0, l=16.0, ng=1, m=1)
