@@ -79,8 +79,13 @@ xqs5 se1 clkp st vss npn13G2 Nx=1
 xqs6 se2 clkn st vss npn13G2 Nx=1
 * cancel the slave pair's Cbc, whose kick from the old decision
 * otherwise reaches the master at the very edge it decides on
-xqk1 qp mp mp vss npn13G2 Nx=1
-xqk2 qn mn mn vss npn13G2 Nx=1
+* Each dummy's emitter sinks one 6.25 uA mirror unit instead of sitting on its base. At Vbe = 0 it
+* made direct Newton fail at tt even from the sampler's own operating point. The equal currents
+* into qp and qn lower both by about 2.6 mV.
+xqk1 qp mp ek1 vss npn13G2 Nx=1
+xqk2 qn mn ek2 vss npn13G2 Nx=1
+xtk1 ek1 ib vss vss npn13G2 Nx=1
+xtk2 ek2 ib vss vss npn13G2 Nx=1
 xrsp vcc qp vss rppd w=2u l=3.2u
 xrsn vcc qn vss rppd w=2u l=3.2u
 
