@@ -500,17 +500,30 @@ LANE_OP_ATTEMPTS = (("gmin=1e-9", SOURCE_STEPPING), ("gmin=1e-9", GMIN_STEPPING)
 # there, and gmin stepping that stops at 10 nS converged in 25 s; 10 nA a volt is still far below
 # the idle run's supply currents of about 2 mA.
 IDLE_OP_ATTEMPTS = (("gmin=1e-8", GMIN_STEPPING),) + LANE_OP_ATTEMPTS
-# The setting that converged at a corner's lane codes leads its list, so that no run pays first
-# for a setting that fails there.
-LANE_OP_LEAD = {"ff": 0}
-LANE_OP_DEFAULT_LEAD = 1
+# Each corner's op starts with the setting that converged fastest there at the lane's codes, so
+# that no run pays first for a setting that fails or wanders (doc/design_notes.rst, Operating
+# point settings by corner); the rest of the list follows in its order.
+DEFAULT_LEAD = ("gmin=1e-9 gminfactor=3", GMIN_STEPPING)
+LANE_OP_LEAD = {"ff": ("gmin=1e-9", SOURCE_STEPPING)}
+IDLE_OP_LEAD = {}
+
+
+def ordered_attempts(corner, attempts, leads):
+    """A list of op settings with the corner's lead setting first"""
+    lead = leads.get(corner, DEFAULT_LEAD)
+    if lead not in attempts:
+        raise ValueError(f"lead setting {lead} is not in the list")
+    return (lead,) + tuple(setting for setting in attempts if setting != lead)
 
 
 def lane_op_attempts(corner):
-    """LANE_OP_ATTEMPTS with the corner's lead setting first"""
-    lead = LANE_OP_LEAD.get(corner, LANE_OP_DEFAULT_LEAD)
-    return (LANE_OP_ATTEMPTS[lead],) + tuple(setting for index, setting in enumerate(LANE_OP_ATTEMPTS)
-                                             if index != lead)
+    return ordered_attempts(corner, LANE_OP_ATTEMPTS, LANE_OP_LEAD)
+
+
+def idle_op_attempts(corner):
+    return ordered_attempts(corner, IDLE_OP_ATTEMPTS, IDLE_OP_LEAD)
+
+
 OP_FAILED = ("operating point could not be simulated", "Transient op failed")
 LANE_OP_CONTROL = "op\nrusage all\nlisting expand\nprint all\n"
 
@@ -877,7 +890,7 @@ class Bench:
         transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {LANE_MAX_STEP}\nrusage all\n"
         self.run_from_op("idle", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata idle.txt {probes}\n",
-                         netlist=self.without_deser(), attempts=IDLE_OP_ATTEMPTS)
+                         netlist=self.without_deser(), attempts=idle_op_attempts(self.corner))
         lane_part = read_table(self.folder / "idle" / "idle.txt")
         return lane_part, self.deser_run("deser_idle", lane_part, DESER_IDLE_RUN)[0]
 

@@ -158,11 +158,15 @@ def test_repeat_period_carries_a_clock_on():
         lane.repeat_period(time[:100], clock[:100], lane.CLOCK_PERIOD, 5e-9)
 
 
-def test_lane_op_attempts_lead_with_the_corner_setting():
+def test_op_attempts_lead_with_the_corner_setting():
     assert lane.lane_op_attempts("ff")[0] == lane.LANE_OP_ATTEMPTS[0]
-    assert lane.lane_op_attempts("ss")[0] == lane.LANE_OP_ATTEMPTS[lane.LANE_OP_DEFAULT_LEAD]
+    assert lane.lane_op_attempts("ss")[0] == lane.DEFAULT_LEAD
+    assert lane.idle_op_attempts("tt")[0] == lane.DEFAULT_LEAD
     for corner in ("tt", "ss", "ff", "ss_cold", "ff_hot", None):
         assert sorted(lane.lane_op_attempts(corner)) == sorted(lane.LANE_OP_ATTEMPTS)
+        assert sorted(lane.idle_op_attempts(corner)) == sorted(lane.IDLE_OP_ATTEMPTS)
+    with pytest.raises(ValueError):
+        lane.ordered_attempts("tt", lane.LANE_OP_ATTEMPTS, {"tt": ("gmin=1", lane.GMIN_STEPPING)})
 
 
 def test_cpu_minutes_by_part_splits_the_lane_run():
