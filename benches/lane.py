@@ -1266,7 +1266,7 @@ def evaluate(run, vdd, vcc, fir_latency):
     run["eye"] = (time, fir, first, compared)
 
     # active power over whole word periods up to the end of the active stretch
-    end = run["idle_from"] or run["lane_stop"]
+    end = run["idle_from"] or time[-1]
     periods = int((end - run["active_from"]) // (WORD * UI))
     if periods < 1:
         raise measure.MeasureError("active stretch holds no whole word period")
