@@ -505,7 +505,7 @@ IDLE_OP_ATTEMPTS = (("gmin=1e-8", GMIN_STEPPING),) + LANE_OP_ATTEMPTS
 # point settings by corner); the rest of the list follows in its order.
 DEFAULT_LEAD = ("gmin=1e-9 gminfactor=3", GMIN_STEPPING)
 LANE_OP_LEAD = {"ff": ("gmin=1e-9", SOURCE_STEPPING)}
-IDLE_OP_LEAD = {"ff": ("gmin=1e-9", SOURCE_STEPPING)}
+IDLE_OP_LEAD = {"ff": ("gmin=1e-9", SOURCE_STEPPING), "ss_cold": ("gmin=1e-10", GMIN_STEPPING)}
 
 
 def ordered_attempts(corner, attempts, leads):
