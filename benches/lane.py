@@ -487,18 +487,18 @@ OP_CONTROL = ".control\nop\nrusage all\nlisting expand\nprint all\n.endc\n"
 # left at zero current (the kit's quasi-saturation terms) and leaves NaN that a later step would
 # inherit. The clocks rest balanced (static_clock), so no sampler latch holds a balanced input at
 # the op. Source stepping then converged at ff and failed at ss within a minute, where gmin
-# stepping converged at ss and failed at ff, so the lane's decks try source stepping first and
-# then gmin stepping with a fixed list of settings, and take the first that converges. Every gmin
-# in it is 1 nS or less, which is 1 nA a volt, far below every branch current of the lane.
+# stepping converged at ss and failed at ff, so the lane's decks try a fixed list of source and
+# gmin stepping settings and take the first that converges. Every gmin in it is 1 nS or less,
+# which is 1 nA a volt, far below every branch current of the lane.
 SOURCE_STEPPING = "optran 0 0 1 0 1n 0\n"
 GMIN_STEPPING = "optran 0 1 0 0 1n 0\n"
 LANE_OP_ATTEMPTS = (("gmin=1e-9", SOURCE_STEPPING), ("gmin=1e-9", GMIN_STEPPING),
                     ("gmin=1e-10", GMIN_STEPPING), ("gmin=1e-9 gminfactor=3", GMIN_STEPPING),
                     ("gmin=1e-11", GMIN_STEPPING), ("gmin=1e-10 gminfactor=3", GMIN_STEPPING),
                     ("gmin=1e-12", GMIN_STEPPING))
-# The idle op leaves every gated tail at zero current. At ss_cold every setting above failed
-# there, and gmin stepping that stops at 10 nS converged in 25 s; 10 nA a volt is still far below
-# the idle run's supply currents of about 2 mA.
+# The idle op leaves every gated tail at zero current, and some corners' idle ops converged only
+# with gmin stepping that stops at 10 nS; 10 nA a volt is still far below the idle run's supply
+# currents of about 2 mA.
 IDLE_OP_ATTEMPTS = (("gmin=1e-8", GMIN_STEPPING),) + LANE_OP_ATTEMPTS
 # Each corner's op starts with the setting that converged fastest there at the lane's codes, so
 # that no run pays first for a setting that fails or wanders (doc/design_notes.rst, Operating
@@ -878,8 +878,7 @@ class Bench:
         starts at the lane's operating point with en low, runs the clocks from the start and
         averages the last IDLE_AVERAGE of IDLE_RUN. The deserialiser is stood in by its input
         capacitance there, and then runs alone on the recorded converter outputs for
-        DESER_IDLE_RUN, three word periods, so that wclk's edges in idle can be counted. Returns
-        the two tables.
+        DESER_IDLE_RUN, so that wclk's edges in idle can be counted. Returns the two tables.
         """
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
                          for phase in range(4))
