@@ -528,6 +528,21 @@ def scripted_runs(bench, outcomes, monkeypatch):
     return calls
 
 
+def test_idle_deser_figures_average_the_last_word_and_count_wclk():
+    time = np.linspace(0, lane.DESER_IDLE_RUN, 9001)
+    wclk = np.where((time % (lane.WORD * lane.UI)) < 2e-9, 0.0, 1.2)
+    current = np.where(time < 4e-9, -2e-3, -0.5e-3)
+    power, edges = lane.idle_deser_figures({"time": time, "v(wclk)": wclk, "i(vvdd)": current}, 1.2)
+    assert power == pytest.approx(0.5e-3 * 1.2, rel=1e-3)
+    assert edges == 2
+    stopped = np.where(time < 2e-9, wclk, 1.2)
+    assert lane.idle_deser_figures({"time": time, "v(wclk)": stopped, "i(vvdd)": current}, 1.2)[1] == 0
+    with pytest.raises(measure.MeasureError):
+        lane.idle_deser_figures({"time": time[:4000], "v(wclk)": wclk[:4000], "i(vvdd)": current[:4000]}, 1.2)
+    with pytest.raises(measure.MeasureError):
+        lane.idle_deser_figures({"time": time, "v(wclk)": wclk}, 1.2)
+
+
 def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
     bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
     failed = "Error: The operating point could not be simulated successfully."
