@@ -232,6 +232,94 @@ Pulse runs on the front end
    through the -1 stretch after the step arrives, and its -1 level is taken just ahead of the
    peak.
 
+Bits sent and never compared
+   The lane run compared only words whose word clock fell before its idle stretch, and a word is
+   read about 96 UI after its first bit is sent, so the last 60 UI of the 270-bit active stretch
+   reached the deserialiser and were never counted: 160 to 200 bits were compared out of 270.
+   The bench now compares, bit by bit, every bit sent after the 40-bit preamble up to 160 of
+   them, in whichever words they land. The PRBS alignment comes from the words read while the
+   lane part still runs, and each word's first sent bit follows from the word clock. The lane
+   part ends 1 ns after the last compared bit reaches the samplers, once the front registers
+   hold it, and the deserialiser's part runs 7 ns longer with its clock's last period repeated
+   and its data held, until that bit is in a word. At tt the word that holds bit 199 was read at
+   28.2 ns, against the deserialiser's end at 31.1 ns.
+
+Idle and wake out of the signed-off run
+   The idle and wake stretch added 6 ns to the lane run, and its idle power came from a run of
+   its own anyway. The signed-off bench now takes the idle figures from two steady runs at the
+   idle operating point: the lane up to the converters for 3 ns, and the deserialiser on its
+   recorded outputs for two word periods after its clock starts. The idle ratio is their power
+   over the active power, and wclk's and the clock converter's edges are counted there. The
+   transition into idle and back, where wclk must keep running, is the wake bench
+   (``make lane-wake``), which runs today's lane with an idle and a wake stretch.
+
+Lane bench CPU time
+   The lane bench took 18.8 to 33.4 CPU-minutes a corner in CI on commit 5d6ca74, and 12.2 at
+   tt on a quiet machine, where its 37 ns lane transient alone took 332 s. With the run plan
+   above, 5 ps steps in the lane's own runs, 10 ps in the deserialiser's, its runs starting
+   when the clocks do and each corner's fastest op setting first, each corner was run by itself
+   on commit 9764574 (``signoff sim``, two corners at a time on a machine shared with other
+   jobs). The CPU-minutes of each part are the bench's own figures.
+
+   ======= ===== ========= ======= ======== ============ ====== ===== ============ =====
+   Corner  Trim  Pulse     Lane op Lane run Deserialiser Idle   Trips Transistor   Bench
+                 search                                               part
+   ======= ===== ========= ======= ======== ============ ====== ===== ============ =====
+   tt      0.70  1.43      0.23    3.47     1.13         1.06   0.06  5.89         8.07
+   ss      0.80  5.73      0.28    3.10     1.15         1.04   0.09  5.57         12.18
+   ff      0.83  1.42      0.22    3.41     1.10         0.91   0.25  5.64         8.14
+   ss_cold 0.66  1.34      0.14    4.23     1.07         1.42   0.33  6.86         9.20
+   ff_hot  1.09  8.86      1.40    3.51     1.35         2.01   0.12  8.26         18.34
+   ======= ===== ========= ======= ======== ============ ====== ===== ============ =====
+
+   The transistor part is the lane's op, its 24.1 ns transient, the deserialiser's run and the
+   two idle runs. At ff_hot the lane's op took 84 s and the idle op 62 s, because at 105 C every
+   op goes through gmin stepping. At ss and ff_hot the pulse runs spent 50 to 85 s each on their
+   own ops for the same reason, and one at ff_hot took 229 s of transient. Against 4 ps steps
+   at tt the 5 ps steps moved the FIR output by at most 1.0 mV and the converters' edges by at
+   most 3.4 ps, with 18 % fewer time points; vntol 10 uV and abstol 10 pA took 11 % fewer Newton
+   iterations but moved converter edges by up to 7 ps, so they were not taken. Cutting the
+   channel's lossless delay from 2.68 to 0.1 ns would save 2.6 ns of every lane run and moves
+   the pad's waveform over the compared bits by at most 1.0 mV, because the echo from the
+   transmitter's 200 fF arrives 5.2 ns earlier; it was not taken.
+
+Operating point settings by corner
+   The lane's and the idle run's ops tried the same list in the same order at every corner, so
+   each corner paid for the settings that fail or wander there before the one that converges.
+   The op alone was timed with each setting on each corner's own decks (lane codes from the pulse
+   search, this commit's circuits, a machine shared with other jobs). gmin stepping at 1 nS with
+   a step factor of 3 converged fastest for the lane at tt (17 s, against 87 s at 1 nS with the
+   default factor) and at ss (16 s), and for the idle op at tt (8.5 s against 69 s at 10 nS) and
+   ss (15.5 s, where 10 nS and 1 nS failed). At ff the idle op converged only with source
+   stepping (16 s), every gmin setting failing after 88 to 147 s, and the lane's op by source
+   stepping in 15 s. At ss_cold the idle op converged at 0.1 nS in 23 s, after 1 nS with factor
+   3, 10 nS, source stepping and 1 nS had failed. At ff_hot every gmin setting took 84 to 111 s
+   for the lane and 62 to 76 s for idle. Each corner now leads with its fastest setting
+   (``LANE_OP_LEAD``, ``IDLE_OP_LEAD``, else ``DEFAULT_LEAD``) and keeps the rest of the list
+   behind it.
+
+Operating point with every code at one end
+   With b1 0, dly 0, trims +63 and threshold +31 the whole lane's op failed gmin stepping at
+   1e-8, 1e-9 and 1e-10 S at ss, about 100 s each. With the six sdacs stood in it converged in
+   17 s, and with the samplers cut to their input stages in 23 s; with the converters stood in
+   it still failed. A one-sampler deck reproduces it in 10 s a run: the sampler, its trim DAC,
+   the threshold DAC, its converter and the bias block, with the input held at the amplifier's
+   common level and the clocks balanced. At the DAC codes (trim, threshold) of (0, 31),
+   (63, -31), (-63, 31) and (0, -31) all four gmin settings (1e-8 to 1e-12 S) failed at ss,
+   ss_cold and ff_hot and converged at ff, and at tt 5 of the 16 runs failed. At (0, 0) every
+   run converged at every corner. So the DACs away from zero, which resolve the latches at the
+   op, set it off, and b1 and dly do not. In that deck at ss_cold, the converter's idle detector
+   with its input tied to VDD, or the converter without its CMOS stages, converged in all four
+   settings. At ss neither helped; the sampler without its slave converged in all four, and
+   removing the dummies, ideal slave loads or ideal tails did not. The dummy and sdac changes of
+   the sampler's section left the deck failing at ss, ss_cold and ff_hot. A dc sweep of the
+   codes from zero converged, but the op that follows it starts afresh and failed again, and
+   ``.nodeset`` values of the latch and converter nodes scaled from a tt op did not help.
+   Direct Newton is no way round it there, because a lone npn13G2 at 105 C fails direct Newton
+   at every Vbe from 0 to 0.9 V, even from ``.nodeset`` values of its own op including its
+   internal nodes, where at 27 C it fails only below 0.1 V and at -40 C nowhere. This is open
+   and listed; ``make op-ends`` prints each corner's outcome.
+
 Device tables
 -------------
 
@@ -413,6 +501,14 @@ Buffer tail in calibration
    are gone. Calibration-mode tails are at most 0.995 V at the five corners, idle ones 1.143 V
    (``benches/fir_idle.sp``).
 
+Calibration pair floating while cal is low
+   The FIR alone, with ideal bias currents and the amplifier as its load, failed direct Newton
+   from its own op values at tt with b1 and dly at 0 and 0, 63 and 15, and 32 and 8. With cal
+   low the calibration pair's tail switch is open and its emitters float, Vbe 0.14 V. An ideal
+   2 uA sink on its tail node (``tcal``) made all three converge in 11 iterations, and the off
+   slices, with their lines held at 0.45 V instead of vss, and the buffer's dummies made no
+   difference. The buffer's tail node needs a small bleed, which is listed.
+
 Capacitor below the minimum area
    A 1.14 um square cap_cmim is 1.2996 um2, under the kit's 1.3 um2 minimum, so 1.15 um is used.
 
@@ -464,6 +560,29 @@ sdac output held by leakage at code 0
    about 1/64 of a unit now runs at every code and in idle, and the zero-code logic is gone. It
    adds under 0.02 LSB at the sampler input; the largest DNL at tt is 0.051 LSB, at the step
    through zero.
+
+Cbc dummies at Vbe 0
+   A sampler alone, with its input at the amplifier's common level and its clocks balanced,
+   failed direct Newton at tt even from ``.nodeset`` values of its own converged op, balanced or
+   with 50 mV at its input. The dummies ``xqk1`` and ``xqk2`` had their emitters on their bases.
+   Each emitter now sinks one 6.25 uA mirror unit (``xtk1``, ``xtk2``), and the same test
+   converges in 7 iterations. In ``benches/sampler_tb.sp`` at tt the aperture went from 30.5 to
+   29.5 ps, clock to output from 27.4 to 27.8 ps and VCC power from 5.85 to 5.88 mW, with no
+   decision errors.
+
+sdac off devices in direct Newton
+   The sdac alone, with 400 ohm loads and a 20 uA reference, failed direct Newton at tt from its
+   own op values at every code tried (0, +-5, +-63), while ss_cold and ff converged. Two
+   devices sat at no current. The level-shift pair's off side had its base at vss and its
+   emitter 0.45 V higher, and at code 0 the sign pair's off side sat at Vbe 0.12 V, because the
+   0.36 V of steering exceeded the on side's Vbe at the floor current. The level-shift bases now
+   come through dividers that put a low input at 0.72 VDD, and the steering loads are halved to
+   8 kohm, which leaves 0.15 to 0.3 V of steering, more than 7 Vt at every corner. The same
+   test then converged in 6 to 8 iterations at every code at tt, ss_cold and ff. In
+   ``benches/sdac_dc.sp`` at tt the trim full scale went from 85.04 to 85.00 mV, the threshold's
+   from 247.09 to 246.94 mV and the largest DNL from 0.0510 to 0.0511 LSB. At ff_hot the trim
+   DAC's DNL is 0.603 LSB before and after the change, against the plan's 0.5 LSB, which is
+   listed.
 
 cml2cmos and deserialiser
 -------------------------
