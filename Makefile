@@ -35,7 +35,7 @@ channel:
 	$(PYTHON) channel/fit.py --check
 
 # unit tests of the project's own measurements and scripts
-test:
+test: logic-build
 	$(PYTHON) -m pytest -q tests
 
 # benches through signoff, one corner
@@ -43,8 +43,9 @@ LANE_RUN = build/signoff/lane.sim.lane/spec/lane/$(CORNER)
 WAKE_RUN = build/signoff/lane.sim.lane_wake/spec/lane_wake/$(CORNER)
 
 # signoff sim exits non-zero while any row is unmet or not built, so the lane counts as run when
-# its bench printed an error count and its CPU time and drew the eye
-lane: deps
+# its bench printed an error count and its CPU time and drew the eye; the bench trains its codes
+# with the logic's binary
+lane: deps logic-build
 	@rm -f $(LANE_RUN)/command.log $(LANE_RUN)/eye.png
 	@$(SIGNOFF) sim signoff/lane.toml lane --corner $(CORNER) || echo "make lane: signoff sim lists unmet or unbuilt rows"
 	@grep -Eq '^errors = [0-9]+$$' $(LANE_RUN)/command.log && grep -q '^bench_cpu_minutes = ' $(LANE_RUN)/command.log \
@@ -52,11 +53,11 @@ lane: deps
 	mkdir -p build/plots
 	cp $(LANE_RUN)/eye.png build/plots/eye_$(CORNER).png
 
-lane-points: deps
+lane-points: deps logic-build
 	$(SIGNOFF) sim signoff/lane.toml lane_points --corner $(CORNER)
 
 # the lane through idle and wake, which fails unless wclk and the clock converter ran throughout
-lane-wake: deps
+lane-wake: deps logic-build
 	@rm -f $(WAKE_RUN)/command.log
 	$(SIGNOFF) sim signoff/lane.toml lane_wake --corner $(CORNER)
 	@grep -q '^wclk_ran_in_idle = 1$$' $(WAKE_RUN)/command.log \

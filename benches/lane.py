@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -33,7 +34,6 @@ CONVERTER_CLOCK = {"cm_below_vcc": 0.14, "swing": 0.27}  # the level of a sample
 PREAMBLE_BITS = 40            # sent first and never compared: channel delay and the clocks' start
 COMPARED_BITS = 160       # every bit sent after the preamble up to here is compared
 CLOCK_START_BITS = 36     # data reaches the samplers after about 30 UI
-PULSE_LEAD = 25           # bits of -1 ahead of the isolated +1
 WAKE_ACTIVE_BITS = 300    # active stretch of the wake run, whose words are read before idle
 IDLE_BITS = 40
 WAKE_BITS = 20
@@ -331,15 +331,6 @@ def with_stand_ins(text, names, loads=None):
 FRONT_END = ["sampler", "sdac", "cml2cmos", "deser"]
 
 
-def nodesets(log):
-    """.nodeset lines for every plain node voltage that an op printed"""
-    lines = [f".nodeset v({name})={float(value):.6g}" for name, value in PLAIN_NODE.findall(log.lower())
-             if "#" not in name]
-    if len(lines) < 10:
-        raise measure.MeasureError("operating point printed too few node voltages")
-    return "\n".join(lines) + "\n"
-
-
 def node_values(log):
     """Plain node voltages that an op printed, by lower-case name"""
     return {name: float(value) for name, value in PLAIN_NODE.findall(log.lower()) if "#" not in name}
@@ -550,13 +541,11 @@ class Bench:
 
     No transient starts with uic, so every device's internal and thermal nodes start at their
     operating point. Every op starts from .nodeset values of the bias block's inner nodes, from an
-    op of the block alone. A pulse run also takes .nodeset values of every node from one op of the
-    front end, from which direct Newton converges. The whole lane's ops skip direct Newton and go to
-    source or gmin stepping (LANE_OP_ATTEMPTS), whose first step starts from the .nodeset values.
+    op of the block alone. The whole lane's ops skip direct Newton and go to source or gmin
+    stepping (LANE_OP_ATTEMPTS), whose first step starts from the .nodeset values.
     """
 
-    def __init__(self, header, netlist, folder, channel=None, delay_deck=None, label="transistor lane",
-                 corner=None):
+    def __init__(self, header, netlist, folder, channel=None, label="transistor lane", corner=None):
         self.label = label
         self.corner = corner
         self.cpu_seconds = {}
@@ -565,9 +554,6 @@ class Bench:
         self.netlist = Path(netlist)
         self.folder = Path(folder)
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
-        self.delay_deck = Path(delay_deck or ROOT / "benches" / "fir_delay.sp")
-        self.front_point = None
-        self.front_log = None
         self.op_attempts = {}
         self.deser_port_names = None
         self.deser_stood_in = None
@@ -596,108 +582,15 @@ class Bench:
             path.write_text(with_stand_ins(inline_includes(self.netlist), FRONT_END))
         return path
 
-    # delay trim
-    def delay_code(self):
-        """Delay code nearest 100 ps, found at this process at 27 C and nominal supplies"""
-        bench = self.delay_deck.read_text().split("\n", 1)[1]
-        bench = re.sub(r"(?mi)^\.end\s*$", "", bench)
-        log = self.run("delay_trim", bench, trim_header(self.header))
-        values = spice.measures(log)
-        delays = {int(key[len("delay_ps_d"):]): value for key, value in values.items()
-                  if key.startswith("delay_ps_d")}
-        if len(delays) != 2 ** CODE_BITS["dly"]:
-            raise measure.MeasureError(f"delay trim deck gave {len(delays)} codes")
-        code = min(delays, key=lambda key: abs(delays[key] - 100.0))
-        return code, delays
-
-    # pulse response and tap search
+    # front end at rest, for the model's pulse and noise runs
     def pulse_circuit(self, bits, start, settings):
         return (supplies() + bench_front(bits, start, idle_level=0.0) + enable_source(None)
                 + lane_instance(all_codes(settings), "en") + "\n" + self.quiet_clocks())
-
-    def pulse(self, settings, name):
-        """Isolated +1 among -1s through channel, pads, FIR and amplifier into the samplers' inputs
-
-        The line rests at 0 V, as in the lane run, so the coupling capacitors hold the same
-        charge; it steps to -1 at once and sends the +1 PULSE_LEAD bits later.
-        """
-        bits = np.zeros(PULSE_LEAD + 55, dtype=int)
-        bits[PULSE_LEAD] = 1
-        start = 0.1e-9
-        circuit = self.pulse_circuit(bits, start, settings)
-        if self.front_point is None:
-            self.front_log = self.run("op_front_end", circuit + self.bias_state() + OP_CONTROL,
-                                      netlist=self.front_end())
-            self.front_point = nodesets(self.front_log)
-        body = (circuit + self.front_point
-                + ".save v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n"
-                + ".control\nset wr_singlescale\nset wr_vecnames\n"
-                + TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {start + len(bits) * UI:.6e} 0 {TRANSIENT_MAX_STEP}\nrusage all\n"
-                + "wrdata pulse.txt v(xlane.firp) v(xlane.firn) v(xlane.ampp) v(xlane.ampn)\n.endc\n")
-        self.run(name, body, netlist=self.front_end())
-        data = np.loadtxt(self.folder / name / "pulse.txt", skiprows=1)
-        time = data[:, 0]
-        fir = data[:, 1] - data[:, 2]
-        amp = data[:, 3] - data[:, 4]
-        sent = start + PULSE_LEAD * UI
-        return time, fir, amp, sent
-
-    @staticmethod
-    def cursors(time, value, sent):
-        """Main cursor time and the pulse's first post-cursor, relative to the settled -1 level
-
-        The -1 step from rest arrives first; the +1 follows PULSE_LEAD bits after it, so the peak
-        is searched from half that stretch after the step's arrival, and the -1 level is taken just
-        ahead of the peak, before its precursor.
-        """
-        start = sent - PULSE_LEAD * UI
-        rest = value[time <= start].mean() if np.any(time <= start) else value[0]
-        after = time > start
-        low = np.min(value[after])
-        arrived = time[after][np.argmax(value[after] < (rest + low) / 2)]
-        window = (time > arrived + PULSE_LEAD * UI / 2) & (time < arrived + PULSE_LEAD * UI + 20 * UI)
-        if not np.any(window):
-            raise measure.MeasureError("pulse run too short for its cursor")
-        peak_index = np.argmax(np.where(window, value, -np.inf))
-        peak_time = time[peak_index]
-        base_mask = (time > peak_time - 4 * UI) & (time < peak_time - 1.5 * UI)
-        if not np.any(base_mask):
-            raise measure.MeasureError("pulse run too short for a baseline")
-        base = value[base_mask].mean()
-        main = (value[peak_index] - base) / 2
-        post = (measure.sample_at(time, value, [peak_time + UI])[0] - base) / 2
-        return peak_time, main, post
 
     def quiet_clocks(self):
         """Clocks held balanced, which leaves every latch's pairs half on"""
         return "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", SAMPLER_CLOCK)
                        for phase in range(4)) + static_clock("ckd", "ckdp", "ckdn", CONVERTER_CLOCK)
-
-    def tap_code(self, settings):
-        """Delayed-tap code that zeroes the first post-cursor at the FIR output
-
-        The post-cursor falls as b1 rises. It is taken at codes 0 and 63, the zero is interpolated,
-        and the interpolated code and its neighbour on the far side of zero are simulated to pick
-        the one nearer zero. Returns the code and the pulse runs by code.
-        """
-        pulses, posts = {}, {}
-
-        def post_at(code):
-            if code not in posts:
-                pulses[code] = self.pulse({**settings, "b1": code}, f"pulse_b1_{code}")
-                time, fir, _, sent = pulses[code]
-                posts[code] = self.cursors(time, fir, sent)[2]
-            return posts[code]
-
-        low, high = post_at(0), post_at(63)
-        if low <= 0:
-            return 0, pulses
-        if high >= 0:
-            return 63, pulses
-        guess = int(np.clip(round(63 * low / (low - high)), 1, 62))
-        neighbour = guess + 1 if post_at(guess) > 0 else guess - 1
-        post_at(neighbour)
-        return min(posts, key=lambda code: abs(posts[code])), pulses
 
     # operating points, active and idle
     def lane_circuit(self, settings, sent, start, enable, clocks):
@@ -894,12 +787,14 @@ class Bench:
         return lane_part, self.deser_run("deser_idle", lane_part, DESER_IDLE_RUN)[0]
 
     # trip points at the sampler input
-    def trip_point(self, common, dac, code):
+    def trip_point(self, common, dac, code, trim=None):
         """Differential input at which a sampler's preamp balances with one sdac at a signed code
 
         dac is "threshold" (the error sampler's threshold DAC) or "trim" (sampler 0's trim DAC).
-        A DC sweep of the preamp's input at the common level, with the bias block and the DAC as in
-        the lane, finds where the preamp's outputs cross. A positive code must give a positive trip.
+        With trim set, the error sampler's own trim DAC (t4) sits beside the threshold DAC at that
+        code, as in the lane. A DC sweep of the preamp's input at the common level, with the bias
+        block and the DACs as in the lane, finds where the preamp's outputs cross. A positive code
+        must give a positive trip.
         """
         if dac == "threshold":
             prefix, width, reference, tail = "th", 5, "ith", "is4"
@@ -907,11 +802,16 @@ class Bench:
             prefix, width, reference, tail = "t0", 6, "it0", "is0"
         else:
             raise ValueError(f"no sdac {dac}")
-        bits = signed_bits(prefix, code, width)
-        ports = [f"{prefix}_s"] + [f"{prefix}_{bit}" for bit in range(6)]
-        sources = "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
-        body = (bias_alone(loaded=(tail, reference)) + sources
-                + f"xdac {' '.join(ports)} en itp itn {reference} rail_vcc rail_vdd 0 sdac\n"
+        if trim is not None and dac != "threshold":
+            raise ValueError("only the error sampler takes a trim beside its threshold")
+        dacs = [(prefix, width, reference, code)] + ([("t4", 6, "it4", trim)] if trim is not None else [])
+        sources, instances = "", ""
+        for index, (name, bits_wide, sink, value) in enumerate(dacs):
+            bits = signed_bits(name, value, bits_wide)
+            ports = [f"{name}_s"] + [f"{name}_{bit}" for bit in range(6)]
+            sources += "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
+            instances += f"xdac{index} {' '.join(ports)} en itp itn {sink} rail_vcc rail_vdd 0 sdac\n"
+        body = (bias_alone(loaded=(tail,) + tuple(sink for _, _, sink, _ in dacs)) + sources + instances
                 + f"""vcm cm 0 {common:.4f}
 vin inp cm 0
 ein inn cm inp cm -1
@@ -922,6 +822,8 @@ meas dc crossing when v(itp)=v(itn) cross=1
 .endc
 """)
         name = f"trip_{dac}_{'m' if code < 0 else 'p'}{abs(code)}"
+        if trim is not None:
+            name += f"_t{'m' if trim < 0 else 'p'}{abs(trim)}"
         values = spice.measures(self.run(name, body))
         if "crossing" not in values:
             raise measure.MeasureError(f"{dac} code {code} trips outside the preamp's sweep")
@@ -1045,6 +947,12 @@ def analysis_seconds(log):
     return times["Total"], times["Transient"]
 
 
+def self_cpu_seconds():
+    """User and system CPU time of the bench's own process"""
+    usage = resource.getrusage(resource.RUSAGE_SELF)
+    return usage.ru_utime + usage.ru_stime
+
+
 def child_cpu_seconds():
     """User and system CPU time of every finished child process"""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -1058,7 +966,7 @@ def report(values):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--stop-after", choices=["trim", "taps"], help="end after a step, while designing")
+    parser.add_argument("--stop-after", choices=["codes"], help="end after the logic's codes, while designing")
     runs = parser.add_mutually_exclusive_group()
     runs.add_argument("--points", action="store_true",
                       help="solve the whole lane's active and idle operating points and print device voltages, "
@@ -1087,32 +995,134 @@ def main():
     return 0
 
 
-def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False):
-    """Trim, tap search and the whole lane at one corner; prints and returns the figures
+# training on the model's table
+TRAIN_BINARY = ROOT / "build" / "logic" / "train"
+TRAIN_SEED = 1
+TRAIN_FIGURES = ("b1_code", "threshold_code", "trim0_code", "trim1_code", "trim2_code", "trim3_code", "trim4_code",
+                 "g0_code", "dly_code", "cal_fail", "locked", "words")
+TRAIN_LINE = re.compile(r"^(\w+) = (-?\d+)$")
 
-    With wake set the lane run goes idle and wakes, and the idle runs and trip points are left out.
+
+def parse_training(text):
+    """Codes and flags of one training run, from its name = value lines
+
+    Every figure must appear exactly once, and any other line fails, so a changed or broken
+    harness never passes codes the bench did not read.
     """
+    found = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        match = TRAIN_LINE.match(line.strip())
+        if match is None or match[1] not in TRAIN_FIGURES:
+            raise measure.MeasureError(f"training printed a line it should not: {line!r}")
+        if match[1] in found:
+            raise measure.MeasureError(f"training printed {match[1]} twice")
+        found[match[1]] = int(match[2])
+    missing = [name for name in TRAIN_FIGURES if name not in found]
+    if missing:
+        raise measure.MeasureError(f"training printed no {', '.join(missing)}")
+    return found
+
+
+def train_codes(table, g0, dly, binary=TRAIN_BINARY, seed=TRAIN_SEED):
+    """The logic's codes on one model table, with the main tap and delay codes written first
+
+    A missing binary, a crash, a run that did not lock or one that read back other g0 or dly codes
+    fails.
+    """
+    binary = Path(binary)
+    if not binary.is_file():
+        raise measure.MeasureError(f"no training binary {binary}; make logic-build builds it")
+    command = [str(binary), str(table), "--seed", str(seed), "--g0", str(g0), "--dly", str(dly)]
+    print(f"lane: training on {table}", flush=True)
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise measure.MeasureError(f"training exited with {result.returncode}: {result.stderr.strip()}")
+    codes = parse_training(result.stdout)
+    if codes["locked"] != 1:
+        raise measure.MeasureError(f"the logic did not lock on {table}")
+    if (codes["g0_code"], codes["dly_code"]) != (g0, dly):
+        raise measure.MeasureError(f"the logic reports g0 {codes['g0_code']} and dly {codes['dly_code']}, "
+                                   f"not {g0} and {dly}")
+    return codes
+
+
+def settings_from(codes):
+    return {"g0": codes["g0_code"], "b1": codes["b1_code"], "dly": codes["dly_code"],
+            "trims": [codes[f"trim{index}_code"] for index in range(5)], "threshold": codes["threshold_code"]}
+
+
+def sampler_trips(bench, common, settings):
+    """Trip point of each sampler at the sampler input with the lane's codes, in volts
+
+    The data samplers are one circuit on bias branches of one design and the nominal netlist has
+    no mismatch, so each data sampler's trip is sampler 0's at that sampler's trim code. The error
+    sampler's carries its trim and its threshold together.
+    """
+    by_code = {}
+    trips = []
+    for code in settings["trims"][:4]:
+        if code not in by_code:
+            by_code[code] = bench.trip_point(common, "trim", code)
+        trips.append(by_code[code])
+    trips.append(bench.trip_point(common, "threshold", settings["threshold"], trim=settings["trims"][4]))
+    return trips
+
+
+def trip_figures(trips, parts):
+    """Trip points in mV, and the data samplers' worst in trim LSBs of the model"""
+    figures = {f"sampler{index}_trip_mv": 1e3 * trip for index, trip in enumerate(trips)}
+    worst = max(abs(trip) / lsb for trip, lsb in zip(trips[:4], parts.trips.lsbs[:4]))
+    figures["data_trip_worst_lsb"] = worst
+    return figures
+
+
+def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False, blocks_of=None):
+    """Block runs, the model, training and the whole lane at one corner; prints and returns the figures
+
+    blocks_of measures the model's blocks (model_bench.measure_blocks unless given). With wake set
+    the lane run goes idle and wakes, and the idle runs and trip points are left out.
+    """
+    # imported here, because model_bench imports this module
+    from benches import model_bench
+
+    if bench.corner is None:
+        raise measure.MeasureError("the lane bench needs its corner")
     figures = {}
 
-    # delay trim at 27 C
-    delay_code, delays = bench.delay_code()
-    figures.update({"delay_code": delay_code, "delay_ps": delays[delay_code]})
-    report(figures)
-    if stop_after == "trim":
-        return figures
+    # block runs and the model at this corner
+    parts = (blocks_of or model_bench.measure_blocks)(bench)
+    before = self_cpu_seconds()
+    lane_model = model_bench.Lane(parts, "full")
+    model_b1, instant = lane_model.train()
+    trims = lane_model.calibrate()
+    table = model_bench.write_table(lane_model, instant, trims, bench.corner, bench.folder / "tables")
+    model_seconds = self_cpu_seconds() - before
 
-    # delayed tap by post-cursor search
-    settings = {"g0": MAIN_TAP_CODE, "b1": 0, "dly": delay_code, "trims": [0] * 5, "threshold": 0}
-    b1, pulses = bench.tap_code(settings)
-    settings["b1"] = b1
-    time, fir, amp, sent = pulses[b1]
-    fir_peak, fir_main, fir_post = bench.cursors(time, fir, sent)
-    amp_peak, amp_main, amp_post = bench.cursors(time, amp, sent)
-    taps = {"b1_code": b1, "codes_from_logic": 0, "fir_main_cursor_mv": 1e3 * fir_main,
-            "fir_post_cursor_mv": 1e3 * fir_post, "amp_main_cursor_mv": 1e3 * amp_main}
+    # the logic's codes on the model's table
+    before = child_cpu_seconds()
+    codes = train_codes(table, MAIN_TAP_CODE, parts.delay_code)
+    logic_seconds = child_cpu_seconds() - before
+    settings = settings_from(codes)
+    b1 = settings["b1"]
+
+    # cursors of the model's pulses at the logic's b1
+    before = self_cpu_seconds()
+    fir_pulse = lane_model.pulse("fir", b1)
+    sampler_pulse = lane_model.pulse("sampler", b1)
+    fir_peak = fir_pulse.peak()
+    taps = {"codes_from_logic": 1, "model_b1_code": model_b1, "b1_code": b1,
+            "threshold_code": settings["threshold"], "logic_cal_fail": codes["cal_fail"],
+            "logic_words": codes["words"], "fir_main_cursor_mv": 1e3 * float(fir_pulse.at(fir_peak)),
+            "fir_post_cursor_mv": 1e3 * float(fir_pulse.at(fir_peak + UI)),
+            "amp_main_cursor_mv": 1e3 * float(sampler_pulse.at(instant)),
+            "amp_post_cursor_mv": 1e3 * float(sampler_pulse.at(instant + UI))}
+    taps.update({f"trim{index}_code": code for index, code in enumerate(settings["trims"])})
     report(taps)
     figures.update(taps)
-    if stop_after == "taps":
+    model_seconds += self_cpu_seconds() - before
+    if stop_after == "codes":
         return figures
 
     # Whole-lane operating points and their device voltages, as a bench of their own. Each op
@@ -1126,8 +1136,9 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False):
         figures.update(values)
         return figures
 
-    # clocks from the amplifier's cursor
-    latency = amp_peak - sent
+    # The clocks sample at the model's instant, where the table's cursors were taken, and the
+    # trims were trained on the model's trip points, which come from this corner's nominal netlist.
+    latency = instant
     sample_delay = LANE_START + latency - SAMPLER_APERTURE
     converter_delay = sample_delay + SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0
     report({"latency_ps": 1e12 * latency})
@@ -1137,11 +1148,19 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False):
     run = bench.lane(settings, sample_delay, converter_delay, latency, wake=wake)
     report({"lane_op_attempts": bench.op_attempts["lane"]})
     figures["lane_op_attempts"] = bench.op_attempts["lane"]
-    lane_figures = evaluate(run, vdd, vcc, fir_peak - sent)
+    lane_figures = evaluate(run, vdd, vcc, fir_peak, settings["threshold"])
     eye_plot(run, bench.folder / "eye.png",
              f"FIR output, {lane_figures['bits_compared']} PRBS7 bits, {bench.label}")
     report(lane_figures)
     figures.update(lane_figures)
+
+    # the model's eye over the same bits
+    before = self_cpu_seconds()
+    comparison = model_bench.model_against_transistors(parts, b1, run["sent"], run["first_bit"], run["count"],
+                                                       1e-3 * lane_figures["fir_eye_height_mv"])
+    model_seconds += self_cpu_seconds() - before
+    report(comparison)
+    figures.update(comparison)
 
     # steady idle power and the clock path in idle
     if not wake:
@@ -1159,23 +1178,25 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False):
         report(idle_figures)
         figures.update(idle_figures)
 
-        # error threshold's reach at the amplifier's output common mode
-        common = node_voltage(bench.front_log, "xlane.ampp")
-        threshold = {"threshold_full_scale_mv": 1e3 * bench.threshold_full_scale(common)}
-        report(threshold)
-        figures.update(threshold)
+        # each sampler's trip with the lane's codes, and the threshold's reach
+        trip_values = trip_figures(sampler_trips(bench, parts.common, settings), parts)
+        trip_values["threshold_full_scale_mv"] = 1e3 * bench.threshold_full_scale(parts.common)
+        report(trip_values)
+        figures.update(trip_values)
 
     # simulator time of this corner, by part
-    parts = cpu_minutes_by_part(bench)
-    parts["bench_cpu_minutes"] = child_cpu_seconds() / 60
-    report(parts)
-    figures.update(parts)
+    cpu = cpu_minutes_by_part(bench)
+    cpu.update({"model_cpu_minutes": model_seconds / 60, "logic_cpu_minutes": logic_seconds / 60,
+                "bench_cpu_minutes": (child_cpu_seconds() + self_cpu_seconds()) / 60})
+    report(cpu)
+    figures.update(cpu)
     return figures
 
 
 # the bench's parts and their runs: a name, or a prefix ending in _
-CPU_PARTS = (("trim", ("delay_trim",)), ("taps", ("op_bias", "op_front_end", "pulse_", "deser_loads")),
-             ("lane", ("lane",)), ("idle", ("idle", "deser_idle")), ("deser", ("deser",)),
+CPU_PARTS = (("blocks", ("delay_ac", "op_bias", "pulse_", "sampler_timing", "noise", "trip_zero", "trip_raised",
+                         "spread")),
+             ("lane", ("lane",)), ("idle", ("idle", "deser_idle")), ("deser", ("deser", "deser_loads")),
              ("trips", ("trip_",)), ("points", ("op_lane_", "op_idle_")))
 
 
@@ -1232,8 +1253,13 @@ def table_column(table, name):
     return table[name.lower()]
 
 
-def evaluate(run, vdd, vcc, fir_latency):
-    """Bits, eye and energy figures of one lane run, and its idle stretch's where it has one"""
+def evaluate(run, vdd, vcc, fir_latency, threshold=0):
+    """Bits, eye and energy figures of one lane run, and its idle stretch's where it has one
+
+    fir_latency runs from a bit's send instant to its peak at the FIR output, and threshold is the
+    error sampler's threshold code. The compared bits' first index and count go into the run as
+    first_bit and count.
+    """
     time = run["table"][:, 0]
     figures = {}
 
@@ -1265,9 +1291,10 @@ def evaluate(run, vdd, vcc, fir_latency):
     figures.update({"errors": errors, "bits_compared": compared,
                     "words_compared": sum(1 for word_slots in slots if word_slots)})
 
-    # error sampler against the phase-0 data sampler, threshold at code 0
-    figures["error_bits_disagree"] = error_disagreements(words, error_words, slots)
+    # error sampler against the phase-0 data sampler
+    figures["error_bits_disagree"] = error_disagreements(words, error_words, slots, threshold)
     figures["error_bits_compared"] = sum(1 for word_slots in slots for slot in word_slots if slot % 4 == 0)
+    figures["error_ones_above_threshold"] = error_ones_above(words, error_words, slots)
 
     # the same bits at the FIR output
     bits = run["sent"][compared_range[0]:compared_range[0] + compared]
@@ -1276,6 +1303,7 @@ def evaluate(run, vdd, vcc, fir_latency):
     height, width, _ = measure.eye(time, fir, bits, first, UI)
     figures.update({"fir_eye_height_mv": 1e3 * height, "fir_eye_width_ui": width})
     run["eye"] = (time, fir, first, compared)
+    run["first_bit"], run["count"] = compared_range[0], compared
 
     # active power over whole word periods up to the end of the active stretch
     end = run["idle_from"] or time[-1]
@@ -1357,21 +1385,42 @@ def idle_supply_power(table, vdd, vcc):
     return measure.mean_power(time, supply, time[-1] - IDLE_AVERAGE, time[-1])
 
 
-def error_disagreements(words, error_words, slots=None):
-    """Error-word bits that differ from the phase-0 data bits of the same words (q0, q4, .. q36)
+def error_disagreements(words, error_words, slots=None, threshold=0):
+    """Error-word bits that no threshold of the code's sign allows, against the phase-0 data bits
 
-    slots lists each word's compared data slots; only phase-0 slots among them count, and every
-    one counts without it.
+    The error sampler decides the same bit as the phase-0 data sampler (q0, q4, .. q36) against a
+    trip raised by a positive threshold code. Above a positive threshold it may only decide 1
+    where the data is 1, below a negative one only 0 where the data is 0, and at code 0 it must
+    agree. slots lists each word's compared data slots; only phase-0 slots among them count, and
+    every one counts without it.
     """
+    count = 0
+    for data, error in phase_zero_pairs(words, error_words, slots):
+        if threshold > 0:
+            count += int(error == 1 and data == 0)
+        elif threshold < 0:
+            count += int(error == 0 and data == 1)
+        else:
+            count += int(error != data)
+    return count
+
+
+def error_ones_above(words, error_words, slots=None):
+    """Phase-0 ones that the error sampler also decided 1, which LMS on the threshold holds near half"""
+    return sum(int(data == 1 and error == 1) for data, error in phase_zero_pairs(words, error_words, slots))
+
+
+def phase_zero_pairs(words, error_words, slots=None):
+    """(data, error) bits of each compared phase-0 slot"""
     if len(words) != len(error_words) or not words:
         raise measure.MeasureError("data and error words do not pair up")
     slots = slots if slots is not None else [range(WORD)] * len(words)
-    count = 0
+    pairs = []
     for word, error_word, word_slots in zip(words, error_words, slots):
         if len(word) != WORD or len(error_word) != ERROR_WORD:
             raise measure.MeasureError("word of the wrong width")
-        count += sum(int(word[slot] != error_word[slot // 4]) for slot in word_slots if slot % 4 == 0)
-    return count
+        pairs += [(word[slot], error_word[slot // 4]) for slot in word_slots if slot % 4 == 0]
+    return pairs
 
 
 def first_sent_bit(first_read, offset, start):

@@ -53,6 +53,7 @@ class Blocks:
     noise_sampler: float    # V rms, input-referred at the sampler input
     trips: blocks.Trips
     spread: float           # rms of the delay chain's delay over mismatch seeds
+    common: float = 0.0     # the amplifier's output common level at b1 = 0, V
 
 
 def report(values):
@@ -109,7 +110,7 @@ def measure_blocks(bench):
         figures[f"trim_lsb{index}_mv"] = 1e3 * lsb
     report(figures)
     return Blocks(code, delays, fir, amp, fir_long, amp_long, linear, timing, noise["fir"],
-                  noise["preamp"] / trips.preamp_gain, trips, spread_rms)
+                  noise["preamp"] / trips.preamp_gain, trips, spread_rms, commons[0])
 
 
 class Lane:
@@ -224,7 +225,7 @@ def rate_figures(parts, rate, folder, table_out, corner):
 
 
 def write_table(lane_model, instant, trims, corner, folder):
-    """The model table of one rate for the logic's harness, in mV"""
+    """The model table of one rate for the logic's harness, in mV; returns its path"""
     first, count = TABLE_CURSORS[lane_model.rate]
     parts = lane_model.parts
     cursors = {code: list(1e3 * lane_model.pulse("sampler", code).cursors(instant, first, count, lane_model.ui))
@@ -235,6 +236,7 @@ def write_table(lane_model, instant, trims, corner, folder):
     Path(folder).mkdir(parents=True, exist_ok=True)
     path = table.write(Path(folder) / f"{corner}_{lane_model.rate}.txt", model_table, "benches/lane.py --model")
     print(f"model: wrote {path}", flush=True)
+    return path
 
 
 def model_against_transistors(parts, b1, sent, first_bit, count, transistor_height):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import lane, measure, spice
+from benches import blocks, lane, measure, model_bench, spice
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import behavioural_blocks  # noqa: E402
@@ -171,13 +171,13 @@ def test_op_attempts_lead_with_the_corner_setting():
 
 def test_cpu_minutes_by_part_splits_the_lane_run():
     bench = lane.Bench("", "cells.sp", "runs")
-    bench.cpu_seconds = {"delay_trim": 60, "op_front_end": 30, "pulse_b1_0": 30, "lane": 12, "lane_2": 120,
-                         "deser": 90, "idle": 30, "deser_idle": 6, "trip_trim_p31": 6}
+    bench.cpu_seconds = {"delay_ac": 60, "pulse_b1_0": 30, "trip_zero_2": 12, "spread_3": 18, "lane": 12,
+                         "lane_2": 120, "deser": 84, "deser_loads": 6, "idle": 30, "deser_idle": 6,
+                         "trip_trim_p31": 6}
     bench.op_attempts = {"lane": 2}
     bench.analysis_seconds = {"lane": (100.0, 75.0)}
     parts = lane.cpu_minutes_by_part(bench)
-    assert parts["trim_cpu_minutes"] == pytest.approx(1.0)
-    assert parts["taps_cpu_minutes"] == pytest.approx(1.0)
+    assert parts["blocks_cpu_minutes"] == pytest.approx(2.0)
     assert parts["lane_run_cpu_minutes"] == pytest.approx(1.5)
     assert parts["lane_op_cpu_minutes"] == pytest.approx(0.7)
     assert parts["deser_cpu_minutes"] == pytest.approx(1.5)
@@ -202,20 +202,53 @@ def test_first_sent_bit_takes_the_period_nearest_the_pipeline():
 
 # the behavioural lane
 def behavioural_bench(folder, patch=None):
-    blocks, channel, delay = behavioural_blocks.write_all(folder)
+    cells, channel, _ = behavioural_blocks.write_all(folder)
     if patch:
-        blocks.write_text(patch(blocks.read_text()))
-    return lane.Bench(spice.header("tt"), blocks, Path(folder) / "runs", channel, delay, "behavioural lane")
+        cells.write_text(patch(cells.read_text()))
+    return lane.Bench(spice.header("tt"), cells, Path(folder) / "runs", channel, "behavioural lane", "tt")
 
 
-def test_behavioural_lane_carries_prbs(tmp_path):
-    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5)
+# One trim code is 3.2 uA into the stand-in preamp's 1 mS, 3.2 mV at its input. The behavioural
+# error sampler ignores its threshold, so the table states a threshold LSB that keeps the
+# amplifier's 287 mV main cursor within the 31 codes, as the transistor lane's does.
+BEHAVIOURAL_LSB = 3.2e-3
+BEHAVIOURAL_THRESHOLD_LSB = 12e-3
+
+
+def behavioural_blocks_of(bench):
+    """The model's blocks for the behavioural lane: its own pulse runs, stand-in sampler figures"""
+    print("pulse runs of the behavioural lane at b1 = 0, 63 and 32", flush=True)
+    settings = {"g0": lane.MAIN_TAP_CODE, "b1": 0, "dly": 6, "trims": [0] * 5, "threshold": 0}
+    fir, amp, fir_long, amp_long, commons = {}, {}, {}, {}, {}
+    for b1 in (0, 63, 32):
+        run = blocks.pulse_run(bench, {**settings, "b1": b1}, f"pulse_b1_{b1}")
+        commons[b1] = run.common
+        for wave, store, long_store in ((run.fir, fir, fir_long), (run.amp, amp, amp_long)):
+            store[b1], latency = blocks.single_pulse(run.time, wave, run.start, run.single, run.double)
+            long_store[b1] = blocks.double_pulse(run.time, wave, run.double, latency)
+    trips = blocks.Trips([0.0] * 5, [BEHAVIOURAL_LSB] * 5, BEHAVIOURAL_THRESHOLD_LSB, 1.0)
+    timing = blocks.SamplerTiming(30e-12, -15e-12, 28e-12)
+    return model_bench.Blocks(6, {6: 100e-12}, fir, amp, fir_long, amp_long, {"fir": True, "sampler": True},
+                              timing, 0.5e-3, 0.5e-3, trips, 0.5e-12, commons[0])
+
+
+def run_behavioural(folder, patch=None, wake=False):
+    return lane.run_lane(behavioural_bench(folder, patch), 1.2, 2.5, wake=wake, blocks_of=behavioural_blocks_of)
+
+
+@pytest.fixture(scope="module")
+def behavioural(tmp_path_factory):
+    print("running the behavioural lane on the logic's codes", flush=True)
+    return run_behavioural(tmp_path_factory.mktemp("behavioural"))
+
+
+def test_behavioural_lane_carries_prbs(behavioural):
+    figures = behavioural
     assert figures["errors"] == 0
     assert figures["bits_compared"] == lane.COMPARED_BITS
     assert figures["error_bits_compared"] == lane.COMPARED_BITS // 4
     assert figures["fir_eye_height_mv"] > 100
     assert figures["fir_eye_width_ui"] > 0.5
-    assert abs(figures["fir_post_cursor_mv"]) < 0.1 * figures["fir_main_cursor_mv"]
     assert figures["wclk_ran_in_idle"] == 1 and figures["idle_run_wclk_edges"] == 2
     assert figures["idle_op_attempts"] >= 1 and 0 <= figures["idle_ratio_pct"] < 100
     assert figures["bench_cpu_minutes"] >= figures["transistor_cpu_minutes"] > 0
@@ -223,8 +256,25 @@ def test_behavioural_lane_carries_prbs(tmp_path):
     assert figures["threshold_full_scale_mv"] == pytest.approx(99.2, rel=0.02)
 
 
+def test_behavioural_lane_runs_on_the_logic_codes(behavioural):
+    figures = behavioural
+    assert figures["codes_from_logic"] == 1 and figures["logic_cal_fail"] == 0
+    # b1 nulls the first post-cursor at the samplers, within one code's share of the main tap
+    assert abs(figures["amp_post_cursor_mv"]) < 0.05 * figures["amp_main_cursor_mv"]
+    assert abs(figures["b1_code"] - figures["model_b1_code"]) <= 2
+    # the threshold sits at the main cursor, unless it runs out of codes
+    expected = min(31, round(figures["amp_main_cursor_mv"] / 1e3 / BEHAVIOURAL_THRESHOLD_LSB))
+    assert abs(figures["threshold_code"] - expected) <= 2
+    # the behavioural error sampler ignores its threshold, so it agrees with the data
+    assert figures["error_bits_disagree"] == 0
+    assert 0 < figures["error_ones_above_threshold"] <= lane.COMPARED_BITS // 4
+    assert figures["data_trip_worst_lsb"] <= 1.0 + 1e-6
+    assert figures["eye_model_error_pct"] < 20
+    assert figures["model_cpu_minutes"] > 0 and figures["logic_cpu_minutes"] >= 0
+
+
 def test_behavioural_lane_wakes_with_its_clock_path_running(tmp_path):
-    figures = lane.run_lane(behavioural_bench(tmp_path), 1.2, 2.5, wake=True)
+    figures = run_behavioural(tmp_path, wake=True)
     assert figures["errors"] == 0 and figures["bits_compared"] == lane.COMPARED_BITS
     assert figures["wclk_ran_in_idle"] == 1 and figures["clkd_edges_idle"] >= lane.IDLE_BITS // 4 - 1
     assert "idle_ratio_pct" not in figures
@@ -235,7 +285,7 @@ def test_behavioural_clock_path_that_stops_in_idle_is_seen(tmp_path):
         text = text.replace("bick pdd ick i=100u", "bick pdd ick i=100u*(0.5+0.5*tanh((v(en)-0.6)/0.05))")
         return text.replace("bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))",
                             "bout out vss v=v(pdd)*(0.5+0.5*tanh(v(inp,inn)/0.03))*(0.5+0.5*tanh((v(ib)-0.25)/0.02))")
-    figures = lane.run_lane(behavioural_bench(tmp_path, stop_clock_in_idle), 1.2, 2.5)
+    figures = run_behavioural(tmp_path, stop_clock_in_idle)
     assert figures["errors"] == 0
     assert figures["idle_run_wclk_edges"] == 0 and figures["wclk_ran_in_idle"] == 0
 
@@ -244,7 +294,7 @@ def test_behavioural_lane_with_an_inverted_sampler_makes_errors(tmp_path):
     def invert(text):
         return text.replace("bdata data vss v=0.5+0.5*tanh(v(inp,inn)/0.005)",
                             "bdata data vss v=0.5-0.5*tanh(v(inp,inn)/0.005)")
-    figures = lane.run_lane(behavioural_bench(tmp_path, invert), 1.2, 2.5)
+    figures = run_behavioural(tmp_path, invert)
     assert figures["errors"] > 20
 
 
@@ -321,14 +371,10 @@ def test_stand_in_of_a_missing_or_doubled_block_fails():
         lane.with_stand_ins(NETLIST + NETLIST, ["sampler"])
 
 
-def test_nodesets_take_plain_nodes_only():
-    log = "xlane.firp = 2.1\nxlane.xq1#c = 1.0\nvcc = 2.5\n" + "".join(f"n{k} = {k}\n" for k in range(10))
-    lines = lane.nodesets(log).splitlines()
-    assert ".nodeset v(xlane.firp)=2.1" in lines and ".nodeset v(vcc)=2.5" in lines
-    assert not any("#" in line for line in lines)
+def test_node_values_take_plain_nodes_only():
+    log = "xlane.firp = 2.1\nxlane.xq1#c = 1.0\nvcc = 2.5\n"
+    assert lane.node_values(log) == {"xlane.firp": 2.1, "vcc": 2.5}
     assert lane.node_voltage(log, "xlane.firp") == pytest.approx(2.1)
-    with pytest.raises(measure.MeasureError):
-        lane.nodesets("vcc = 2.5\n")
     with pytest.raises(measure.MeasureError):
         lane.node_voltage(log, "xlane.ampp")
 
@@ -349,6 +395,96 @@ def test_error_words_against_phase_zero_bits():
         lane.error_disagreements([word], [])
     with pytest.raises(measure.MeasureError):
         lane.error_disagreements([word], [phase_zero[:-1]])
+
+
+def test_error_words_against_a_threshold_of_either_sign():
+    word = [(index // 4) % 2 if index % 4 == 0 else 1 - (index // 4) % 2 for index in range(lane.WORD)]
+    phase_zero = [word[4 * index] for index in range(lane.ERROR_WORD)]
+    # above a positive threshold: every data 1 may read 0, but no data 0 may read 1
+    ones_low = [0] * lane.ERROR_WORD
+    assert lane.error_disagreements([word], [ones_low], threshold=12) == 0
+    assert lane.error_disagreements([word], [ones_low], threshold=-12) == lane.ERROR_WORD // 2
+    assert lane.error_disagreements([word], [ones_low], threshold=0) == lane.ERROR_WORD // 2
+    zeros_high = [1] * lane.ERROR_WORD
+    assert lane.error_disagreements([word], [zeros_high], threshold=12) == lane.ERROR_WORD // 2
+    assert lane.error_disagreements([word], [zeros_high], threshold=-12) == 0
+    assert lane.error_ones_above([word], [phase_zero]) == lane.ERROR_WORD // 2
+    assert lane.error_ones_above([word], [ones_low]) == 0
+    with pytest.raises(measure.MeasureError):
+        lane.error_ones_above([word], [])
+
+
+# the logic's codes
+TRAINED = """b1_code = 47
+threshold_code = 15
+trim0_code = -1
+trim1_code = 1
+trim2_code = -2
+trim3_code = 0
+trim4_code = -1
+g0_code = 32
+dly_code = 6
+cal_fail = 0
+locked = 1
+words = 19690
+"""
+
+
+def test_training_output_is_read():
+    codes = lane.parse_training(TRAINED)
+    assert codes["b1_code"] == 47 and codes["threshold_code"] == 15 and codes["trim2_code"] == -2
+    assert lane.settings_from(codes) == {"g0": 32, "b1": 47, "dly": 6, "trims": [-1, 1, -2, 0, -1], "threshold": 15}
+
+
+@pytest.mark.parametrize("text", [
+    TRAINED.replace("trim3_code = 0\n", ""),
+    TRAINED + "b1_code = 12\n",
+    TRAINED.replace("threshold_code = 15", "threshold_code = fifteen"),
+    TRAINED + "warning: table read twice\n",
+    TRAINED.replace("words = 19690", "words = 19690.5"),
+    "",
+])
+def test_garbled_or_missing_training_output_fails(text):
+    with pytest.raises(measure.MeasureError):
+        lane.parse_training(text)
+
+
+def fake_training(folder, output, status=0):
+    script = Path(folder) / "train"
+    script.write_text(f"#!/bin/sh\ncat <<'END'\n{output}END\nexit {status}\n")
+    script.chmod(0o755)
+    return script
+
+
+def test_training_runs_the_harness(tmp_path):
+    script = fake_training(tmp_path, TRAINED)
+    assert lane.train_codes(tmp_path / "table.txt", 32, 6, script)["b1_code"] == 47
+
+
+def test_training_that_cannot_run_or_did_not_lock_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no training binary"):
+        lane.train_codes(tmp_path / "table.txt", 32, 6, tmp_path / "missing")
+    (tmp_path / "crash").mkdir()
+    crashed = fake_training(tmp_path / "crash", "", 1)
+    with pytest.raises(measure.MeasureError, match="exited with 1"):
+        lane.train_codes(tmp_path / "table.txt", 32, 6, crashed)
+    (tmp_path / "open").mkdir()
+    unlocked = fake_training(tmp_path / "open", TRAINED.replace("locked = 1", "locked = 0"))
+    with pytest.raises(measure.MeasureError, match="did not lock"):
+        lane.train_codes(tmp_path / "table.txt", 32, 6, unlocked)
+    (tmp_path / "other").mkdir()
+    other = fake_training(tmp_path / "other", TRAINED)
+    with pytest.raises(measure.MeasureError, match="not 32 and 7"):
+        lane.train_codes(tmp_path / "table.txt", 32, 7, other)
+
+
+def test_real_harness_trains_on_a_model_table(tmp_path):
+    if not lane.TRAIN_BINARY.is_file():
+        pytest.fail(f"{lane.TRAIN_BINARY} is not built; make logic-build builds it")
+    table = Path(__file__).parent / "cases" / "model_tables" / "tt_full.txt"
+    codes = lane.train_codes(table, 32, 6)
+    assert codes["locked"] == 1 and codes["g0_code"] == 32 and codes["dly_code"] == 6
+    assert 0 < codes["b1_code"] < 63
 
 
 # error threshold's full scale at the sampler input
@@ -400,6 +536,32 @@ def test_trip_point_rises_with_the_code(tmp_path):
     assert swapped.trip_point(2.2, "trim", 31) == pytest.approx(-0.1, rel=0.02)
     with pytest.raises(ValueError):
         bench.trip_point(2.2, "gain", 31)
+
+
+def test_error_sampler_trip_carries_its_trim_and_threshold(tmp_path):
+    bench = threshold_bench(tmp_path)
+    # 3.2 uA a code into 1 mS: threshold +10 and trim -3 leave 7 codes, 22.4 mV
+    assert bench.trip_point(2.2, "threshold", 10, trim=-3) == pytest.approx(0.0224, abs=1e-3)
+    assert bench.trip_point(2.2, "threshold", -10, trim=3) == pytest.approx(-0.0224, abs=1e-3)
+    with pytest.raises(ValueError):
+        bench.trip_point(2.2, "trim", 10, trim=3)
+
+
+def test_sampler_trips_take_each_sampler_code(tmp_path):
+    bench = threshold_bench(tmp_path)
+    settings = {"trims": [2, -1, 0, 1, -3], "threshold": 20}
+    trips = lane.sampler_trips(bench, 2.2, settings)
+    assert trips == pytest.approx([0.0064, -0.0032, 0.0, 0.0032, 0.0544], abs=5e-4)
+    parts = model_bench.Blocks(6, {}, {}, {}, {}, {}, {}, None, 0.0, 0.0,
+                               blocks.Trips([0.0] * 5, [3.2e-3] * 5, 3.2e-3, 1.0), 0.0)
+    figures = lane.trip_figures(trips, parts)
+    assert figures["sampler4_trip_mv"] == pytest.approx(54.4, abs=0.5)
+    # the worst data sampler, 2 LSB off, whether it comes first or last and whatever its sign
+    assert figures["data_trip_worst_lsb"] == pytest.approx(2.0, abs=0.1)
+    reversed_trips = trips[3::-1] + trips[4:]
+    assert lane.trip_figures(reversed_trips, parts)["data_trip_worst_lsb"] == pytest.approx(2.0, abs=0.1)
+    negative = [-trip for trip in trips]
+    assert lane.trip_figures(negative, parts)["data_trip_worst_lsb"] == pytest.approx(2.0, abs=0.1)
 
 
 def test_threshold_out_of_the_sweep_fails(tmp_path):
