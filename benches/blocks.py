@@ -432,8 +432,11 @@ TRIP_CODE = 31
 TRIP_SWEEP = (-0.01, 0.19, 0.01)
 # The trip deck's op failed direct Newton at every corner. Source stepping failed at tt and ss,
 # where gmin stepping took 1015 and 5500 iterations, and converged at ss_cold in 3792, where gmin
-# stepping took 16000. The first run tries both, and the second starts with the one that worked.
-TRIP_OP_ATTEMPTS = (("gmin=1e-12", lane.SOURCE_STEPPING), ("gmin=1e-12", lane.GMIN_STEPPING))
+# stepping took 16000. At ss the deck with codes +31 failed both and converged with gmin stepping
+# that stops at 1 nS in steps of 3, in 7 s; 1 nA a volt is far below the preamps' currents. The
+# second run starts with the setting that worked and keeps the others behind it.
+TRIP_OP_ATTEMPTS = (("gmin=1e-12", lane.SOURCE_STEPPING), ("gmin=1e-12", lane.GMIN_STEPPING),
+                    ("gmin=1e-9 gminfactor=3", lane.GMIN_STEPPING))
 
 
 @dataclass
@@ -500,7 +503,8 @@ def trip_points(bench, common):
     for name, trims, threshold in (("trip_zero", [0, 0], 0), ("trip_raised", [TRIP_CODE, 0], TRIP_CODE)):
         circuit, control = trip_deck(common, trims, threshold, bias_start(bench))
         bench.run_from_op(name, circuit, control, attempts=attempts)
-        attempts = attempts[bench.op_attempts[name] - 1:]
+        worked = attempts[bench.op_attempts[name] - 1]
+        attempts = (worked,) + tuple(setting for setting in attempts if setting != worked)
         runs[name] = crossings(read_sweep(bench.folder / name / "sweep.txt"))
     (zero, error_zero), gain = runs["trip_zero"]
     raised, threshold_raised = runs["trip_raised"][0]

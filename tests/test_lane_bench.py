@@ -208,9 +208,10 @@ def behavioural_bench(folder, patch=None):
     return lane.Bench(spice.header("tt"), cells, Path(folder) / "runs", channel, "behavioural lane", "tt")
 
 
-# One trim code is 3.2 uA into the stand-in preamp's 1 mS, 3.2 mV at its input. The behavioural
-# error sampler ignores its threshold, so the table states a threshold LSB that keeps the
-# amplifier's 287 mV main cursor within the 31 codes, as the transistor lane's does.
+# One trim code is 3.2 uA into the stand-in preamp's 1 mS, 3.2 mV at its input. The table states
+# a threshold LSB of 12 mV, so the amplifier's 287 mV main cursor lies within the threshold's 31
+# codes as it does in the transistor lane; with 3.2 mV the threshold sat at 31 and b1 drifted to
+# 22 against the model's 1. The behavioural error sampler ignores its threshold.
 BEHAVIOURAL_LSB = 3.2e-3
 BEHAVIOURAL_THRESHOLD_LSB = 12e-3
 

@@ -275,9 +275,34 @@ void table_case(const Tables &tables) {
     check(original.cursors == shuffled.cursors && original.trip == shuffled.trip &&
               original.cal_trip == shuffled.cal_trip && original.threshold_lsb == shuffled.threshold_lsb,
           "reader takes keys in any order");
-    check(original.cursor(49, 0) == 128.4 && original.cursor(49, 1) == 0.0 && original.cursor(0, -1) == 16.684,
-          "reader places h-1, h0 and h1 of the stand-in table");
-    check(original.cal_trip[0] == original.trip[0] && original.cal_trip[1] == -1.6,
+
+    // cursors land where their own line puts them
+    auto values_of = [&](const std::string &prefix) {
+        for (const auto &line : lines) {
+            if (line.rfind(prefix, 0) == 0) {
+                std::istringstream fields(line.substr(prefix.size()));
+                std::vector<double> values;
+                for (double value; fields >> value;)
+                    values.push_back(value);
+                return values;
+            }
+        }
+        throw std::runtime_error("table case: no line starts with " + prefix);
+    };
+    std::vector<double> line49 = values_of("b1 49 ");
+    int first = original.cursor_first;
+    check(original.cursor(49, first) == line49.at(0) && original.cursor(49, 0) == line49.at(-first) &&
+              original.cursor(49, 1) == line49.at(1 - first),
+          "reader places h-1, h0 and h1 of the line b1 49");
+
+    // cal_trip where given, trip elsewhere
+    std::vector<std::string> without_cal;
+    for (const auto &line : lines)
+        if (line.rfind("cal_trip", 0) != 0)
+            without_cal.push_back(line);
+    ModelTable with_cal = parse_table(join(without_cal) + "cal_trip 1 -1.6\n", "cal_trip");
+    check(with_cal.cal_trip[1] == -1.6 && with_cal.cal_trip[0] == with_cal.trip[0] &&
+              with_cal.cal_trip[4] == with_cal.trip[4],
           "cal_trip falls back to trip where absent");
 
     fails(edited("threshold_lsb", ""), "a missing key");
