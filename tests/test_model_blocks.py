@@ -190,6 +190,39 @@ def test_crossings_give_each_trip_and_the_gain():
     assert found == pytest.approx([-3e-3, 266e-3], abs=1e-9)
 
 
+class TripBench:
+    """Writes each trip run's sweep and converges only with the settings not listed as failing"""
+
+    def __init__(self, folder, failing, trips):
+        self.folder, self.failing, self.trips = folder, failing, trips
+        self.op_attempts, self.tried = {}, {}
+
+    def bias_state(self):
+        return ""
+
+    def run_from_op(self, name, circuit, control, attempts):
+        self.tried[name] = list(attempts)
+        index = next(index for index, setting in enumerate(attempts) if setting not in self.failing.get(name, ()))
+        self.op_attempts[name] = index + 1
+        table = sweep_table(self.trips[name])
+        columns = ["v-sweep"] + [f"v(i{sampler}{side})" for sampler in (0, 4) for side in "pn"]
+        (self.folder / name).mkdir(parents=True)
+        np.savetxt(self.folder / name / "sweep.txt", np.column_stack([table[column] for column in columns]),
+                   header=" ".join(columns), comments="")
+
+
+def test_trip_runs_keep_every_op_setting_with_the_one_that_worked_first(tmp_path):
+    source, gmin, coarse = blocks.TRIP_OP_ATTEMPTS
+    trips = {"trip_zero": [1e-3, 0, 0, 0, -2e-3], "trip_raised": [47.5e-3, 0, 0, 0, 264e-3]}
+    bench = TripBench(tmp_path, {"trip_zero": (source,), "trip_raised": (gmin,)}, trips)
+    found = blocks.trip_points(bench, 2.15)
+    assert bench.tried["trip_raised"] == [gmin, source, coarse]
+    assert bench.op_attempts == {"trip_zero": 2, "trip_raised": 2}
+    assert found.lsbs[0] == pytest.approx(46.5e-3 / 31, rel=1e-6)
+    assert found.threshold_lsb == pytest.approx(266e-3 / 31, rel=1e-6)
+    assert found.trips == pytest.approx([1e-3] * 4 + [-2e-3], abs=1e-9)
+
+
 def test_crossings_fail_on_a_missing_or_falling_crossing():
     with pytest.raises(BlockError):
         blocks.crossings(sweep_table([0.0, 0.0, 0.0, 0.0, 0.5]))
