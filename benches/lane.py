@@ -68,6 +68,11 @@ SAMPLER_CLOCK_TO_Q = 28e-12
 DESER_CLOCK_AFTER_D0 = 200e-12   # deser_tb clock_phase
 MAIN_TAP_CODE = 32
 
+# The whole lane's op at tt failed three settings with the threshold at code 14, so every lane run
+# solves its op with the trims and threshold at code 0 and steps their bits to the lane's codes
+# over this span, long before the clocks start.
+CODE_STEP = (0.1e-9, 0.15e-9)
+
 
 # decks
 def tx_pwl(bits, start, swing=TX_SWING, edge=TX_EDGE, idle_level=None):
@@ -195,13 +200,23 @@ def lane_ports():
     return body.replace("+", " ").split()
 
 
-def lane_instance(codes, en, cal="0"):
-    """The lane's instance line with a source for each code bit; codes maps port name to 0 or 1"""
+def lane_instance(codes, en, cal="0", start_codes=None):
+    """The lane's instance line with a source for each code bit; codes maps port name to 0 or 1
+
+    A bit that start_codes holds at another value starts there, at the operating point, and steps
+    to its value in codes at CODE_STEP.
+    """
     ports, sources = [], []
     for port in lane_ports():
         if port in codes:
             node = f"code_{port}"
-            sources.append(f"vcode_{port} {node} 0 {'{vdd}' if codes[port] else '0'}")
+            level = "{vdd}" if codes[port] else "0"
+            if start_codes is not None and start_codes[port] != codes[port]:
+                first = "{vdd}" if start_codes[port] else "0"
+                sources.append(f"vcode_{port} {node} 0 pwl(0 {first} {CODE_STEP[0]:.6e} {first} "
+                               f"{CODE_STEP[1]:.6e} {level})")
+            else:
+                sources.append(f"vcode_{port} {node} 0 {level}")
         elif port == "en":
             node = en
         elif port == "cal":
@@ -221,6 +236,11 @@ def lane_instance(codes, en, cal="0"):
         line += " " + node
     lines.append(line)
     return "\n".join(lines) + "\n" + "\n".join(sources) + "\n"
+
+
+def op_settings(settings):
+    """The lane's codes at its operating point: trims and threshold at code 0"""
+    return {**settings, "trims": [0] * len(settings["trims"]), "threshold": 0}
 
 
 def all_codes(settings):
@@ -593,9 +613,11 @@ class Bench:
                        for phase in range(4)) + static_clock("ckd", "ckdp", "ckdn", CONVERTER_CLOCK)
 
     # operating points, active and idle
-    def lane_circuit(self, settings, sent, start, enable, clocks):
+    def lane_circuit(self, settings, sent, start, enable, clocks, stepped=False):
+        """The whole lane's deck; with stepped set the trims and threshold step in after the op"""
+        start_codes = all_codes(op_settings(settings)) if stepped else None
         return (supplies() + bench_front(sent, start, idle_level=0.0) + enable
-                + lane_instance(all_codes(settings), "en") + "\n" + clocks)
+                + lane_instance(all_codes(settings), "en", start_codes=start_codes) + "\n" + clocks)
 
     def run_from_op(self, name, circuit, control, netlist=None, attempts=LANE_OP_ATTEMPTS):
         """A whole-lane deck whose op tries the settings of attempts in order
@@ -720,7 +742,7 @@ class Bench:
         currents = ("i(vvcc) i(vvdd) " + " ".join(
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
         probes = f"v(xlane.firp) v(xlane.firn) {interface} {currents}"
-        circuit = self.lane_circuit(settings, sent, start, enable, clocks)
+        circuit = self.lane_circuit(settings, sent, start, enable, clocks, stepped=True)
         self.run_from_op("lane", circuit + self.bias_state() + f".save {probes}\n",
                          "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata lane.txt {probes}\n",
                          netlist=self.without_deser(), attempts=lane_op_attempts(self.corner))
@@ -776,7 +798,8 @@ class Bench:
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", phase * UI, SAMPLER_CLOCK)
                          for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0, CONVERTER_CLOCK)
-        circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable_source("low"), clocks)
+        circuit = self.lane_circuit(settings, np.zeros(4, dtype=int), LANE_START, enable_source("low"), clocks,
+                                    stepped=True)
         interface = " ".join(f"v({DESER_NETS[port]})" for port in DESER_INPUTS)
         probes = f"i(vvcc) i(vvdd) {interface}"
         transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {IDLE_RUN:.6e} 0 {LANE_MAX_STEP}\nrusage all\n"
@@ -806,9 +829,9 @@ class Bench:
             raise ValueError("only the error sampler takes a trim beside its threshold")
         dacs = [(prefix, width, reference, code)] + ([("t4", 6, "it4", trim)] if trim is not None else [])
         sources, instances = "", ""
-        for index, (name, bits_wide, sink, value) in enumerate(dacs):
-            bits = signed_bits(name, value, bits_wide)
-            ports = [f"{name}_s"] + [f"{name}_{bit}" for bit in range(6)]
+        for index, (label, bits_wide, sink, value) in enumerate(dacs):
+            bits = signed_bits(label, value, bits_wide)
+            ports = [f"{label}_s"] + [f"{label}_{bit}" for bit in range(6)]
             sources += "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
             instances += f"xdac{index} {' '.join(ports)} en itp itn {sink} rail_vcc rail_vdd 0 sdac\n"
         body = (bias_alone(loaded=(tail,) + tuple(sink for _, _, sink, _ in dacs)) + sources + instances

@@ -87,6 +87,20 @@ def test_signed_code_bits():
         lane.signed_bits("t0", 64)
 
 
+def test_stepped_codes_start_at_zero_and_step_to_the_lane_codes():
+    settings = {"g0": 32, "b1": 49, "dly": 6, "trims": [1, 0, -2, 0, 0], "threshold": 14}
+    text = lane.lane_instance(lane.all_codes(settings), "en", start_codes=lane.all_codes(lane.op_settings(settings)))
+    sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("vcode_")}
+    # b1 and the zero trims stay put; the set bits of trim 0, trim 2 and the threshold step up
+    assert sources["vcode_b1_0"].endswith(" {vdd}") and sources["vcode_t1_0"].endswith(" 0")
+    low, high = lane.CODE_STEP
+    for port in ("t0_s", "t0_0", "t2_1", "th_s", "th_1", "th_2", "th_3"):
+        assert f"pwl(0 0 {low:.6e} 0 {high:.6e} {{vdd}})" in sources[f"vcode_{port}"], port
+    for port in ("t2_s", "th_0", "th_4"):
+        assert "pwl" not in sources[f"vcode_{port}"], port
+    assert "pwl" not in lane.lane_instance(lane.all_codes(settings), "en")
+
+
 # word capture
 def test_read_words_on_falling_word_clock():
     time = np.linspace(0, 20e-9, 20001)
