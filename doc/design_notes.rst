@@ -232,6 +232,14 @@ Pulse runs on the front end
    through the -1 stretch after the step arrives, and its -1 level is taken just ahead of the
    peak.
 
+Operating point with a trained threshold
+   With the logic's codes at tt (b1 49, threshold 14, trims 0) the whole lane's op failed its
+   first three settings: gmin stepping to 1 nS in steps of 3, source stepping, and gmin stepping
+   to 1 nS. The same deck with the threshold at code 0 converged with the first setting in
+   41 CPU-s (3138 iterations). Every lane run now solves its op with the trims and threshold at
+   code 0, and their bits step to the lane's codes from 0.10 to 0.15 ns, 3.5 ns before the clocks
+   start. The lane-points bench still solves its ops at the lane's codes.
+
 Model bench
 -----------
 
@@ -281,6 +289,13 @@ Trip decks
    and 4 with their three DACs, which halves the time of each iteration, in two runs. The first
    tries source stepping and then gmin stepping, and the second starts with the one that
    converged.
+
+Trip deck at ss with codes +31
+   On the circuits of commit dfe8f25 the second trip run at ss (trim and threshold at +31)
+   failed gmin stepping, the one setting left to it, and the model bench stopped. Source
+   stepping failed there too, and gmin stepping that stops at 1 nS in steps of 3 converged in
+   7 CPU-s. That setting is now the third, and the second run keeps every setting, with the one
+   that converged first.
 
 Pulse runs at 5 ps steps
    Pulse runs hold their clocks, so the 4 ps limit that guards the lane's clock edges is not
