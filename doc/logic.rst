@@ -368,9 +368,10 @@ bits that were ever unknown or floating.
 Results
 -------
 
-These figures come from ``make logic`` on the stand-in tables, which are made-up numbers and
-neither the statistical model nor the schematic. They are RTL results and prove nothing about the
-lane's error rate.
+These figures come from ``make logic`` on the model tables in ``tests/cases/model_tables``,
+which the statistical model wrote from block runs of the schematic at each corner (circuits of
+commit dfe8f25). They are RTL results on the model and prove nothing about the transistor lane's
+error rate.
 
 .. list-table::
    :header-rows: 1
@@ -403,38 +404,38 @@ lane's error rate.
      - Trims 0 to 4
      - Lock at word
    * - tt
-     - 48
+     - 50
      - 49
-     - 15
-     - -1, 1, -2, 0, -1
-     - 19690
+     - 14
+     - 0, 0, 0, 0, 0
+     - 19650
    * - ss
-     - 53
-     - 53
-     - 12
-     - -1, 1, -2, 1, -2
-     - 20714
+     - 56
+     - 55
+     - 10
+     - 0, 0, 0, 0, 0
+     - 20674
    * - ff
-     - 44
      - 45
-     - 19
-     - 0, 1, -1, 0, 0
-     - 19690
+     - 45
+     - 20
+     - 0, 0, 0, 0, 0
+     - 19650
    * - ss_cold
      - 47
      - 47
-     - 14
-     - -1, 2, -1, 1, -1
-     - 20714
+     - 19
+     - 0, 0, 0, 0, 0
+     - 19650
    * - ff_hot
-     - 45
-     - 46
-     - 16
-     - 0, 1, -2, 0, -1
-     - 19690
+     - 48
+     - 48
+     - 10
+     - 0, 0, 0, 0, 1
+     - 19650
 
-At tt the half-rate table trained b1 to 39 (null at 39) and the threshold to 21, and the lane
-locked again 77 words after a wake. The bench ran in 1.7 CPU-s and the reset test in about 2, and
+At tt the half-rate table trained b1 to 29 (null at 28) and the threshold to 21, and the lane
+locked again 77 words after a wake. The bench ran in 2.2 CPU-s and the reset test in about 2, and
 a build from clean took 23 CPU-s.
 
 .. figure:: plots/training_trace.png
@@ -461,9 +462,13 @@ Model tables
 ------------
 
 The harness reads one plain-text table for each corner and rate, named ``CORNER_RATE.txt`` (for
-example ``tt_full.txt``). The files in ``tests/cases/model_tables/`` are the project's own
-stand-ins, written by ``standin.py`` in that folder and marked so in their first lines, until the
-statistical model writes tables of the same names. Lines are whitespace-separated, ``#`` starts a
+example ``tt_full.txt``). The files in ``tests/cases/model_tables/`` were written by the
+statistical model at the five corners, and their first lines name the generator::
+
+    python3 benches/lane.py --model --corner CORNER --table-out tests/cases/model_tables
+
+The lane bench writes its own full-rate table in its run folder at each corner and trains on it.
+Lines are whitespace-separated, ``#`` starts a
 comment, and keys may come in any order. The reader refuses a missing, repeated or unknown key, a
 missing b1 code, a wrong count of values and an unparsable number.
 

@@ -195,6 +195,12 @@ without noise, by the lane bench's own ``measure.eye``, so that it compares with
 lane's ``fir_eye_height_mv`` on the same bits (``model.eye.deterministic_eye`` and
 ``model.eye.model_error_pct``).
 
+The lane bench (``benches/lane.py``) makes the same block runs at its corner, writes the
+full-rate table in its run folder and trains the logic on it with ``build/logic/train``. The
+transistor lane then runs on the logic's codes, and the bench draws this eye from the model's FIR
+pulse at the lane's b1 code over the bits that the lane compared. The difference from the
+transistor lane's eye height is printed as ``eye_model_error_pct`` (row ``model_vs_transistors``).
+
 Training rules
 --------------
 
