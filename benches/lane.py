@@ -1059,7 +1059,7 @@ def train_codes(table, g0, dly, binary=TRAIN_BINARY, seed=TRAIN_SEED):
         raise measure.MeasureError(f"no training binary {binary}; make logic-build builds it")
     command = [str(binary), str(table), "--seed", str(seed), "--g0", str(g0), "--dly", str(dly)]
     print(f"lane: training on {table}", flush=True)
-    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"training exited with {result.returncode}: {result.stderr.strip()}")
     codes = parse_training(result.stdout)
