@@ -49,6 +49,10 @@ TRANSIENT_MAX_STEP = "4p"
 # The lane's own runs take up to 5 ps a step. Against 4 ps at tt the FIR output moved by at most
 # 1.0 mV (0.36 mV rms) and the converters' edges by at most 3.4 ps, with 18 % fewer time points.
 LANE_MAX_STEP = "5p"
+# At ff with the logic's codes the lane's transient stopped on a too small step in sampler 0's
+# mirror diode 11.1 ns in, and the same deck with 4 ps steps ran on. A lane run that stops so is
+# run again once as lane_fine with TRANSIENT_MAX_STEP.
+FINE_LANE = "lane_fine"
 # The deserialiser alone is CMOS and takes up to 10 ps a step. Against 4 ps at tt its words and
 # wclk's edges were the same within 3 ps and its supply current within 0.2 %, in 54 % of the time.
 DESER_MAX_STEP = "10p"
@@ -575,6 +579,7 @@ class Bench:
         self.folder = Path(folder)
         self.channel = Path(channel or ROOT / "channel" / "channel.sp")
         self.op_attempts = {}
+        self.lane_name = "lane"
         self.deser_port_names = None
         self.deser_stood_in = None
         self.bias_point = None
@@ -735,7 +740,6 @@ class Bench:
         clocks = "".join(clock_source(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", sample_delay + phase * UI,
                                       SAMPLER_CLOCK, start=clocks_from) for phase in range(4))
         clocks += clock_source("ckd", "ckdp", "ckdn", converter_delay, CONVERTER_CLOCK, start=clocks_from)
-        transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {lane_stop:.6e} 0 {LANE_MAX_STEP}\nrusage all\n"
 
         # lane up to the converters
         interface = " ".join(f"v({DESER_NETS[port]})" for port in DESER_INPUTS)
@@ -743,10 +747,7 @@ class Bench:
             f"i(v.xlane.vi{supply}_{block})" for supply, block in BLOCK_SUPPLIES))
         probes = f"v(xlane.firp) v(xlane.firn) {interface} {currents}"
         circuit = self.lane_circuit(settings, sent, start, enable, clocks, stepped=True)
-        self.run_from_op("lane", circuit + self.bias_state() + f".save {probes}\n",
-                         "set wr_singlescale\nset wr_vecnames\n" + transient + f"wrdata lane.txt {probes}\n",
-                         netlist=self.without_deser(), attempts=lane_op_attempts(self.corner))
-        first = read_table(self.folder / "lane" / "lane.txt")
+        first = self.lane_transient(circuit + self.bias_state() + f".save {probes}\n", probes, lane_stop)
 
         # deserialiser on the recorded waveforms, from the clocks' start
         second, outputs = self.deser_run("deser", first, deser_stop, start=clocks_from)
@@ -754,6 +755,25 @@ class Bench:
         return {"table": table, "names": names, "deser": second, "sent": sent, "start": start,
                 "active_from": start + PREAMBLE_BITS * UI + latency, "lane_stop": lane_stop,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop}
+
+    def lane_transient(self, circuit, probes, stop):
+        """The lane part's run, once more with TRANSIENT_MAX_STEP if it stops on a too small step
+
+        Returns its table and records the run's name in lane_name.
+        """
+        for name, max_step in (("lane", LANE_MAX_STEP), (FINE_LANE, TRANSIENT_MAX_STEP)):
+            transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {max_step}\nrusage all\n"
+            try:
+                self.run_from_op(name, circuit, "set wr_singlescale\nset wr_vecnames\n" + transient
+                                 + f"wrdata lane.txt {probes}\n", netlist=self.without_deser(),
+                                 attempts=lane_op_attempts(self.corner))
+            except spice.SpiceError as error:
+                if "Timestep too small" not in str(error) or name == FINE_LANE:
+                    raise
+                print(f"lane: the lane run stopped on a too small step with {max_step} steps", flush=True)
+                continue
+            self.lane_name = name
+            return read_table(self.folder / name / "lane.txt")
 
     def deser_run(self, name, first, stop, start=0.0):
         """The deserialiser alone on a lane part's recorded inputs, from start until stop
@@ -1169,8 +1189,9 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False, blocks_
 
     # whole lane
     run = bench.lane(settings, sample_delay, converter_delay, latency, wake=wake)
-    report({"lane_op_attempts": bench.op_attempts["lane"]})
-    figures["lane_op_attempts"] = bench.op_attempts["lane"]
+    steps = {"lane_op_attempts": bench.op_attempts[bench.lane_name], "lane_fine_steps": int(bench.lane_name == FINE_LANE)}
+    report(steps)
+    figures.update(steps)
     lane_figures = evaluate(run, vdd, vcc, fir_peak, settings["threshold"])
     eye_plot(run, bench.folder / "eye.png",
              f"FIR output, {lane_figures['bits_compared']} PRBS7 bits, {bench.label}")
@@ -1219,7 +1240,7 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False, blocks_
 # the bench's parts and their runs: a name, or a prefix ending in _
 CPU_PARTS = (("blocks", ("delay_ac", "op_bias", "pulse_", "sampler_timing", "noise", "trip_zero", "trip_raised",
                          "spread")),
-             ("lane", ("lane",)), ("idle", ("idle", "deser_idle")), ("deser", ("deser", "deser_loads")),
+             ("lane", ("lane", FINE_LANE)), ("idle", ("idle", "deser_idle")), ("deser", ("deser", "deser_loads")),
              ("trips", ("trip_",)), ("points", ("op_lane_", "op_idle_")))
 
 
@@ -1236,16 +1257,18 @@ def cpu_minutes_by_part(bench):
     """CPU-minutes of each part's runs, with the lane run split into its op and its transient
 
     The split takes the transient's share of ngspice's own analysis times in the run that
-    converged, and counts every failed op setting as op.
+    converged, and counts every failed op setting, and a run that stopped on a too small step, as
+    op.
     """
     seconds = {}
     for name, value in bench.cpu_seconds.items():
         seconds[run_part(name)] = seconds.get(run_part(name), 0.0) + value
     parts = {f"{part}_cpu_minutes": value / 60 for part, value in seconds.items() if part != "lane"}
     if "lane" in seconds:
-        attempt = bench.op_attempts.get("lane", 1)
-        total, transient = bench.analysis_seconds.get("lane", (0.0, 0.0))
-        converged = bench.cpu_seconds.get("lane" if attempt == 1 else f"lane_{attempt}", 0.0)
+        name = bench.lane_name
+        attempt = bench.op_attempts.get(name, 1)
+        total, transient = bench.analysis_seconds.get(name, (0.0, 0.0))
+        converged = bench.cpu_seconds.get(name if attempt == 1 else f"{name}_{attempt}", 0.0)
         run_seconds = converged * transient / total if total > 0 else 0.0
         parts["lane_op_cpu_minutes"] = (seconds["lane"] - run_seconds) / 60
         parts["lane_run_cpu_minutes"] = run_seconds / 60

@@ -240,6 +240,14 @@ Operating point with a trained threshold
    code 0, and their bits step to the lane's codes from 0.10 to 0.15 ns, 3.5 ns before the clocks
    start. The lane-points bench still solves its ops at the lane's codes.
 
+Small step in the lane run at ff
+   At ff with the logic's codes (b1 45, threshold 20, stepped in after the op) the lane's
+   transient stopped on a too small step in sampler 0's mirror diode (``xsmp0.xin.xd``) at
+   11.1 ns, with the waveforms up to there in order. Run by hand to 12 ns, the same deck ran on
+   with the threshold held at code 0, with the threshold at 20 from the op on, and with the code
+   step and steps of at most 4 ps. A lane run that stops on a too small step now runs once more
+   with 4 ps steps (``lane_fine``), and the bench prints ``lane_fine_steps``.
+
 Model bench
 -----------
 

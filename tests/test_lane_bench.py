@@ -201,6 +201,17 @@ def test_cpu_minutes_by_part_splits_the_lane_run():
     assert lane.run_part("op_lane_rest_2") == "points" and lane.run_part("unknown") == "other"
 
 
+def test_cpu_minutes_by_part_splits_the_fine_lane_run():
+    bench = lane.Bench("", "cells.sp", "runs")
+    bench.cpu_seconds = {"lane": 60, "lane_fine": 120, "lane_fine_2": 60}
+    bench.lane_name = lane.FINE_LANE
+    bench.op_attempts = {lane.FINE_LANE: 2}
+    bench.analysis_seconds = {lane.FINE_LANE: (100.0, 50.0)}
+    parts = lane.cpu_minutes_by_part(bench)
+    assert parts["lane_run_cpu_minutes"] == pytest.approx(0.5)
+    assert parts["lane_op_cpu_minutes"] == pytest.approx(3.5)
+
+
 def test_analysis_seconds_reads_rusage():
     log = "Total analysis time (seconds) = 350.9\nMatrix load time = 266\nTransient analysis time = 332.1\n"
     assert lane.analysis_seconds(log) == (pytest.approx(350.9), pytest.approx(332.1))
@@ -730,6 +741,42 @@ def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
             for (_, body), (options, start) in zip(calls, lane.LANE_OP_ATTEMPTS)] == [True] * 3
     assert lane.SOURCE_STEPPING in calls[0][1] and lane.GMIN_STEPPING in calls[1][1]
     assert (tmp_path / "runs" / "lane" / "out.txt").read_text() == "converged"
+
+
+def test_lane_run_that_stops_on_a_small_step_runs_again_with_fine_steps(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs", corner="ff")
+    bench.deser_stood_in = tmp_path / "cells_without_deser.sp"
+    controls = {}
+
+    def run_from_op(name, circuit, control, netlist=None, attempts=None):
+        controls[name] = control
+        if name == "lane":
+            raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small; time = 1.11e-08")
+        (bench.folder / name).mkdir(parents=True)
+        (bench.folder / name / "lane.txt").write_text("time v(a)\n0 1\n1e-9 2\n")
+        bench.op_attempts[name] = 1
+
+    monkeypatch.setattr(bench, "run_from_op", run_from_op)
+    table = bench.lane_transient("", "v(a)", 1e-9)
+    assert bench.lane_name == lane.FINE_LANE and list(table["v(a)"]) == [1, 2]
+    assert " 0 5p\n" in controls["lane"] and " 0 4p\n" in controls[lane.FINE_LANE]
+
+
+def test_lane_run_stops_on_other_errors_and_a_second_small_step(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs", corner="ff")
+    bench.deser_stood_in = tmp_path / "cells_without_deser.sp"
+
+    def always(message):
+        def run_from_op(name, circuit, control, netlist=None, attempts=None):
+            raise spice.SpiceError(message)
+        return run_from_op
+
+    monkeypatch.setattr(bench, "run_from_op", always("doAnalyses: TRAN:  Timestep too small"))
+    with pytest.raises(spice.SpiceError):
+        bench.lane_transient("", "v(a)", 1e-9)
+    monkeypatch.setattr(bench, "run_from_op", always("Error: no such vector v(a)"))
+    with pytest.raises(spice.SpiceError, match="no such vector"):
+        bench.lane_transient("", "v(a)", 1e-9)
 
 
 def test_idle_op_tries_its_own_setting_first(tmp_path, monkeypatch):
