@@ -51,8 +51,9 @@ TRANSIENT_MAX_STEP = "4p"
 LANE_MAX_STEP = "5p"
 # At ff with the logic's codes the lane's transient stopped on a too small step in sampler 0's
 # mirror diode 11.1 ns in, and the same deck with 4 ps steps ran on. A lane run that stops so is
-# run again once as lane_fine with TRANSIENT_MAX_STEP.
+# run again once as lane_fine with TRANSIENT_MAX_STEP, and at ff the lane run starts there.
 FINE_LANE = "lane_fine"
+FINE_FIRST = ("ff",)
 # The deserialiser alone is CMOS and takes up to 10 ps a step. Against 4 ps at tt its words and
 # wclk's edges were the same within 3 ps and its supply current within 0.2 %, in 54 % of the time.
 DESER_MAX_STEP = "10p"
@@ -757,18 +758,21 @@ class Bench:
                 "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop}
 
     def lane_transient(self, circuit, probes, stop):
-        """The lane part's run, once more with TRANSIENT_MAX_STEP if it stops on a too small step
+        """The lane part's run, once more with the other step limit if it stops on a too small step
 
         Returns its table and records the run's name in lane_name.
         """
-        for name, max_step in (("lane", LANE_MAX_STEP), (FINE_LANE, TRANSIENT_MAX_STEP)):
+        steps = (("lane", LANE_MAX_STEP), (FINE_LANE, TRANSIENT_MAX_STEP))
+        if self.corner in FINE_FIRST:
+            steps = steps[::-1]
+        for name, max_step in steps:
             transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop:.6e} 0 {max_step}\nrusage all\n"
             try:
                 self.run_from_op(name, circuit, "set wr_singlescale\nset wr_vecnames\n" + transient
                                  + f"wrdata lane.txt {probes}\n", netlist=self.without_deser(),
                                  attempts=lane_op_attempts(self.corner))
             except spice.SpiceError as error:
-                if "Timestep too small" not in str(error) or name == FINE_LANE:
+                if "Timestep too small" not in str(error) or name == steps[-1][0]:
                     raise
                 print(f"lane: the lane run stopped on a too small step with {max_step} steps", flush=True)
                 continue

@@ -246,7 +246,8 @@ Small step in the lane run at ff
    11.1 ns, with the waveforms up to there in order. Run by hand to 12 ns, the same deck ran on
    with the threshold held at code 0, with the threshold at 20 from the op on, and with the code
    step and steps of at most 4 ps. A lane run that stops on a too small step now runs once more
-   with 4 ps steps (``lane_fine``), and the bench prints ``lane_fine_steps``.
+   with the other step limit, and the bench prints ``lane_fine_steps`` (1 for 4 ps). At ff the
+   lane run starts with 4 ps steps, because the stopped 5 ps run cost about 2.5 CPU-minutes there.
 
 Model bench
 -----------

@@ -744,7 +744,7 @@ def test_lane_op_takes_the_first_setting_that_converges(tmp_path, monkeypatch):
 
 
 def test_lane_run_that_stops_on_a_small_step_runs_again_with_fine_steps(tmp_path, monkeypatch):
-    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs", corner="ff")
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs", corner="tt")
     bench.deser_stood_in = tmp_path / "cells_without_deser.sp"
     controls = {}
 
@@ -760,6 +760,24 @@ def test_lane_run_that_stops_on_a_small_step_runs_again_with_fine_steps(tmp_path
     table = bench.lane_transient("", "v(a)", 1e-9)
     assert bench.lane_name == lane.FINE_LANE and list(table["v(a)"]) == [1, 2]
     assert " 0 5p\n" in controls["lane"] and " 0 4p\n" in controls[lane.FINE_LANE]
+
+
+def test_lane_run_at_ff_starts_with_fine_steps(tmp_path, monkeypatch):
+    bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs", corner="ff")
+    bench.deser_stood_in = tmp_path / "cells_without_deser.sp"
+    tried = []
+
+    def run_from_op(name, circuit, control, netlist=None, attempts=None):
+        tried.append(name)
+        if name == lane.FINE_LANE:
+            raise spice.SpiceError("doAnalyses: TRAN:  Timestep too small")
+        (bench.folder / name).mkdir(parents=True)
+        (bench.folder / name / "lane.txt").write_text("time v(a)\n0 1\n1e-9 2\n")
+        bench.op_attempts[name] = 1
+
+    monkeypatch.setattr(bench, "run_from_op", run_from_op)
+    bench.lane_transient("", "v(a)", 1e-9)
+    assert tried == [lane.FINE_LANE, "lane"] and bench.lane_name == "lane"
 
 
 def test_lane_run_stops_on_other_errors_and_a_second_small_step(tmp_path, monkeypatch):
