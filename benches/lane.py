@@ -1147,7 +1147,8 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False, blocks_
     table = model_bench.write_table(lane_model, instant, trims, bench.corner, bench.folder / "tables")
     model_seconds = self_cpu_seconds() - before
 
-    # the logic's codes on the model's table
+    # The logic trains on the model's table, so its trims are trained on the model's trip points,
+    # which come from DC sweeps of this corner's nominal netlist and not from the lane's samplers.
     before = child_cpu_seconds()
     codes = train_codes(table, MAIN_TAP_CODE, parts.delay_code)
     logic_seconds = child_cpu_seconds() - before
@@ -1183,8 +1184,7 @@ def run_lane(bench, vdd, vcc, stop_after=None, points=False, wake=False, blocks_
         figures.update(values)
         return figures
 
-    # The clocks sample at the model's instant, where the table's cursors were taken, and the
-    # trims were trained on the model's trip points, which come from this corner's nominal netlist.
+    # clocks at the model's sampling instant, where the table's cursors were taken
     latency = instant
     sample_delay = LANE_START + latency - SAMPLER_APERTURE
     converter_delay = sample_delay + SAMPLER_CLOCK_TO_Q + DESER_CLOCK_AFTER_D0
