@@ -36,7 +36,11 @@ xmss ss pa vdd bias_punit
 xmsk ss vdd vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsip st ss vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsin st ss vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xms1 pa st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* The pull sits on an nmos diode, so it can't act before vdd reaches about two nmos thresholds
+* (1.0 V at ss_cold). Started lower, the core ran short of headroom with xmp2 in triode and xq2
+* at Vbc 0.45 V.
+xms1 pa st sd vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmsd sd sd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * ctat current, vbe of xq5 over 72 kohm
 * The resistor load on xq5 and the diode on xm7 leave n5 as the loop's only slow node,
@@ -44,7 +48,8 @@ xms1 pa st vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2
 xrk vdd k5 vss rppd w=0.5u l=19.19u
 xq5 k5 n5 vss vss npn13G2 Nx=1 m=4
 xr5 n5 vss vss rppd w=0.5u l=139.85u
-xm7 pc k5 vss vss sg13_lv_nmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* l=4u raises the gate voltage on k5, which holds xq5's Vbc near 0.31 V at fast cold mos
+xm7 pc k5 vss vss sg13_lv_nmos w=2u l=4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 xmpd pc pc vdd bias_punit
 xm6 n5 pc vdd bias_punit
 xcn5 n5 vss cap_cmim w=80u l=80u
