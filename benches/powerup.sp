@@ -56,6 +56,9 @@ rth vdd ith 4k
 .control
 define mx(a, b) (a + b + abs(a - b))/2
 * run 150 us with a step no finer than the count allows
+* gear integration, because the trapezoidal rule stopped on a too small step at ss_cold as the
+* bias core started
+option method=gear
 tran 100n 150u 0 100n
 let padcm = (v(padp) + v(padn))/2
 let final = padcm[length(padcm) - 1]

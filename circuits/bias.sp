@@ -125,8 +125,11 @@ xnz vref nz vss vss sg13_hv_nmos w=160u l=4u ng=8 ad=46.4p as=46.4p pd=320.6u ps
 xrtop vcc vref vss rppd w=1u l=145.4u
 xcref vref vcc cap_cmim w=26u l=26u
 
-* vcm amplifier tail, 20 uA ptat
-xmt nt pa vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=2 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+* vcm amplifier tail, one ptat and one ctat unit
+* The ctat unit runs the amplifier before the start-up releases the ptat core near 1 V of vdd at
+* ss_cold. With a ptat tail alone VCM settled 0.8 us later at ss_cold with the supplies high.
+xmt nt pa vdd vdd sg13_lv_pmos w=10u l=1u ng=2 m=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+xmtc nt pc vdd bias_punit
 xntd nt nt vss vss sg13_hv_nmos w=160u l=4u ng=8 ad=46.4p as=46.4p pd=320.6u ps=320.6u
 xnt tl nt vss vss sg13_hv_nmos w=160u l=4u ng=8 ad=46.4p as=46.4p pd=320.6u ps=320.6u
 

@@ -226,6 +226,7 @@ BIAS_AMP_PTAT_UNITS = 4.3
 BIAS_GATED_OUTPUTS = 13
 BIAS_AMP_CTAT_UNITS = 5
 BIAS_SINK = 20e-6
+BIAS_TAIL_PTAT = 10e-6
 BIAS_VCM_RESISTANCE = 37.7e3
 BIAS_DEGENERATION = 10e3
 BIAS_PASS_RATIO = 10
@@ -589,8 +590,10 @@ def bias(tables):
     sheet.fixed("bias", "xoamp_c", "eight fingers", l=1.0, ng=2, m=8)
     sheet.fixed("bias", "xoamp_sw", "same switch as the gated outputs", w=20.0, l=0.13, ng=4, m=1)
     sheet.fixed("bias", "xoamp_pd", "idle pull-down", w=1.0, l=0.13, ng=1, m=1)
+    sheet.derived("bias", "xmn0f", "m", units(BIAS_SINK, BIAS_PUNIT_CURRENT), "20 uA of 10 uA units")
+    sheet.derived("bias", "xmt", "m", units(BIAS_TAIL_PTAT, BIAS_PUNIT_CURRENT),
+                  "ptat half of the vcm amplifier tail, the ctat half is a unit on pc")
     for name in ("xmn0f", "xmt"):
-        sheet.derived("bias", name, "m", units(BIAS_SINK, BIAS_PUNIT_CURRENT), "20 uA of 10 uA units")
         sheet.fixed("bias", name, "pmos unit", w=BIAS_PUNIT_WIDTH, l=1.0, ng=2)
     sheet.fixed("bias_nunit", "xm", "20 uA sink, long for output resistance", w=4.0, l=2.0, ng=1, m=1)
     sheet.fixed("bias", "xmnth1", "threshold reference sinks", count=6)
