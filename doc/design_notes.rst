@@ -447,6 +447,75 @@ Bias core start-up
    the three-node CTAT loop was unstable. The start-up now senses the core current, and the loop
    has a resistor load, a diode load and 9.6 pF on its single slow node.
 
+Bias core Vbc while VDD ramps
+   The start-up pulled pa as soon as VDD passed one NMOS threshold, so the PTAT core ran before
+   it had headroom. With xmp2 in triode, xq2's Vbc is the gate voltage of xmp1 less the small
+   drain voltage of xmp2. ``benches/bias_tb.sp`` gave 0.456 V for xq2 and 0.4005 V for xq3 at
+   ss_cold (schematic). Swept down from the running state in a copy of the bench, the core holds
+   Vbc above 0.4 V below a VDD of 0.91 V at ss_cold and ss_cold_high, 0.78 V at tt, 0.75 V at
+   ss_fast_rc and 0.72 V at ss, and at no VDD at ff, ff_hot, ff_hot_low and ff_slow_rc. These
+   copies of the block were run in the bench's ramp at ss_cold (the bench cut at 12 us):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - xq2 Vbc
+      * - xms1 at w = 0.5 um, l = 8 um
+        - 0.432 V
+      * - xq1 at m = 8, xq2 and xq3 at m = 64
+        - 0.449 V
+      * - xms1 on an NMOS diode (xmsd)
+        - 0.213 V
+
+   The last is in the block. The pull can't act before VDD reaches about two NMOS thresholds,
+   and at ss_cold the core starts near 1.03 V. The five locked corners now give 0.160 to
+   0.365 V in ``bias_tb.sp`` and 0.155 to 0.317 V in ``benches/powerup.sp``.
+
+VCM settle with the later core start
+   Held off to near 1 V, the PTAT core started the VCM amplifier's tail later, and
+   ``powerup.sp`` settled in 55.56 us at ss_cold_high against 54.72 us before. One of the tail's
+   two units now comes from the CTAT mirror (pc), which runs from a lower VDD, and the settle is
+   54.69 us there and 49.33 to 54.49 us at the locked corners. With the trapezoidal rule
+   ``powerup.sp`` stopped on a too small time step at ss_cold as the core started, so it now
+   integrates with gear. The old block gives 54.71 us at ss_cold_high with the trapezoidal rule
+   and 54.72 us with gear.
+
+CTAT device Vbc at fast cold MOS
+   xq5's Vbc is its Vbe less the gate voltage of xm7 on k5, which fast MOS at -40 C makes low.
+   ``bias_tb.sp`` gave 0.418 V at ff and 0.432 V at ff_slow_rc in steady operation, and 0.49 V
+   for a few nanoseconds as en rises, when the enable switches pull pc down and k5 follows through
+   xm7. xm7 at l = 4 um in place of 1 um raises k5 by about 0.1 V, so xq5 sits at 0.315 V at
+   ff_slow_rc and reaches 0.378 V as en rises. Against the old block, iamp is 0.3 to 1.0 % lower
+   and VCC - VCM 3 to 10 mV smaller at the five locked corners.
+
+Supply ramps slower than the benches'
+   The benches ramp VDD in 5 us. The stacked start-up's pull is subthreshold below two NMOS
+   thresholds, not off, and on a slower ramp it still starts the core early. In a copy of
+   ``bias_tb.sp`` with VDD and en ramped over 100 us, the core started at 0.77 V of VDD at
+   ss_cold and xq2 reached 0.475 V, with 0.473 V at ss_cold_high, 0.422 V at tt, 0.431 V at ss
+   and 0.446 V at ss_fast_rc (the old block gives 0.477, 0.476, 0.422, 0.431 and 0.446 V there).
+   The four fast corners stay at 0.353 to 0.392 V. These copies were run on that ramp:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Result
+      * - PMOS keeper on pa, gate on ss, w = 0.5 um, l = 2 um
+        - 0.258 V at ss_cold, but the core starts at 0.73 V at tt and 0.62 V at ss, with 0.416
+          and 0.431 V, so the start falls with temperature faster than the core's need
+      * - The same keeper at l = 4 um
+        - 0.358 V at ss_cold, 0.422 V at tt, 0.431 V at ss
+      * - One sg13_hv NMOS as the pull, w = 1 um, l = 0.45 um
+        - 0.477 V at ss_cold
+      * - NMOS source followers from xq2's and xq3's collectors to pa and pg
+        - outputs 11 % high at ss_cold, and 0.74 V in the 5 us ramp, where xq2's and xq3's
+          collectors fell near 0 V as the core started
+
+   This stays open. A hold-off that tracks the core's own need (Vbe + Vsg - 0.4 V) is not
+   built.
+
 VCM drive into the coupling capacitors
    The first driver gave 9.6 mA and settled in 67.5 us, beyond the 66 us settle count. A 4000 um
    pass device driven over the full gate swing gives 27 to 34 mA and settles in 49.7 to 54.6 us.
@@ -940,10 +1009,10 @@ the block works, the figure nearest its limit.
      - ff_slow_rc
      - ss_fast_rc
    * - bias
-     - misses, Vbc 0.457 V
-     - works, Vbc 0.360 V
-     - misses, Vbc 0.493 V
-     - works, Vbc 0.386 V
+     - works, Vce 0.974 V
+     - works, Vbc 0.285 V
+     - works, Vbc 0.378 V
+     - works, Vce 0.777 V
    * - idac
      - works, diode 824 mV
      - works, diode 646 mV
@@ -980,10 +1049,10 @@ the block works, the figure nearest its limit.
      - misses, d2 hold 76.4 ps
      - misses, d2 hold 49.4 ps
    * - powerup
-     - misses, Vbc 0.448 V
-     - works, Vbc 0.308 V
-     - misses, Vbc 0.433 V
-     - works, Vbc 0.385 V
+     - works, settle 54.69 us
+     - works, settle 49.26 us
+     - works, settle 54.49 us
+     - works, settle 49.30 us
    * - sign
      - works
      - works
@@ -1034,10 +1103,14 @@ the block works, the figure nearest its limit.
      - 225 ps
      - 278 ps
    * - VCM settle at power-up
-     - 54.6 us
-     - 49.9 us
-     - 54.4 us
-     - 49.7 us
+     - 54.69 us
+     - 49.26 us
+     - 54.49 us
+     - 49.30 us
+
+The bias and powerup rows and the VCM settle come from a later run of ``benches/crossed.py
+--block bias powerup`` on commit f998448, after the bias block's start-up and CTAT diode were
+changed (Bias, VCM and amplifier). That run took 2.6 CPU-minutes for its eight block runs.
 
 The amplifier bench drives its input at a common mode fitted to the FIR's output at the locked
 corners. At the crossings the FIR's own output common mode (``fir_ac.sp``) lies within 49 mV of
@@ -1046,20 +1119,6 @@ block's PTAT references, so the threshold's full scale at the sampler input foll
 temperature there (22 % under tt's 266 mV at -40 C and 26 % over it at 105 C), while
 ``sdac_dc.sp`` with its fixed references keeps it within 10 %. The 10 % rule is judged on
 ``sdac_dc.sp``, as it is for the locked corners.
-
-Bias core Vbc while VDD ramps
-   At ss_cold_high the bias core's xq2 reaches Vbc 0.457 V 6.7 us into ``bias_tb.sp``, with VDD
-   near 0.67 V, and 0.448 V in ``powerup.sp``. This is the ramp of ss_cold (0.456 V), which
-   the high supplies do not change.
-
-CTAT device in steady operation at fast cold MOS
-   At ff_slow_rc the CTAT core's xq5 sits at Vbc 0.432 V in steady operation and reaches
-   0.493 V as en rises from idle, and the same bench at the locked ff gives 0.418 V and 0.492 V.
-   The figures come from a copy of ``bias_tb.sp`` that prints each core device's Vbc. Its Vbc is
-   its Vbe less the gate voltage of xm7, which fast MOS at -40 C makes low. In a copy of
-   ``circuits/bias.sp`` with xm7 at l = 4 um in place of 1 um, not committed, xq5 stayed at
-   0.381 V at ff_slow_rc and 0.368 V at ff, with 0.31 and 0.29 V in steady operation, 0.359 V
-   in ``powerup.sp`` at ff_slow_rc, and iamp 0.3 to 0.6 % lower.
 
 Leakage of the sdac's off unit switches
    At ff_hot_low the trim DAC's step from code -1 to 0 is 1.56 LSB (DNL 0.562 LSB), and every
