@@ -36,9 +36,10 @@ xmss ss pa vdd bias_punit
 xmsk ss vdd vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsip st ss vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsin st ss vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* The pull sits on an nmos diode, so it can't act before vdd reaches about two nmos thresholds
-* (1.0 V at ss_cold). Started lower, the core ran short of headroom with xmp2 in triode and xq2
-* at Vbc 0.45 V.
+* The pull sits on an nmos diode, so it starts the core only once vdd nears two nmos thresholds
+* (1.03 V at ss_cold in a 5 us ramp). Started lower, the core ran short of headroom with xmp2 in
+* triode and xq2 at Vbc 0.45 V. On a 100 us ramp the diode's subthreshold current still starts
+* the core near 0.77 V at ss_cold.
 xms1 pa st sd vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 xmsd sd sd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 

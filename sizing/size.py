@@ -610,7 +610,7 @@ def bias(tables):
     sheet.fixed("bias", "xmsk", "1 uA start-up sink", w=0.5, l=20.0, ng=1, m=1)
     sheet.fixed("bias", "xmsip xmsin", "start-up inverter", w=0.5, l=0.5, ng=1, m=1)
     sheet.fixed("bias", "xms1", "start-up pull", w=1.0, l=0.5, ng=1, m=1)
-    sheet.fixed("bias", "xmsd", "diode under the start-up pull, holds it off below two thresholds", w=1.0, l=0.5,
+    sheet.fixed("bias", "xmsd", "diode under the start-up pull, raises its threshold to two", w=1.0, l=0.5,
                 ng=1, m=1)
     sheet.fixed("bias", "xm7", "ctat diode, long to keep k5 high at fast cold mos", w=2.0, l=4.0, ng=1, m=1)
     sheet.fixed("bias", "xinp", "enable inverter", w=2.0, l=0.13, ng=1, m=1)
