@@ -479,7 +479,7 @@ VCM settle with the later core start
    54.69 us there and 49.33 to 54.49 us at the locked corners. With the trapezoidal rule
    ``powerup.sp`` stopped on a too small time step at ss_cold as the core started, so it now
    integrates with gear. The old block gives 54.71 us at ss_cold_high with the trapezoidal rule
-   and 54.72 us with gear. VCM now overshoots its reference by about 0.13 V before the PTAT core
+   and 54.72 us with gear. VCM now runs up to 0.13 V above its final value before the PTAT core
    starts, and each termination's peak rose by about 0.8 mA (17.2 against 16.4 mA at
    ss_cold_high, 15.0 against 14.2 mA at ss_cold), which with a full-swing input's 4 mA stays
    under the 24 mA that a 20 um rppd is rated for.
