@@ -468,8 +468,8 @@ Bias core Vbc while VDD ramps
       * - xms1 on an NMOS diode (xmsd)
         - 0.213 V
 
-   The last is in the block. The pull can't act before VDD reaches about two NMOS thresholds,
-   and at ss_cold the core starts near 1.03 V. The five locked corners now give 0.160 to
+   The last is in the block. The pull is weak below about two NMOS thresholds, and in the
+   bench's ramp the core starts near 1.03 V at ss_cold. The five locked corners now give 0.160 to
    0.365 V in ``bias_tb.sp`` and 0.155 to 0.317 V in ``benches/powerup.sp``.
 
 VCM settle with the later core start
@@ -487,8 +487,8 @@ VCM settle with the later core start
 CTAT device Vbc at fast cold MOS
    xq5's Vbc is its Vbe less the gate voltage of xm7 on k5, which fast MOS at -40 C makes low.
    ``bias_tb.sp`` gave 0.418 V at ff and 0.432 V at ff_slow_rc in steady operation, and 0.49 V
-   for a few nanoseconds as en rises, when the enable switches pull pc down and k5 follows through
-   xm7. xm7 at l = 4 um in place of 1 um raises k5 by about 0.1 V, so xq5 sits at 0.315 V at
+   for a few nanoseconds as en rises, when pc dips by 40 mV and k5 by 60 mV (ff_slow_rc, a copy
+   of the bench that steps en alone). xm7 at l = 4 um in place of 1 um raises k5 by about 0.1 V, so xq5 sits at 0.315 V at
    ff_slow_rc and reaches 0.378 V as en rises. Against the old block, iamp is 0.3 to 1.0 % lower
    and VCC - VCM 3 to 10 mV smaller at the five locked corners.
 
