@@ -27,7 +27,7 @@ CHECK_KEYS = {"block", "figure", "max", "min", "center", "within", "within_pct",
 
 # runs of each block, in order: a deck in benches/, or one of the scripts below
 BLOCKS = {
-    "bias": ["bias_tb.sp"],
+    "bias": ["bias_tb.sp", "bias_ramp.sp"],
     "idac": ["idac_dc.sp"],
     "sdac": ["sdac_dc.sp"],
     "fir": ["fir_delay.sp", "fir_ac.sp", "fir_pulse"],

@@ -314,3 +314,31 @@ def test_bias_bench_fails_without_its_cells(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench("bias_tb.sp", "", tmp_path)
 
+
+
+# slow vdd ramp: the same core nodes, read over the whole ramp
+@pytest.mark.parametrize("pa, pg", [(0.7, 0.9), (0.9, 0.7)])
+def test_bias_ramp_keeps_the_worst_ptat_branch_in_either_order(tmp_path, pa, pg):
+    stress = {"pa": pa, "pg": pg, "d1": 1.0, "n5": 0.75, "k5": 0.5}
+    values = run_bench("bias_ramp.sp", bias_cell(stress=stress), tmp_path)
+    assert values["ramp_vce_core"] == pytest.approx(0.9, abs=1e-3)
+    assert values["ramp_vbc_core"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_bias_ramp_reads_the_ctat_device(tmp_path):
+    stress = {"pa": 0.9, "pg": 0.9, "d1": 1.0, "n5": 0.75, "k5": 0.3}
+    values = run_bench("bias_ramp.sp", bias_cell(stress=stress), tmp_path)
+    assert values["ramp_vbc_core"] == pytest.approx(0.45, abs=1e-3)
+
+
+def test_bias_ramp_keeps_a_peak_in_mid_ramp(tmp_path):
+    peak = "pwl(0 0.5 50u 0.5 50.5u 1.2 52u 1.2 52.5u 0.5)"
+    stress = {"pa": 0.8, "pg": 0.9, "d1": peak, "n5": 0.5, "k5": 0.5}
+    values = run_bench("bias_ramp.sp", bias_cell(stress=stress), tmp_path)
+    print("d1 rests 0.3 V below pa and peaks 0.4 V above it for 2 us")
+    assert values["ramp_vbc_core"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_bias_ramp_fails_without_its_cells(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench("bias_ramp.sp", "", tmp_path)
