@@ -36,15 +36,12 @@ xmss ss pa vdd bias_punit
 xmsk ss vdd vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsip st ss vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 xmsin st ss vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-* The pull sits on an nmos diode and works against a ctat unit that holds pa at vdd while ss is
-* low, so it starts the core at 1.03 to 1.07 V of vdd at ss_cold and 0.84 to 0.93 V at tt, ss
-* and ff, whether vdd ramps in 5 us or in 100 us. Started lower, the core ran short of headroom
-* with xmp2 in triode and xq2 at Vbc 0.45 V. The diode alone only delayed the pull, and on a
-* 100 us ramp its subthreshold current still started the core near 0.77 V at ss_cold.
-xms1 pa st sd vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmsd sd sd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmkc kc pc vdd bias_punit
-xmks pa ss kc vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* The pull sits on an nmos diode, so it starts the core only once vdd nears two nmos thresholds
+* (1.03 V at ss_cold in a 5 us ramp). Started lower, the core ran short of headroom with xmp2 in
+* triode and xq2 at Vbc 0.45 V. On a 100 us ramp the diode's subthreshold current still starts
+* the core near 0.77 V at ss_cold.
+xms1 pa st sd vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmsd sd sd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * ctat current, vbe of xq5 over 72 kohm
 * The resistor load on xq5 and the diode on xm7 leave n5 as the loop's only slow node,

@@ -609,10 +609,9 @@ def bias(tables):
     sheet.fixed("bias", "xcc2", "miller capacitor, set by simulation", w=40.0, l=40.0)
     sheet.fixed("bias", "xmsk", "1 uA start-up sink", w=0.5, l=20.0, ng=1, m=1)
     sheet.fixed("bias", "xmsip xmsin", "start-up inverter", w=0.5, l=0.5, ng=1, m=1)
-    sheet.fixed("bias", "xms1", "start-up pull, beats the ctat keeper near 1 V at ss_cold", w=2.0, l=0.5, ng=1, m=1)
-    sheet.fixed("bias", "xmsd", "diode under the start-up pull, raises its threshold to two", w=2.0, l=0.5,
+    sheet.fixed("bias", "xms1", "start-up pull", w=1.0, l=0.5, ng=1, m=1)
+    sheet.fixed("bias", "xmsd", "diode under the start-up pull, raises its threshold to two", w=1.0, l=0.5,
                 ng=1, m=1)
-    sheet.fixed("bias", "xmks", "keeper switch, open once the core runs", w=1.0, l=0.13, ng=1, m=1)
     sheet.fixed("bias", "xm7", "ctat diode, long to keep k5 high at fast cold mos", w=2.0, l=4.0, ng=1, m=1)
     sheet.fixed("bias", "xinp", "enable inverter", w=2.0, l=0.13, ng=1, m=1)
     sheet.fixed("bias", "xinn", "enable inverter", w=1.0, l=0.13, ng=1, m=1)
