@@ -493,12 +493,13 @@ CTAT device Vbc at fast cold MOS
    and VCC - VCM 3 to 10 mV smaller at the five locked corners.
 
 Supply ramps slower than the benches'
-   The benches ramp VDD in 5 us. The stacked start-up's pull is subthreshold below two NMOS
-   thresholds, not off, and on a slower ramp it still starts the core early. In a copy of
-   ``bias_tb.sp`` with VDD and en ramped over 100 us, the core started at 0.77 V of VDD at
-   ss_cold and xq2 reached 0.475 V, with 0.473 V at ss_cold_high, 0.422 V at tt, 0.431 V at ss
-   and 0.446 V at ss_fast_rc (the old block gives 0.477, 0.476, 0.422, 0.431 and 0.446 V there).
-   The four fast corners stay at 0.353 to 0.392 V. These copies were run on that ramp:
+   ``bias_tb.sp`` and ``powerup.sp`` ramp VDD in 5 us. ``benches/bias_ramp.sp`` ramps VDD and en
+   over 100 us, after VCC, and prints the core devices' worst Vbc and Vce over the ramp. The
+   stacked start-up's pull is subthreshold below two NMOS thresholds, not off, and on that ramp
+   it starts the core at 0.77 V of VDD at ss_cold. Its Vbc reaches 0.475 V at ss_cold, 0.432 V at
+   ss and 0.422 V at tt, with 0.473 V at ss_cold_high and 0.446 V at ss_fast_rc, and stays at
+   0.353 to 0.393 V at the four fast corners (schematic, commit be662e5). The block before the
+   start-up change gave the same within 2 mV. These copies of the block were tried:
 
    .. list-table::
       :header-rows: 1
@@ -506,8 +507,8 @@ Supply ramps slower than the benches'
       * - Change
         - Result
       * - PMOS keeper on pa, gate on ss, w = 0.5 um, l = 2 um
-        - 0.258 V at ss_cold, but the core starts at 0.73 V at tt and 0.62 V at ss, with 0.416
-          and 0.431 V, so the start falls with temperature faster than the core's need
+        - 0.258 V at ss_cold on the slow ramp, but the core starts at 0.73 V at tt and 0.62 V at
+          ss, with 0.416 and 0.431 V
       * - The same keeper at l = 4 um
         - 0.358 V at ss_cold, 0.422 V at tt, 0.431 V at ss
       * - One sg13_hv NMOS as the pull, w = 1 um, l = 0.45 um
@@ -515,9 +516,21 @@ Supply ramps slower than the benches'
       * - NMOS source followers from xq2's and xq3's collectors to pa and pg
         - outputs 11 % high at ss_cold, and 0.74 V in the 5 us ramp, where xq2's and xq3's
           collectors fell near 0 V as the core started
+      * - A CTAT unit (10 uA from pc) as the keeper, switched by ss, and the stacked pull at
+          w = 2 um (commit 83819cf)
+        - 0.353 V or less on both ramps at all nine corners, but after the 5 us ramp the core
+          stayed at part current: ibuf 72.6 against 88.3 uA at ff and 64.1 against 72.7 uA at
+          ff_slow_rc, with ick moving 6.0 and 6.6 % as en toggled, because ss rests near the
+          inverter's threshold and leaves the keeper on
+      * - The same keeper switched by a skewed inverter on st
+        - ff and ff_slow_rc settle in full, but ss_cold stays at 55.2 against 69.2 uA, ick moves
+          57.5 % at ss_cold_high, and ``powerup.sp`` stops on a too small step at ss_cold
+      * - A keeper of a quarter unit and the stacked pull at w = 0.5 um
+        - ff stays at 72.8 against 88.3 uA, and the operating point fails at ss_cold
 
-   This stays open. A hold-off that tracks the core's own need (Vbe + Vsg - 0.4 V) is not
-   built.
+   This stays open. A hold-off must release the core at a VDD that follows the core's own need
+   (Vbe + Vsg - 0.4 V, from 0.72 V at ss to 0.91 V at ss_cold) and must then turn fully off. A
+   keeper steered by the start-up's sense node does the first and not the second.
 
 VCM drive into the coupling capacitors
    The first driver gave 9.6 mA and settled in 67.5 us, beyond the 66 us settle count. A 4000 um
@@ -1012,10 +1025,10 @@ the block works, the figure nearest its limit.
      - ff_slow_rc
      - ss_fast_rc
    * - bias
-     - works, Vce 0.974 V
-     - works, Vbc 0.285 V
-     - works, Vbc 0.378 V
-     - works, Vce 0.777 V
+     - misses, Vbc 0.473 V on the 100 us ramp
+     - works, Vbc 0.353 V on the 100 us ramp
+     - works, Vbc 0.383 V on the 100 us ramp
+     - misses, Vbc 0.446 V on the 100 us ramp
    * - idac
      - works, diode 824 mV
      - works, diode 646 mV
@@ -1112,8 +1125,10 @@ the block works, the figure nearest its limit.
      - 49.30 us
 
 The bias and powerup rows and the VCM settle come from a later run of ``benches/crossed.py
---block bias powerup`` on commit f998448, after the bias block's start-up and CTAT diode were
-changed (Bias, VCM and amplifier). That run took 2.6 CPU-minutes for its eight block runs.
+--block bias powerup`` on commit be662e5, after the bias block's start-up and CTAT diode were
+changed and ``bias_ramp.sp`` joined the bias block's runs (Bias, VCM and amplifier). That run
+took 2.3 CPU-minutes for its eight block runs. In the 5 us ramp of ``bias_tb.sp`` the bias block
+works at all four crossings, with Vbc at most 0.378 V (ff_slow_rc).
 
 The amplifier bench drives its input at a common mode fitted to the FIR's output at the locked
 corners. At the crossings the FIR's own output common mode (``fir_ac.sp``) lies within 49 mV of
