@@ -499,7 +499,7 @@ Supply ramps slower than the benches'
    it starts the core at 0.77 V of VDD at ss_cold. Its Vbc reaches 0.475 V at ss_cold, 0.432 V at
    ss and 0.422 V at tt, with 0.473 V at ss_cold_high and 0.446 V at ss_fast_rc, and stays at
    0.353 to 0.393 V at the four fast corners (schematic, commit be662e5). The block before the
-   start-up change gave the same within 2 mV. These copies of the block were tried:
+   start-up change gave the same within 3 mV. These copies of the block were tried:
 
    .. list-table::
       :header-rows: 1
