@@ -52,10 +52,9 @@ xterm padp padn vcm 0 rx_term
 .control
 define mx(a, b) (a + b + abs(a - b))/2
 
-* ramp, with steps held to 10 ns
-* With 20 ns steps the run stopped on a too small step at ff as the start-up's trigger switched.
+* ramp, with steps held to 20 ns
 option method=gear
-tran 10n 106u 0 10n
+tran 50n 106u 0 20n
 
 * keep the worst hbt stresses over the ramp
 let vce_ptat = mx(vecmax(v(xbias.pa) - v(xbias.e2)), vecmax(v(xbias.pg) - v(xbias.e3)))

@@ -31,33 +31,17 @@ xmp2 d1 pa vdd bias_punit
 * start-up
 * It senses the core current rather than a vbe, because the core can rest in a sub-threshold
 * state where d1 already sits near 0.5 V. A copy of the core current beats a 1 uA sink once
-* the core runs, and the trigger then releases pa.
+* the core runs, and the inverter then releases pa.
 xmss ss pa vdd bias_punit
 xmsk ss vdd vss vss sg13_lv_nmos w=0.5u l=20u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-
-* schmitt trigger on ss
-* Its hysteresis releases the pull and the keeper together and for good. Behind a plain inverter
-* ss rested near the threshold at ff, and the keeper held the core at 82 % of its current.
-xmsip1 sx ss vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmsip2 st ss sx vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmsip3 vss st sx vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmsin1 sy ss vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmsin2 st ss sy vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmsin3 vdd st sy vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-
-* keeper, a ctat unit into pa while the core is off
-* The stacked pull below must beat it, so the core starts only once vdd gives it headroom, on a
-* 5 us or a 100 us ramp. Started lower, the core ran short of headroom with xmp2 in triode and
-* xq2 at Vbc 0.45 V. The inverter is long because with 0.5 um devices the power-up bench stopped
-* on a too small time step at ff as the trigger switched.
-xmkip stb st vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmkin stb st vss vss sg13_lv_nmos w=0.5u l=4u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xmkc kc pc vdd bias_punit
-xmks pa stb kc vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-
-* pull, on an nmos diode so it needs about two thresholds
-xms1 pa st sd vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-xmsd sd sd vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+xmsip st ss vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+xmsin st ss vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* The pull sits on an nmos diode, so it starts the core only once vdd nears two nmos thresholds
+* (1.03 V at ss_cold in a 5 us ramp). Started lower, the core ran short of headroom with xmp2 in
+* triode and xq2 at Vbc 0.45 V. On a 100 us ramp the diode's subthreshold current still starts
+* the core near 0.77 V at ss_cold.
+xms1 pa st sd vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+xmsd sd sd vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * ctat current, vbe of xq5 over 72 kohm
 * The resistor load on xq5 and the diode on xm7 leave n5 as the loop's only slow node,

@@ -608,12 +608,9 @@ def bias(tables):
     sheet.fixed("bias", "xrbleed", "bleed at 100 uA, set by simulation", w=1.0, l=65.51)
     sheet.fixed("bias", "xcc2", "miller capacitor, set by simulation", w=40.0, l=40.0)
     sheet.fixed("bias", "xmsk", "1 uA start-up sink", w=0.5, l=20.0, ng=1, m=1)
-    sheet.fixed("bias", "xmsip1 xmsip2 xmsip3 xmsin1 xmsin2 xmsin3", "start-up schmitt trigger", w=0.5, l=0.5,
-                ng=1, m=1)
-    sheet.fixed("bias", "xmkip xmkin", "keeper inverter, long to slow its edge", w=0.5, l=4.0, ng=1, m=1)
-    sheet.fixed("bias", "xmks", "keeper switch", w=1.0, l=0.13, ng=1, m=1)
-    sheet.fixed("bias", "xms1", "start-up pull, beats the keeper near 1 V at ss_cold", w=2.0, l=0.5, ng=1, m=1)
-    sheet.fixed("bias", "xmsd", "diode under the start-up pull, raises its threshold to two", w=2.0, l=0.5,
+    sheet.fixed("bias", "xmsip xmsin", "start-up inverter", w=0.5, l=0.5, ng=1, m=1)
+    sheet.fixed("bias", "xms1", "start-up pull", w=1.0, l=0.5, ng=1, m=1)
+    sheet.fixed("bias", "xmsd", "diode under the start-up pull, raises its threshold to two", w=1.0, l=0.5,
                 ng=1, m=1)
     sheet.fixed("bias", "xm7", "ctat diode, long to keep k5 high at fast cold mos", w=2.0, l=4.0, ng=1, m=1)
     sheet.fixed("bias", "xinp", "enable inverter", w=2.0, l=0.13, ng=1, m=1)
