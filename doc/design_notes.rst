@@ -527,10 +527,18 @@ Supply ramps slower than the benches'
           57.5 % at ss_cold_high, and ``powerup.sp`` stops on a too small step at ss_cold
       * - A keeper of a quarter unit and the stacked pull at w = 0.5 um
         - ff stays at 72.8 against 88.3 uA, and the operating point fails at ss_cold
+      * - A schmitt trigger on ss, whose output drives the stacked pull (w = 2 um) and, through
+          an inverter, the switch of the 10 uA keeper (commit 77691d1)
+        - Vbc 0.375 V or less in ``bias_tb.sp`` and 0.353 V or less on the 100 us ramp at all
+          nine corners, with every output at full current after the ramps, but ngspice stopped
+          on a too small step as the core started: ``powerup.sp`` at ss_cold with 100 ns steps,
+          and ``bias_ramp.sp`` at ff with 20 ns steps and at ss_fast_rc with 10 ns steps
 
    This stays open. A hold-off must release the core at a VDD that follows the core's own need
    (Vbe + Vsg - 0.4 V, from 0.72 V at ss to 0.91 V at ss_cold) and must then turn fully off. A
-   keeper steered by the start-up's sense node does the first and not the second.
+   CTAT keeper against a stacked pull does the first. Behind a plain inverter it does not turn
+   off, and behind a schmitt trigger the benches can't follow the core's start at every corner.
+   The block keeps the stacked pull alone.
 
 VCM drive into the coupling capacitors
    The first driver gave 9.6 mA and settled in 67.5 us, beyond the 66 us settle count. A 4000 um
