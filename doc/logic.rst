@@ -197,9 +197,9 @@ Training sequence
 After reset the sequencer runs these steps once and then stays in data mode.
 
 1. Settle. The sequencer waits ``settle`` words so that the 100 nF host coupling capacitors
-   charge to VCM before anything is trained. The slowest charge over the five corners is 54.6 us
-   (``benches/powerup.sp`` on the schematic, commit 702e15a), measured from the start of the
-   supply ramp. With 20 % margin at 250 MHz that is 16380 words, so the default is 16384 words
+   charge to VCM before anything is trained. The slowest charge over the five corners is 54.5 us
+   (``benches/powerup.sp`` on the schematic at ss, commit be662e5), measured from the start of
+   the supply ramp. With 20 % margin at 250 MHz that is 16350 words, so the default is 16384 words
    (65.5 us). The count starts only after the supplies and ``wclk`` are up, which adds to the
    margin, and at 5 GBd the same count lasts twice as long. The count runs in idle too, because
    VCM charges with the tails off.

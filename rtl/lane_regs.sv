@@ -1,8 +1,8 @@
 // Lane registers
 
 module lane_regs #(
-    // The slowest VCM charge at power-up is 54.6 us (benches/powerup.sp, five corners). With
-    // 20 % margin at 250 MHz that is 16380 words, rounded up to 16384 (65.5 us).
+    // The slowest VCM charge at power-up is 54.5 us (benches/powerup.sp, five corners). With
+    // 20 % margin at 250 MHz that is 16350 words, rounded up to 16384 (65.5 us).
     parameter logic [15:0] SETTLE_RESET = 16'd16384,
     parameter logic [15:0] TRAIN_LIMIT_RESET = 16'd32768,
     parameter logic [7:0]  CAL_LIMIT_RESET = 8'd160,
