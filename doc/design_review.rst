@@ -82,26 +82,34 @@ First review of the plan
      - The clock path (its cml2cmos, the divider and wclk) is never idled. The gated bias outputs
        have a gate node of their own, so idling them no longer moves the clock converter's bias
        ``ick`` (design notes, "Clock path stops in idle at ss_cold").
-     - The lane bench counts the clock converter's edges and wclk's through its idle stretch, and
-       ``benches/bias_tb.sp`` prints ick's largest move over idle and wake. The logic's idle and
-       wake case is not built yet.
+     - The wake bench (``make lane-wake``) runs the lane through an idle and a wake stretch and
+       fails unless wclk and the clock converter ran throughout (``wclk_ran_in_idle = 1`` at tt,
+       0 errors in 160 bits). ``benches/bias_tb.sp`` prints ick's largest move over idle and
+       wake (0.049 to 0.065 % at the five corners). The logic bench's idle and wake case holds
+       every code through 2000 idle words and locks again without retraining (``make logic``).
    * - R10
      - Training could start before the AC-coupled input has settled at power-up.
      - serious
-     - The sequencer waits a settle count first (16384 words by default).
-     - ``benches/powerup.sp`` prints the common-mode settle time. The logic's wait case is not
-       built yet.
+     - The sequencer waits a settle count first (16384 words by default, 65.5 us at 250 MHz).
+     - ``benches/powerup.sp`` prints the common-mode settle time, 49.3 to 54.5 us at the five
+       corners. The logic bench's settle case checks that ``cal`` rises exactly 3 words after
+       the count (``make logic``).
    * - R11
      - Trims found on a model with other offsets would be wrong for the lane that uses them.
      - minor
      - The model's offsets come from the same netlist and seed as the deck that uses its codes.
-     - Not built yet (the model and the trip-point print come with the logic).
+     - The lane bench trains the logic on a model table that its own block runs made at the same
+       corner, and prints each sampler's trip point at the sampler input with the codes used
+       (``sampler0_trip_mv`` to ``sampler4_trip_mv``). The data samplers were within 0.20 LSB of
+       zero at all five corners (schematic, nominal netlist). Trip points with mismatch seeds
+       wait for the offset bench (``signoff/pending``, row ``plan:model:offset_seeds``).
    * - R12
      - Four corners with per-step offset transients took 30 to 45 minutes of CI.
      - minor
      - Short transients with bisection, all samplers in one run, FIR responses at a subset of
        codes, faults on one-corner rows.
-     - CI prints its wall time; the per-bench times are in signoff's report.
+     - CI prints its wall time, each command bench's CPU-minutes, their sum and the whole check's
+       CPU time (``benches/cpu_report.py``).
 
 Second review of the plan
 -------------------------
@@ -149,10 +157,11 @@ the shortest simulation that shows it, where the part exists.
      - The 100 nF coupling capacitors start discharged, and charging them to VCM at the bias
        block's 0.5 mA takes about 0.7 ms, beyond the 66 us settle count.
      - serious
-     - The VCM driver sources 27 to 34 mA into the 200 nF. The settle count's derivation from the
-       slowest charging goes with the logic.
-     - ``benches/powerup.sp`` prints vcm_settle_us, 49.7 to 54.6 us over the corners. The logic's
-       wait case is not built yet.
+     - The VCM driver sources 27 to 34 mA into the 200 nF. The settle count is the slowest charge
+       over the corners with 20 % margin (``doc/logic.rst``).
+     - ``benches/powerup.sp`` prints vcm_settle_us, 49.3 to 54.5 us over the corners (schematic,
+       commit be662e5), against the count's 65.5 us. The logic bench's settle case holds the
+       count.
    * - S5
      - Calibration trims the calibration pair's offset and then releases it, so the difference
        of the two pairs' mismatch remains (about 5.2 mV sigma for single instances).
@@ -231,9 +240,11 @@ list), and a few short decks were run on the landed netlists. These findings and
    * - L6
      - The error sampler's words were captured and never compared.
      - minor
-     - At threshold code 0 the error bits are compared with the phase-0 data bits of the same
-       words.
-     - The lane bench prints ``error_bits_disagree`` and ``error_bits_compared``.
+     - The error bits are compared with the phase-0 data bits of the same words. Above a
+       positive threshold an error bit of 1 on a data 0 is a disagreement, mirrored for a
+       negative threshold, and at code 0 the two must agree.
+     - The lane bench prints ``error_bits_disagree``, ``error_bits_compared`` and
+       ``error_ones_above_threshold`` at the logic's threshold code.
    * - L7
      - FIR benches loaded the FIR with 40 fF and timed the delay between internal nodes.
      - minor
@@ -249,8 +260,12 @@ list), and a few short decks were run on the landed netlists. These findings and
    * - L9
      - The power-up VCM charge runs about twice the termination's rated current through it.
      - minor
-     - Open, with the return-loss bench.
-     - Not built yet (``signoff/pending``, row ``review:l9_termination_current``).
+     - The terminations are 20 um wide, rated for the charge (design notes, "Termination current
+       at power-up").
+     - ``benches/powerup.sp`` prints each side's peak current, 13.7 to 17.3 mA at the five
+       corners before the bias block's start-up was mended and about 0.8 mA more since (17.2 mA
+       at ss_cold_high), against a 24 mA rating with a full-swing input's 4 mA beside it, and ``benches/rl.sp`` (row return_loss, ``make rl``)
+       gives 12.85 dB (ss) to 15.02 dB (ff) against 10 dB.
    * - L10
      - Three pending rows claimed three recorded attempts that the design notes record only in
        part.
