@@ -15,7 +15,9 @@ xnb mid b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2
 * one current-source unit and its switch; m scales both so every unit sees the same drops
 .subckt sdac_cell g sw out vdd
 xsrc d g vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-xsw out sw d vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* A 0.5 um switch keeps an off unit's leakage out of the output. At l = 0.13 um the off units'
+* leakage moved the step from code -1 to 0 by 0.6 LSB at ff_hot.
+xsw out sw d vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends sdac_cell
 
 .subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss

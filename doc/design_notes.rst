@@ -766,6 +766,17 @@ sdac off devices in direct Newton
    DAC's DNL is 0.603 LSB before and after the change, against the plan's 0.5 LSB, which is
    listed.
 
+Trim DNL from off unit switches at ff_hot
+   The off unit switches' leakage moved the trim DAC's step from code -1 to 0 by 0.603 LSB at
+   ff_hot in ``benches/sdac_dc.sp`` (Leakage of the sdac's off unit switches, under Crossed
+   corners). The unit switches are now 0.5 um long in place of 0.13 um. On the schematic the
+   largest trim DNL is then 0.049 LSB at tt, 0.115 LSB at ff_hot and 0.116 LSB at ff_hot_low
+   (``benches/crossed.py --crossing ff_hot_low --block sdac``). The full scales at tt moved from
+   85.00 to 84.87 mV (trim) and from 246.94 to 244.83 mV (threshold). At ff they are 75.92 and
+   219.56 mV, 10.5 % and 10.3 % under tt, where the 0.13 um switches gave 76.01 and 220.98 mV
+   (10.6 % and 10.5 %). ``python3 benches/sign.py --corner tt`` gives trips of +-263.36 mV at
+   threshold code +-31 and +-46.20 mV at trim code +-31, rising with the code.
+
 cml2cmos and deserialiser
 -------------------------
 
@@ -1066,9 +1077,8 @@ Leakage of the sdac's off unit switches
    other step is within 0.01 LSB. At code 0 the DAC gives 0.36 uA where its floor is meant to
    give about 0.02 uA. The rest is the subthreshold leakage of the 63 off unit switches (0.13 um
    PMOS), which the sign pair moves to the other side as the code changes sign. The same bench at
-   the locked ff_hot gives 0.603 LSB. In a copy of ``circuits/sdac.sp`` with the unit switches at
-   l = 0.5 um, not committed, the trim DNL was 0.116 LSB at ff_hot_low and 0.115 LSB at ff_hot,
-   with 0.049 LSB and a trim full scale of 84.9 mV at tt (85.0 mV as drawn).
+   the locked ff_hot gives 0.603 LSB. The unit switches are now 0.5 um long, which gives
+   0.116 LSB at ff_hot_low (Trim DNL from off unit switches at ff_hot, under Sampler and sdac).
 
 FIR linear range at full tap weight
    At ff_hot_low and ff_slow_rc the 1 dB input range at b1 = 63 is 310 and 110 mV, because the

@@ -490,7 +490,7 @@ def sdac(tables):
     sheet.fixed("sdac", "xqsp xqsn xqlp xqln xqlcp xqlcn", "unit devices", nx_=1, m=1)
     sheet.fixed("sdac", "xfloor", "floor current, about 1/64 of a unit's w/l", w=1.0, l=16.0, ng=1, m=1)
     sheet.fixed("sdac_cell", "xsrc", "current source unit", w=4.0, l=1.0, ng=1, m=1)
-    sheet.fixed("sdac_cell", "xsw", "unit switch", w=1.0, l=0.13, ng=1, m=1)
+    sheet.fixed("sdac_cell", "xsw", "unit switch, long to keep its leakage off at ff_hot", w=1.0, l=0.5, ng=1, m=1)
     logic = "minimum-size logic"
     sheet.fixed("sdac_inv", "xp", logic, w=1.0, l=0.13, ng=1, m=1)
     sheet.fixed("sdac_inv", "xn", logic, w=0.5, l=0.13, ng=1, m=1)
