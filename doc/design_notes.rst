@@ -634,6 +634,16 @@ Input pair mismatch after release
    code the lane's search found at any corner, the pad to sampler gain is 0.31 at tt against
    about 1.0 at code 0, so the offset bench calibrates there (Offset bench, below).
 
+Unselected mirror lines parked at a fifth of VDD
+   ``fir_switch`` pulled an unselected mirror line to vss, so the buffer's unused tail and every
+   unselected tap and delay slice sat at a Vbe of a few microvolts, where npn13G2 fails Newton.
+   An unselected line is now held at a fifth of VDD by a 160 and 40 kohm divider that its own
+   switches connect only while the line is unselected (6 uA from VDD). At 0.24 V the parked
+   tails carry under 1e-4 of their current even at 105 C. In ``benches/fir_ac.sp`` at tt every
+   gain, peaking and delay figure moved by under 0.01 dB or 0.1 %, and VDD current rose from 0
+   to 64 uA at b1 = 0. At ss the peaking is 12.849 dB at b1 = 63 (12.847 dB before) and
+   -0.642 dB at code 0, and the 1 dB range stays at 600 mV.
+
 Sampler and sdac
 ----------------
 
