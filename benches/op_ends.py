@@ -12,7 +12,8 @@ ENDS = {
     "low": {"g0": 0, "b1": 0, "dly": 0, "trims": [-63] * 5, "threshold": -31},
     "high": {"g0": 63, "b1": 63, "dly": 15, "trims": [63] * 5, "threshold": 31},
 }
-LOW_VBE = 0.3
+# A lone npn13G2 failed direct Newton at a Vbe of 0.05 V and below and converged from 0.1 V up
+LOW_VBE = 0.1
 
 
 def base_emitter_volts(log):
@@ -49,7 +50,7 @@ def run_ends(bench):
         for device in low:
             print(f"op_ends: {end} end, {device} at Vbe {1e3 * volts[device]:.0f} mV", flush=True)
         figures.update({f"{end}_converged": 1, f"{end}_op_attempts": bench.op_attempts[f"{name}_rest"],
-                        f"{end}_hbts_below_300mv": len(low)})
+                        f"{end}_hbts_below_100mv": len(low)})
     figures["op_ends_cpu_minutes"] = lane.child_cpu_seconds() / 60
     lane.report(figures)
     return figures, failed

@@ -52,5 +52,5 @@ def test_run_ends_reports_an_end_that_fails(tmp_path, monkeypatch, capsys):
     figures, failed = op_ends.run_ends(bench)
     assert failed == ["high"]
     assert figures["low_converged"] == 1 and figures["high_converged"] == 0
-    assert figures["low_op_attempts"] == 2 and figures["low_hbts_below_300mv"] == 1
+    assert figures["low_op_attempts"] == 2 and figures["low_hbts_below_100mv"] == 1
     assert "x1.xq2.qnpn13g2 at Vbe 0 mV" in capsys.readouterr().out
