@@ -155,7 +155,7 @@ FIR_BUFFER_DEGENERATION = 462.0
 FIR_BUFFER_LOAD = 280.0
 FIR_BUFFER_COMMON = 257.0
 FIR_PARK_DIVIDER = 200e3
-FIR_PARK_FRACTION = 0.2
+FIR_PARK_FRACTION = 0.125
 FIR_BUFFER_BLEED = 9e3
 FIR_DUMMY_DROP = 4e3
 FIR_DUMMY_DIVIDER = 30e3
@@ -425,7 +425,7 @@ def fir(tables):
     sheet.fixed("fir_inv", "xmp", "code bit inverter", w=1.0, l=0.13, ng=1, m=1)
     sheet.fixed("fir_switch", "xmn xmp", "width passed in", w="{w}", l=0.13, ng=1, m=1)
     sheet.fixed("fir_switch", "xmoff xmup", "switches of the unselected line's divider", w=0.5, l=0.13, ng=1, m=1)
-    reason = "parks an unselected line at a fifth of VDD, 6 uA while unselected"
+    reason = "parks an unselected line at an eighth of VDD, 6 uA while unselected"
     sheet.resistor("fir_switch", "xrup", "rppd", FIR_PARK_DIVIDER * (1 - FIR_PARK_FRACTION), 0.5, reason)
     sheet.resistor("fir_switch", "xrdown", "rppd", FIR_PARK_DIVIDER * FIR_PARK_FRACTION, 0.5, reason)
     return sheet.rows

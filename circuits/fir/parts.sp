@@ -20,13 +20,14 @@ xmp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.5
 xmn master sel line vss sg13_lv_nmos w={w} l=0.13u ng=1 ad={w*0.29u} as={w*0.29u} pd={2*(w+0.29u)} ps={2*(w+0.29u)}
 xmp master selb line vdd sg13_lv_pmos w={w} l=0.13u ng=1 ad={w*0.29u} as={w*0.29u} pd={2*(w+0.29u)} ps={2*(w+0.29u)}
 
-* park an unselected line at a fifth of VDD
-* A line pulled to vss left its tails at a Vbe of microvolts, where npn13G2 fails Newton. At 0.25 V
-* they carry under 1e-4 of their current at 105 C, and the divider draws 6 uA only while unselected.
+* park an unselected line at an eighth of VDD
+* A line pulled to vss left its tails at a Vbe of microvolts, where npn13G2 fails Newton. A fifth of
+* VDD let the parked tails move the FIR's DC gain at b1 = 63 by 3 % at ff_hot. The divider draws
+* 6 uA only while its line is unselected.
 xmup up sel vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xrup up line vss rppd w=0.5u l=314.803u
+xrup up line vss rppd w=0.5u l=344.341u
 xmoff line selb down vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-xrdown down vss vss rppd w=0.5u l=78.494u
+xrdown down vss vss rppd w=0.5u l=48.955u
 .ends fir_switch
 
 * cascode base, one diode plus 0.52 V
