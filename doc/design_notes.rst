@@ -634,15 +634,31 @@ Input pair mismatch after release
    code the lane's search found at any corner, the pad to sampler gain is 0.31 at tt against
    about 1.0 at code 0, so the offset bench calibrates there (Offset bench, below).
 
-Unselected mirror lines parked at a fifth of VDD
+Unselected mirror lines parked at an eighth of VDD
    ``fir_switch`` pulled an unselected mirror line to vss, so the buffer's unused tail and every
    unselected tap and delay slice sat at a Vbe of a few microvolts, where npn13G2 fails Newton.
-   An unselected line is now held at a fifth of VDD by a 160 and 40 kohm divider that its own
-   switches connect only while the line is unselected (6 uA from VDD). At 0.24 V the parked
-   tails carry under 1e-4 of their current even at 105 C. In ``benches/fir_ac.sp`` at tt every
-   gain, peaking and delay figure moved by under 0.01 dB or 0.1 %, and VDD current rose from 0
-   to 64 uA at b1 = 0. At ss the peaking is 12.849 dB at b1 = 63 (12.847 dB before) and
-   -0.642 dB at code 0, and the 1 dB range stays at 600 mV.
+   An unselected line is now held at an eighth of VDD (0.17 V at ff_hot) by a 175 and 25 kohm
+   divider, which its own switches connect only while the line is unselected and which draws
+   6 uA from VDD. On the schematic in ``benches/fir_ac.sp``:
+
+   ======= ============================ ================= ==================
+   Corner  Figure                       Line at vss       Line parked
+   ======= ============================ ================= ==================
+   tt      peaking at b1 = 63           21.009 dB         21.010 dB
+   tt      1 dB range at b1 = 63        299.3 mV          299.2 mV
+   tt      VDD current at b1 = 0        0 uA              64.2 uA
+   ss      peaking at b1 = 63, code 0   12.847, -0.642 dB 12.849, -0.642 dB
+   ff_hot  peaking at b1 = 63           26.00 dB          26.22 dB
+   ff_hot  DC gain at b1 = 63           0.0448            0.0437
+   ff_hot  1 dB range at b1 = 63        307.9 mV          304.5 mV
+   ======= ============================ ================= ==================
+
+   Every other figure at tt moved by under 0.01 dB or 0.1 %. The ss figures before the change
+   are those of the FIR buffer's dummies above. At ff_hot the delayed tap's mirror node ib1 sits
+   0.07 mV higher with the lines parked, which fits less leakage through the off pass gates into
+   a line at 0.17 V than into one at 0 V. The selected slices then carry about 0.2 % more, and
+   the DC gain at b1 = 63, where the two taps nearly cancel, moves by 0.0011. A park at a fifth
+   of VDD gave the same shift, so it does not come from the parked tails' own current.
 
 Sampler and sdac
 ----------------
