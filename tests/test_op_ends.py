@@ -39,16 +39,70 @@ def test_ends_cover_both_ends_of_every_code():
     lane.all_codes(high)
 
 
+def test_start_currents_copy_each_dac_on_its_side():
+    lines = op_ends.start_currents({"trims": [4, -2, 0, 63, -63], "threshold": 10}).splitlines()
+    sources = {line.split()[0]: line.split() for line in lines}
+    assert sources["vstart"][3] == "1"
+    assert sources["gstart0"][1] == "xlane.i0p" and float(sources["gstart0"][5]) == pytest.approx(5e-6)
+    assert sources["gstart1"][1] == "xlane.i1n" and float(sources["gstart1"][5]) == pytest.approx(2.5e-6)
+    assert "gstart2" not in sources
+    assert sources["gstart3"][1] == "xlane.i3p" and float(sources["gstart3"][5]) == pytest.approx(78.75e-6)
+    assert sources["gstart4"][1] == "xlane.i4n" and float(sources["gstart4"][5]) == pytest.approx(78.75e-6 - 73e-6)
+    assert sources["gstartcore"][1] == "xlane.xbias.pa" and float(sources["gstartcore"][5]) == pytest.approx(5e-6)
+
+
+def test_start_currents_add_the_threshold_on_the_error_sampler_alone():
+    lines = op_ends.start_currents({"trims": [0] * 5, "threshold": -31}).splitlines()
+    samplers = [line for line in lines if line.startswith("gstart") and not line.startswith("gstartcore")]
+    assert samplers == ["gstart4 xlane.i4n 0 vstart 0 0.0002263"]
+
+
+SWEEP = """ v-sweep  xlane.d0  en  vvcc#branch
+ 1.0  0.1  1.2  -1e-3
+ 0.5  0.2  1.2  -1e-3
+ 1.1e-16  0.3  1.2  -2e-3
+"""
+
+
+def test_final_point_reads_the_last_row(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(SWEEP)
+    values = op_ends.final_point(path, 3)
+    assert values["xlane.d0"] == pytest.approx(0.3) and values["en"] == pytest.approx(1.2)
+    assert values["vvcc#branch"] == pytest.approx(-2e-3)
+
+
+def test_final_point_fails_on_a_bad_sweep(tmp_path):
+    path = tmp_path / "sweep.txt"
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
+    path.write_text(SWEEP)
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 4)
+    path.write_text(SWEEP.replace("1.1e-16", "0.45"))
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
+    path.write_text(SWEEP.replace("0.3  1.2", "0.3"))
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
+    path.write_text(SWEEP.replace("0.3", "nan?"))
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
+    path.write_text(SWEEP.replace(" v-sweep", " time"))
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
+
+
 def test_run_ends_reports_an_end_that_fails(tmp_path, monkeypatch, capsys):
     bench = lane.Bench("", tmp_path / "cells.sp", tmp_path / "runs")
 
-    def lane_state(name, settings, enable):
+    def started_state(bench, name, settings):
         if name == "op_high":
             raise spice.SpiceError("op_high_rest: no operating point with any of 7 settings")
         bench.op_attempts[f"{name}_rest"] = 2
-        return LISTING, ""
+        return LISTING
 
-    monkeypatch.setattr(bench, "lane_state", lane_state)
+    monkeypatch.setattr(op_ends, "started_state", started_state)
     figures, failed = op_ends.run_ends(bench)
     assert failed == ["high"]
     assert figures["low_converged"] == 1 and figures["high_converged"] == 0
