@@ -17,21 +17,25 @@ ENDS = {
 # A lone npn13G2 failed direct Newton at a Vbe of 0.05 V and below and converged from 0.1 V up
 LOW_VBE = 0.1
 
-# start currents, nominal sdac steps at the sampler and the bias core's start-up sink
+# start currents: nominal sdac steps at the sampler, the bias core's start-up sink, and about
+# half of the main-tap DAC's 5 uA step
 TRIM_STEP = 1.25e-6
 THRESHOLD_STEP = 7.3e-6
 CORE_START = 5e-6
+MAIN_TAP_STEP = 2.4e-6
 ERROR_SAMPLER = 4
 SWEEP_STEP = 0.05
 FINAL_POINT = "final_point.txt"
 
 
 def start_currents(settings):
-    """Sources scaled by v(vstart): a copy of each sampler's DAC current and a bias core start-up sink
+    """Sources scaled by v(vstart): a copy of each sampler's DAC current and two start-up sinks
 
     Under gmin stepping each latch took a side before its DAC's current was established, and the
     stepping folded when that current grew against it. The bias core passed through its
-    sub-threshold state on the way. The op solves with v(vstart) at 1, and a dc sweep takes it to 0.
+    sub-threshold state on the way. At ss_cold with every code at its top the stepping still
+    failed until a sink took about half of the main-tap DAC's current from ib0. The op solves
+    with v(vstart) at 1, and a dc sweep takes it to 0.
     """
     lines = ["vstart vstart 0 1"]
     for sampler, trim in enumerate(settings["trims"]):
@@ -42,6 +46,8 @@ def start_currents(settings):
             side = "p" if current > 0 else "n"
             lines.append(f"gstart{sampler} xlane.i{sampler}{side} 0 vstart 0 {abs(current):.6g}")
     lines.append(f"gstartcore xlane.xbias.pa 0 vstart 0 {CORE_START:.6g}")
+    if settings["g0"]:
+        lines.append(f"gstartmain xlane.ib0 0 vstart 0 {settings['g0'] * MAIN_TAP_STEP:.6g}")
     return "\n".join(lines) + "\n"
 
 

@@ -40,7 +40,7 @@ def test_ends_cover_both_ends_of_every_code():
 
 
 def test_start_currents_copy_each_dac_on_its_side():
-    lines = op_ends.start_currents({"trims": [4, -2, 0, 63, -63], "threshold": 10}).splitlines()
+    lines = op_ends.start_currents({"g0": 10, "trims": [4, -2, 0, 63, -63], "threshold": 10}).splitlines()
     sources = {line.split()[0]: line.split() for line in lines}
     assert sources["vstart"][3] == "1"
     assert sources["gstart0"][1] == "xlane.i0p" and float(sources["gstart0"][5]) == pytest.approx(5e-6)
@@ -49,10 +49,11 @@ def test_start_currents_copy_each_dac_on_its_side():
     assert sources["gstart3"][1] == "xlane.i3p" and float(sources["gstart3"][5]) == pytest.approx(78.75e-6)
     assert sources["gstart4"][1] == "xlane.i4n" and float(sources["gstart4"][5]) == pytest.approx(78.75e-6 - 73e-6)
     assert sources["gstartcore"][1] == "xlane.xbias.pa" and float(sources["gstartcore"][5]) == pytest.approx(5e-6)
+    assert sources["gstartmain"][1] == "xlane.ib0" and float(sources["gstartmain"][5]) == pytest.approx(24e-6)
 
 
 def test_start_currents_add_the_threshold_on_the_error_sampler_alone():
-    lines = op_ends.start_currents({"trims": [0] * 5, "threshold": -31}).splitlines()
+    lines = op_ends.start_currents({"g0": 0, "trims": [0] * 5, "threshold": -31}).splitlines()
     samplers = [line for line in lines if line.startswith("gstart") and not line.startswith("gstartcore")]
     assert samplers == ["gstart4 xlane.i4n 0 vstart 0 0.0002263"]
 
