@@ -389,6 +389,66 @@ Operating point with every code at one end
    internal nodes, where at 27 C it fails only below 0.1 V and at -40 C nowhere. This is open
    and listed; ``make op-ends`` prints each corner's outcome.
 
+Latches that take a side before their DACs do
+   The one-sampler deck (sampler, its trim DAC, the threshold DAC, converter and bias block, as
+   above) at ss failed gmin stepping at 1e-8 to 1e-10 S for the codes (trim, threshold) (0, 31),
+   (63, 31), (-63, -31), (63, -31), (-63, 31) and (0, -31), and converged at (0, 0). At (0, 31)
+   ngspice's dynamic gmin stepping stalled at 2.03 uS, and with the bias block stood in by ideal
+   currents at 4.85 uS. At 6 uS the master latch sat on the side against the threshold DAC (mp
+   2.288 V, mn 2.192 V) while the DAC steered almost nothing (itp and itn within 1 mV). gmin
+   loads the DAC's reference and cascode bias nodes far more than the latches, so each latch
+   takes a side before its DAC current is established, and the stepping folds when that current
+   grows against it. The threshold DAC alone with the bias block and 400 ohm loads converged at
+   every corner and code tried, and so did the sampler with an ideal 232 uA in place of the DAC.
+   These starts also failed at ss (0, 31): ``.nodeset`` values of the latches in the DAC's
+   direction, source stepping, true gmin stepping from
+   0.1 and 1 uS, ngspice's transient op (1 ns steps to 1 us and 10 ps steps to 10 ns) and
+   direct Newton.
+
+   An ideal source that copies the DAC's current (232 uA out of itp at (0, 31)) let gmin
+   stepping converge, and a dc sweep of that copy to zero ended at the circuit's own op, with
+   the latch on the DAC's side (mp 2.061 V, mn 2.364 V) and the converter output low. With such
+   copies 16 of the 18 code pairs above converged at ss, ss_cold and ff_hot. At ss (63, -31) and
+   (-63, -31) the stepping then stalled at 0.89 uS, where the bias core's d1 sat at 0.43 to
+   0.47 V against 0.62 V running, near the sub-threshold state that the core's start-up is
+   there to leave. A
+   5 uA sink on the core's pa, swept to zero with the copies, converged there with d1 at 0.622 V
+   at the end.
+
+   ``benches/op_ends.py`` therefore solves each end's op with these start currents, all scaled
+   by one source, and a dc sweep takes them to zero in 20 steps (``start_currents``). The last
+   point is the lane's op at those codes. With the copies and the core sink alone, on the
+   schematic of commit 080568a, both ends converged at the first setting at tt, ss, ff and
+   ff_hot, and at ss_cold the low end did while the high end failed all seven settings
+   (16.0 CPU-minutes for the bench), its stepping stalling at 147 uS. On that high-end deck at
+   ss_cold with gmin 1 nS the started op converged with g0 at 0 (11 s), with b1 and dly at 0
+   (23 s), and with the trims and threshold at 0 (15 s, and 19 s without the core sink). With
+   the copies at a half and at a quarter of the DAC currents it failed. A sink of 150 uA from
+   the main tap's mirror node ib0, swept to zero with the rest, converged, and the sweep ended
+   with sampler 0 deciding zero (s0p 2.175 V, s0n 2.373 V). With 80 uA the op converged and the
+   sweep stopped short of zero. Why the main-tap sink helps is not found. The bench now adds a
+   sink of 2.4 uA for each g0 code, about half the DAC's current, and ran at every corner on the
+   schematic of commit 080568a with the corners' headers:
+
+   ======= ========================= ========================= =========== ============
+   Corner  Low end                   High end                  Below 0.1 V CPU-minutes
+   ======= ========================= ========================= =========== ============
+   tt      converged, first setting  converged, first setting  0           1.67
+   ss      converged, first setting  converged, first setting  0           0.77
+   ff      converged, first setting  converged, first setting  0           1.77
+   ss_cold converged, first setting  converged, third setting  0           3.60
+   ff_hot  converged, first setting  converged, first setting  0           2.23
+   ======= ========================= ========================= =========== ============
+
+   At every corner all five samplers decide one at the low end and zero at the high end, and
+   the bias core's d1 ends within 0.1 mV of its value in the block alone. The lowest Vbe in the
+   lane, 0.135 to 0.166 V over the corners, is that of the parked FIR tails and the buffer's
+   idle calibration pair. The column "Below 0.1 V" counts the HBTs under that Vbe.
+
+   With the plain start, as the lane bench has it, the low end at ss failed all seven settings
+   on the same circuits (about 14 CPU-minutes), and that run was stopped in the high end's first
+   setting.
+
 Device tables
 -------------
 
