@@ -447,8 +447,8 @@ Latches that take a side before their DACs do
 
    With the plain start, as the lane bench has it, the low end at ss failed all seven settings
    on the same circuits (about 14 CPU-minutes), and that run was stopped in the high end's first
-   setting. The start currents move the lane far from its op: the core sink raises every bias
-   current, and vcm sits 133 to 146 mV lower at the sweep's first point than at its last. A
+   setting. The start currents move the lane far from its op: the core sink raises the bias
+   outputs (the mirror diodes of is0, ibuf and iamp sit 2 to 4 mV higher at tt), and vcm sits 133 to 146 mV lower at the sweep's first point than at its last. A
    transient that starts from them must therefore not begin with the coupling capacitors
    charged at that point, so the lane's runs cannot take them over as they stand.
 
