@@ -72,6 +72,8 @@ def final_point(path, points):
         last = [float(value) for value in rows[-1]]
     except ValueError as error:
         raise measure.MeasureError(f"{path}: unreadable last point") from error
+    if not np.all(np.isfinite(last)):
+        raise measure.MeasureError(f"{path}: the last point is not finite")
     if abs(last[0]) > 1e-9:
         raise measure.MeasureError(f"{path}: the sweep stopped at {last[0]:g}, not at zero")
     return {name.lower(): value for name, value in zip(names[1:], last[1:])}

@@ -89,6 +89,9 @@ def test_final_point_fails_on_a_bad_sweep(tmp_path):
     path.write_text(SWEEP.replace("0.3", "nan?"))
     with pytest.raises(measure.MeasureError):
         op_ends.final_point(path, 3)
+    path.write_text(SWEEP.replace("0.3", "nan"))
+    with pytest.raises(measure.MeasureError):
+        op_ends.final_point(path, 3)
     path.write_text(SWEEP.replace(" v-sweep", " time"))
     with pytest.raises(measure.MeasureError):
         op_ends.final_point(path, 3)
