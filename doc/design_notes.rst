@@ -864,7 +864,12 @@ Trim DNL from off unit switches at ff_hot
    85.00 to 84.87 mV (trim) and from 246.94 to 244.83 mV (threshold). At ff they are 75.92 and
    219.56 mV, 10.5 % and 10.3 % under tt, where the 0.13 um switches gave 76.01 and 220.98 mV
    (10.6 % and 10.5 %). ``python3 benches/sign.py --corner tt`` gives trips of +-263.36 mV at
-   threshold code +-31 and +-46.20 mV at trim code +-31, rising with the code.
+   threshold code +-31 and +-46.20 mV at trim code +-31, rising with the code. In the
+   one-sampler op deck at ff_hot with both DACs at code 0, gmin stepping at 1 nS failed with the
+   0.5 um switches and converged with the 0.13 um ones, while 0.1 nS, and 1 nS with a step
+   factor of 3, converged. The whole lane's op at the lane's codes (g0 32, b1 45, dly 11, trims
+   and threshold 0), with the FIR's parked lines as well, converged at its first setting at
+   every corner (``lane_state`` run by hand, 0.33 to 1.30 CPU-minutes a corner).
 
 cml2cmos and deserialiser
 -------------------------
