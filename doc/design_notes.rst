@@ -427,21 +427,22 @@ Latches that take a side before their DACs do
    the main tap's mirror node ib0, swept to zero with the rest, converged, and the sweep ended
    with sampler 0 deciding zero (s0p 2.175 V, s0n 2.373 V). With 80 uA the op converged and the
    sweep stopped short of zero. Why the main-tap sink helps is not found. The bench now adds a
-   sink of 2.4 uA for each g0 code, about half the DAC's current, and ran at every corner on the
-   schematic of commit 080568a with the corners' headers:
+   sink of 2.4 uA for each g0 code, about half the DAC's current. ``signoff sim`` of the op_ends
+   bench on commit 3638388 (schematic, one corner at a time) gave:
 
    ======= ========================= ========================= =========== ============
    Corner  Low end                   High end                  Below 0.1 V CPU-minutes
    ======= ========================= ========================= =========== ============
-   tt      converged, first setting  converged, first setting  0           1.67
-   ss      converged, first setting  converged, first setting  0           0.77
-   ff      converged, first setting  converged, first setting  0           1.77
-   ss_cold converged, first setting  converged, third setting  0           3.60
-   ff_hot  converged, first setting  converged, first setting  0           2.23
+   tt      converged, first setting  converged, first setting  0           1.62
+   ss      converged, first setting  converged, first setting  0           0.80
+   ff      converged, first setting  converged, first setting  0           1.62
+   ss_cold converged, first setting  converged, third setting  0           4.12
+   ff_hot  converged, first setting  converged, first setting  0           2.78
    ======= ========================= ========================= =========== ============
 
-   At every corner all five samplers decide one at the low end and zero at the high end, and
-   the bias core's d1 ends within 0.1 mV of its value in the block alone. The lowest Vbe in the
+   In the same runs made by hand with the corners' headers (1.67, 0.77, 1.77, 3.60 and 2.23
+   CPU-minutes), all five samplers decide one at the low end and zero at the high end at every
+   corner, and the bias core's d1 ends within 0.1 mV of its value in the block alone. The lowest Vbe in the
    lane, 0.135 to 0.166 V over the corners, is that of the parked FIR tails and the buffer's
    idle calibration pair. The column "Below 0.1 V" counts the HBTs under that Vbe.
 
