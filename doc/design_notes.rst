@@ -440,11 +440,11 @@ Latches that take a side before their DACs do
    ff_hot  converged, first setting  converged, first setting  0           2.78
    ======= ========================= ========================= =========== ============
 
-   In runs of the same bench made by hand with the corners' headers (1.67, 0.77, 1.77, 3.60 and 2.23
-   CPU-minutes), all five samplers decide one at the low end and zero at the high end at every
-   corner, and the bias core's d1 ends within 0.1 mV of its value in the block alone. The lowest Vbe in the
-   lane, 0.135 to 0.166 V over the corners, is that of the parked FIR tails and the buffer's
-   idle calibration pair. The column "Below 0.1 V" counts the HBTs under that Vbe.
+   In runs of the same bench made by hand with the corners' headers (1.67, 0.77, 1.77, 3.60 and
+   2.23 CPU-minutes), all five samplers decide one at the low end and zero at the high end at
+   every corner, and the bias core's d1 ends within 0.1 mV of its value in the block alone. The
+   lowest Vbe in the lane, 0.135 to 0.166 V over the corners, is that of the parked FIR tails and
+   the buffer's idle calibration pair. The column "Below 0.1 V" counts the HBTs under that Vbe.
 
    With the plain start, as the lane bench has it, the low end at ss failed all seven settings
    on the same circuits (about 14 CPU-minutes), and that run was stopped in the high end's first
