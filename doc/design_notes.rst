@@ -451,7 +451,10 @@ Latches that take a side before their DACs do
    setting. The start currents move the lane far from its op: the core sink raises the bias
    outputs (the mirror diodes of is0, ibuf and iamp sit 2 to 4 mV higher at tt), and vcm sits 133 to 146 mV lower at the sweep's first point than at its last. A
    transient that starts from them must therefore not begin with the coupling capacitors
-   charged at that point, so the lane's runs cannot take them over as they stand.
+   charged at that point, so the lane's runs cannot take them over as they stand. A core sink
+   of 1 uA in place of 5 uA, in a copy of the bench run by hand on the same circuits, converged
+   at ss, ss_cold and ff_hot as before, but at tt the high end failed its first four settings,
+   and that run was stopped there, so the sink stays at 5 uA.
 
 Device tables
 -------------
