@@ -722,12 +722,12 @@ Unselected mirror lines parked at an eighth of VDD
 
    Every other figure at tt moved by under 0.01 dB or 0.1 %, and in ``benches/fir_delay.sp`` at
    tt every delay code's delay moved by 0.001 ps or less (76.43 to 138.88 ps). The ss figures
-   before the change
-   are those of the FIR buffer's dummies above. At ff_hot the delayed tap's mirror node ib1 sits
-   0.07 mV higher with the lines parked, which fits less leakage through the off pass gates into
-   a line at 0.17 V than into one at 0 V. The selected slices then carry about 0.2 % more, and
-   the DC gain at b1 = 63, where the two taps nearly cancel, moves by 0.0011. A park at a fifth
-   of VDD gave the same shift, so it does not come from the parked tails' own current.
+   before the change are those of the FIR buffer's dummies above. At ff_hot the delayed tap's
+   mirror node ib1 sits 0.07 mV higher with the lines parked, which fits less leakage through the
+   off pass gates into a line at 0.17 V than into one at 0 V. The selected slices then carry
+   about 0.2 % more, and the DC gain at b1 = 63, where the two taps nearly cancel, moves by
+   0.0011. A park at a fifth of VDD gave the same shift, so it does not come from the parked
+   tails' own current.
 
 Sampler and sdac
 ----------------
