@@ -413,6 +413,73 @@ Operating point with every code at one end
    internal nodes, where at 27 C it fails only below 0.1 V and at -40 C nowhere. This is open
    and listed; ``make op-ends`` prints each corner's outcome.
 
+Latches that take a side before their DACs do
+   The one-sampler deck (sampler, its trim DAC, the threshold DAC, converter and bias block, as
+   above) at ss failed gmin stepping at 1e-8 to 1e-10 S for the codes (trim, threshold) (0, 31),
+   (63, 31), (-63, -31), (63, -31), (-63, 31) and (0, -31), and converged at (0, 0). At (0, 31)
+   ngspice's dynamic gmin stepping stalled at 2.03 uS, and with the bias block stood in by ideal
+   currents at 4.85 uS. At 6 uS the master latch sat on the side against the threshold DAC (mp
+   2.288 V, mn 2.192 V) while the DAC steered almost nothing (itp and itn within 1 mV). gmin
+   loads the DAC's reference and cascode bias nodes far more than the latches, so each latch
+   takes a side before its DAC current is established, and the stepping folds when that current
+   grows against it. The threshold DAC alone with the bias block and 400 ohm loads converged at
+   every corner and code tried, and so did the sampler with an ideal 232 uA in place of the DAC.
+   These starts also failed at ss (0, 31): ``.nodeset`` values of the latches in the DAC's
+   direction, source stepping, true gmin stepping from
+   0.1 and 1 uS, ngspice's transient op (1 ns steps to 1 us and 10 ps steps to 10 ns) and
+   direct Newton.
+
+   An ideal source that copies the DAC's current (232 uA out of itp at (0, 31)) let gmin
+   stepping converge, and a dc sweep of that copy to zero ended at the circuit's own op, with
+   the latch on the DAC's side (mp 2.061 V, mn 2.364 V) and the converter output low. With such
+   copies 16 of the 18 code pairs above converged at ss, ss_cold and ff_hot. At ss (63, -31) and
+   (-63, -31) the stepping then stalled at 0.89 uS, where the bias core's d1 sat at 0.43 to
+   0.47 V against 0.62 V running, near the sub-threshold state that the core's start-up is
+   there to leave. A
+   5 uA sink on the core's pa, swept to zero with the copies, converged there with d1 at 0.622 V
+   at the end.
+
+   ``benches/op_ends.py`` therefore solves each end's op with these start currents, all scaled
+   by one source, and a dc sweep takes them to zero in 20 steps (``start_currents``). The last
+   point is the lane's op at those codes. With the copies and the core sink alone, on the
+   schematic of commit 080568a, both ends converged at the first setting at tt, ss, ff and
+   ff_hot, and at ss_cold the low end did while the high end failed all seven settings
+   (16.0 CPU-minutes for the bench), its stepping stalling at 147 uS. On that high-end deck at
+   ss_cold with gmin 1 nS the started op converged with g0 at 0 (11 s), with b1 and dly at 0
+   (23 s), and with the trims and threshold at 0 (15 s, and 19 s without the core sink). With
+   the copies at a half and at a quarter of the DAC currents it failed. A sink of 150 uA from
+   the main tap's mirror node ib0, swept to zero with the rest, converged, and the sweep ended
+   with sampler 0 deciding zero (s0p 2.175 V, s0n 2.373 V). With 80 uA the op converged and the
+   sweep stopped short of zero. Why the main-tap sink helps is not found. The bench now adds a
+   sink of 2.4 uA for each g0 code, about half the DAC's current. ``signoff sim`` of the op_ends
+   bench on commit 3638388 (schematic, one corner at a time) gave:
+
+   ======= ========================= ========================= =========== ============
+   Corner  Low end                   High end                  Below 0.1 V CPU-minutes
+   ======= ========================= ========================= =========== ============
+   tt      converged, first setting  converged, first setting  0           1.62
+   ss      converged, first setting  converged, first setting  0           0.80
+   ff      converged, first setting  converged, first setting  0           1.62
+   ss_cold converged, first setting  converged, third setting  0           4.12
+   ff_hot  converged, first setting  converged, first setting  0           2.78
+   ======= ========================= ========================= =========== ============
+
+   In runs of the same bench made by hand with the corners' headers (1.67, 0.77, 1.77, 3.60 and
+   2.23 CPU-minutes), all five samplers decide one at the low end and zero at the high end at
+   every corner, and the bias core's d1 ends within 0.1 mV of its value in the block alone. The
+   lowest Vbe in the lane, 0.135 to 0.166 V over the corners, is that of the parked FIR tails and
+   the buffer's idle calibration pair. The column "Below 0.1 V" counts the HBTs under that Vbe.
+
+   With the plain start, as the lane bench has it, the low end at ss failed all seven settings
+   on the same circuits (about 14 CPU-minutes), and that run was stopped in the high end's first
+   setting. The start currents move the lane far from its op: the core sink raises the bias
+   outputs (the mirror diodes of is0, ibuf and iamp sit 2 to 4 mV higher at tt), and vcm sits 133 to 146 mV lower at the sweep's first point than at its last. A
+   transient that starts from them must therefore not begin with the coupling capacitors
+   charged at that point, so the lane's runs cannot take them over as they stand. A core sink
+   of 1 uA in place of 5 uA, in a copy of the bench run by hand on the same circuits, converged
+   at ss, ss_cold and ff_hot as before, but at tt the high end failed its first four settings,
+   and that run was stopped there, so the sink stays at 5 uA.
+
 Device tables
 -------------
 
@@ -751,6 +818,34 @@ Input pair mismatch after release
    code the lane's search found at any corner, the pad to sampler gain is 0.31 at tt against
    about 1.0 at code 0, so the offset bench calibrates there (Offset bench, below).
 
+Unselected mirror lines parked at an eighth of VDD
+   ``fir_switch`` pulled an unselected mirror line to vss, so the buffer's unused tail and every
+   unselected tap and delay slice sat at a Vbe of a few microvolts, where npn13G2 fails Newton.
+   An unselected line is now held at an eighth of VDD (0.17 V at ff_hot) by a 175 and 25 kohm
+   divider, which its own switches connect only while the line is unselected and which draws
+   6 uA from VDD. On the schematic in ``benches/fir_ac.sp``:
+
+   ======= ============================ ================= ==================
+   Corner  Figure                       Line at vss       Line parked
+   ======= ============================ ================= ==================
+   tt      peaking at b1 = 63           21.009 dB         21.010 dB
+   tt      1 dB range at b1 = 63        299.3 mV          299.2 mV
+   tt      VDD current at b1 = 0        0 uA              64.2 uA
+   ss      peaking at b1 = 63, code 0   12.847, -0.642 dB 12.849, -0.642 dB
+   ff_hot  peaking at b1 = 63           26.00 dB          26.22 dB
+   ff_hot  DC gain at b1 = 63           0.0448            0.0437
+   ff_hot  1 dB range at b1 = 63        307.9 mV          304.5 mV
+   ======= ============================ ================= ==================
+
+   Every other figure at tt moved by under 0.01 dB or 0.1 %, and in ``benches/fir_delay.sp`` at
+   tt every delay code's delay moved by 0.001 ps or less (76.43 to 138.88 ps). The ss figures
+   before the change are those of the FIR buffer's dummies above. At ff_hot the delayed tap's
+   mirror node ib1 sits 0.07 mV higher with the lines parked, which fits less leakage through the
+   off pass gates into a line at 0.17 V than into one at 0 V. The selected slices then carry
+   about 0.2 % more, and the DC gain at b1 = 63, where the two taps nearly cancel, moves by
+   0.0011. A park at a fifth of VDD gave the same shift, so it does not come from the parked
+   tails' own current.
+
 Sampler and sdac
 ----------------
 
@@ -882,6 +977,22 @@ sdac off devices in direct Newton
    from 247.09 to 246.94 mV and the largest DNL from 0.0510 to 0.0511 LSB. At ff_hot the trim
    DAC's DNL is 0.603 LSB before and after the change, against the plan's 0.5 LSB, which is
    listed.
+
+Trim DNL from off unit switches at ff_hot
+   The off unit switches' leakage moved the trim DAC's step from code -1 to 0 by 0.603 LSB at
+   ff_hot in ``benches/sdac_dc.sp`` (Leakage of the sdac's off unit switches, under Crossed
+   corners). The unit switches are now 0.5 um long in place of 0.13 um. On the schematic the
+   largest trim DNL is then 0.049 LSB at tt, 0.115 LSB at ff_hot and 0.116 LSB at ff_hot_low
+   (``benches/crossed.py --crossing ff_hot_low --block sdac``). The full scales at tt moved from
+   85.00 to 84.87 mV (trim) and from 246.94 to 244.83 mV (threshold). At ff they are 75.92 and
+   219.56 mV, 10.5 % and 10.3 % under tt, where the 0.13 um switches gave 76.01 and 220.98 mV
+   (10.6 % and 10.5 %). ``python3 benches/sign.py --corner tt`` gives trips of +-263.36 mV at
+   threshold code +-31 and +-46.20 mV at trim code +-31, rising with the code. In the
+   one-sampler op deck at ff_hot with both DACs at code 0, gmin stepping at 1 nS failed with the
+   0.5 um switches and converged with the 0.13 um ones, while 0.1 nS, and 1 nS with a step
+   factor of 3, converged. The whole lane's op at the lane's codes (g0 32, b1 45, dly 11, trims
+   and threshold 0), with the FIR's parked lines as well, converged at its first setting at
+   every corner (``lane_state`` run by hand, 0.33 to 1.30 CPU-minutes a corner).
 
 cml2cmos and deserialiser
 -------------------------
@@ -1175,9 +1286,8 @@ Leakage of the sdac's off unit switches
    other step is within 0.01 LSB. At code 0 the DAC gives 0.36 uA where its floor is meant to
    give about 0.02 uA. The rest is the subthreshold leakage of the 63 off unit switches (0.13 um
    PMOS), which the sign pair moves to the other side as the code changes sign. The same bench at
-   the locked ff_hot gives 0.603 LSB. In a copy of ``circuits/sdac.sp`` with the unit switches at
-   l = 0.5 um, not committed, the trim DNL was 0.116 LSB at ff_hot_low and 0.115 LSB at ff_hot,
-   with 0.049 LSB and a trim full scale of 84.9 mV at tt (85.0 mV as drawn).
+   the locked ff_hot gives 0.603 LSB. The unit switches are now 0.5 um long, which gives
+   0.116 LSB at ff_hot_low (Trim DNL from off unit switches at ff_hot, under Sampler and sdac).
 
 FIR linear range at full tap weight
    At ff_hot_low and ff_slow_rc the 1 dB input range at b1 = 63 is 310 and 110 mV, because the
