@@ -272,3 +272,60 @@ list), and a few short decks were run on the landed netlists. These findings and
      - minor
      - The pending rows now claim only the attempts that the design notes record.
      - ``signoff/pending`` against ``doc/design_notes.rst``.
+
+Review of the lane that runs
+----------------------------
+
+The lane that ran at five corners was read against the work still to come (model, logic, offset
+bench, layout), with a few reruns of its benches and of CI on two cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L11
+     - The lane cost 18 to 40 CPU-minutes a corner, and CI would not finish within 120 minutes
+       on two cores once the rest of the specification is built.
+     - serious
+     - Every active bit that reaches a word is compared, and the active stretch is what 160
+       compared bits need. Idle and wake left the signed-off run for a steady idle run and the
+       wake bench. The logic's codes replaced the pulse search, and each corner's op starts with
+       the setting that converges there. The lane bench prints its parts' CPU time.
+     - CI prints each command bench's CPU-minutes, their sum and the whole check's CPU time. By
+       hand (``signoff sim``, schematic, beside other jobs) the lane bench took 7.8 to 12.5
+       CPU-minutes a corner, over 10 at tt, ss_cold and ff_hot (``signoff/pending``, row
+       ``plan:lane:cpu_budget``). The README gives CI's figures.
+   * - L12
+     - A positive trim or threshold code lowered the trip point on the transistors and raised it
+       in the stand-in.
+     - serious
+     - A positive code raises the trip point in the circuit, the lane bench, the stand-in, the
+       model and the logic, and the logic's update rules are written on register codes
+       (``doc/logic.rst``).
+     - ``make sign`` prints the trip at the sampler input at codes -31, 0 and +31 (tt,
+       schematic: -263.4, about 0 and +263.4 mV for the threshold, -46.2, 0 and +46.2 mV for a
+       trim), and ``tests/test_sign.py`` holds its sign. The lane bench prints each sampler's
+       trip at the logic's codes.
+   * - L13
+     - The extracted FIR, flat with only m multiplying, would bring back 670 HBT instances.
+     - serious
+     - Open, with the FIR's layout.
+     - Not built yet (``signoff/pending``, rows ``make-layout`` and ``fir-config``).
+   * - L14
+     - The whole lane's op failed at extreme codes at ss, ss_cold and ff_hot.
+     - serious
+     - Unselected FIR mirror lines are parked at VDD/8 instead of vss, the sampler's Cbc dummies
+       sink one mirror unit, and the sdac's level-shift bases sit on dividers. The latches took a
+       side before their DAC currents existed under gmin stepping, so the op at the ends starts
+       from temporary currents (copies of the DAC currents, a bias core start-up sink) that a
+       DC sweep takes to zero.
+     - ``make op-ends`` converged at both ends of every code at all five corners with no HBT
+       below 0.1 V of Vbe (schematic). The lane bench's own op still starts plainly, and with it
+       the low end at ss failed all seven settings (``signoff/pending``, row
+       ``review:lane:l2_operating_point``). At the logic's codes the lane ran at all five
+       corners.
