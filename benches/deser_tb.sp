@@ -132,10 +132,10 @@ cwclk wclk 0 10f
 .options rshunt=1e10 itl1=400 itl2=200
 
 * front registers on their own
-* Copies of the rising-edge register and of the falling-edge latch run from a copy of the data
-* clock path, with about the loads of the real ones. Each data pulse repeats every two clock
-* cycles plus vernier_step, so its leading edge walks across the capture edge, rising in one copy
-* and falling in the other.
+* Copies of the rising-edge register, of d3's falling-edge latch and of d2's delayed latch run
+* from a copy of the data clock path, with about the loads of the real ones. Each data pulse
+* repeats every two clock cycles plus vernier_step, so its leading edge walks across the capture
+* edge, rising in one copy and falling in the other.
 vvck vck0 0 pulse({vdd} 0 't0+clock_phase' 20p 20p 180p 400p)
 xvclk vck0 vclk vdd 0 deser_inv wn=1u wp=2u
 cvclk vclk 0 20f
@@ -143,12 +143,16 @@ xvclkin vclk vclkb vdd 0 deser_inv wn=1u wp=2u
 xvclkbuf vclkb vclkr vdd 0 deser_inv wn=2u wp=4u
 xvgate vclkr vdd vckb vdd 0 deser_nand2 wn=4u wp=4u
 xvck vckb vck vdd 0 deser_inv wn=2u wp=4u
-cvck vck 0 8f
-cvckb vckb 0 8f
+* the rest of the real clock nets' load, less the gates of the two delayed-latch copies (about
+* 0.9 fF a latch on each net at tt)
+cvck vck 0 6.2f
+cvckb vckb 0 6.3f
 vvr vr0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start' 20p 20p 250p '800p+vernier_step')
 vvf vf0 0 pulse({vdd} 0 't0+clock_phase+vernier_start' 20p 20p 250p '800p+vernier_step')
 vvlr vlr0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
 vvlf vlf0 0 pulse({vdd} 0 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
+vvyr vyr0 0 pulse(0 {vdd} 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
+vvyf vyf0 0 pulse({vdd} 0 't0+clock_phase+vernier_start+200p' 20p 20p 250p '800p+vernier_step')
 xvr vr0 vdrb vdd 0 deser_inv wn=1u wp=2u
 xvr2 vdrb vdr vdd 0 deser_inv wn=1u wp=2u
 xvf vf0 vdfb vdd 0 deser_inv wn=1u wp=2u
@@ -157,18 +161,28 @@ xvlr vlr0 vdlrb vdd 0 deser_inv wn=1u wp=2u
 xvlr2 vdlrb vdlr vdd 0 deser_inv wn=1u wp=2u
 xvlf vlf0 vdlfb vdd 0 deser_inv wn=1u wp=2u
 xvlf2 vdlfb vdlf vdd 0 deser_inv wn=1u wp=2u
+xvyr vyr0 vdyrb vdd 0 deser_inv wn=1u wp=2u
+xvyr2 vdyrb vdyr vdd 0 deser_inv wn=1u wp=2u
+xvyf vyf0 vdyfb vdd 0 deser_inv wn=1u wp=2u
+xvyf2 vdyfb vdyf vdd 0 deser_inv wn=1u wp=2u
 cvr vdr 0 20f
 cvf vdf 0 20f
 cvlr vdlr 0 20f
 cvlf vdlf 0 20f
+cvyr vdyr 0 20f
+cvyf vdyf 0 20f
 xregr vdr vckb vck vmr vqr vxr vdd 0 deser_flop wn=0.6u wp=1.2u tn=0.15u tp=0.3u tl=0.26u
 xregf vdf vckb vck vmf vqf vxf vdd 0 deser_flop wn=0.6u wp=1.2u tn=0.15u tp=0.3u tl=0.26u
 xlatr vdlr vck vckb vylr vqlr vdd 0 deser_latch
 xlatf vdlf vck vckb vylf vqlf vdd 0 deser_latch
+xdelr vdyr vck vckb vyyr vqyr vdd 0 deser_delayed_latch
+xdelf vdyf vck vckb vyyf vqyf vdd 0 deser_delayed_latch
 cvqr vqr 0 15f
 cvqf vqf 0 15f
 cvqlr vqlr 0 5f
 cvqlf vqlf 0 5f
+cvqyr vqyr 0 5f
+cvqyf vqyf 0 5f
 
 .control
 set delays = ( 0 -40p 40p )
@@ -180,13 +194,14 @@ setplot const
 let run = 0
 let errors = 0
 let bits_checked = 0
+let words_skipped = 0
 let read_margin = 1
 compose setup_slack values 1 1 1 1 1
 compose hold_slack values 1 1 1 1 1
 let setup_nominal = vector(5)
 let hold_nominal = vector(5)
-let new_max = vector(4)*0 - 1
-let old_min = vector(4)*0 + 1
+let new_max = vector(6)*0 - 1
+let old_min = vector(6)*0 + 1
 let slot_hold = 0
 let word_hold = 0
 let droop = 0
@@ -205,51 +220,90 @@ foreach delay $delays
   if run = 0
     tran 5p 17n 0 20p
   else
-    tran 5p 11.2n 0 20p
+    tran 5p 12.8n 0 20p
   end
   meas tran supply find v(vddd) at=1n
   let half = supply/2
 
+  * first data edge of the last stream to start, at the deserialiser's pins
+  let data_begin = 0
+  meas tran first_edge when v(d0)=half rise=1
+  let data_begin = max(data_begin, first_edge)
+  meas tran first_edge when v(d1)=half rise=1
+  let data_begin = max(data_begin, first_edge)
+  meas tran first_edge when v(d2)=half rise=1
+  let data_begin = max(data_begin, first_edge)
+  meas tran first_edge when v(d3)=half rise=1
+  let data_begin = max(data_begin, first_edge)
+  meas tran first_edge when v(e0)=half rise=1
+  let data_begin = max(data_begin, first_edge)
+
   * read each word on the falling edge of wclk and again at the end of its hold
   * The second read is 50 ps before the word latches start to open for the next word, which is
-  * when wb falls.
+  * when wb falls. Each run starts from its own operating point, so the divider can load its first
+  * word early enough that slot 0 was filled before the data began. A word is skipped unless its
+  * slot 0 closed a clock period or more after data_begin. The first run tries two words and the
+  * others try up to two for their one word.
   let words = 1
   if run = 0
     let words = 2
   end
   let got = vector(200)
-  let reads = 0
+  let tsearch = 5.5e-9
+  let tried = 0
   let w = 0
-  while w lt words
-    let edge = w + 1
-    meas tran tmid when v(wclk)=half fall=$&edge from=5.5n
-    meas tran topen when v(xdes.wb)=half fall=1 from=$&tmid
-    let tlate = topen - 50p
-    let r = 0
-    while r lt 2
-      let tread = tmid
-      if r = 1
-        let tread = tlate
-      end
-      let s = 0
-      while s lt 5
-        let i = 0
-        while i lt 10
-          if s lt 4
-            let bitnode = 4*i+s
-            meas tran level find v(q$&bitnode) at=$&tread
-          else
-            meas tran level find v(qe$&i) at=$&tread
-          end
-          let got[50*(2*w+r)+10*s+i] = level gt half
-          let read_margin = min(read_margin, abs(level - half))
-          let i = i + 1
-        end
-        let s = s + 1
-      end
-      let r = r + 1
+  while tried lt 2 & w lt words
+    meas tran tmid when v(wclk)=half fall=1 from=$&tsearch
+    let tsearch = tmid + 100p
+    let tried = tried + 1
+
+    * find the word's load and its slot 0
+    * The load ends as the ring enters state 0, about 2 ns before wclk falls, and slot 0 closes
+    * at the end of the state 0 before it, about 3.6 ns before the load ends.
+    let tback = tmid - 3n
+    meas tran tload when v(xdes.wb)=half rise=1 from=$&tback
+    let tfill = tload - 3.8n
+    meas tran tslot when v(xdes.pb0)=half rise=1 from=$&tfill
+    if tload ge tmid | tslot ge tload
+      echo Error: word read at $&tmid has no load or slot 0 closing before it
     end
-    let w = w + 1
+    echo word read at $&tmid loaded at $&tload slot 0 closed at $&tslot data from $&data_begin
+
+    if tslot - 400p lt data_begin
+      let words_skipped = words_skipped + 1
+    else
+      meas tran topen when v(xdes.wb)=half fall=1 from=$&tmid
+      let tlate = topen - 50p
+      let r = 0
+      while r lt 2
+        let tread = tmid
+        if r = 1
+          let tread = tlate
+        end
+        let s = 0
+        while s lt 5
+          let i = 0
+          while i lt 10
+            if s lt 4
+              let bitnode = 4*i+s
+              meas tran level find v(q$&bitnode) at=$&tread
+            else
+              meas tran level find v(qe$&i) at=$&tread
+            end
+            let got[50*(2*w+r)+10*s+i] = level gt half
+            let read_margin = min(read_margin, abs(level - half))
+            let i = i + 1
+          end
+          let s = s + 1
+        end
+        let r = r + 1
+      end
+      let w = w + 1
+    end
+  end
+  let words_read = w
+  if words_read = 0
+    echo Error: run $&run found no word loaded after its data began
   end
 
   * compare with the pattern at the best alignment
@@ -258,7 +312,7 @@ foreach delay $delays
   while start lt 40
     let miss = 0
     let k = 0
-    while k lt 2*words
+    while k lt 2*words_read
       let w = floor(k/2)
       let s = 0
       while s lt 5
@@ -282,7 +336,7 @@ foreach delay $delays
     let start = start + 1
   end
   let errors = errors + best
-  let bits_checked = bits_checked + 100*words
+  let bits_checked = bits_checked + 100*words_read
 
   * slack of each front register between 4.5 and 9 ns
   * d0, d1 and e0 are captured on the rising edge of the data clock, d2 and d3 on its falling edge.
@@ -333,12 +387,13 @@ foreach delay $delays
   end
 
   * register copies: data edge against capture edge, and what was captured
-  * Copy 0 is the register with rising data, 1 with falling data, 2 and 3 the latch likewise.
-  * The register's output follows its data and the latch's output is inverted.
+  * Copy 0 is the register with rising data, 1 with falling data, 2 and 3 the latch likewise,
+  * and 4 and 5 the delayed latch. The outputs of the register and of the delayed latch follow
+  * their data, and the latch's output is inverted.
   let j = 2
   while j le 12
     let c = 0
-    while c lt 4
+    while c lt 6
       if c = 0
         meas tran tdat when v(vdr)=half rise=$&j
       end
@@ -350,6 +405,12 @@ foreach delay $delays
       end
       if c = 3
         meas tran tdat when v(vdlf)=half fall=$&j
+      end
+      if c = 4
+        meas tran tdat when v(vdyr)=half rise=$&j
+      end
+      if c = 5
+        meas tran tdat when v(vdyf)=half fall=$&j
       end
       let tfrom = tdat - 150p
       if c lt 2
@@ -374,6 +435,14 @@ foreach delay $delays
       if c = 3
         meas tran out find v(vqlf) at=$&tlook
         let captured = out gt half
+      end
+      if c = 4
+        meas tran out find v(vqyr) at=$&tlook
+        let captured = out gt half
+      end
+      if c = 5
+        meas tran out find v(vqyf) at=$&tlook
+        let captured = out lt half
       end
       let offset = tdat - tclk
       if captured
@@ -442,24 +511,30 @@ end
 * each copy's own setup and hold from its flip points
 setplot const
 let flip = (new_max + old_min)/2
-if new_max[0] ge old_min[0] | new_max[1] ge old_min[1] | new_max[2] ge old_min[2] | new_max[3] ge old_min[3]
-  echo Error: a register copy captured out of order, so its flip point is undefined
-end
-if new_max[0] lt -0.5 | new_max[1] lt -0.5 | new_max[2] lt -0.5 | new_max[3] lt -0.5
-  echo Error: a register copy captured no edge, so the sweep missed its flip point
-end
-if old_min[0] gt 0.5 | old_min[1] gt 0.5 | old_min[2] gt 0.5 | old_min[3] gt 0.5
-  echo Error: a register copy captured every edge, so the sweep missed its flip point
+let c = 0
+while c lt 6
+  if new_max[c] ge old_min[c]
+    echo Error: register copy $&c captured out of order, so its flip point is undefined
+  end
+  if new_max[c] lt -0.5
+    echo Error: register copy $&c captured no edge, so the sweep missed its flip point
+  end
+  if old_min[c] gt 0.5
+    echo Error: register copy $&c captured every edge, so the sweep missed its flip point
+  end
+  let c = c + 1
 end
 let rise_register_setup_ps = -min(flip[0], flip[1])*1e12
 let rise_register_hold_ps = max(flip[0], flip[1])*1e12
 let fall_register_setup_ps = -min(flip[2], flip[3])*1e12
 let fall_register_hold_ps = max(flip[2], flip[3])*1e12
+let delayed_register_setup_ps = -min(flip[4], flip[5])*1e12
+let delayed_register_hold_ps = max(flip[4], flip[5])*1e12
 let register_setup = vector(5)*0 + rise_register_setup_ps
 let register_hold = vector(5)*0 + rise_register_hold_ps
-let register_setup[2] = fall_register_setup_ps
+let register_setup[2] = delayed_register_setup_ps
 let register_setup[3] = fall_register_setup_ps
-let register_hold[2] = fall_register_hold_ps
+let register_hold[2] = delayed_register_hold_ps
 let register_hold[3] = fall_register_hold_ps
 let setup_margin = setup_slack*1e12 - register_setup
 let hold_margin = hold_slack*1e12 - register_hold
@@ -493,8 +568,9 @@ let hold_longest_ns = max(slot_hold_ns, word_hold_ns)
 let storage_droop_mv = droop*1e3
 echo
 echo results
-print errors bits_checked read_margin_mv
-print rise_register_setup_ps rise_register_hold_ps fall_register_setup_ps fall_register_hold_ps vernier_step_ps
+print errors bits_checked words_skipped read_margin_mv
+print rise_register_setup_ps rise_register_hold_ps fall_register_setup_ps fall_register_hold_ps
+print delayed_register_setup_ps delayed_register_hold_ps vernier_step_ps
 print setup_margin_ps_d0 setup_margin_ps_d1 setup_margin_ps_d2 setup_margin_ps_d3 setup_margin_ps_e0
 print hold_margin_ps_d0 hold_margin_ps_d1 hold_margin_ps_d2 hold_margin_ps_d3 hold_margin_ps_e0
 print setup_nominal_ps_d0 setup_nominal_ps_d1 setup_nominal_ps_d2 setup_nominal_ps_d3 setup_nominal_ps_e0

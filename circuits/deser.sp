@@ -74,6 +74,14 @@ xmaster d g gb xm m vdd vss deser_latch wn=0.45u wp=0.9u tn={tn} tp={tp} tl={tl}
 xslave m gb g qb q vdd vss deser_latch wn={wn} wp={wp}
 .ends deser_flop
 
+* falling-edge latch behind an inverter, for d2
+* The inverter's delay on the data moves with the corner as the clock stages do, which brings
+* d2's capture back toward the middle of its bit. The latch's output then follows the data.
+.subckt deser_delayed_latch d g gb x y vdd vss
+xdelay d db vdd vss deser_inv
+xlatch db g gb x y vdd vss deser_latch
+.ends deser_delayed_latch
+
 * nine slot latches and ten word latches
 * Bit 9 has no slot. Its word latch reads hw, the inverse of h, while the front register still
 * holds the bit.
@@ -125,6 +133,17 @@ xslots h hw p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 + w wb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss deser_slots
 .ends deser_fall
 
+* d2, captured on the falling edge of ck behind the delayed latch
+* The latch drives the slots itself, so h settles later after ck rises than in the other
+* streams, and the inverse for word latch 9 a stage after that.
+.subckt deser_fall_delayed d ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
++ w wb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss
+xfront d ck ckb x h vdd vss deser_delayed_latch
+xinvert h hw vdd vss deser_inv
+xslots h hw p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
++ w wb q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 vdd vss deser_slots
+.ends deser_fall_delayed
+
 .subckt deser d0 d1 d2 d3 e0 clk en q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 q32 q33 q34 q35 q36 q37 q38 q39
 + qe0 qe1 qe2 qe3 qe4 qe5 qe6 qe7 qe8 qe9 wclk vdd vss
 
@@ -160,13 +179,12 @@ xrb2 r2 rb2 vdd vss deser_inv
 xrb3 r3 rb3 vdd vss deser_inv
 xrb4 r4 rb4 vdd vss deser_inv
 xrb5 r5 rb5 vdd vss deser_inv
-* copy of r5 for the decoder and the word load, which keeps r5 light for the ring
-xr5w rb5 r5w vdd vss deser_inv
+* copy of r5 for the decoder, the word load and the word clock, which keeps r5 light for the ring
+xr5w rb5 r5w vdd vss deser_inv wn=0.6u wp=1.2u
 
 * word clock, rising as the ring enters state 0
-xwclk1 rb5 wck1 vdd vss deser_inv
 * drives the logic's clock input and its wire
-xwclk2 wck1 wclk vdd vss deser_inv wn=1u wp=2u
+xwclk r5w wclk vdd vss deser_inv wn=1u wp=2u
 
 * slot enables, one per state
 xdec0 rb1 rb5 pb0 vdd vss deser_nand2
@@ -207,7 +225,7 @@ xs0 d0 ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 xs1 d1 ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 + w wb q1 q5 q9 q13 q17 q21 q25 q29 q33 q37 vdd vss deser_rise
 xs2 d2 ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
-+ w wb q2 q6 q10 q14 q18 q22 q26 q30 q34 q38 vdd vss deser_fall
++ w wb q2 q6 q10 q14 q18 q22 q26 q30 q34 q38 vdd vss deser_fall_delayed
 xs3 d3 ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8
 + w wb q3 q7 q11 q15 q19 q23 q27 q31 q35 q39 vdd vss deser_fall
 xse e0 ck ckb p0 p1 p2 p3 p4 p5 p6 p7 p8 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 pb8

@@ -138,6 +138,8 @@ PATTERN_HIGH = (3, 4, 5, 6, 2)
 PATTERN_PERIOD = (7, 9, 11, 13, 5)
 WORD_START = 13
 SWITCH_NS = 9.0
+# word A is read at 7.11 and 8.86 ns and its slot 0 closed at 1.52 ns
+DIVIDER_PS = 700
 
 # data of stream s change at t0 + s x 100 ps (e0 with d0), the clock rises at t0 + 200 ps, and
 # d2 and d3 are captured on the falling edge of ck
@@ -164,14 +166,19 @@ b{name}out {target} vss v=2*v({name}c)
 """
 
 
-def word_bits(word, flips=()):
-    """Expected bits of word 0 or 1 by output name, with the named outputs inverted"""
+def word_bits(word, flips=(), start=WORD_START):
+    """Expected bits of word 0 or 1 by output name, with the named outputs inverted
+
+    A place before the data (below zero) holds the inverse of the pattern's periodic value there,
+    so it would count as an error if it were compared.
+    """
     bits = {}
     for stream in range(5):
         for slot in range(10):
-            index = (WORD_START + 10 * word + slot) % PATTERN_PERIOD[stream]
+            place = start + 10 * word + slot
+            index = place % PATTERN_PERIOD[stream]
             name = f"qe{slot}" if stream == 4 else f"q{4 * slot + stream}"
-            bits[name] = int(index < PATTERN_HIGH[stream])
+            bits[name] = int(index < PATTERN_HIGH[stream]) ^ (place < 0)
     for name in flips:
         bits[name] ^= 1
     return bits
@@ -192,15 +199,17 @@ def sampler(name, data, gate, delays):
             + f"s{name} {name}d {name}x {name}g vss standin_switch\nc{name}x {name}x vss 10f\n")
 
 
-def deser_cell(flips=(), late_flip=None, weak_high=None, droop_mv=(0, 0), idle_ua=30, flop=(0, 0, 0),
-               latch=(0, 0, 0), wclk_stuck=False, never_capture=False):
+def deser_cell(flips=(), second_flips=(), late_flip=None, weak_high=None, droop_mv=(0, 0), idle_ua=30,
+               flop=(0, 0, 0), latch=(0, 0, 0), delayed_latch=(0, 0, 0), wclk_stuck=False, never_capture=False,
+               start=WORD_START, divider_ps=DIVIDER_PS):
     """Stand-in deserialiser and register cells with known outputs
 
-    Word A is on the outputs until SWITCH_NS and word B after. The named flips invert bits of
-    word A, late_flip inverts one bit of word A from 7.5 ns only, and droop_mv lowers the held
-    level of slot 0 and of word latch 0 in stream d1.
+    Word A is on the outputs until SWITCH_NS and word B after, and word A's slot 0 holds pattern
+    place start. The named flips invert bits of word A and second_flips bits of word B, late_flip
+    inverts one bit of word A from 7.5 ns only, and droop_mv lowers the held level of slot 0 and
+    of word latch 0 in stream d1. wclk, wb and pb0 repeat every 4 ns, shifted by divider_ps.
     """
-    first, second = word_bits(0, flips), word_bits(1)
+    first, second = word_bits(0, flips, start), word_bits(1, second_flips, start)
     outputs = []
     for name in first:
         level_1 = (0.95 if name == weak_high else VDD) * first[name]
@@ -212,7 +221,7 @@ def deser_cell(flips=(), late_flip=None, weak_high=None, droop_mv=(0, 0), idle_u
         outputs.append(f"v{name} {name} vss pwl({points})")
     ports = " ".join(f"q{i}" for i in range(40)) + " " + " ".join(f"qe{i}" for i in range(10))
     slot, word = (VDD - droop / 1000 for droop in droop_mv)
-    wclk = "0" if wclk_stuck else "pulse(0 1.2 0.4n 20p 20p 1.98n 4n)"
+    wclk = "0" if wclk_stuck else f"pulse(0 1.2 {400 + divider_ps}p 20p 20p 1.98n 4n)"
     threshold = 5 if never_capture else 0.6
     streams = "\n".join(f"x{name} vdd vss standin_stream" for name in ("s0", "s2", "s3", "se"))
     return f"""
@@ -225,8 +234,8 @@ vwx0 wx0 vss {{word}}
 xslots vdd vss standin_slots slot={{slot}} word={{word}}
 .ends standin_stream
 .subckt deser d0 d1 d2 d3 e0 clk en {ports} wclk vdd vss
-{delayed("ck", "clk", "ck", CLOCK_DELAY_PS)}vpb0 pb0 vss pulse(1.2 0 0.2n 20p 20p 380p 4n)
-vwb wb vss pulse(1.2 0 8.2n 20p 20p 200p 4n)
+{delayed("ck", "clk", "ck", CLOCK_DELAY_PS)}vpb0 pb0 vss pulse(1.2 0 {420 + divider_ps}p 20p 20p 380p 4n)
+vwb wb vss pulse(1.2 0 {200 + divider_ps}p 20p 20p 200p 4n)
 vwclk wclk vss {wclk}
 bidd vdd vss i=v(en) > 0.6 ? 500u : {idle_ua}u
 {streams}
@@ -250,6 +259,10 @@ bm m vss v=v(vdd)-v(mx)
 {sampler("l", "d", "g", latch)}bx x vss v=v(lx)
 by y vss v=v(vdd)-v(lx)
 .ends deser_latch
+.subckt deser_delayed_latch d g gb x y vdd vss
+{sampler("k", "d", "g", delayed_latch)}bx x vss v=v(vdd)-v(kx)
+by y vss v=v(kx)
+.ends deser_delayed_latch
 .subckt cml2cmos inp inn out ib vcc vdd vss
 bout out vss v=v(vdd)*(0.5+0.5*tanh(20*(v(inp)-v(inn))))
 rib ib vss 1k
@@ -258,20 +271,24 @@ rvcc vcc vss 1meg
 """
 
 
+# front register of each stream as the bench names it
+REGISTER = {"d0": "rise", "d1": "rise", "d2": "delayed", "d3": "fall", "e0": "rise"}
+
+
 def slack(values, kind, stream):
     """Slack of one stream as the bench saw it, its register's own figure added back"""
-    edge = "fall" if stream in ("d2", "d3") else "rise"
-    return values[f"{kind}_ps_{stream}"] + values[f"{edge}_register_{kind.split('_')[0]}_ps"]
+    return values[f"{kind}_ps_{stream}"] + values[f"{REGISTER[stream]}_register_{kind.split('_')[0]}_ps"]
 
 
 def test_deser_bench_slack_and_words_of_a_known_signal(tmp_path):
     values = run_bench("deser_tb.sp", deser_cell(), tmp_path)
     assert values["errors"] == 0
     assert values["bits_checked"] == 400
+    assert values["words_skipped"] == 0
     assert values["read_margin_mv"] == pytest.approx(600, abs=1)
-    for name in ("rise_register_setup_ps", "rise_register_hold_ps", "fall_register_setup_ps",
-                 "fall_register_hold_ps"):
-        assert abs(values[name]) <= STEP_PS, name
+    for edge in set(REGISTER.values()):
+        for kind in ("setup", "hold"):
+            assert abs(values[f"{edge}_register_{kind}_ps"]) <= STEP_PS, (edge, kind)
     for stream in EDGE_PS:
         setup, hold = expected_slack(stream)
         assert slack(values, "setup_nominal", stream) == pytest.approx(setup, abs=SLACK_TOLERANCE_PS), stream
@@ -280,23 +297,27 @@ def test_deser_bench_slack_and_words_of_a_known_signal(tmp_path):
         assert slack(values, "hold_margin", stream) == pytest.approx(hold - SWEEP_PS, abs=SLACK_TOLERANCE_PS), stream
 
 
-# stand-in delay, edge whose register figures follow from it, its setup and hold, the other
-# edge's figure that must stay zero, and the margin that loses the delay
+# stand-in delay, register whose figures follow from it, its setup and hold, and the margin that
+# loses the delay; the other registers' figures must stay zero
 REGISTER_CASES = [
-    ({"flop": (40, 0, 0)}, "rise", 40, 0, "fall_register_setup_ps", "setup", "d0"),
-    ({"flop": (0, 40, 0)}, "rise", 40, 0, "fall_register_setup_ps", "setup", "d0"),
-    ({"latch": (0, 0, 30)}, "fall", -30, 30, "rise_register_hold_ps", "hold", "d3"),
+    ({"flop": (40, 0, 0)}, "rise", 40, 0, "setup", "d0"),
+    ({"flop": (0, 40, 0)}, "rise", 40, 0, "setup", "d0"),
+    ({"latch": (0, 0, 30)}, "fall", -30, 30, "hold", "d3"),
+    ({"delayed_latch": (40, 0, 0)}, "delayed", 40, 0, "setup", "d2"),
+    ({"delayed_latch": (50, 50, 0)}, "delayed", 50, -50, "hold", "d2"),
 ]
 
 
-@pytest.mark.parametrize("delays, edge, setup_ps, hold_ps, untouched, kind, stream", REGISTER_CASES,
-                         ids=["flop_rising_data", "flop_falling_data", "latch_late_capture"])
-def test_deser_bench_register_figures_of_a_known_delay(tmp_path, delays, edge, setup_ps, hold_ps, untouched,
-                                                       kind, stream):
+@pytest.mark.parametrize("delays, edge, setup_ps, hold_ps, kind, stream", REGISTER_CASES,
+                         ids=["flop_rising_data", "flop_falling_data", "latch_late_capture",
+                              "delayed_latch_rising_data", "delayed_latch_both_edges"])
+def test_deser_bench_register_figures_of_a_known_delay(tmp_path, delays, edge, setup_ps, hold_ps, kind, stream):
     values = run_bench("deser_tb.sp", deser_cell(**delays), tmp_path)
     assert values[f"{edge}_register_setup_ps"] == pytest.approx(setup_ps, abs=STEP_PS)
     assert values[f"{edge}_register_hold_ps"] == pytest.approx(hold_ps, abs=STEP_PS)
-    assert abs(values[untouched]) <= STEP_PS
+    for other in set(REGISTER.values()) - {edge}:
+        assert abs(values[f"{other}_register_setup_ps"]) <= STEP_PS, other
+        assert abs(values[f"{other}_register_hold_ps"]) <= STEP_PS, other
     nominal = expected_slack(stream)[0 if kind == "setup" else 1] - SWEEP_PS
     lost = setup_ps if kind == "setup" else hold_ps
     assert slack(values, f"{kind}_margin", stream) == pytest.approx(nominal, abs=SLACK_TOLERANCE_PS)
@@ -309,6 +330,26 @@ def test_deser_bench_counts_flipped_bits_a_late_flip_and_a_weak_level(tmp_path):
     # word A is read twice in each of the three runs, the late flip once in each
     assert values["errors"] == 3 * 2 * 3 + 3
     assert values["read_margin_mv"] == pytest.approx(350, abs=1)
+
+
+# Word A starts three places before the data, and with the divider unshifted its slot 0 closes
+# at 0.82 ns, less than a clock period after d3's first edge at 0.51 ns.
+EARLY_START = -3
+
+
+def test_deser_bench_skips_a_word_loaded_before_the_data(tmp_path):
+    values = run_bench("deser_tb.sp", deser_cell(start=EARLY_START, divider_ps=0), tmp_path)
+    assert values["words_skipped"] == 3
+    assert values["errors"] == 0
+    # every run skips word A and reads word B twice
+    assert values["bits_checked"] == 3 * 100
+
+
+def test_deser_bench_counts_errors_in_the_word_after_a_skipped_one(tmp_path):
+    cell = deser_cell(start=EARLY_START, divider_ps=0, second_flips=("q21", "qe4"))
+    values = run_bench("deser_tb.sp", cell, tmp_path)
+    assert values["words_skipped"] == 3
+    assert values["errors"] == 2 * 2 * 3
 
 
 @pytest.mark.parametrize("droop_mv", [(80, 30), (30, 80)])
