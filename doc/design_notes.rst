@@ -829,6 +829,30 @@ Front registers captured late
    sets the limit as well, which the bench's sweep of its register copies does not see; only
    its error count catches it.
 
+d2 hold behind the falling-edge latch
+   With the plain falling-edge latch d2 kept 41.1 to 78.5 ps of hold margin at the five corners
+   (41.7 ps at ss), because it changes 200 ps before its capture edge as d0 does, behind the same
+   four clock stages. The narrow pass gate that fixed d0 gave errors in bit 9 of d2 (Front
+   registers captured late). d2's latch now takes its data through one minimum inverter
+   (``deser_delayed_latch``), and its pass gate keeps its width, so the transparent half is as
+   fast as before. The inverter moved the latch copy's flip points 44 to 75 ps later at ss and
+   ss_cold. Because the latch's output now follows the data, a small inverter makes the inverse
+   for word latch 9. The two MOSFETs this adds are paid for by driving wclk from r5w in place of
+   its own pair of inverters, so the count stays at 830.
+
+Words loaded before the data
+   Each of the bench's three runs starts from its own operating point, and the divider can come
+   out of it in any state. At ss_cold_high the first word read had been loaded at 3.72 ns, so its
+   slots 0 to 2 had not been written since the operating point (Deserialiser hold and the
+   bench's first word). The bench now finds, for each word it reads, the load that ended before
+   the wclk fall and the closing of slot 0 before that load. It skips the word unless slot 0
+   closed at least one clock period (400 ps) after the first rising edge of the last stream to
+   start, measured at the deserialiser's pins. The first run tries two words, and the other runs
+   try up to two for their one word, so ``words_skipped`` and ``bits_checked`` are printed with
+   the errors. The rule is conservative by up to a bit, so it can skip a word that was in fact
+   filled from the data. At ff every run skipped its first word, whose slot 0 closed 315 to
+   396 ps after the data began, so that corner compared 300 bits in place of 400.
+
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now
    sit under sg13_hv NMOS cascodes with 150 kohm bleeds, in place of their resistors, and idle
