@@ -128,7 +128,10 @@ cwclk wclk 0 10f
 * operating point aids
 * The converters' bias mirrors leave the bench without an operating point at ss_cold unless their
 * diodes start near a Vbe. The 10 Gohm shunts and the DC iteration limits are the lane bench's.
+* The pins start low, where every source starts, because converters passing mid-rail into the
+* deserialiser's gates failed every op setting at ss_cold_high.
 .nodeset v(ib0)=0.85 v(ib1)=0.85 v(ib2)=0.85 v(ib3)=0.85 v(ib4)=0.85 v(ibc)=0.85
+.nodeset v(d0)=0 v(d1)=0 v(d2)=0 v(d3)=0 v(e0)=0 v(clk)=0
 .options rshunt=1e10 itl1=400 itl2=200
 
 * front registers on their own

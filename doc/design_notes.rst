@@ -840,6 +840,64 @@ d2 hold behind the falling-edge latch
    for word latch 9. The two MOSFETs this adds are paid for by driving wclk from r5w in place of
    its own pair of inverters, so the count stays at 830.
 
+   The table gives the margins after the clock sweep of +-40 ps, against 80 ps, from
+   ``benches/deser_tb.sp`` on the schematic (circuits of commit 5264196). Each row is one run by
+   hand, or through ``benches/crossed.py`` at a crossing. The ss and ss_cold runs used the bench
+   before it skipped early words, and the bench of this commit ran at the other corners. The
+   operating point aid on the pins was added after the ff_hot_low run.
+
+   .. list-table:: Front register margins with d2 behind the inverter (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - d2 setup (ps)
+        - d2 hold (ps)
+        - Smallest other margin (ps)
+        - Errors
+        - CPU-minutes
+      * - ss
+        - 162.7
+        - 113.6
+        - 100.4, d0 hold
+        - 0 in 400 bits
+        - 13.6
+      * - ss_cold
+        - 166.8
+        - 112.8
+        - 87.6, e0 hold
+        - 0 in 400 bits
+        - 15.6
+      * - tt
+        - 175.9
+        - 108.6
+        - 101.3, e0 hold
+        - 0 in 400 bits
+        - 11.9
+      * - ff
+        - 171.4
+        - 114.4
+        - 91.7, d1 setup
+        - 0 in 300 bits
+        - 13.5
+      * - ff_hot
+        - 173.5
+        - 116.8
+        - 90.0, d1 setup
+        - 0 in 300 bits
+        - 9.9
+      * - ff_hot_low
+        - 174.4
+        - 111.8
+        - 103.0, d1 setup
+        - 0 in 400 bits
+        - 8.1
+      * - ss_fast_rc
+        - 153.7
+        - 121.9
+        - 101.1, e0 hold
+        - 0 in 400 bits
+        - 10.6
+
 Words loaded before the data
    Each of the bench's three runs starts from its own operating point, and the divider can come
    out of it in any state. At ss_cold_high the first word read had been loaded at 3.72 ns, so its
@@ -1115,3 +1173,15 @@ Deserialiser hold and the bench's first word
    that those outputs followed all five source patterns at one common bit offset. The error
    count therefore belongs to the bench. The two shorter runs with the clock moved by 40 ps
    were not rerun this way.
+
+   With d2 behind an inverter (d2 hold behind the falling-edge latch) and early words skipped
+   (Words loaded before the data), the deserialiser works at the crossings, and its row in the
+   table above comes from those runs on the circuits of commit 5264196. At ss_cold_high the new
+   circuit's bench first failed its operating point in all three runs, with dynamic and true
+   gmin stepping, source stepping and the transient op all failing and the converters' VBIC
+   self-heating reading NaN. A copy without the two new latch copies converged through the
+   transient op, and so did the full bench with ``.nodeset`` holding the six pins at 0 V, where
+   every source starts. The bench keeps those nodesets, and with them the ss_cold_high run
+   converged through the transient op in each of its three runs. In that run the divider loaded
+   its first word at 6.48 ns, so the early word of the earlier run did not recur there, and the
+   stand-in test of the skip holds that case.
