@@ -843,8 +843,8 @@ d2 hold behind the falling-edge latch
    The table gives the margins after the clock sweep of +-40 ps, against 80 ps, from
    ``benches/deser_tb.sp`` on the schematic (circuits of commit 5264196). Each row is one run by
    hand, or through ``benches/crossed.py`` at a crossing. The ss and ss_cold runs used the bench
-   before it skipped early words, and the bench of this commit ran at the other corners. The
-   operating point aid on the pins was added after the ff_hot_low run.
+   before it skipped early words. The ``.nodeset`` on the pins (Deserialiser hold and the bench's
+   first word) was in the ss_cold_high and ff_slow_rc runs only.
 
    .. list-table:: Front register margins with d2 behind the inverter (schematic)
       :header-rows: 1
@@ -897,6 +897,18 @@ d2 hold behind the falling-edge latch
         - 101.1, e0 hold
         - 0 in 400 bits
         - 10.6
+      * - ss_cold_high
+        - 169.4
+        - 105.6
+        - 91.5, e0 hold
+        - 0 in 400 bits
+        - 12.5
+      * - ff_slow_rc
+        - 178.8
+        - 107.1
+        - 95.9, d1 setup
+        - 0 in 300 bits
+        - 8.1
 
 Words loaded before the data
    Each of the bench's three runs starts from its own operating point, and the divider can come
@@ -1057,10 +1069,10 @@ the block works, the figure nearest its limit.
      - works, duty 52.3 %
      - works, duty 47.5 %
    * - deser
-     - misses, d2 hold 47.6 ps and 134 errors counted by the bench
-     - misses, d2 hold 66.3 ps
-     - misses, d2 hold 76.4 ps
-     - misses, d2 hold 49.4 ps
+     - works, e0 hold 91.5 ps
+     - works, d1 setup 103.0 ps
+     - works, d1 setup 95.9 ps
+     - works, e0 hold 101.1 ps
    * - powerup
      - misses, Vbc 0.448 V
      - works, Vbc 0.308 V
