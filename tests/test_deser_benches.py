@@ -200,8 +200,8 @@ def sampler(name, data, gate, delays):
 
 
 def deser_cell(flips=(), second_flips=(), late_flip=None, weak_high=None, droop_mv=(0, 0), idle_ua=30,
-               flop=(0, 0, 0), latch=(0, 0, 0), delayed_latch=(0, 0, 0), wclk_stuck=False, never_capture=False,
-               start=WORD_START, divider_ps=DIVIDER_PS):
+               flop=(0, 0, 0), latch=(0, 0, 0), delayed_latch=(0, 0, 0), wclk_stuck=False, wb_stuck=False,
+               never_capture=False, start=WORD_START, divider_ps=DIVIDER_PS):
     """Stand-in deserialiser and register cells with known outputs
 
     Word A is on the outputs until SWITCH_NS and word B after, and word A's slot 0 holds pattern
@@ -222,6 +222,7 @@ def deser_cell(flips=(), second_flips=(), late_flip=None, weak_high=None, droop_
     ports = " ".join(f"q{i}" for i in range(40)) + " " + " ".join(f"qe{i}" for i in range(10))
     slot, word = (VDD - droop / 1000 for droop in droop_mv)
     wclk = "0" if wclk_stuck else f"pulse(0 1.2 {400 + divider_ps}p 20p 20p 1.98n 4n)"
+    wb = "1.2" if wb_stuck else f"pulse(1.2 0 {200 + divider_ps}p 20p 20p 200p 4n)"
     threshold = 5 if never_capture else 0.6
     streams = "\n".join(f"x{name} vdd vss standin_stream" for name in ("s0", "s2", "s3", "se"))
     return f"""
@@ -235,7 +236,7 @@ xslots vdd vss standin_slots slot={{slot}} word={{word}}
 .ends standin_stream
 .subckt deser d0 d1 d2 d3 e0 clk en {ports} wclk vdd vss
 {delayed("ck", "clk", "ck", CLOCK_DELAY_PS)}vpb0 pb0 vss pulse(1.2 0 {420 + divider_ps}p 20p 20p 380p 4n)
-vwb wb vss pulse(1.2 0 {200 + divider_ps}p 20p 20p 200p 4n)
+vwb wb vss {wb}
 vwclk wclk vss {wclk}
 bidd vdd vss i=v(en) > 0.6 ? 500u : {idle_ua}u
 {streams}
@@ -373,6 +374,11 @@ def test_deser_bench_fails_without_its_cells(tmp_path):
 def test_deser_bench_fails_when_wclk_never_switches(tmp_path):
     with pytest.raises(spice.SpiceError):
         run_bench("deser_tb.sp", deser_cell(wclk_stuck=True), tmp_path)
+
+
+def test_deser_bench_fails_when_no_word_is_loaded(tmp_path):
+    with pytest.raises(spice.SpiceError):
+        run_bench("deser_tb.sp", deser_cell(wb_stuck=True), tmp_path)
 
 
 def test_deser_bench_fails_when_a_register_copy_never_captures(tmp_path):
