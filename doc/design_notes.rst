@@ -842,9 +842,12 @@ d2 hold behind the falling-edge latch
 
    The table gives the margins after the clock sweep of +-40 ps, against 80 ps, from
    ``benches/deser_tb.sp`` on the schematic (circuits of commit 5264196). Each row is one run by
-   hand, or through ``benches/crossed.py`` at a crossing. The ss and ss_cold runs used the bench
-   before it skipped early words. The ``.nodeset`` on the pins (Deserialiser hold and the bench's
-   first word) was in the ss_cold_high and ff_slow_rc runs only.
+   hand, or through ``benches/crossed.py`` at a crossing. The ff_hot_low and ss_fast_rc runs used
+   the bench before its ``.nodeset`` on the pins (Deserialiser hold and the bench's first word),
+   and every other run used the bench as it stands. The five corners had also run on earlier
+   states of the bench (all five before that nodeset, and ss and ss_cold before the bench skipped
+   early words) and gave the same margins and errors. Their CPU times varied with the machine's
+   load, from 7.1 to 13.6 CPU-minutes at ss.
 
    .. list-table:: Front register margins with d2 behind the inverter (schematic)
       :header-rows: 1
@@ -860,31 +863,31 @@ d2 hold behind the falling-edge latch
         - 113.6
         - 100.4, d0 hold
         - 0 in 400 bits
-        - 13.6
+        - 7.1
       * - ss_cold
         - 166.8
         - 112.8
         - 87.6, e0 hold
         - 0 in 400 bits
-        - 15.6
+        - 9.4
       * - tt
         - 175.9
         - 108.6
         - 101.3, e0 hold
         - 0 in 400 bits
-        - 11.9
+        - 8.5
       * - ff
         - 171.4
         - 114.4
         - 91.7, d1 setup
         - 0 in 300 bits
-        - 13.5
+        - 9.6
       * - ff_hot
         - 173.5
         - 116.8
         - 90.0, d1 setup
         - 0 in 300 bits
-        - 9.9
+        - 6.9
       * - ff_hot_low
         - 174.4
         - 111.8
