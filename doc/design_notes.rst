@@ -1057,6 +1057,103 @@ Front registers captured late
    sets the limit as well, which the bench's sweep of its register copies does not see; only
    its error count catches it.
 
+d2 hold behind the falling-edge latch
+   With the plain falling-edge latch d2 kept 41.1 to 78.5 ps of hold margin at the five corners
+   (41.7 ps at ss), because it changes 200 ps before its capture edge as d0 does, behind the same
+   four clock stages. The narrow pass gate that fixed d0 gave errors in bit 9 of d2 (Front
+   registers captured late). d2's latch now takes its data through one minimum inverter
+   (``deser_delayed_latch``), and its pass gate keeps its width, so the transparent half is as
+   fast as before. The inverter moved the latch copy's flip points 44 to 75 ps later at ss and
+   ss_cold. Because the latch's output now follows the data, a small inverter makes the inverse
+   for word latch 9. The two MOSFETs this adds are paid for by driving wclk from r5w in place of
+   its own pair of inverters, so the count stays at 830.
+
+   The table gives the margins after the clock sweep of +-40 ps, against 80 ps, from
+   ``benches/deser_tb.sp`` on the schematic (circuits of commit 5264196). Each row is one run by
+   hand, or through ``benches/crossed.py`` at a crossing. The ff_hot_low and ss_fast_rc runs used
+   the bench before its ``.nodeset`` on the pins (Deserialiser hold and the bench's first word),
+   and every other run used the bench as it stands. The five corners had also run on earlier
+   states of the bench (all five before that nodeset, and ss and ss_cold before the bench skipped
+   early words) and gave the same margins and errors. Their CPU times varied with the machine's
+   load, from 7.1 to 13.6 CPU-minutes at ss.
+
+   .. list-table:: Front register margins with d2 behind the inverter (schematic)
+      :header-rows: 1
+
+      * - Corner
+        - d2 setup (ps)
+        - d2 hold (ps)
+        - Smallest other margin (ps)
+        - Errors
+        - CPU-minutes
+      * - ss
+        - 162.7
+        - 113.6
+        - 100.4, d0 hold
+        - 0 in 400 bits
+        - 7.1
+      * - ss_cold
+        - 166.8
+        - 112.8
+        - 87.6, e0 hold
+        - 0 in 400 bits
+        - 9.4
+      * - tt
+        - 175.9
+        - 108.6
+        - 101.3, e0 hold
+        - 0 in 400 bits
+        - 8.5
+      * - ff
+        - 171.4
+        - 114.4
+        - 91.7, d1 setup
+        - 0 in 300 bits
+        - 9.6
+      * - ff_hot
+        - 173.5
+        - 116.8
+        - 90.0, d1 setup
+        - 0 in 300 bits
+        - 6.9
+      * - ff_hot_low
+        - 174.4
+        - 111.8
+        - 103.0, d1 setup
+        - 0 in 400 bits
+        - 8.1
+      * - ss_fast_rc
+        - 153.7
+        - 121.9
+        - 101.1, e0 hold
+        - 0 in 400 bits
+        - 10.6
+      * - ss_cold_high
+        - 169.4
+        - 105.6
+        - 91.5, e0 hold
+        - 0 in 400 bits
+        - 12.5
+      * - ff_slow_rc
+        - 178.8
+        - 107.1
+        - 95.9, d1 setup
+        - 0 in 300 bits
+        - 8.1
+
+Words loaded before the data
+   Each of the bench's three runs starts from its own operating point, and the divider can come
+   out of it in any state. At ss_cold_high the first word read had been loaded at 3.72 ns, so its
+   slots 0 to 2 had not been written since the operating point (Deserialiser hold and the
+   bench's first word). The bench now finds, for each word it reads, the load that ended before
+   the wclk fall and the closing of slot 0 before that load. It skips the word unless slot 0
+   closed at least one clock period (400 ps) after the first rising edge of the last stream to
+   start, measured at the deserialiser's pins. The first run tries two words, and the other runs
+   try up to two for their one word, so ``words_skipped`` and ``bits_checked`` are printed with
+   the errors. The rule is conservative by up to a bit, so it can skip a word that was in fact
+   filled from the data. At ff every run skipped its first word, whose slot 0 closed 315 to
+   396 ps after the data began, so that corner compared 300 bits in place of 400.
+
 Converter tail and sinks in idle
    With ib off the converter's tail reached 1.8 to 2.4 V. The tail and both follower sinks now
    sit under sg13_hv NMOS cascodes with 150 kohm bleeds, in place of their resistors, and idle
@@ -1203,10 +1300,10 @@ the block works, the figure nearest its limit.
      - works, duty 52.3 %
      - works, duty 47.5 %
    * - deser
-     - misses, d2 hold 47.6 ps and 134 errors counted by the bench
-     - misses, d2 hold 66.3 ps
-     - misses, d2 hold 76.4 ps
-     - misses, d2 hold 49.4 ps
+     - works, e0 hold 91.5 ps
+     - works, d1 setup 103.0 ps
+     - works, d1 setup 95.9 ps
+     - works, e0 hold 101.1 ps
    * - powerup
      - works, settle 54.69 us
      - works, settle 49.26 us
@@ -1310,3 +1407,15 @@ Deserialiser hold and the bench's first word
    that those outputs followed all five source patterns at one common bit offset. The error
    count therefore belongs to the bench. The two shorter runs with the clock moved by 40 ps
    were not rerun this way.
+
+   With d2 behind an inverter (d2 hold behind the falling-edge latch) and early words skipped
+   (Words loaded before the data), the deserialiser works at the crossings, and its row in the
+   table above comes from those runs on the circuits of commit 5264196. At ss_cold_high the new
+   circuit's bench first failed its operating point in all three runs, with dynamic and true
+   gmin stepping, source stepping and the transient op all failing and the converters' VBIC
+   self-heating reading NaN. A copy without the two new latch copies converged through the
+   transient op, and so did the full bench with ``.nodeset`` holding the six pins at 0 V, where
+   every source starts. The bench keeps those nodesets, and with them the ss_cold_high run
+   converged through the transient op in each of its three runs. In that run the divider loaded
+   its first word at 6.48 ns, so the early word of the earlier run did not recur there, and the
+   stand-in test of the skip holds that case.
