@@ -53,8 +53,10 @@ First review of the plan
      - serious
      - A hand-written CMOS front register captures d0, d1 and e0 on one clock edge and d2 and d3
        on the other.
-     - ``benches/deser_tb.sp`` sweeps the clock by +-40 ps at ss and ff and prints each front
-       register's margin.
+     - ``benches/deser_tb.sp`` sweeps the clock by +-40 ps and prints each front register's
+       margin, 87.6 ps or more at the five corners and four crossed corners (schematic). The lane
+       bench does not print the margins yet (``signoff/pending``, row
+       ``review:lane:r5_margin_print``).
    * - R6
      - The deserialiser fallback and a 14-cell chain take the lane to 13.2 to 13.4 pJ/bit.
      - serious
@@ -217,9 +219,11 @@ list), and a few short decks were run on the landed netlists. These findings and
      - serious
      - Static storage throughout, and a divider that needs no reset (see the deserialiser's
        notes).
-     - ``benches/deser_tb.sp`` at all five corners (words error-free, held nodes within 2.4 mV
-       after 3.68 ns at ff_hot, front-register margins printed; the hold margins short of 80 ps
-       are in ``signoff/pending``, row ``review:deser:r5_margins``), and the lane runs in CI.
+     - ``benches/deser_tb.sp`` at all five corners and the four crossed corners prints every
+       front register's margin with the clock swept +-40 ps. With d2's latch behind an inverter,
+       every stream keeps 87.6 ps or more against 80 ps and every word was error-free
+       (schematic). Held nodes stayed within 2.4 mV after 3.68 ns at ff_hot. The lane runs in
+       CI.
    * - L4
      - In idle the uncascoded tails float far above 1.2 V, and the bench checked only the active
        point.
