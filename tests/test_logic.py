@@ -191,3 +191,13 @@ def test_logic_synthesises_with_read_slang(tmp_path):
     assert not re.search(r"\$_DLATCH|\$_SR_", log)
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFFE?_P", log, re.M))
     assert flops > 500
+
+
+def test_cpu_minutes_add_user_and_system_time_of_bench_and_children(monkeypatch):
+    class Usage:
+        def __init__(self, user, system):
+            self.ru_utime, self.ru_stime = user, system
+
+    usages = {run.resource.RUSAGE_SELF: Usage(30.0, 6.0), run.resource.RUSAGE_CHILDREN: Usage(60.0, 24.0)}
+    monkeypatch.setattr(run.resource, "getrusage", lambda who: usages[who])
+    assert run.cpu_minutes() == pytest.approx(2.0)

@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -65,6 +66,15 @@ def reset_test(rtl, folder):
     return figures(result.stdout, ["unknown_outputs"])
 
 
+def cpu_minutes():
+    """CPU time of the bench and of every finished child, in minutes"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=TABLES, help="folder of model tables")
@@ -79,6 +89,7 @@ def main():
         return 1
     for name, value in values.items():
         print(f"{name} = {value}", flush=True)
+    print(f"bench_cpu_minutes = {cpu_minutes():.3f}", flush=True)
     return 0
 
 
