@@ -3,9 +3,10 @@
 copper-tap is the host-side receive lane of an optical module's retimer in IHP SG13G2. It takes
 10 GBd NRZ from a lossy host channel, equalises it with a 2-tap transversal FIR whose one-UI delay
 is a chain of HBT CML cells, samples it with four quarter-rate HBT latches and one error latch, and
-hands 40-bit words at 250 MHz to its logic. The data path is npn13G2 CML at VCC = 2.5 V. Bias,
-DACs and the deserialiser are sg13_lv CMOS at VDD = 1.2 V. A 5 GBd mode and the training logic
-are planned and not built yet.
+hands 40-bit words at 250 MHz to its training logic. The data path is npn13G2 CML at VCC = 2.5 V.
+Bias, DACs and the deserialiser are sg13_lv CMOS at VDD = 1.2 V. The logic trains the delayed tap,
+the error threshold and the five sampler trims, and runs a 5 GBd mode, which the statistical model
+covers and the transistor lane does not run yet.
 
 ```
 bench TX  PRBS7, 800 mVppd into 100 ohm, 50 ohm per side, 25 ps edges, 200 fF per side
@@ -23,104 +24,120 @@ sampler x4  data, clock phases 0, 90, 180, 270 degrees of 2.5 GHz (bench clocks)
 sampler x1  error, phase 0, threshold from an sdac
   |
 cml2cmos x5 (+1 for the clock) -> deser, 40 data and 10 error bits at 250 MHz with wclk
+  |
+lane_logic (rtl/)  2:1 stage to 80 bits at 125 MHz, PRBS7 checker, registers, sequencer:
+                   settle, offset calibration, sign-sign LMS on b1, calibration again, lock
 ```
+
+## Using it
+
+Run the transistor lane at one corner (tt, ss, ff, ss_cold or ff_hot). It leaves the FIR eye in
+`build/plots/eye_CORNER.png` and ends cleanly once the lane ran, printing each row's verdict:
+
+    make lane CORNER=tt
+
+Run the build, the tests and the whole sign-off, as CI does:
+
+    make check
+
+Both commands install the Python packages they need first (`make deps`), and stop if ngspice,
+`signoff`, Verilator, Icarus Verilog, Yosys, g++ or the kit is missing. The other targets run one
+bench at one corner (`CORNER=tt` by default):
+
+| Target | Bench |
+|---|---|
+| `make model CORNER=tt RATE=full` (or `half`) | block runs and the statistical model; eyes at the FIR output and the sampler, bathtub plot |
+| `make logic` | Verilator bench of the logic on the model tables, Icarus reset test, training trace |
+| `make rl` | differential return loss at the pad, 50 MHz to 5 GHz |
+| `make offset` | residual offset after calibration, seeds 1 to 20 at CORNER |
+| `make sign` | signed trip points of the threshold and trim DACs |
+| `make fir-bench` | FIR peaking and delay for every code (ss by default) |
+| `make op-ends` | the whole lane's operating point with every code at its low and at its high end, at the five corners or at CORNER |
+| `make lane-wake` | the lane through an idle and a wake stretch; fails unless wclk ran throughout |
+| `make lane-points` | device voltages at the whole lane's active and idle operating points |
+| `make crossed` | block benches at the crossed corners of `benches/crossed.toml`, outside CI |
+| `make test` | the unit tests alone |
+| `make channel` | the committed channel ladder against its scikit-rf target |
+
+At each corner the lane bench makes the model's block runs through the corner's netlist, writes
+the full-rate model table and trains the logic on it with `build/logic/train`, which `make build`
+builds from the RTL with Verilator. The transistor lane then runs PRBS7 on the logic's codes, in
+two transients: the lane up to the clock and data converters, and then the deserialiser on the
+converters' recorded outputs. Every lane run solves its operating point with the trims and the
+threshold at code 0 and steps them to the trained codes 100 ps into the transient. The bench
+prints errors and bits compared, the error sampler's agreement with the phase-0 data at the
+trained threshold, each sampler's trip point with the codes used, the eye at the FIR output
+against the model's eye over the same bits, energy per bit, each block's supply current, and the
+CPU time of each of its parts. The idle ratio comes from steady runs at the idle operating point.
+No run starts with `uic`.
+
+CI (`.ci/run`) runs `make check` with an empty HOME, prints each command bench's CPU-minutes,
+their sum and the whole check's CPU time, and then prints `signoff/pending`.
 
 ## Results
 
 Every figure comes from the schematic: transistor-level netlists of the kit's devices with
-estimated wire loads. Nothing is extracted from a layout yet.
+estimated wire loads. Nothing is extracted from a layout yet, and the rows that the
+specification judges on the extracted FIR wait for its layout (listed in `signoff/pending`).
 
-The lane bench (`benches/lane.py`) was run by hand at each corner on this version, the five
-corners side by side, and CI ran it again on commit 5d6ca74 with the same figures. The whole lane carried PRBS7 with no error at all five corners, in four or
-five compared words (160 or 200 bits), and the error sampler disagreed with the phase-0 data on
-none of its 40 or 50 bits. The bits compared are those sent after the 40-bit preamble. The idle ratio is the steady idle power, from
-its own run at the idle operating point, over the active power.
+### The lane on the logic's codes
 
-| Corner | Delay code | b1 | FIR main cursor | Amplifier main cursor | Lane run |
-|---|---|---|---|---|---|
-| tt | 6 (99.67 ps) | 49 | 92.8 mV | 128.4 mV | 0 errors in 160 bits; FIR eye 110.1 mVppd and 0.67 UI; 7.76 pJ/bit (77.6 mW); idle 7.9 % of active; 22.3 CPU-minutes |
-| ss | 2 (99.16 ps) | 53 | 91.5 mV | 110.1 mV | 0 errors in 200 bits; FIR eye 98.5 mVppd and 0.64 UI; 7.49 pJ/bit; idle 6.9 %; 26.8 CPU-minutes |
-| ss_cold | 2 (99.16 ps) | 47 | 88.7 mV | 127.4 mV | 0 errors in 200 bits; FIR eye 113.2 mVppd and 0.72 UI; 5.20 pJ/bit; idle 8.5 % |
-| ff | 11 (100.56 ps) | 45 | 94.8 mV | 147.2 mV | 0 errors in 200 bits; FIR eye 130.8 mVppd and 0.75 UI; 7.68 pJ/bit; idle 8.9 %; 22.8 CPU-minutes |
-| ff_hot | 11 (100.56 ps) | 46 | 95.2 mV | 126.3 mV | 0 errors in 200 bits; FIR eye 121.3 mVppd and 0.70 UI; 11.42 pJ/bit; idle 7.0 %; 38.5 CPU-minutes |
+`signoff sim signoff/lane.toml lane --corner CORNER`, one or two corners at a time beside other
+jobs, on commits 93bc868 (tt), 71c4cbc (ss), 2bec6eb (ff) and 763ef12 (ss_cold, ff_hot). Each run
+compared 160 PRBS7 bits, and the error sampler disagreed with the phase-0 data on none of its 40.
+A run this short proves no low error rate. The model's eye is the model's PRBS7 eye at the FIR
+output over the same bits.
 
-The CPU-minutes are `bench_cpu_minutes` of those runs, on a machine that ran the five corners
-and other jobs at once. At ss_cold the idle run's op failed every setting, so the idle run now
-tries gmin stepping to 10 nS first, and the idle figures come from the idle run repeated alone
-at each corner with that setting; ss_cold therefore has no CPU figure. The whole lane's
-operating point converged by source stepping at ff and by gmin stepping at the other corners.
+| Corner | dly | b1 | Threshold | Trims | Errors | FIR eye | Model's eye | eye_model_error_pct | pJ/bit | Idle | CPU-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 6 | 49 | 14 | 0, 0, 0, 0, 0 | 0 in 160 | 108.6 mVppd, 0.67 UI | 114.0 mVppd | 5.04 | 7.84 | 7.79 % | 10.12 |
+| ss | 2 | 55 | 11 | 0, 0, 0, 0, 0 | 0 in 160 | 92.3 mVppd, 0.59 UI | 98.2 mVppd | 6.47 | 7.56 | 6.97 % | 9.06 |
+| ff | 11 | 45 | 20 | 0, 0, 0, 0, 0 | 0 in 160 | 129.5 mVppd, 0.73 UI | 135.9 mVppd | 4.96 | 7.78 | 9.02 % | 7.78 |
+| ss_cold | 2 | 47 | 19 | 0, 0, 0, 0, 0 | 0 in 160 | 111.9 mVppd, 0.72 UI | 122.1 mVppd | 9.20 | 5.26 | 8.65 % | 10.51 |
+| ff_hot | 11 | 48 | 11 | 0, 0, 0, 0, 1 | 0 in 160 | 115.4 mVppd, 0.69 UI | 116.9 mVppd | 1.24 | 11.52 | 7.07 % | 12.45 |
 
-At tt the error threshold's full scale at the sampler input is 266 mV. The eye of the tt run
-above is `doc/plots/eye_tt.png`, which the lane bench draws (`eye_plot` in `benches/lane.py`).
-The cursors are half the pulse's peak over its -1 level at the FIR output and at the sampler
-input, at the b1 code whose first post-cursor is nearest zero. At ff_hot, on commit 702e15a with the clocks held p low, the
-`lane_points` bench put the largest idle tail Vce at 1.142 V, signal Vce at 1.393 V, Vbc at
-0.348 V and every sg13_lv terminal within 1.26 V, at the whole lane's idle operating point.
+The trims are trained on the model's trip points, which come from the corner's nominal netlist,
+so they sit at or next to zero. The lane runs have no noise sources, because ngspice's devices
+are silent in a transient. The lane bench is over its 10 CPU-minutes at tt, ss_cold and ff_hot
+(`plan:lane:cpu_budget`).
 
-The rows prbs_10g, fir_eye_height and fir_eye_width are met here on the schematic. The
-specification judges them on the extracted FIR, which waits for the FIR's layout (listed in
-`signoff/pending`).
+### The model and the logic
+
+`make model` (the model on block runs of the schematic, `doc/model.rst`) gives the FIR eye at
+5 GBd (row half_rate_eye) as 205 to 212 mVppd over the five corners, and the FIR eye at 10 GBd as
+75 to 113 mVppd at an estimated error rate of 1e-12, with 3.0 to 3.6 mV rms of sampler noise
+and 1 ps rms of assumed jitter. Wake from idle took 451 to 477 ns in its wake run. `make logic`
+on the model's tables gives 0 failures in 180 checks, flags the calibration that can't succeed,
+and leaves no unknown output after reset (`doc/logic.rst`).
+
+### Blocks
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | FIR peaking at 5 GHz, strongest code, ss | 12.85 dB | at least 12 dB | `make fir-bench` (`benches/fir_ac.sp` at ss) |
 | FIR peaking at 5 GHz, code 0, ss | -0.64 dB | at most 0 dB | `make fir-bench` |
-| Eye at the FIR output by superposition, best code | 97.5 mVppd and 0.77 UI (ss), 105.6 mVppd and 0.70 UI (ss_cold) | 60 mVppd and 0.5 UI (lane row, ss) | `python3 benches/fir_pulse.py` |
 | FIR delay at the trim code, 27 C | 99.5 ps (tt, code 6), 99.1 ps (ss, code 2), 100.4 ps (ff, code 11) | 100 ps | `benches/fir_delay.sp` |
+| Return loss, 50 MHz to 5 GHz | 12.85 dB (ss) to 15.02 dB (ff) | at least 10 dB | `make rl`, five corners, before the bias block's start-up was mended |
 | Amplifier gain | 1.40 at tt, 1.22 to 1.57 over the corners | | `benches/cml_amp_tb.sp` |
 | Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` (channel model) |
-| VCM settle into 200 nF at power-up | 49.7 to 54.6 us | before the 66 us settle count | `benches/powerup.sp`, five corners, commit 702e15a |
-| ick's largest move over idle and wake | 0.048 to 0.064 % | | `benches/bias_tb.sp`, five corners |
-| Deserialiser front-register margins, clock swept +-40 ps | d2 hold 41.1 ps (ss_cold) to 84.2 ps (ff); every other stream 88 ps or more of hold and 90 ps or more of setup | 80 ps | `benches/deser_tb.sp`, five corners |
+| VCM settle into 200 nF at power-up | 49.3 to 54.5 us | within the 65.5 us settle count | `benches/powerup.sp`, five corners, commit be662e5 |
+| ick's largest move over idle and wake | 0.049 to 0.065 % | | `benches/bias_tb.sp`, five corners |
+| Trip at the sampler input, codes -31 and +31, tt | threshold -263.4 and +263.4 mV, trim -46.2 and +46.2 mV | a positive code raises the trip | `make sign` |
+| Deserialiser front-register margins, clock swept +-40 ps | d2 hold 105.6 to 121.9 ps; every stream 87.6 ps or more | 80 ps | `benches/deser_tb.sp`, five corners and four crossed corners |
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
-| sdac DNL, trim and threshold | 0.051 LSB at tt | under 0.5 LSB | `benches/sdac_dc.sp` |
+| sdac trim DNL | 0.049 LSB at tt, 0.115 LSB at ff_hot | under 0.5 LSB | `benches/sdac_dc.sp` |
+| Whole lane's op, every code at either end | converged at the five corners | | `make op-ends` |
 
-A PRBS run of a few hundred bits proves no low error rate: it shows that those bits were
-received. The lane runs have no noise sources, because ngspice's devices are silent in a
-transient.
+The crossed corners (ss at -40 C, ff at 105 C at low supplies, and passives against
+transistors) are in `doc/design_notes.rst`, "Crossed corners". Their misses are listed in
+`signoff/pending` under `crossed:`.
 
-## Using it
+## CPU time
 
-Run the transistor lane at one corner (tt, ss, ff, ss_cold or ff_hot); it leaves the FIR eye in
-`build/plots/eye_CORNER.png`:
-
-    make lane CORNER=tt
-
-Run the tests, the build and the whole sign-off, as CI does:
-
-    make check
-
-Both commands install the Python packages they need first (`make deps`), and stop if ngspice,
-`signoff` or the kit is missing. `make fir-bench` runs the FIR's peaking and delay bench at ss.
-`make test` runs the unit tests alone, and `make channel` checks the committed channel ladder
-against its scikit-rf target.
-
-The lane bench (`benches/lane.py`) finds the delay code nearest 100 ps at 27 C for the corner's
-process, then the delayed-tap code whose first post-cursor at the FIR output is nearest zero,
-from pulse runs on the front end alone (pads, termination, bias, FIR, amplifier and the samplers'
-input stages). It then runs PRBS7 through the whole transistor lane with an idle stretch, in two
-transients: the lane up to the clock and data converters, with the deserialiser stood in by the
-capacitance of its inputs, and then the deserialiser alone on the converters' recorded outputs.
-It prints errors and bits compared, the error sampler's disagreements with the phase-0 data at
-threshold code 0, the eye at the FIR output, energy per bit, each block's supply current, the
-clock converter's and wclk's edges through the idle stretch, the FIR's and amplifier's main
-cursors and the error threshold's full scale at the sampler input. The idle ratio comes from a
-third run, which starts at the lane's operating point with en low and the clocks running,
-because the tails are still turning off at the end of the 4 ns idle stretch. No run starts with `uic`: every transient starts from its own operating point.
-The clocks rest balanced until they start, and the lane's operating points skip direct Newton
-and try source stepping and then gmin stepping (see `doc/design_notes.rst`).
-
-The largest device voltages at the whole lane's active and idle operating points come from a
-bench of their own, which CI does not run because each of those operating points took 5 to more
-than 14 minutes at tt:
-
-    make lane-points CORNER=tt
-
-CI (`.ci/run`) runs `make check` with an empty HOME and prints `signoff/pending`. CI runs the
-lane bench at the five corners side by side, each within a 75-minute limit. On commit 5d6ca74
-CI took 2595 s of wall time and gave the lane figures of the table above, and the lane bench
-took 18.8 CPU-minutes at tt, 24.4 at ss, 22.1 at ff, 22.9 at ss_cold and 33.4 at ff_hot
-(`bench_cpu_minutes` in CI's signoff report), against the plan's 15.
+`make check` must stay within 200 CPU-minutes, so that CI finishes within 120 minutes on a
+two-core machine. CI prints each command bench's `bench_cpu_minutes` and the whole check's CPU
+time. By hand, beside other jobs, the lane bench took 7.8 to 12.5 CPU-minutes a corner (table
+above), the model bench 2.2 to 3.8, the logic bench about 0.5 with its build, and the unit tests about 8.
 
 ## Tools
 
@@ -128,7 +145,10 @@ took 18.8 CPU-minutes at tt, 24.4 at ss, 22.1 at ff, 22.9 at ss_cold and 33.4 at
 |---|---|
 | ngspice 45 with the kit's OSDI models | every bench |
 | IHP SG13G2 open PDK under `$PDK_ROOT` | devices and corners |
-| Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf and pytest | lane bench, channel fit, sizing, tests |
+| Python 3.11 with NumPy, SciPy, Matplotlib, scikit-rf and pytest | lane bench, model, channel fit, sizing, tests |
+| Verilator 5.046 and g++ | the logic's bench and the training harness |
+| Icarus Verilog 13 | the logic's reset test |
+| Yosys with read_slang | synthesis check of the RTL in the tests |
 | `signoff` | the project's sign-off |
 | GNU make | the targets above |
 
@@ -138,12 +158,6 @@ took 18.8 CPU-minutes at tt, 24.4 at ss, 22.1 at ff, 22.9 at ss_cold and 33.4 at
 
 ## Not built yet
 
-The training logic (2:1 stage, sequencer, calibration and sign-sign LMS, PRBS checker,
-registers), its Verilator and Icarus benches and its OpenROAD flow are not built yet, so the lane
-runs with codes from its own stated search: the delay code nearest 100 ps at 27 C and nominal
-supplies for the corner's process, and the delayed-tap code whose pulse response through channel
-and FIR has its first post-cursor nearest zero (the point that sign-sign LMS on b1 settles to).
-Sampler trims are left at zero. The statistical model, the return-loss and offset benches, the
-FIR layout with its DRC, LVS and extraction, the datasheet and three of the four planted faults
-are not built yet either. `signoff/pending` lists each of them, with every unmet row and every
-open finding of the design reviews.
+The FIR's layout with its DRC, LVS and extraction, the lane on the extracted FIR, the logic's
+OpenROAD flow and the datasheet are not built yet. `signoff/pending` lists each of them, with
+every unmet row and every open finding of the design reviews (`doc/design_review.rst`).
