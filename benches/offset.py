@@ -13,27 +13,30 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from benches import lane, spice  # noqa: E402
 
 SAMPLERS = 5
-CLOCK_RAMP = 4            # DC points over which a clock at rest balanced goes to p low
 TRIM_BITS = 6
 TRIM_LIMIT = 2 ** TRIM_BITS - 1
 CODE_A, CODE_B = -40, 40
-PAD_STEP = 0.01           # differential pad step for the path and sampler gains, volts
+INPUT_STEP = 0.01         # differential step at a sampler's input for its gain, volts
 B1_CODE = 45              # the lowest delayed-tap code the lane's search found at any corner
 DELAY_CODE = 8
 MAIN_TAP_CODE = lane.MAIN_TAP_CODE
 
-# clocked run, seconds from its operating point
+# amplifier output as a sampler deck sees it
+AMP_LOAD = 255.0          # stage 2 load a side, ohms
+AMP_WIRE = 30e-15
+SAMPLER_WIRE = 10e-15
+
+# Each sampler deck draws its own mismatch from the sample's seed, seed * SEED_STRIDE + 1 + k for
+# sampler k, because five copies of one deck with one seed would give five identical samplers.
+SEED_STRIDE = 100
+
+# clocked run of one sampler, seconds from its operating point
 CLOCK_PERIOD = lane.CLOCK_PERIOD
-HOLD_FROM = 20e-12        # a clock at rest balanced goes to p low from here
-HOLD_EDGE = 50e-12
-CLOCK_START = 100e-12     # the clocks leave their trough
-# The FIR peaks at 5 GHz, so a pad step overshoots about three times at the sampler and takes
-# some 350 ps to settle within a tenth of an LSB.
-LEVEL_SETTLE = 400e-12
+CLOCK_START = 0.0         # the clock leaves its trough
 SLAVE_DELAY = 60e-12      # decision edge to a readable slave output
-HIGH_READ = CLOCK_START + CLOCK_PERIOD / 4 + 3 * lane.UI + SLAVE_DELAY
-LOW_READ = HIGH_READ + LEVEL_SETTLE + CLOCK_PERIOD + SLAVE_DELAY
-CLOCKED_STOP = LOW_READ + 40e-12
+HIGH_READ = CLOCK_START + CLOCK_PERIOD / 4 + SLAVE_DELAY
+LOW_READ = HIGH_READ + CLOCK_PERIOD
+CLOCKED_STOP = LOW_READ + 20e-12
 
 
 class OffsetError(RuntimeError):
@@ -63,16 +66,6 @@ def trip_line(code_a, trip_a, code_b, trip_b):
     if not slope > 0:
         raise OffsetError(f"trip falls or stays with the code ({slope:.4g} a code): the trim's sign is swapped")
     return TripLine(trip_a - slope * code_a, slope)
-
-
-def trip_from_master(master, gain):
-    """Trip point relative to the sampler's present input, from its tracking master's output
-
-    A master that tracks its preamp gives master = gain * (input - trip) near balance.
-    """
-    if not gain > 0:
-        raise OffsetError(f"sampler gain {gain:.4g} is not positive")
-    return -master / gain
 
 
 def settle(line, level, start=0, limit=TRIM_LIMIT):
@@ -173,6 +166,15 @@ class Session:
             raise OffsetError(f"no value for {missing}")
         return found
 
+    def node_values(self):
+        """Every plain node's voltage at the sweep's last point, from an ASCII raw file"""
+        path = self.folder / "point.raw"
+        path.unlink(missing_ok=True)
+        self.send(f"set filetype=ascii\nwrite {path.name}")
+        values = last_point(path.read_text() if path.exists() else "")
+        return {name[2:-1]: value for name, value in values.items()
+                if name.startswith("v(") and name.endswith(")") and "#" not in name and name not in ("v(state)", "v(v-sweep)")}
+
     def close(self):
         if self.process.poll() is None:
             try:
@@ -184,39 +186,41 @@ class Session:
         self.log.close()
 
 
-# decks
-def held_clock(name, positive, negative, start, phase, balanced):
-    """A sampler clock for the clocked run
+def last_point(text):
+    """Vectors of an ASCII raw file at its last point, by name"""
+    variables = re.search(r"(?ms)^Variables:\s*\n(.*?)^Values:\s*\n(.*)", text)
+    if variables is None:
+        raise OffsetError("raw file has no variables or values")
+    names = [line.split()[1] for line in variables[1].splitlines() if line.strip()]
+    numbers = variables[2].split()
+    width = len(names) + 1
+    if not names or len(numbers) < width or len(numbers) % width:
+        raise OffsetError(f"raw file holds {len(numbers)} numbers for {len(names)} vectors")
+    try:
+        last = [float(number) for number in numbers[-width + 1:]]
+    except ValueError as error:
+        raise OffsetError(f"raw file value unreadable: {error}") from None
+    return dict(zip(names, last))
 
-    It rests balanced at the op, or held with p low, and is held with p low from HOLD_FROM so
-    that the master tracks. From its trough after start it runs, phase k rising a quarter
-    period plus k UI after start.
-    """
+
+# decks
+def held_clock(name, positive, negative, start):
+    """A sampler clock held with p low, so that the master tracks, running from its trough at start"""
     levels = lane.SAMPLER_CLOCK
     half = levels["swing"] / 2
     sharpness = lane.clock_sharpness(lane.CLOCK_EDGE, CLOCK_PERIOD)
-    trough = start + phase * lane.UI
-    rise = trough + CLOCK_PERIOD / 4
+    rise = start + CLOCK_PERIOD / 4
     wave = (f"{half}*tanh({sharpness:.6f}*sin(2*pi*(time-{rise:.6e})/{CLOCK_PERIOD:.6e}))"
             f"/tanh({sharpness:.6f})")
-    hold = f"-{half}*min(max((time-{HOLD_FROM:.6e})/{HOLD_EDGE:.6e}, 0), 1)" if balanced else f"-{half}"
-    return clock_pair(name, positive, negative, lane.clock_common(levels), f"time < {trough:.6e} ? {hold} : {wave}")
+    return clock_pair(name, positive, negative, lane.clock_common(levels), f"time < {start:.6e} ? -{half} : {wave}")
 
 
-def static_clock(name, positive, negative, vcc, low):
-    """A sampler clock on DC sources, a fraction low of its half swing below balance on the p side"""
+def static_clock(name, positive, negative, vcc):
+    """A sampler clock on DC sources, held with p low"""
     common = vcc - lane.SAMPLER_CLOCK["cm_below_vcc"]
     half = lane.SAMPLER_CLOCK["swing"] / 2
-    return (f"v{name}p {name}sp 0 {common - low * half:.6g}\nv{name}n {name}sn 0 {common + low * half:.6g}\n"
+    return (f"v{name}p {name}sp 0 {common - half:.6g}\nv{name}n {name}sn 0 {common + half:.6g}\n"
             f"r{name}p {name}sp {positive} 50\nr{name}n {name}sn {negative} 50\n")
-
-
-def clock_levels(vcc, low):
-    """alter lines that move every sampler clock to a fraction low of its half swing"""
-    common = vcc - lane.SAMPLER_CLOCK["cm_below_vcc"]
-    half = lane.SAMPLER_CLOCK["swing"] / 2
-    return "\n".join(f"alter vck{phase}p dc={common - low * half:.6g}\nalter vck{phase}n dc={common + low * half:.6g}"
-                     for phase in range(4))
 
 
 def clock_pair(name, positive, negative, common, expression):
@@ -225,245 +229,275 @@ def clock_pair(name, positive, negative, common, expression):
             f"r{name}p {name}sp {positive} 50\nr{name}n {name}sn {negative} 50\n")
 
 
-def settings(trims):
-    return {"g0": MAIN_TAP_CODE, "b1": B1_CODE, "dly": DELAY_CODE, "trims": list(trims), "threshold": 0}
+def settings():
+    return {"g0": MAIN_TAP_CODE, "b1": B1_CODE, "dly": DELAY_CODE, "trims": [0] * SAMPLERS, "threshold": 0}
 
 
-def circuit(trims, cal, pads, clocks):
-    """The lane with its converters and deserialiser stood in
-
-    The pads are driven from 50 ohm sources that sit at vcm, as the AC-coupled host does at rest,
-    so that DC steps reach them. pads is the differential source as a SPICE value for vtxp.
-    """
-    front = (f"evcm txref 0 xlane.vcm 0 1\nvtxp txsp txref {pads}\netxn txsn txref txsp txref -1\n"
+def path_circuit(vcc):
+    """The lane from the pads to the samplers' preamps, cal high, pads at vcm through 50 ohm"""
+    front = ("evcm txref 0 xlane.vcm 0 1\nvtxp txsp txref 0\netxn txsn txref txsp txref -1\n"
              "rtxp txsp padp 50\nrtxn txsn padn 50\n")
+    clocks = "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", vcc) for phase in range(4))
     return (lane.supplies() + front + lane.enable_source(None)
-            + f"vcal calset 0 {'{vdd}' if cal else 0}\nrcal calset cal 100\n"
-            + lane.lane_instance(lane.all_codes(settings(trims)), "en", cal="cal") + clocks
+            + "vcal calset 0 {vdd}\nrcal calset cal 100\n"
+            + lane.lane_instance(lane.all_codes(settings()), "en", cal="cal") + clocks
             + lane.static_clock("ckd", "ckdp", "ckdn", lane.CONVERTER_CLOCK))
 
 
-def probes():
-    names = {f"master{k}": f"v(xlane.xsmp{k}.mp)-v(xlane.xsmp{k}.mn)" for k in range(SAMPLERS)}
-    names["amp"] = "v(xlane.ampp)-v(xlane.ampn)"
+def path_stand_ins(text):
+    """The cells with each sampler cut to its preamp and each sdac to its reference diode
+
+    A zero-volt source in each stand-in reads the bias current that the real block draws, so
+    that the sampler decks can be fed the same currents.
+    """
+    for name in ("sampler", "sdac"):
+        pattern = re.compile(lane.SUBCKT.format(name=name))
+        match = pattern.search(text)
+        if match is None or len(pattern.findall(text)) != 1:
+            raise OffsetError(f"netlist has no single {name} subcircuit to stand in for")
+        ports = lane.header_ports(match[1])
+        if name == "sampler":
+            inp, inn, clkp, clkn, qp, qn, itp, itn, ib, supply, ground = ports
+            body = (f"vsense {ib} bias_in 0\nxin {inp} {inn} {itp} {itn} bias_in {supply} {ground} sampler_input\n"
+                    f"rqp {qp} {supply} 1k\nrqn {qn} {supply} 1k\nrclkp {clkp} {ground} 1g\nrclkn {clkn} {ground} 1g\n")
+        else:
+            *inputs, outp, outn, iref, supply, logic, ground = ports
+            body = ("".join(f"r{port} {port} {ground} 1g\n" for port in inputs + [outp, outn])
+                    + f"vsense {logic} reference 0\n"
+                    + f"xref {iref} {iref} reference {logic} sg13_lv_pmos w=4u l=1u ng=1 m=16 "
+                    "ad=1.16p as=1.16p pd=8.58u ps=8.58u\n")
+        text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
+    return lane.with_stand_ins(text, ["cml2cmos", "deser"])
+
+
+def path_probes():
+    names = {"amp_p": "v(xlane.ampp)", "amp_n": "v(xlane.ampn)"}
+    names.update({f"tail{k}": f"i(v.xlane.xsmp{k}.vsense)" for k in range(SAMPLERS)})
+    names.update({f"reference{k}": f"i(v.xlane.xtrim{k}.vsense)" for k in range(SAMPLERS)})
+    names["threshold_reference"] = "i(v.xlane.xthr.vsense)"
     return names
 
 
-SLAVE_NODES = [f"xlane.s{k}{side}" for k in range(SAMPLERS) for side in "pn"]
+def sample_seed(header, sampler):
+    """The header with its seed moved to the sampler's own"""
+    pattern = re.compile(r"(?im)^(\.options?\s+seed\s*=\s*)(\d+)\s*$")
+    found = pattern.findall(header)
+    if len(found) != 1:
+        raise OffsetError(f"header has {len(found)} seed lines, expected one")
+    return pattern.sub(lambda match: f"{match[1]}{int(match[2]) * SEED_STRIDE + 1 + sampler}", header)
 
 
-def trim_sources(trims, vdd):
-    """Source values that set every sampler's trim bits"""
-    values = {}
-    for sampler, code in enumerate(trims):
-        for port, bit in lane.signed_bits(f"t{sampler}", code).items():
-            values[f"vcode_{port}"] = vdd * bit
-    return values
+def code_levels(prefix, code, width, vdd):
+    """Voltage on each bit of a signed code, by port"""
+    return {port: vdd * bit for port, bit in lane.signed_bits(prefix, code, width).items()}
 
 
-def level_pwl(high, low):
-    """The p side's source: high from the op, stepped to low just after the high decisions are read"""
-    return f"pwl(0 {high:.6g} {HIGH_READ:.6e} {high:.6g} {HIGH_READ + lane.TX_EDGE:.6e} {low:.6g})"
+def code_sources(levels):
+    return "".join(f"vcode_{port} {port} 0 {value:.6g}\n" for port, value in levels.items())
+
+
+def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
+    """One sampler with its trim sdac, and the error sampler's threshold sdac at code 0
+
+    feed holds the bias currents read in the path deck; drive gives the two input sources' values.
+    """
+    text = (lane.supplies() + "ven en 0 {vdd}\n"
+            + f"vinp drivep 0 {drive[0]}\nvinn driven 0 {drive[1]}\n"
+            + f"rinp drivep inp {AMP_LOAD:g}\nrinn driven inn {AMP_LOAD:g}\n"
+            + f"cinp inp 0 {AMP_WIRE:g}\ncinn inn 0 {AMP_WIRE:g}\n"
+            + f"itail rail_vcc ib {feed[f'tail{sampler}']:.6g}\nireference iref 0 {feed[f'reference{sampler}']:.6g}\n"
+            + code_sources(code_levels("t", code, TRIM_BITS, vdd))
+            + "xsmp inp inn ckp ckn sp sn itp itn ib rail_vcc 0 sampler\n"
+            + "xtrim t_s t_0 t_1 t_2 t_3 t_4 t_5 en itp itn iref rail_vcc rail_vdd 0 sdac\n"
+            + f"csp sp 0 {SAMPLER_WIRE:g}\ncsn sn 0 {SAMPLER_WIRE:g}\n" + clocks)
+    if sampler == SAMPLERS - 1:
+        text += (code_sources(code_levels("th", 0, TRIM_BITS - 1, vdd))
+                 + f"ithreshold ith 0 {feed['threshold_reference']:.6g}\n"
+                 + "xthr th_s th_0 th_1 th_2 th_3 th_4 0 en itp itn ith rail_vcc rail_vdd 0 sdac\n")
+    return text
+
+
+# op settings in order
+# The path's op fails direct Newton at tt. Of three settings tried on seed 3 at tt, the lane's own
+# lead took 3128 iterations, and gmin stepping by factors of 10 and ngspice's own sequence took
+# over 5200, because their dynamic gmin stepping failed. The lane's list follows the lead.
+def path_attempts(corner):
+    return lane.lane_op_attempts(corner)
+# A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping.
+SAMPLER_ATTEMPTS = (("gmin=1e-12", ""),) + lane.LANE_OP_ATTEMPTS
 
 
 class Bench:
-    def __init__(self, header, netlist, folder, vdd, vcc, op_attempts=None):
+    """One sample's calibration: the path deck, then one deck for each sampler"""
+
+    def __init__(self, header, netlist, folder, vdd, vcc, corner="tt", path_attempts=None,
+                 sampler_attempts=SAMPLER_ATTEMPTS):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
+        self.header = header
         self.vdd = vdd
         self.vcc = vcc
-        self.cells = self.folder / "cells_offset.sp"
-        self.cells.write_text(lane.with_stand_ins(lane.inline_includes(netlist), ["cml2cmos", "deser"]))
-        self.lane = lane.Bench(header, self.cells, self.folder)
-        self.op_attempts = op_attempts or OP_ATTEMPTS
+        self.netlist = Path(netlist).resolve()
+        path_cells = self.folder / "cells_path.sp"
+        path_cells.write_text(path_stand_ins(lane.inline_includes(self.netlist)))
+        self.lane = lane.Bench(header, path_cells, self.folder)
+        self.path_attempts = path_attempts or lane.lane_op_attempts(corner)
+        self.sampler_attempts = sampler_attempts
         self.attempts = {}
 
-    def paused(self, name, body, points):
-        """A DC sweep of points steps paused after its first, trying each op attempt in turn
+    def paused(self, name, deck, points, attempts):
+        """A DC sweep of points steps, solved at its first two, trying each op setting in turn
 
-        body(start) gives the deck's body for an attempt's start. Only a failed operating point
-        moves on to the next attempt; any other error stops.
+        deck(options) gives the deck for a setting. Only a failed operating point moves on to the
+        next setting; any other error stops. The first point is solved twice, because a vector of
+        one point can't be indexed.
         """
-        for index, (options, stepping, start) in enumerate(self.op_attempts):
+        for index, (options, stepping) in enumerate(attempts):
             label = name if index == 0 else f"{name}_{index + 1}"
-            session = Session(self.lane.deck(f"* {label}", body(start) + f".options {options}\n"),
-                              self.folder / label, label)
+            session = Session(deck(options), self.folder / label, label)
             try:
-                session.send(stepping.strip())
+                if stepping.strip():
+                    session.send(stepping.strip())
                 session.sweep("vstate", points)
-                session.send("rusage totiter")
+                session.next_point()
             except spice.SpiceError as error:
                 session.close()
                 if not any(text in str(error) for text in lane.OP_FAILED):
                     raise
-                print(f"offset: {name} operating point failed with {options} from {start}", flush=True)
+                print(f"offset: {name} operating point failed with {options} {stepping.strip()}", flush=True)
                 continue
             self.attempts[name] = index + 1
-            return session, start
-        raise spice.SpiceError(f"{name}: no operating point with any of {len(self.op_attempts)} attempts")
+            return session
+        raise spice.SpiceError(f"{name}: no operating point with any of {len(attempts)} settings")
 
-    def states(self):
-        """Masters and amplifier output at the DC states of the calibration, clocks held so the masters track
-
-        Cal high at codes A and B, cal low at code B, and cal low at code B with the pad step.
-        Every master stays far from its balance there, so each slave holds a definite state and
-        each point converges from the last.
-        """
-        names = probes()
-        saved = sorted(set(re.findall(r"v\([^)]*\)", " ".join(names.values()))))
-
-        def body(start):
-            clocks = "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", self.vcc, start.clock_low)
-                             for phase in range(4))
-            return (circuit([start.code] * SAMPLERS, True, 0, clocks) + "vstate state 0 0\n" + self.lane.bias_state()
-                    + f".save v(state) {' '.join(saved + [f'v({node})' for node in SLAVE_NODES])}\n")
-
-        session, start = self.paused("states", body, 6 + CLOCK_RAMP)
-        order = (start.code, CODE_B if start.code == CODE_A else CODE_A)
-        states = {}
+    def path(self):
+        """Amplifier output with cal high and low, and the bias currents each sampler draws"""
+        print("offset: path, cal high", flush=True)
+        body = path_circuit(self.vcc) + "vstate state 0 0\n" + self.lane.bias_state()
+        session = self.paused("path", lambda options: self.lane.deck("* path", body + f".options {options}\n"),
+                              3, self.path_attempts)
         try:
-            # A clock at rest balanced goes to p low point by point. Otherwise the first code is
-            # solved once more, because a vector of one point can't be indexed.
-            for step in range(1, CLOCK_RAMP + 1 if start.clock_low < 1 else 2):
-                if start.clock_low < 1:
-                    session.send(clock_levels(self.vcc, step / CLOCK_RAMP))
-                session.next_point()
-            print(f"offset: cal high, trims at {order[0]}", flush=True)
-            states[order[0]] = session.values(names)
-
-            print(f"offset: cal high, trims at {order[1]}", flush=True)
-            session.send("\n".join(f"alter {source} dc={value:.6g}"
-                                   for source, value in trim_sources([order[1]] * SAMPLERS, self.vdd).items()))
-            session.next_point()
-            states[order[1]] = session.values(names)
-            if order[1] != CODE_B:
-                session.send("\n".join(f"alter {source} dc={value:.6g}"
-                                       for source, value in trim_sources([CODE_B] * SAMPLERS, self.vdd).items()))
-                session.next_point()
-
-            print("offset: cal low, trims at code B", flush=True)
+            high = session.values(path_probes())
+            print("offset: path, cal low", flush=True)
             session.send("alter vcal dc=0")
             session.next_point()
-            states["data_b"] = session.values(names)
-
-            print("offset: pad step", flush=True)
-            session.send(f"alter vtxp dc={PAD_STEP:.6g}")
-            session.next_point()
-            states["step_b"] = session.values(names)
-            slaves = session.values({node.replace(".", "_"): f"v({node})" for node in SLAVE_NODES})
+            low = session.values({"amp_p": "v(xlane.ampp)", "amp_n": "v(xlane.ampn)"})
         finally:
             session.close()
-        states["cal_a"], states["cal_b"] = states.pop(CODE_A), states.pop(CODE_B)
-        return states, {node: slaves[node.replace(".", "_")] for node in SLAVE_NODES}
+        for name, value in high.items():
+            if name.startswith(("tail", "reference", "threshold")) and not value > 0:
+                raise OffsetError(f"path deck reads {value:.4g} A for {name}")
+        return high, low
 
-    def calibrate(self):
-        """Calibrate as the logic does, release cal and return the figures
+    def sampler_deck(self, sampler, body, options):
+        return (f"* sampler {sampler}\n{sample_seed(self.header, sampler)}\n"
+                f".options rshunt=1e10 itl1=400 itl2=200 {options}\n.include {self.netlist}\n{body}\n.end\n")
 
-        Each trim's code-to-trip line comes from the DC states at codes A and B with cal high, in
-        master units, and the logic's loop is settled on it. Releasing cal moves every line by the
-        same input step, the difference between the calibration pair and the input pair, read at
-        code B. The DC trips leave out each master's own latch pair, which the tracking master
-        never switches on, so one clocked run puts the input one LSB above the highest trip and
-        one below the lowest and counts the decisions that disagree.
+    def states(self, sampler, feed, drive):
+        """Trim line, gain and settled code of one sampler, clock held p low so that the master tracks
+
+        The master is read at codes A and B and at code B with the input stepped. Every node's
+        value at the last point starts the clocked run's op.
         """
-        states, slaves = self.states()
-        lines = [trip_line(CODE_A, -states["cal_a"][f"master{k}"], CODE_B, -states["cal_b"][f"master{k}"])
-                 for k in range(SAMPLERS)]
-        settled = [settle(line, 0.0) for line in lines]
-        codes = [code for code, _ in settled]
-        print(f"offset: settled codes {codes}", flush=True)
+        print(f"offset: sampler {sampler} at codes {CODE_A} and {CODE_B}", flush=True)
+        body = (sampler_circuit(sampler, CODE_A, feed, drive, static_clock("ck", "ckp", "ckn", self.vcc), self.vdd)
+                + "vstate state 0 0\n")
+        name = f"sampler{sampler}"
+        session = self.paused(name, lambda options: self.sampler_deck(sampler, body, options), 4,
+                              self.sampler_attempts)
+        master = {"master": "v(xsmp.mp)-v(xsmp.mn)"}
+        try:
+            at_a = session.values(master)["master"]
+            session.send(self.code_change(CODE_B))
+            session.next_point()
+            at_b = session.values(master)["master"]
+            session.send(f"alter vinp dc={drive[0] + INPUT_STEP / 2:.9g}\nalter vinn dc={drive[1] - INPUT_STEP / 2:.9g}")
+            session.next_point()
+            stepped = session.values(master)["master"]
+            start = session.node_values()
+        finally:
+            session.close()
 
-        # gains, LSBs and the trips after release
-        data, step = states["data_b"], states["step_b"]
-        swing = step["amp"] - data["amp"]
-        path_gain = swing / PAD_STEP
-        if not path_gain > 0:
-            raise OffsetError(f"pad to sampler gain {path_gain:.4g} is not positive")
-        gains = [(step[f"master{k}"] - data[f"master{k}"]) / swing for k in range(SAMPLERS)]
-        release = [states["cal_b"][f"master{k}"] - data[f"master{k}"] for k in range(SAMPLERS)]
-        # each master's tracked output after release at its settled code, from the trim line
-        released = [-(lines[k].at(codes[k]) + release[k]) for k in range(SAMPLERS)]
-        trips = [trip_from_master(master, gain) for master, gain in zip(released, gains)]
-        lsbs = [line.slope / gain for line, gain in zip(lines, gains)]
-        pair = data["amp"] - states["cal_b"]["amp"]
+        # settle the loop on the line
+        gain = (stepped - at_b) / INPUT_STEP
+        if not gain > 0:
+            raise OffsetError(f"sampler {sampler} gain {gain:.4g} is not positive")
+        master_line = trip_line(CODE_A, -at_a, CODE_B, -at_b)
+        line = TripLine(master_line.offset / gain, master_line.slope / gain)
+        code, out = settle(line, 0.0)
+        return gain, line, code, out, (line.at(code) + line.slope, line.at(code) - line.slope), start
 
-        # clocked decisions one LSB above the highest trip and one below the lowest
-        high = max(trips) + max(lsbs)
-        low = min(trips) - max(lsbs)
-        above, below = self.decide(codes, high / path_gain, low / path_gain, slaves)
+    def code_change(self, code):
+        return "\n".join(f"alter vcode_{port} dc={value:.6g}"
+                         for port, value in code_levels("t", code, TRIM_BITS, self.vdd).items())
 
-        figures = {"states_op_attempts": self.attempts["states"], "clocked_op_attempts": self.attempts["clocked"],
-                   "path_gain": path_gain, "pair_mv": 1e3 * pair}
-        for k in range(SAMPLERS):
-            figures[f"code_s{k}"] = codes[k]
-            figures[f"cal_fail_s{k}"] = int(settled[k][1])
-            figures[f"lsb_s{k}_mv"] = 1e3 * lsbs[k]
-            figures[f"sampler_gain_s{k}"] = gains[k]
-            figures[f"trip_s{k}_mv"] = 1e3 * trips[k]
-        disagree = sum(int(above[k] <= 0) + int(below[k] >= 0) for k in range(SAMPLERS))
-        figures.update({"confirm_high_mv": 1e3 * high, "confirm_low_mv": 1e3 * low,
-                        "confirm_disagreements": disagree,
-                        "dc_offset_mv": 1e3 * max(abs(trip) for trip in trips),
-                        "offset_mv": 1e3 * residual_bound(pair, lsbs, trips, [failed for _, failed in settled])})
-        return figures
+    def decide(self, sampler, code, feed, drive, levels, start):
+        """Clocked decisions at code with the input at levels[0], then at levels[1], from the cal input
 
-    def decide(self, codes, high, low, slaves):
-        """Each sampler's clocked decision with the pad source at high, then at low, cal low
-
-        The op starts from the slaves' outputs at code B, because a slave that holds a nearly
-        balanced master is a hard operating point of its own.
+        The op starts from .nodeset values of every plain node in the last DC state.
         """
-        print("offset: clocked decisions at +-1 LSB of input", flush=True)
-        measures = "".join(f"let decision{k} = v(xlane.s{k}p) - v(xlane.s{k}n)\n"
-                           f"meas tran above{k} find decision{k} at={HIGH_READ:.6e}\n"
-                           f"meas tran below{k} find decision{k} at={LOW_READ:.6e}\n"
-                           for k in range(SAMPLERS))
-        saved = " ".join(f"v({node})" for node in SLAVE_NODES)
+        print(f"offset: sampler {sampler} clocked at code {code}", flush=True)
+        step = HIGH_READ + lane.TX_EDGE
+        sources = tuple(f"pwl(0 {level:.9g} {HIGH_READ:.6e} {level:.9g} {step:.6e} {other:.9g})"
+                        for level, other in ((drive[0] + levels[0] / 2, drive[0] + levels[1] / 2),
+                                             (drive[1] - levels[0] / 2, drive[1] - levels[1] / 2)))
+        clock = held_clock("ck", "ckp", "ckn", CLOCK_START)
         control = (lane.TRANSIENT_OPTIONS
                    + f"tran {lane.TRANSIENT_STEP} {CLOCKED_STOP:.6e} 0 {lane.TRANSIENT_MAX_STEP}\n"
-                   + "rusage totiter\n" + measures)
-        log = None
-        for index, (options, stepping, start) in enumerate(self.op_attempts):
-            clocks = "".join(held_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", CLOCK_START, phase,
-                                        start.clock_low < 1) for phase in range(4))
-            body = (circuit(codes, False, level_pwl(high, low), clocks) + self.lane.bias_state()
-                    + "".join(f".nodeset v({node})={value:.6g}\n" for node, value in slaves.items())
-                    + f".save {saved}\n.options {options}\n.control\n{stepping}{control}.endc\n")
+                   + "rusage all\nlet decision = v(sp) - v(sn)\n"
+                   + f"meas tran above find decision at={HIGH_READ:.6e}\n"
+                   + f"meas tran below find decision at={LOW_READ:.6e}\n")
+        body = (sampler_circuit(sampler, code, feed, sources, clock, self.vdd)
+                + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(start.items()))
+                + ".save v(sp) v(sn)\n")
+        name = f"clocked{sampler}"
+        for index, (options, stepping) in enumerate(self.sampler_attempts):
+            label = name if index == 0 else f"{name}_{index + 1}"
+            deck = self.sampler_deck(sampler, body + f".control\n{stepping}{control}.endc\n", options)
             try:
-                log = self.lane.run("clocked" if index == 0 else f"clocked_{index + 1}", body)
+                log = spice.run(deck, self.folder / label, label)
             except spice.SpiceError as error:
                 if not any(text in str(error) for text in lane.OP_FAILED):
                     raise
-                print(f"offset: clocked operating point failed with {options} from {start}", flush=True)
+                print(f"offset: {name} operating point failed with {options} {stepping.strip()}", flush=True)
                 continue
-            self.attempts["clocked"] = index + 1
-            break
-        if log is None:
-            raise spice.SpiceError(f"clocked: no operating point with any of {len(self.op_attempts)} attempts")
-        values = spice.measures(log)
-        missing = [name for k in range(SAMPLERS) for name in (f"above{k}", f"below{k}") if name not in values]
-        if missing:
-            raise OffsetError(f"clocked run lacks {missing}")
-        return [values[f"above{k}"] for k in range(SAMPLERS)], [values[f"below{k}"] for k in range(SAMPLERS)]
+            self.attempts[name] = index + 1
+            values = spice.measures(log)
+            missing = [key for key in ("above", "below") if key not in values]
+            if missing:
+                raise OffsetError(f"{name} lacks {missing}")
+            return values["above"], values["below"]
+        raise spice.SpiceError(f"{name}: no operating point with any of {len(self.sampler_attempts)} settings")
 
+    def calibrate(self):
+        """Calibrate every sampler as the logic does, release cal and return the figures
 
-# op settings in order: gmin stepping first, which converged at tt, then the lane's list
-@dataclass(frozen=True)
-class Start:
-    """Where an op attempt starts: the trims' code and how far below balance the clocks' p sides sit"""
-    code: int
-    clock_low: float
-
-    def __str__(self):
-        return f"code {self.code} with the clocks {'held low' if self.clock_low == 1 else 'balanced'}"
-
-
-# Op attempts in order. Whether gmin stepping got through moved with the mismatch sample, the
-# trims' code and the clocks' rest: at tt seed 2 every setting failed at code -40 with the
-# clocks held low and +63 converged, and at seed 3 -40 converged with the clocks balanced.
-OP_ATTEMPTS = tuple((options, stepping, Start(code, low))
-                    for options, stepping in (("gmin=1e-9", lane.GMIN_STEPPING), ("gmin=1e-10", lane.GMIN_STEPPING))
-                    for code, low in ((CODE_A, 1.0), (CODE_A, 0.0), (CODE_B, 1.0), (CODE_B, 0.0)))
+        The path deck gives the amplifier output with cal high and low. Each sampler deck holds the
+        input at the cal-high output, reads the trim's code-to-trip line at codes A and B and the
+        sampler's gain, and settles the logic's loop on that line. Releasing cal moves the input by
+        the path's pair difference. A clocked run at the settled code puts the input one LSB above
+        the trip and then one below, and counts the decisions that disagree.
+        """
+        high, low = self.path()
+        drive = (high["amp_p"], high["amp_n"])
+        pair = (low["amp_p"] - low["amp_n"]) - (high["amp_p"] - high["amp_n"])
+        figures = {"path_mv": 1e3 * (high["amp_p"] - high["amp_n"]), "pair_mv": 1e3 * pair}
+        lsbs, trips, failed, disagree = [], [], [], 0
+        for k in range(SAMPLERS):
+            gain, line, code, out, levels, start = self.states(k, high, drive)
+            above, below = self.decide(k, code, high, drive, levels, start)
+            disagree += int(above <= 0) + int(below >= 0)
+            lsbs.append(line.slope)
+            trips.append(line.at(code) - pair)
+            failed.append(out)
+            figures.update({f"code_s{k}": code, f"cal_fail_s{k}": int(out), f"lsb_s{k}_mv": 1e3 * line.slope,
+                            f"sampler_gain_s{k}": gain, f"trip_s{k}_mv": 1e3 * trips[-1]})
+        figures.update({"path_op_attempts": self.attempts["path"],
+                        "sampler_op_attempts": max(value for key, value in self.attempts.items() if key != "path"),
+                        "confirm_disagreements": disagree,
+                        "dc_offset_mv": 1e3 * max(abs(trip) for trip in trips),
+                        "offset_mv": 1e3 * residual_bound(pair, lsbs, trips, failed)})
+        return figures
 
 
 def report(values):
@@ -492,6 +526,10 @@ def by_hand(corner, seed):
                  corner_data["params"]["vcc"]).calibrate()
 
 
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", help="run by hand at this corner, outside signoff")
@@ -504,15 +542,15 @@ def main():
         results = {}
         for seed in range(1, args.samples + 1):
             print(f"offset: {args.corner} seed {seed}", flush=True)
+            before = cpu_seconds()
             try:
                 results[seed] = by_hand(args.corner, seed)["offset_mv"]
-                report({f"offset_mv_seed{seed}": results[seed]})
+                report({f"offset_mv_seed{seed}": results[seed], f"cpu_seconds_seed{seed}": cpu_seconds() - before})
             except (spice.SpiceError, OffsetError) as error:
                 print(f"offset: seed {seed} failed: {error}", flush=True)
                 results[seed] = None
         worst, failed = worst_of(results)
-        report({"offset_mv": worst, "failed_runs": len(failed),
-                "bench_cpu_seconds": resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime})
+        report({"offset_mv": worst, "failed_runs": len(failed), "bench_cpu_seconds": cpu_seconds()})
         return 1 if failed else 0
     if args.corner:
         figures = by_hand(args.corner, args.seed)
@@ -520,8 +558,8 @@ def main():
         folder, cells = Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_NETLIST"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         figures = Bench(header, cells, folder, float(os.environ["SIGNOFF_VDD"]),
-                        float(os.environ["SIGNOFF_VCC"])).calibrate()
-    figures["bench_cpu_seconds"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+                        float(os.environ["SIGNOFF_VCC"]), os.environ["SIGNOFF_CORNER"]).calibrate()
+    figures["bench_cpu_seconds"] = cpu_seconds()
     report(figures)
     return 0
 

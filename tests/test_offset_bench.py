@@ -60,21 +60,26 @@ def test_settle_runs_out_of_codes_at_either_end():
         offset.settle(offset.TripLine(0.0, 0.001), 0.0, start=64)
 
 
-def test_trip_from_master_signs():
-    assert offset.trip_from_master(0.004, 2.0) == pytest.approx(-0.002)
-    assert offset.trip_from_master(-0.004, 2.0) == pytest.approx(0.002)
-    with pytest.raises(offset.OffsetError):
-        offset.trip_from_master(0.004, -2.0)
-
-
-def test_trim_sources_set_the_sign_for_positive_codes():
-    values = offset.trim_sources([5, -3, 0, 63, -63], 1.2)
-    assert values["vcode_t0_s"] == 1.2 and values["vcode_t0_0"] == 1.2 and values["vcode_t0_2"] == 1.2
-    assert values["vcode_t0_1"] == 0.0
-    assert values["vcode_t1_s"] == 0.0 and values["vcode_t1_0"] == 1.2 and values["vcode_t1_1"] == 1.2
-    assert all(values[f"vcode_t3_{bit}"] == 1.2 for bit in range(6))
+def test_code_levels_set_the_sign_for_positive_codes():
+    levels = offset.code_levels("t", 5, 6, 1.2)
+    assert levels["t_s"] == 1.2 and levels["t_0"] == 1.2 and levels["t_2"] == 1.2 and levels["t_1"] == 0.0
+    levels = offset.code_levels("t", -3, 6, 1.2)
+    assert levels["t_s"] == 0.0 and levels["t_0"] == 1.2 and levels["t_1"] == 1.2
+    assert all(offset.code_levels("t", 63, 6, 1.2)[f"t_{bit}"] == 1.2 for bit in range(6))
+    assert sorted(offset.code_levels("th", 0, 5, 1.2)) == ["th_0", "th_1", "th_2", "th_3", "th_4", "th_s"]
     with pytest.raises(ValueError):
-        offset.trim_sources([64, 0, 0, 0, 0], 1.2)
+        offset.code_levels("t", 64, 6, 1.2)
+
+
+def test_each_sampler_gets_its_own_seed():
+    header = "* corner tt\n.option seed=7\n.temp 27\n"
+    seeds = [offset.sample_seed(header, k) for k in range(offset.SAMPLERS)]
+    assert ".option seed=701\n" in seeds[0] and ".option seed=705\n" in seeds[4]
+    assert len(set(seeds)) == offset.SAMPLERS
+    with pytest.raises(offset.OffsetError):
+        offset.sample_seed("* corner tt\n.temp 27\n", 0)
+    with pytest.raises(offset.OffsetError):
+        offset.sample_seed(header + ".options seed=8\n", 0)
 
 
 def test_residual_bound_keeps_the_worst_sampler_in_either_order():
@@ -150,6 +155,44 @@ def test_session_fails_past_the_end_of_its_sweep(tmp_path):
         session.close()
 
 
+RAW = """Title: * divider
+Variables:
+\t0\tv(v-sweep)\tvoltage
+\t1\tv(b)\tvoltage
+\t2\ti(v1)\tcurrent
+Values:
+ 0\t0.0
+\t0.5
+\t-5e-4
+ 1\t1.0
+\t1.5
+\t-1.5e-3
+"""
+
+
+def test_last_point_reads_the_last_row():
+    assert offset.last_point(RAW) == pytest.approx({"v(v-sweep)": 1.0, "v(b)": 1.5, "i(v1)": -1.5e-3})
+
+
+@pytest.mark.parametrize("garbled", [RAW.replace("\t-1.5e-3\n", ""), RAW.replace("1.5\n", "1.5x\n"),
+                                     RAW.split("Values:")[0], ""])
+def test_last_point_refuses_a_garbled_raw_file(garbled):
+    with pytest.raises(offset.OffsetError):
+        offset.last_point(garbled)
+
+
+def test_session_reads_every_node_at_the_last_point(tmp_path):
+    session = offset.Session(DIVIDER, tmp_path / "nodes", "divider")
+    try:
+        session.sweep("v0", 3)
+        session.next_point()
+        session.send("alter v1 dc=3")
+        session.next_point()
+        assert session.node_values() == pytest.approx({"a": 3.0, "b": 1.5})
+    finally:
+        session.close()
+
+
 # the whole bench on stand-ins with a known residual
 def stand_in_bench(folder, **offsets):
     cells = offset_blocks.write(folder / "blocks.sp", **offsets)
@@ -206,18 +249,6 @@ def test_confirmation_catches_a_clocked_trip_two_lsb_off(tmp_path, latch_offset)
 def test_bench_refuses_a_swapped_trim(tmp_path):
     with pytest.raises(offset.OffsetError):
         stand_in_bench(tmp_path, cal_offset=4e-3, data_offset=6e-3, swapped=True).calibrate()
-
-
-@pytest.mark.parametrize("start", [offset.Start(offset.CODE_B, 0.0), offset.Start(offset.CODE_A, 0.0)])
-def test_bench_gives_the_same_answer_from_another_start(tmp_path, start):
-    cells = offset_blocks.write(tmp_path / "blocks.sp", cal_offset=4e-3, data_offset=6e-3)
-    bench = offset.Bench(spice.header("tt"), cells, tmp_path / "runs", 1.2, 2.5,
-                         op_attempts=(("gmin=1e-9", offset.lane.GMIN_STEPPING, start),))
-    figures = bench.calibrate()
-    code, trip, pair = expected(4e-3, 6e-3)
-    print(f"from {start}: code {figures['code_s0']:g}, trip {figures['trip_s0_mv']:.3f} mV")
-    assert figures["code_s0"] == code
-    assert figures["trip_s0_mv"] == pytest.approx(1e3 * trip, abs=0.02)
 
 
 def test_bench_fails_without_its_blocks(tmp_path):
