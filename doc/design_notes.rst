@@ -727,16 +727,63 @@ DC trips leave out the latch pair
 Path offset beyond the trims' reach
    The whole path's offset in calibration at b1 = 45, read at the amplifier output with cal
    high, was -32, -100, -4, +31, -101 and -57 mV at tt for seeds 1, 3, 4, 5, 6 and 9. The
-   trims reach 63 codes of about 1.5 mV (94 mV), so at seeds 3 and 6 two samplers each ran out
-   of codes, and their DC trips sat 4.9 and 10.4 mV, and 12.4 and 27.7 mV, from the input after
-   release. Two seeds landing within 1 mV of each other suggest a limit in the path rather than
-   the tail of a spread; the cause is not found. This is open and listed.
+   trims reach 63 codes of 1.3 to 2.2 mV, so at seeds 3 and 6 two or three samplers ran out of
+   codes. An op of the whole path at tt seed 3 (schematic) put every stage in its linear range
+   and found no device of the signal path at zero current. The differential offsets were 1.3 mV
+   at n0, 5.1, 19.4, 22.5, 27.5, 33.0, 29.2 and 24.8 mV at d1 to d7, 24.2 mV at n4, -52.2 mV at
+   the FIR output, -39.4 mV at the amplifier's first stage and -100.1 mV at its output. Each
+   delay stage adds -3 to +15 mV at its output, from its Nx=1 pair and 1 um wide resistors,
+   and the delayed tap passes the chain's 24 mV to the output with a gain near 0.9. The tap,
+   main pair and loads add about -30 mV at the FIR output, and the amplifier's second stage
+   about -17 mV at its own output. The spread of the path's offset is therefore set by the
+   mismatch of many small devices, and -100 mV is a draw near 1.7 sigma rather than a limit.
+   It needs either a wider trim range in the sdac or a calibration DAC ahead of the samplers
+   for the offset that all five share, and neither is in the blocks this bench may change.
+
+Split decks
+   The whole path with five samplers cost about 10 ms a Newton iteration at tt, and each of
+   its operating points took some 5000 iterations of gmin stepping. The bench now runs the
+   path from the pads to the five preamps in one deck, with cal high and then low, and reads
+   the amplifier output and the bias currents that each sampler and sdac draw. Each sampler
+   then runs in a deck of its own with its trim sdac (and the threshold sdac at code 0 for the
+   error sampler), fed those currents and driven from the amplifier output's cal-high levels
+   through the stage's 255 ohm load. A sampler deck costs about 1 ms an iteration. Each
+   sampler deck draws its own mismatch from seed x 100 + 1 + k, because five copies of one
+   deck with one seed would give five equal samplers. The path's draws come first in its
+   deck, so the path deck and the old whole-path deck gave the same amplifier output at tt
+   seed 3 (-100.09 and -100.06 mV). Kick-back between samplers through the shared amplifier
+   output is not in the split decks.
+
+Cal switch inside a sweep
+   The cal-low point does not follow from the cal-high point by Newton in a paused sweep,
+   because the buffer's switch gates come from a cross-coupled level shifter that flips. The
+   point falls back to gmin stepping, so the path deck pays for two operating points. With
+   itl2 at 2000 in place of 200 the same step took 42125 iterations. Direct Newton from the
+   cal-high node values, with the buffer's own nodes left free, also failed.
+
+Path deck operating point settings
+   At tt seed 3 the path deck's op took 3128 iterations with the lane's lead setting (gmin
+   1 nS, factor 3) and over 5200 with gmin stepping by factors of 10 or with ngspice's own
+   sequence, whose dynamic gmin stepping failed. With the sdac stand-ins left open in place of
+   their reference diodes, gmin stepping from 0.1 nS by factors of 10 took 1292. Direct Newton
+   converged in 14 iterations from the same seed's own node values and failed from another
+   seed's, so no start from a nominal op helps. The bench takes the lane's list of settings,
+   with the corner's lead first.
+
+Clocked check
+   The clocked run at each sampler starts from .nodeset values of every plain node in its last
+   DC state and runs 0.68 ns with the clock from its trough, so that one decision is read with
+   the input one LSB above the trip at the settled code and one with it one LSB below. At tt
+   seed 3 every sampler decided both levels the same way (five disagreements in ten), and at
+   seed 1 five of ten decisions disagreed too, as the latch pair's mismatch predicts (DC trips
+   leave out the latch pair, above).
 
 Offset bench outside the sign-off
-   At 166 to 248 CPU-s a run where both ops converged, and with ops that often fail, the 100
-   runs of the sampler_offset row would take five CPU-hours or more, so the bench is not in
-   ``signoff/lane.toml`` yet. ``make offset`` runs seeds 1 to 20 at one corner by hand, with
-   the same draws as signoff's samples (seed 1 at tt gave 2.42299 mV both ways).
+   A run took 38.3 CPU-s at tt seed 3 and 51.6 CPU-s at tt seed 1 (schematic, by hand, beside
+   other simulations on the machine). At seed 3 the path deck took about 26 s and each sampler
+   about 2 s with its clocked run. The whole-path bench took 166 to 332 CPU-s a run. That is still over the 30 CPU-s a run that 100 runs in CI can afford, so the bench
+   is not in ``signoff/lane.toml``. ``make offset`` runs seeds 1 to 20 at one corner by hand,
+   with the same draws as signoff's samples.
 
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times
