@@ -172,8 +172,9 @@ class Session:
         path.unlink(missing_ok=True)
         self.send(f"set filetype=ascii\nwrite {path.name}")
         values = last_point(path.read_text() if path.exists() else "")
-        return {name[2:-1]: value for name, value in values.items()
-                if name.startswith("v(") and name.endswith(")") and "#" not in name and name not in ("v(state)", "v(v-sweep)")}
+        nodes = {name[2:-1]: value for name, value in values.items() if name.startswith("v(") and name.endswith(")")}
+        return {name: value for name, value in nodes.items()
+                if "#" not in name and name not in ("state", "v-sweep") and not name.startswith("offset_")}
 
     def close(self):
         if self.process.poll() is None:
@@ -233,13 +234,13 @@ def settings():
     return {"g0": MAIN_TAP_CODE, "b1": B1_CODE, "dly": DELAY_CODE, "trims": [0] * SAMPLERS, "threshold": 0}
 
 
-def path_circuit(vcc):
-    """The lane from the pads to the samplers' preamps, cal high, pads at vcm through 50 ohm"""
+def path_circuit(vcc, cal):
+    """The lane from the pads to the samplers' preamps, pads at vcm through 50 ohm"""
     front = ("evcm txref 0 xlane.vcm 0 1\nvtxp txsp txref 0\netxn txsn txref txsp txref -1\n"
              "rtxp txsp padp 50\nrtxn txsn padn 50\n")
     clocks = "".join(static_clock(f"ck{phase}", f"ck{phase}p", f"ck{phase}n", vcc) for phase in range(4))
     return (lane.supplies() + front + lane.enable_source(None)
-            + "vcal calset 0 {vdd}\nrcal calset cal 100\n"
+            + f"vcal calset 0 {'{vdd}' if cal else 0}\nrcal calset cal 100\n"
             + lane.lane_instance(lane.all_codes(settings()), "en", cal="cal") + clocks
             + lane.static_clock("ckd", "ckdp", "ckdn", lane.CONVERTER_CLOCK))
 
@@ -268,6 +269,39 @@ def path_stand_ins(text):
                     "ad=1.16p as=1.16p pd=8.58u ps=8.58u\n")
         text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
     return lane.with_stand_ins(text, ["cml2cmos", "deser"])
+
+
+# names in the buffer of the input pair's side and the calibration pair's, which trade places
+# when cal falls; every device's own nodes go with it, its temperature among them
+CAL_SIDES = (("sin", "scal"), ("tin", "tcal"), ("lin", "lcal"), ("gin", "gcal"), ("ein", "ecn"), ("eip", "ecp"),
+             ("xsin", "xscal"), ("xtin", "xtcal"), ("xmsin", "xmscal"), ("xrbin", "xrbcal"), ("xmgin", "xmgcal"),
+             ("xmhin", "xmhcal"), ("xrein", "xrecn"), ("xreip", "xrecp"),
+             *((f"xqinp{k}", f"xqcalp{k}") for k in range(1, 5)), *((f"xqinn{k}", f"xqcaln{k}") for k in range(1, 5)))
+BUFFER = "xlane.xfir.xbuf."
+# The idle pair's tail and emitters float on leakage behind the open switch. A .nodeset there
+# made direct Newton fail at tt even from the same state's own values, and without one it
+# converged in 23 iterations, so the idle side's values are left out.
+IDLE_TAIL = ("tin", "ein", "eip")
+
+
+def released(values, vdd):
+    """A guess at the path's node values with cal low, from those with cal high"""
+    other = {}
+    for first, second in CAL_SIDES:
+        other[first], other[second] = second, first
+    guess = {}
+    for name, value in values.items():
+        if name.startswith(BUFFER):
+            head, _, rest = name[len(BUFFER):].partition(".")
+            if head in IDLE_TAIL or other.get(head) in IDLE_TAIL:
+                continue
+            twin = BUFFER + ".".join(part for part in (other.get(head, head), rest) if part)
+            value = values.get(twin, value)
+        guess[name] = value
+    guess.update({"calset": 0.0, "cal": 0.0})
+    if "xlane.xfir.calb" in values:
+        guess["xlane.xfir.calb"] = vdd
+    return guess
 
 
 def path_probes():
@@ -323,6 +357,7 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
 # over 5200, because their dynamic gmin stepping failed. The lane's list follows the lead.
 def path_attempts(corner):
     return lane.lane_op_attempts(corner)
+DIRECT_NEWTON = ("gmin=1e-12", "optran 1 0 0 0 1n 0\n")
 # A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping.
 SAMPLER_ATTEMPTS = (("gmin=1e-12", ""),) + lane.LANE_OP_ATTEMPTS
 
@@ -371,23 +406,45 @@ class Bench:
         raise spice.SpiceError(f"{name}: no operating point with any of {len(attempts)} settings")
 
     def path(self):
-        """Amplifier output with cal high and low, and the bias currents each sampler draws"""
+        """Amplifier output with cal high and low, and the bias currents each sampler draws
+
+        The cal-low state is its own op, because a paused sweep can't follow the buffer's switch
+        gates through their flip. It starts from the cal-high node values with the buffer's
+        input-pair and calibration-pair nodes swapped, from which direct Newton converges.
+        """
         print("offset: path, cal high", flush=True)
-        body = path_circuit(self.vcc) + "vstate state 0 0\n" + self.lane.bias_state()
+        body = path_circuit(self.vcc, True) + "vstate state 0 0\n" + self.lane.bias_state()
         session = self.paused("path", lambda options: self.lane.deck("* path", body + f".options {options}\n"),
-                              3, self.path_attempts)
+                              2, self.path_attempts)
         try:
             high = session.values(path_probes())
-            print("offset: path, cal low", flush=True)
-            session.send("alter vcal dc=0")
-            session.next_point()
-            low = session.values({"amp_p": "v(xlane.ampp)", "amp_n": "v(xlane.ampn)"})
+            start = session.node_values()
         finally:
             session.close()
         for name, value in high.items():
             if name.startswith(("tail", "reference", "threshold")) and not value > 0:
                 raise OffsetError(f"path deck reads {value:.4g} A for {name}")
-        return high, low
+
+        print("offset: path, cal low", flush=True)
+        body = (path_circuit(self.vcc, False)
+                + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(released(start, self.vdd).items())))
+        control = "op\nrusage totiter\nlet amp_p = v(xlane.ampp)\nlet amp_n = v(xlane.ampn)\nprint amp_p amp_n\n"
+        for index, (options, stepping) in enumerate((DIRECT_NEWTON,) + tuple(self.path_attempts)):
+            label = "path_low" if index == 0 else f"path_low_{index + 1}"
+            try:
+                log = self.lane.run(label, body + f".options {options}\n.control\n{stepping}{control}.endc\n")
+            except spice.SpiceError as error:
+                if not any(text in str(error) for text in lane.OP_FAILED):
+                    raise
+                print(f"offset: path_low operating point failed with {options} {stepping.strip()}", flush=True)
+                continue
+            self.attempts["path_low"] = index + 1
+            low = spice.measures(log)
+            missing = [name for name in ("amp_p", "amp_n") if name not in low]
+            if missing:
+                raise OffsetError(f"cal-low op lacks {missing}")
+            return high, low
+        raise spice.SpiceError(f"path_low: no operating point with any of {len(self.path_attempts) + 1} settings")
 
     def sampler_deck(self, sampler, body, options):
         return (f"* sampler {sampler}\n{sample_seed(self.header, sampler)}\n"
@@ -411,7 +468,7 @@ class Bench:
             session.send(self.code_change(CODE_B))
             session.next_point()
             at_b = session.values(master)["master"]
-            session.send(f"alter vinp dc={drive[0] + INPUT_STEP / 2:.9g}\nalter vinn dc={drive[1] - INPUT_STEP / 2:.9g}")
+            session.send(self.input_change(drive, INPUT_STEP))
             session.next_point()
             stepped = session.values(master)["master"]
             start = session.node_values()
@@ -426,6 +483,10 @@ class Bench:
         line = TripLine(master_line.offset / gain, master_line.slope / gain)
         code, out = settle(line, 0.0)
         return gain, line, code, out, (line.at(code) + line.slope, line.at(code) - line.slope), start
+
+    @staticmethod
+    def input_change(drive, level):
+        return f"alter vinp dc={drive[0] + level / 2:.9g}\nalter vinn dc={drive[1] - level / 2:.9g}"
 
     def code_change(self, code):
         return "\n".join(f"alter vcode_{port} dc={value:.6g}"
@@ -492,8 +553,9 @@ class Bench:
             failed.append(out)
             figures.update({f"code_s{k}": code, f"cal_fail_s{k}": int(out), f"lsb_s{k}_mv": 1e3 * line.slope,
                             f"sampler_gain_s{k}": gain, f"trip_s{k}_mv": 1e3 * trips[-1]})
-        figures.update({"path_op_attempts": self.attempts["path"],
-                        "sampler_op_attempts": max(value for key, value in self.attempts.items() if key != "path"),
+        figures.update({"path_op_attempts": self.attempts["path"], "path_low_op_attempts": self.attempts["path_low"],
+                        "sampler_op_attempts": max(value for key, value in self.attempts.items()
+                                                   if key.startswith(("sampler", "clocked"))),
                         "confirm_disagreements": disagree,
                         "dc_offset_mv": 1e3 * max(abs(trip) for trip in trips),
                         "offset_mv": 1e3 * residual_bound(pair, lsbs, trips, failed)})

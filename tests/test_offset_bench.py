@@ -82,6 +82,21 @@ def test_each_sampler_gets_its_own_seed():
         offset.sample_seed(header + ".options seed=8\n", 0)
 
 
+def test_released_swaps_the_buffer_sides_and_drops_the_idle_tail():
+    buffer = offset.BUFFER
+    high = {buffer + "tcal": 0.9, buffer + "tin": 1.5, buffer + "ecn": 1.1, buffer + "ein": 1.5,
+            buffer + "gin": 0.0, buffer + "gcal": 2.5, buffer + "xqinp1.t": 0.0, buffer + "xqcalp1.t": 0.2,
+            buffer + "top": 2.3, "xlane.ampp": 2.1, "xlane.xfir.calb": 0.0, "cal": 1.2, "calset": 1.2}
+    low = offset.released(high, 1.2)
+    print(low)
+    assert low[buffer + "tin"] == 0.9 and low[buffer + "ein"] == 1.1
+    assert buffer + "tcal" not in low and buffer + "ecn" not in low
+    assert low[buffer + "gin"] == 2.5 and low[buffer + "gcal"] == 0.0
+    assert low[buffer + "xqinp1.t"] == 0.2 and low[buffer + "xqcalp1.t"] == 0.0
+    assert low[buffer + "top"] == 2.3 and low["xlane.ampp"] == 2.1
+    assert low["xlane.xfir.calb"] == 1.2 and low["cal"] == 0.0 and low["calset"] == 0.0
+
+
 def test_residual_bound_keeps_the_worst_sampler_in_either_order():
     lsbs, trips = [1.5e-3, 1.8e-3], [0.4e-3, -0.2e-3]
     assert offset.residual_bound(0.7e-3, lsbs, trips, [False, False]) == pytest.approx(2.5e-3)

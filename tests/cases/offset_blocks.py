@@ -36,9 +36,11 @@ ridly idly vss 5k
 
 
 def sampler(latch_offset=0.0):
-    """Preamp into itp and itn, a master that always tracks, and a flop on the master's sign
+    """Preamp into itp and itn, a master that always tracks, and a track-and-hold on its sign
 
-    latch_offset shifts only the clocked decision, as a latch pair's own mismatch would.
+    The hold tracks while clkp is high and keeps its value while it is low. latch_offset shifts
+    only the clocked decision, as a latch pair's own mismatch would. Everything is analog, so
+    that a DC sweep never waits on an event-driven part.
     """
     return f"""
 .subckt sampler inp inn clkp clkn qp qn itp itn ib pcc vss
@@ -47,17 +49,14 @@ rln pcc itn {PREAMP_LOAD}
 gin itn vss inp inn {PREAMP_GM}
 bmp mp vss v = v(pcc) - 0.3 + 0.5*{MASTER_GAIN}*v(itp,itn)
 bmn mn vss v = v(pcc) - 0.3 - 0.5*{MASTER_GAIN}*v(itp,itn)
-bdata data vss v = 0.5 + 0.5*tanh((v(mp,mn) - {MASTER_GAIN * latch_offset})/0.002)
+bdata data vss v = tanh((v(mp,mn) - {MASTER_GAIN * latch_offset})/0.002)
 bclock clock vss v = 0.5 + 0.5*tanh(v(clkp,clkn)/0.02)
-adata [data clock] [ddata dclock] sampler_in
-aflop ddata dclock null null dq dqb sampler_flop
-aout [dq] [qd] sampler_out
-bp qp vss v = v(pcc) - 0.35 + 0.3*v(qd)
-bn qn vss v = v(pcc) - 0.05 - 0.3*v(qd)
+bhold vss hold i = 1e-2*v(clock)*(v(data) - v(hold))
+chold hold vss 100f
+rhold hold vss 1g
+bp qp vss v = v(pcc) - 0.2 + 0.15*v(hold)
+bn qn vss v = v(pcc) - 0.2 - 0.15*v(hold)
 rib ib vss 5k
-.model sampler_in adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)
-.model sampler_flop d_dff(clk_delay=20p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
-.model sampler_out dac_bridge(out_low=0 out_high=1 t_rise=15p t_fall=15p)
 .ends sampler
 """
 
