@@ -293,7 +293,7 @@ def released(values, vdd):
     for name, value in values.items():
         if name.startswith(BUFFER):
             head, _, rest = name[len(BUFFER):].partition(".")
-            if head in IDLE_TAIL or other.get(head) in IDLE_TAIL:
+            if other.get(head, head) in IDLE_TAIL:
                 continue
             twin = BUFFER + ".".join(part for part in (other.get(head, head), rest) if part)
             value = values.get(twin, value)
