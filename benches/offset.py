@@ -204,6 +204,40 @@ def last_point(text):
     return dict(zip(names, last))
 
 
+# Every bit of the trim sdac has its own NAND output (g), NAND middle node (xg) and unit cell
+# (xc), so a unit that the settled code turns on takes the node values of one that was on at
+# codes A and B, and one it turns off those of one that was off.
+TRIM_BIT_NODE = re.compile(r"^xtrim\.(g|xg|xc)(\d)(\..*)?$")
+
+
+def clocked_start(base, signed, code):
+    """Node values to start the clocked run's op at code, from the DC states
+
+    base holds the sampler deck's values at code B with the input stepped, and signed its
+    values at the DC state whose sign bit matches the code's. The trim sdac's nodes come from
+    signed, bit by bit. From the DC state's own sdac values at another code direct Newton
+    failed at tt, and from these it converged in 10 iterations.
+    """
+    bits = [(abs(CODE_B) >> bit) & 1 for bit in range(TRIM_BITS)]
+    if all(bits) or not any(bits):
+        raise OffsetError(f"code B = {CODE_B} has no unit both on and off to copy")
+    template = {1: bits.index(1), 0: bits.index(0)}
+    start = {name: value for name, value in base.items() if not name.startswith("xtrim.")}
+    for name, value in signed.items():
+        match = TRIM_BIT_NODE.match(name)
+        if not name.startswith("xtrim."):
+            continue
+        if match is None:
+            start[name] = value
+            continue
+        kind, bit, rest = match[1], int(match[2]), match[3] or ""
+        twin = f"xtrim.{kind}{template[(abs(code) >> bit) & 1]}{rest}"
+        if twin not in signed:
+            raise OffsetError(f"DC state lacks {twin}")
+        start[name] = signed[twin]
+    return start
+
+
 # decks
 def held_clock(name, positive, negative, start):
     """A sampler clock held with p low, so that the master tracks, running from its trough at start"""
@@ -453,8 +487,8 @@ class Bench:
     def states(self, sampler, feed, drive):
         """Trim line, gain and settled code of one sampler, clock held p low so that the master tracks
 
-        The master is read at codes A and B and at code B with the input stepped. Every node's
-        value at the last point starts the clocked run's op.
+        The master is read at codes A and B and at code B with the input stepped. The node values
+        there give the clocked run's start (clocked_start).
         """
         print(f"offset: sampler {sampler} at codes {CODE_A} and {CODE_B}", flush=True)
         body = (sampler_circuit(sampler, CODE_A, feed, drive, static_clock("ck", "ckp", "ckn", self.vcc), self.vdd)
@@ -465,13 +499,14 @@ class Bench:
         master = {"master": "v(xsmp.mp)-v(xsmp.mn)"}
         try:
             at_a = session.values(master)["master"]
+            negative = session.node_values()
             session.send(self.code_change(CODE_B))
             session.next_point()
             at_b = session.values(master)["master"]
             session.send(self.input_change(drive, INPUT_STEP))
             session.next_point()
             stepped = session.values(master)["master"]
-            start = session.node_values()
+            positive = session.node_values()
         finally:
             session.close()
 
@@ -482,6 +517,7 @@ class Bench:
         master_line = trip_line(CODE_A, -at_a, CODE_B, -at_b)
         line = TripLine(master_line.offset / gain, master_line.slope / gain)
         code, out = settle(line, 0.0)
+        start = clocked_start(positive, negative if code <= 0 else positive, code)
         return gain, line, code, out, (line.at(code) + line.slope, line.at(code) - line.slope), start
 
     @staticmethod
@@ -495,7 +531,7 @@ class Bench:
     def decide(self, sampler, code, feed, drive, levels, start):
         """Clocked decisions at code with the input at levels[0], then at levels[1], from the cal input
 
-        The op starts from .nodeset values of every plain node in the last DC state.
+        The op starts from .nodeset values of every plain node, from clocked_start.
         """
         print(f"offset: sampler {sampler} clocked at code {code}", flush=True)
         step = HIGH_READ + lane.TX_EDGE

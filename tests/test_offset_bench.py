@@ -97,6 +97,34 @@ def test_released_swaps_the_buffer_sides_and_drops_the_idle_tail():
     assert low["xlane.xfir.calb"] == 1.2 and low["cal"] == 0.0 and low["calset"] == 0.0
 
 
+def trim_state(on_bits, sign):
+    """sdac node values with the given units on, as a DC state would hold them"""
+    values = {"xtrim.sp": sign, "xtrim.dac": 0.68}
+    for bit in range(offset.TRIM_BITS):
+        values[f"xtrim.g{bit}"] = 0.0 if bit in on_bits else 1.2
+        values[f"xtrim.xc{bit}.d"] = 0.69 if bit in on_bits else 1.2
+    return values
+
+
+def test_clocked_start_copies_each_unit_from_one_in_the_same_state():
+    base = {"sp": 1.0, "xsmp.mp": 2.0, **trim_state((3, 5), 2.3)}
+    negative = {"sp": 0.5, **trim_state((3, 5), 2.1)}
+    start = offset.clocked_start(base, negative, -9)
+    assert start["sp"] == 1.0 and start["xsmp.mp"] == 2.0 and start["xtrim.sp"] == 2.1
+    assert [start[f"xtrim.g{bit}"] for bit in range(6)] == [0.0, 1.2, 1.2, 0.0, 1.2, 1.2]
+    assert [start[f"xtrim.xc{bit}.d"] for bit in range(6)] == [0.69, 1.2, 1.2, 0.69, 1.2, 1.2]
+    start = offset.clocked_start(base, base, 48)
+    assert [start[f"xtrim.g{bit}"] for bit in range(6)] == [1.2, 1.2, 1.2, 1.2, 0.0, 0.0]
+    assert start["xtrim.sp"] == 2.3
+
+
+def test_clocked_start_refuses_a_state_without_the_unit_to_copy():
+    state = trim_state((3, 5), 2.3)
+    del state["xtrim.xc0.d"]
+    with pytest.raises(offset.OffsetError):
+        offset.clocked_start(state, state, 8)
+
+
 def test_residual_bound_keeps_the_worst_sampler_in_either_order():
     lsbs, trips = [1.5e-3, 1.8e-3], [0.4e-3, -0.2e-3]
     assert offset.residual_bound(0.7e-3, lsbs, trips, [False, False]) == pytest.approx(2.5e-3)
