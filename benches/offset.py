@@ -157,9 +157,11 @@ class Session:
         """Each named expression at the sweep's last point"""
         if not expressions:
             raise OffsetError("no expression to read")
-        lines = [f"let offset_last = length({next(iter(expressions.values()))}) - 1"]
+        # A sweep's first point gives vectors of one value, which ngspice refuses to index.
+        lines = [] if self.solved == 1 else [f"let offset_last = length({next(iter(expressions.values()))}) - 1"]
         for name, expression in expressions.items():
-            lines += [f"let offset_{name} = ({expression})[offset_last]", f'echo "{name} = $&offset_{name}"']
+            value = f"mean({expression})" if self.solved == 1 else f"({expression})[offset_last]"
+            lines += [f"let offset_{name} = {value}", f'echo "{name} = $&offset_{name}"']
         found = spice.measures(self.send("\n".join(lines)))
         missing = [name for name in expressions if name not in found]
         if missing:
@@ -391,7 +393,9 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
 # over 5200, because their dynamic gmin stepping failed. The lane's list follows the lead.
 def path_attempts(corner):
     return lane.lane_op_attempts(corner)
-DIRECT_NEWTON = ("gmin=1e-12", "optran 1 0 0 0 1n 0\n")
+# Direct Newton from a close start converged in about 25 iterations where it converged at all,
+# and a failing attempt took up to 35 s for its 400, so it stops at 60.
+DIRECT_NEWTON = ("gmin=1e-12 itl1=60", "optran 1 0 0 0 1n 0\n")
 # A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping.
 SAMPLER_ATTEMPTS = (("gmin=1e-12", ""),) + lane.LANE_OP_ATTEMPTS
 
@@ -415,11 +419,10 @@ class Bench:
         self.attempts = {}
 
     def paused(self, name, deck, points, attempts):
-        """A DC sweep of points steps, solved at its first two, trying each op setting in turn
+        """A DC sweep of points steps, paused after its first, trying each op setting in turn
 
         deck(options) gives the deck for a setting. Only a failed operating point moves on to the
-        next setting; any other error stops. The first point is solved twice, because a vector of
-        one point can't be indexed.
+        next setting; any other error stops.
         """
         for index, (options, stepping) in enumerate(attempts):
             label = name if index == 0 else f"{name}_{index + 1}"
@@ -428,7 +431,6 @@ class Bench:
                 if stepping.strip():
                     session.send(stepping.strip())
                 session.sweep("vstate", points)
-                session.next_point()
             except spice.SpiceError as error:
                 session.close()
                 if not any(text in str(error) for text in lane.OP_FAILED):
@@ -449,7 +451,7 @@ class Bench:
         print("offset: path, cal high", flush=True)
         body = path_circuit(self.vcc, True) + "vstate state 0 0\n" + self.lane.bias_state()
         session = self.paused("path", lambda options: self.lane.deck("* path", body + f".options {options}\n"),
-                              2, self.path_attempts)
+                              1, self.path_attempts)
         try:
             high = session.values(path_probes())
             start = session.node_values()
@@ -494,7 +496,7 @@ class Bench:
         body = (sampler_circuit(sampler, CODE_A, feed, drive, static_clock("ck", "ckp", "ckn", self.vcc), self.vdd)
                 + "vstate state 0 0\n")
         name = f"sampler{sampler}"
-        session = self.paused(name, lambda options: self.sampler_deck(sampler, body, options), 4,
+        session = self.paused(name, lambda options: self.sampler_deck(sampler, body, options), 3,
                               self.sampler_attempts)
         master = {"master": "v(xsmp.mp)-v(xsmp.mn)"}
         try:
