@@ -174,6 +174,19 @@ def test_session_pauses_a_sweep_between_points(tmp_path):
         session.close()
 
 
+def test_session_reads_the_first_point_of_a_sweep(tmp_path):
+    session = offset.Session(DIVIDER, tmp_path / "first", "divider")
+    try:
+        session.sweep("v0", 2)
+        assert session.values({"b": "v(b)", "a": "v(a)"}) == pytest.approx({"b": 0.5, "a": 1.0})
+        assert session.node_values() == pytest.approx({"a": 1.0, "b": 0.5})
+        session.send("alter v1 dc=2")
+        session.next_point()
+        assert session.values({"b": "v(b)"})["b"] == pytest.approx(1.0)
+    finally:
+        session.close()
+
+
 def test_session_fails_on_a_simulator_error_and_a_missing_value(tmp_path):
     session = offset.Session(DIVIDER, tmp_path / "bad", "divider")
     try:
