@@ -43,7 +43,7 @@ class OffsetError(RuntimeError):
     pass
 
 
-# trim loop, shared with the model's block runs
+# trim loop
 @dataclass(frozen=True)
 class TripLine:
     """A sampler's trip point as a straight line in its signed trim code: offset + slope * code"""
@@ -307,8 +307,8 @@ def path_stand_ins(text):
     return lane.with_stand_ins(text, ["cml2cmos", "deser"])
 
 
-# names in the buffer of the input pair's side and the calibration pair's, which trade places
-# when cal falls; every device's own nodes go with it, its temperature among them
+# Names in the buffer on the input pair's side and on the calibration pair's. They trade places
+# when cal falls, and each device's own nodes, its temperature among them, go with it.
 CAL_SIDES = (("sin", "scal"), ("tin", "tcal"), ("lin", "lcal"), ("gin", "gcal"), ("ein", "ecn"), ("eip", "ecp"),
              ("xsin", "xscal"), ("xtin", "xtcal"), ("xmsin", "xmscal"), ("xrbin", "xrbcal"), ("xmgin", "xmgcal"),
              ("xmhin", "xmhcal"), ("xrein", "xrecn"), ("xreip", "xrecp"),
@@ -350,7 +350,7 @@ def path_probes():
 
 def sample_seed(header, sampler):
     """The header with its seed moved to the sampler's own"""
-    pattern = re.compile(r"(?im)^(\.options?\s+seed\s*=\s*)(\d+)\s*$")
+    pattern = re.compile(r"(?im)^(\.options?\s+seed\s*=\s*)(\d+)\b")
     found = pattern.findall(header)
     if len(found) != 1:
         raise OffsetError(f"header has {len(found)} seed lines, expected one")

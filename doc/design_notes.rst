@@ -752,38 +752,50 @@ Split decks
    deck with one seed would give five equal samplers. The path's draws come first in its
    deck, so the path deck and the old whole-path deck gave the same amplifier output at tt
    seed 3 (-100.09 and -100.06 mV). Kick-back between samplers through the shared amplifier
-   output is not in the split decks.
+   output is not in the split decks, and each sampler's base current drops across the 255 ohm
+   once more (about 0.3 mV common, under 0.05 mV differential).
 
 Cal switch inside a sweep
    The cal-low point does not follow from the cal-high point by Newton in a paused sweep,
    because the buffer's switch gates come from a cross-coupled level shifter that flips. The
-   point falls back to gmin stepping, so the path deck pays for two operating points. With
-   itl2 at 2000 in place of 200 the same step took 42125 iterations. Direct Newton from the
-   cal-high node values, with the buffer's own nodes left free, also failed.
+   point fell back to gmin stepping, and with itl2 at 2000 in place of 200 the same step took
+   42125 iterations. The cal-low state is now its own op, started from the cal-high node
+   values with the buffer's input-pair and calibration-pair names swapped. The idle pair's
+   tail and emitters float on leakage behind the open switch, and a .nodeset there made direct
+   Newton fail even from the same state's own values, so they are left free. Direct Newton
+   then took 23 iterations at tt seed 3 and converged at ff and ss_cold seed 1. At ss and
+   ff_hot seed 1 it failed even from the true cal-low values (taken from the op that the
+   fallback found), so those corners pay for a second gmin-stepped op. A direct attempt stops
+   at 60 iterations, because a failing one took up to 35 s for its 400.
 
 Path deck operating point settings
    At tt seed 3 the path deck's op took 3128 iterations with the lane's lead setting (gmin
    1 nS, factor 3) and over 5200 with gmin stepping by factors of 10 or with ngspice's own
    sequence, whose dynamic gmin stepping failed. With the sdac stand-ins left open in place of
-   their reference diodes, gmin stepping from 0.1 nS by factors of 10 took 1292. Direct Newton
+   their reference diodes, gmin stepping from 0.1 nS by factors of 10 took 1292. Spice3 gmin
+   stepping (gminsteps 10 and 20) and transient ops of 3 to 100 ns failed. Direct Newton
    converged in 14 iterations from the same seed's own node values and failed from another
    seed's, so no start from a nominal op helps. The bench takes the lane's list of settings,
-   with the corner's lead first.
+   with the corner's lead first, and this first op is most of every run's time.
 
 Clocked check
-   The clocked run at each sampler starts from .nodeset values of every plain node in its last
-   DC state and runs 0.68 ns with the clock from its trough, so that one decision is read with
-   the input one LSB above the trip at the settled code and one with it one LSB below. At tt
-   seed 3 every sampler decided both levels the same way (five disagreements in ten), and at
-   seed 1 five of ten decisions disagreed too, as the latch pair's mismatch predicts (DC trips
-   leave out the latch pair, above).
+   The clocked run at each sampler runs 0.68 ns with the clock from its trough, so that one
+   decision is read with the input one LSB above the trip at the settled code and one with it
+   one LSB below. Its op starts from the DC state at code B, where the trim sdac's nodes are
+   taken, unit by unit, from a unit of the same state that code B also turns on or off, and
+   from the state of the same sign. From the state's own sdac values direct Newton failed, and
+   from these it converged in 7 to 15 iterations at tt. At tt seeds 1 and 3 five of ten
+   decisions disagreed with the DC trip, as the latch pair's mismatch predicts (DC trips leave
+   out the latch pair, above).
 
 Offset bench outside the sign-off
-   A run took 38.3 CPU-s at tt seed 3 and 51.6 CPU-s at tt seed 1 (schematic, by hand, beside
-   other simulations on the machine). At seed 3 the path deck took about 26 s and each sampler
-   about 2 s with its clocked run. The whole-path bench took 166 to 332 CPU-s a run. That is still over the 30 CPU-s a run that 100 runs in CI can afford, so the bench
-   is not in ``signoff/lane.toml``. ``make offset`` runs seeds 1 to 20 at one corner by hand,
-   with the same draws as signoff's samples.
+   By hand on the schematic, seed 1 took 30.3 CPU-s at tt, 67.0 at ss, 37.8 at ff, 36.4 at
+   ss_cold and 85.0 at ff_hot, and seed 3 took 25.1 at tt, on a machine running other
+   simulations beside it. The path deck's first op takes 5 to 40 s of that, and the second
+   op at ss and ff_hot another 20 s or so. The whole-path bench took 166 to 332 CPU-s a run.
+   That is still over the 30 CPU-s a run that 100 runs in CI can afford, so the bench is not
+   in ``signoff/lane.toml``. ``make offset`` runs seeds 1 to 20 at one corner by hand, with
+   the same draws as signoff's samples.
 
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times

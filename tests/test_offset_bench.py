@@ -76,6 +76,7 @@ def test_each_sampler_gets_its_own_seed():
     seeds = [offset.sample_seed(header, k) for k in range(offset.SAMPLERS)]
     assert ".option seed=701\n" in seeds[0] and ".option seed=705\n" in seeds[4]
     assert len(set(seeds)) == offset.SAMPLERS
+    assert ".option seed=1203 reltol=1e-4\n" in offset.sample_seed(".option seed=12 reltol=1e-4\n", 2)
     with pytest.raises(offset.OffsetError):
         offset.sample_seed("* corner tt\n.temp 27\n", 0)
     with pytest.raises(offset.OffsetError):
