@@ -396,8 +396,12 @@ def path_attempts(corner):
 # Direct Newton from a close start converged in about 25 iterations where it converged at all,
 # and a failing attempt took up to 35 s for its 400, so it stops at 60.
 DIRECT_NEWTON = ("gmin=1e-12 itl1=60", "optran 1 0 0 0 1n 0\n")
-# A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping.
-SAMPLER_ATTEMPTS = (("gmin=1e-12", ""),) + lane.LANE_OP_ATTEMPTS
+# A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping, and
+# then the lane's settings with gmin stepping ahead of source stepping. At tt seed 5 two samplers
+# failed both ngspice's own sequence and source stepping and converged with gmin stepping.
+SAMPLER_ATTEMPTS = ((("gmin=1e-12", ""),)
+                    + tuple(setting for setting in lane.LANE_OP_ATTEMPTS if setting[1] == lane.GMIN_STEPPING)
+                    + tuple(setting for setting in lane.LANE_OP_ATTEMPTS if setting[1] != lane.GMIN_STEPPING))
 
 
 class Bench:
