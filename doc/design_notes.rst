@@ -725,20 +725,20 @@ DC trips leave out the latch pair
    measured.
 
 Path offset beyond the trims' reach
-   The whole path's offset in calibration at b1 = 45, read at the amplifier output with cal
-   high, was -32, -100, -4, +31, -101 and -57 mV at tt for seeds 1, 3, 4, 5, 6 and 9. The
-   trims reach 63 codes of 1.3 to 2.2 mV, so at seeds 3 and 6 two or three samplers ran out of
-   codes. An op of the whole path at tt seed 3 (schematic) put every stage in its linear range
-   and found no device of the signal path at zero current. The differential offsets were 1.3 mV
-   at n0, 5.1, 19.4, 22.5, 27.5, 33.0, 29.2 and 24.8 mV at d1 to d7, 24.2 mV at n4, -52.2 mV at
-   the FIR output, -39.4 mV at the amplifier's first stage and -100.1 mV at its output. Each
-   delay stage adds -3 to +15 mV at its output, from its Nx=1 pair and 1 um wide resistors,
-   and the delayed tap passes the chain's 24 mV to the output with a gain near 0.9. The tap,
-   main pair and loads add about -30 mV at the FIR output, and the amplifier's second stage
-   about -17 mV at its own output. The spread of the path's offset is therefore set by the
-   mismatch of many small devices, and -100 mV is a draw near 1.7 sigma rather than a limit.
-   It needs either a wider trim range in the sdac or a calibration DAC ahead of the samplers
-   for the offset that all five share, and neither is in the blocks this bench may change.
+   With cal high at b1 = 45 the path's offset at the sampler input over seeds 1 to 20 at tt had
+   a mean of -22 mV and a sigma of 41 mV (benches/offset.py, schematic, commit 334a105). It
+   reached -100.1 mV at seed 3 and -101.4 mV at seed 6, where the trims' 63 codes of 1.3 to
+   2.2 mV ran out at two and more samplers, and offset_mv was 15.6 and 51.2 mV. An op of the
+   whole path at tt seed 3 put every stage in its linear range and found no device of the
+   signal path at zero current. The differential offsets were 1.3 mV at n0, 5.1, 19.4, 22.5,
+   27.5, 33.0, 29.2 and 24.8 mV at d1 to d7, 24.2 mV at n4, -52.2 mV at the FIR output,
+   -39.4 mV at the amplifier's first stage and -100.1 mV at its output. Over the 20 seeds the
+   chain built up a sigma of 14 mV at n4, the FIR output 25 mV and the amplifier output 41 mV,
+   and the amplifier's second stage added -30 to +4 mV of its own at seeds 1, 2, 3 and 6. The
+   spread is therefore set by the mismatch of many small devices, and the two seeds near
+   -100 mV are draws near 2 sigma rather than a limit. The trims need a reach of about 3 sigma
+   of the path, or a calibration DAC ahead of the samplers takes the offset that all five
+   share. Neither is in the blocks this bench may change.
 
 Split decks
    The whole path with five samplers cost about 10 ms a Newton iteration at tt, and each of
