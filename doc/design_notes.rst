@@ -789,9 +789,9 @@ Clocked check
    out the latch pair, above).
 
 Offset bench outside the sign-off
-   By hand on the schematic, seed 1 took 30.3 CPU-s at tt, 67.0 at ss, 37.8 at ff, 36.4 at
-   ss_cold and 85.0 at ff_hot, and seed 3 took 25.1 at tt, on a machine running other
-   simulations beside it. The path deck's first op takes 5 to 40 s of that, and the second
+   By hand on the schematic, seeds 1 to 20 at tt took 19.2 to 75.4 CPU-s a run (657 CPU-s in
+   all, commit 334a105), and seed 1 took 67.0 CPU-s at ss, 37.8 at ff, 36.4 at ss_cold and
+   85.0 at ff_hot, on a machine running other simulations beside it. The path deck's first op takes 5 to 40 s of that, and the second
    op at ss and ff_hot another 20 s or so. The whole-path bench took 166 to 332 CPU-s a run.
    That is still over the 30 CPU-s a run that 100 runs in CI can afford, so the bench is not
    in ``signoff/lane.toml``. ``make offset`` runs seeds 1 to 20 at one corner by hand, with
