@@ -388,14 +388,14 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
 
 
 # op settings in order
-# The path's op fails direct Newton at tt. Of three settings tried on seed 3 at tt, the lane's own
-# lead took 3128 iterations, and gmin stepping by factors of 10 and ngspice's own sequence took
-# over 5200, because their dynamic gmin stepping failed. The lane's list follows the lead.
-def path_attempts(corner):
-    return lane.lane_op_attempts(corner)
+# The path's first op takes the lane's settings with the corner's lead first. It fails direct
+# Newton at tt, and of three settings tried on seed 3 there the lane's lead took 3128 iterations,
+# where gmin stepping by factors of 10 and ngspice's own sequence took over 5200.
+
 # Direct Newton from a close start converged in about 25 iterations where it converged at all,
 # and a failing attempt took up to 35 s for its 400, so it stops at 60.
 DIRECT_NEWTON = ("gmin=1e-12 itl1=60", "optran 1 0 0 0 1n 0\n")
+
 # A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping, and
 # then the lane's settings with gmin stepping ahead of source stepping. At tt seed 5 two samplers
 # failed both ngspice's own sequence and source stepping and converged with gmin stepping.
