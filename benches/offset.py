@@ -627,7 +627,7 @@ def by_hand(corner, seed):
                              if path.name != "lane.sp"))
     corner_data = spice.corners()[corner]
     return Bench(spice.header(corner, mismatch=True, seed=seed), cells, folder, corner_data["vdd"],
-                 corner_data["params"]["vcc"]).calibrate()
+                 corner_data["params"]["vcc"], corner).calibrate()
 
 
 def cpu_seconds():
