@@ -493,28 +493,41 @@ class Bench:
     def states(self, sampler, feed, drive):
         """Trim line, gain and settled code of one sampler, clock held p low so that the master tracks
 
-        The master is read at codes A and B and at code B with the input stepped. The node values
-        there give the clocked run's start (clocked_start).
+        The master is read at codes A and B and at code B with the input stepped, each state
+        solved from the last in a paused sweep. A state that does not follow from the last gets
+        an op of its own. The node values at codes A and B give the clocked run's start
+        (clocked_start).
         """
         print(f"offset: sampler {sampler} at codes {CODE_A} and {CODE_B}", flush=True)
-        body = (sampler_circuit(sampler, CODE_A, feed, drive, static_clock("ck", "ckp", "ckn", self.vcc), self.vdd)
-                + "vstate state 0 0\n")
+        plan = ((CODE_A, 0.0), (CODE_B, 0.0), (CODE_B, INPUT_STEP))
+        clock = static_clock("ck", "ckp", "ckn", self.vcc)
         name = f"sampler{sampler}"
-        session = self.paused(name, lambda options: self.sampler_deck(sampler, body, options), 3,
-                              self.sampler_attempts)
-        master = {"master": "v(xsmp.mp)-v(xsmp.mn)"}
+        masters, nodes, session = [], [], None
         try:
-            at_a = session.values(master)["master"]
-            negative = session.node_values()
-            session.send(self.code_change(CODE_B))
-            session.next_point()
-            at_b = session.values(master)["master"]
-            session.send(self.input_change(drive, INPUT_STEP))
-            session.next_point()
-            stepped = session.values(master)["master"]
-            positive = session.node_values()
+            for index, (code, level) in enumerate(plan):
+                if session is not None:
+                    try:
+                        session.send(self.code_change(code) + "\n" + self.input_change(drive, level))
+                        session.next_point()
+                    except spice.SpiceError as error:
+                        if not any(text in str(error) for text in lane.OP_FAILED):
+                            raise
+                        print(f"offset: {name} state {index + 1} does not follow from the last", flush=True)
+                        session.close()
+                        session = None
+                if session is None:
+                    body = (sampler_circuit(sampler, code, feed, (drive[0] + level / 2, drive[1] - level / 2),
+                                            clock, self.vdd) + "vstate state 0 0\n")
+                    session = self.paused(name if index == 0 else f"{name}_state{index + 1}",
+                                          lambda options: self.sampler_deck(sampler, body, options),
+                                          len(plan), self.sampler_attempts)
+                masters.append(session.values({"master": "v(xsmp.mp)-v(xsmp.mn)"})["master"])
+                nodes.append(session.node_values() if index != 1 else None)
         finally:
-            session.close()
+            if session is not None:
+                session.close()
+        at_a, at_b, stepped = masters
+        negative, positive = nodes[0], nodes[2]
 
         # settle the loop on the line
         gain = (stepped - at_b) / INPUT_STEP
