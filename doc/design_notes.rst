@@ -804,8 +804,9 @@ Offset bench outside the sign-off
    ff_hot   56.3 mV          14.9 mV          6.4 mV              71.5 (56.3 to 104)
    =======  ===============  ===============  ==================  ====================
 
-   The row's limit of 8 mV is missed at seeds 3 and 6, where trims ran out of codes (Path
-   offset beyond the trims' reach, above), and met at the other 18 seeds of every corner. The
+   The row's limit of 8 mV is missed at seed 6 at every corner and at seed 3 at all but ss,
+   where trims ran out of codes (Path offset beyond the trims' reach, above), and met at every
+   other seed. The
    100 runs took 73 CPU-minutes, against the 30 CPU-s a run that CI can afford, so the bench
    is not in ``signoff/lane.toml``. The path deck's first op takes 5 to 40 s of a run, and the
    cal-low op at ss and ff_hot another 20 s or so. ``signoff sim`` ran the bench from a copy of
