@@ -700,13 +700,12 @@ Operating points near a sampler's balance
    settled codes in one sweep point ran out of iterations and fell back to gmin stepping, and
    ramping the code bits through mid-rail failed outright. The DC states stay at codes A and B
    (-40 and +40), where every master is far from its balance, and the residual after release
-   follows from the trim line. The clocked run's op starts from the slaves' outputs at code B.
-   Whether the first op converges still moves with the seed, the code and the clocks' rest.
-   At tt seed 2 it failed all eight settings at code -40 with the clocks held low and
-   converged at +63, at seeds 1 and 3 +63 failed, and at seed 3 -40 converged with the clocks
-   balanced and failed with them held low. Each attempt therefore starts from code A or B with
-   the clocks held low or balanced, and balanced clocks go to p low over four sweep points.
-   A failed attempt costs about a minute at tt.
+   follows from the trim line. In the whole-path bench, whether the first op converged moved
+   with the seed, the code and the clocks' rest. At tt seed 2 it failed all eight settings at
+   code -40 with the clocks held low and converged at +63, at seeds 1 and 3 +63 failed, and at
+   seed 3 -40 converged with the clocks balanced and failed with them held low, at about a
+   minute an attempt. In the split decks (below) each sampler's op starts at code A with its
+   clock held p low, and the clocked run starts from the DC states' node values.
 
 DC trips leave out the latch pair
    At tt seed 1 the clocked run put the input one LSB above the highest DC trip and one below
