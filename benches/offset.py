@@ -393,8 +393,14 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
 # where gmin stepping by factors of 10 and ngspice's own sequence took over 5200.
 
 # Direct Newton from a close start converged in about 25 iterations where it converged at all,
-# and a failing attempt took up to 35 s for its 400, so it stops at 60.
+# and a failing attempt took up to 35 s for its 400, so it stops at 60. From the swapped cal-high
+# values it failed at all 20 seeds at ss and ff_hot, 6 of 20 at tt and none at ff and ss_cold,
+# so ss and ff_hot go straight to the settings below.
 DIRECT_NEWTON = ("gmin=1e-12 itl1=60", "optran 1 0 0 0 1n 0\n")
+NO_DIRECT_LOW = ("ss", "ff_hot")
+# With .nodeset values on every node each Newton iteration of the path deck took about six times
+# as long (the same 1001 iterations of gmin stepping took 17.5 s against 3.0 s at ss seed 10), so
+# the settings after the direct attempt start from the bias block's values alone.
 
 # A sampler deck takes ngspice's own sequence first, direct Newton and then gmin stepping, and
 # then the lane's settings with gmin stepping ahead of source stepping. At tt seed 5 two samplers
@@ -418,6 +424,7 @@ class Bench:
         path_cells = self.folder / "cells_path.sp"
         path_cells.write_text(path_stand_ins(lane.inline_includes(self.netlist)))
         self.lane = lane.Bench(header, path_cells, self.folder)
+        self.corner = corner
         self.path_attempts = path_attempts or lane.lane_op_attempts(corner)
         self.sampler_attempts = sampler_attempts
         self.attempts = {}
@@ -466,13 +473,15 @@ class Bench:
                 raise OffsetError(f"path deck reads {value:.4g} A for {name}")
 
         print("offset: path, cal low", flush=True)
-        body = (path_circuit(self.vcc, False)
-                + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(released(start, self.vdd).items())))
+        guess = "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(released(start, self.vdd).items()))
+        attempts = [(DIRECT_NEWTON, guess)] if self.corner not in NO_DIRECT_LOW else []
+        attempts += [(setting, self.lane.bias_state()) for setting in self.path_attempts]
         control = "op\nrusage totiter\nlet amp_p = v(xlane.ampp)\nlet amp_n = v(xlane.ampn)\nprint amp_p amp_n\n"
-        for index, (options, stepping) in enumerate((DIRECT_NEWTON,) + tuple(self.path_attempts)):
+        for index, ((options, stepping), start) in enumerate(attempts):
             label = "path_low" if index == 0 else f"path_low_{index + 1}"
+            body = path_circuit(self.vcc, False) + start + f".options {options}\n.control\n{stepping}{control}.endc\n"
             try:
-                log = self.lane.run(label, body + f".options {options}\n.control\n{stepping}{control}.endc\n")
+                log = self.lane.run(label, body)
             except spice.SpiceError as error:
                 if not any(text in str(error) for text in lane.OP_FAILED):
                     raise
@@ -484,7 +493,7 @@ class Bench:
             if missing:
                 raise OffsetError(f"cal-low op lacks {missing}")
             return high, low
-        raise spice.SpiceError(f"path_low: no operating point with any of {len(self.path_attempts) + 1} settings")
+        raise spice.SpiceError(f"path_low: no operating point with any of {len(attempts)} settings")
 
     def sampler_deck(self, sampler, body, options):
         return (f"* sampler {sampler}\n{sample_seed(self.header, sampler)}\n"
