@@ -393,7 +393,8 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
 # where gmin stepping by factors of 10 and ngspice's own sequence took over 5200.
 
 # Direct Newton from a close start converged in about 25 iterations where it converged at all,
-# and a failing attempt took up to 35 s for its 400, so it stops at 60. From the swapped cal-high
+# and a failing attempt took up to 35 s for its 400, so itl1 is 60 here. A failing attempt then
+# ended after about 100 iterations. From the swapped cal-high
 # values it failed at all 20 seeds at ss and ff_hot, 6 of 20 at tt and none at ff and ss_cold,
 # so ss and ff_hot go straight to the settings below.
 DIRECT_NEWTON = ("gmin=1e-12 itl1=60", "optran 1 0 0 0 1n 0\n")
