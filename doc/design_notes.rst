@@ -762,10 +762,19 @@ Cal switch inside a sweep
    values with the buffer's input-pair and calibration-pair names swapped. The idle pair's
    tail and emitters float on leakage behind the open switch, and a .nodeset there made direct
    Newton fail even from the same state's own values, so they are left free. Direct Newton
-   then took 23 iterations at tt seed 3 and converged at ff and ss_cold seed 1. At ss and
-   ff_hot seed 1 it failed even from the true cal-low values (taken from the op that the
-   fallback found), so those corners pay for a second gmin-stepped op. A direct attempt stops
-   at 60 iterations, because a failing one took up to 35 s for its 400.
+   then took 23 iterations at tt seed 3. Over seeds 1 to 20 it converged at every seed at ff
+   and ss_cold and at 14 of 20 at tt, and failed at every seed at ss and ff_hot, there even
+   from the true cal-low values (taken from the op that the fallback found). Those two corners
+   therefore go straight to gmin stepping for the cal-low op.
+
+.nodeset values slow every iteration
+   With .nodeset values on all 940 nodes of the path deck, the same 1001 iterations of gmin
+   stepping took 17.5 s against 3.0 s with the bias block's 55 alone (ss seed 10), and a
+   failing direct attempt took 35 s for 400 iterations. The cal-low op's fallbacks start from
+   the bias block's values alone, which cut a run at ss seed 10 from 51 to 28 CPU-s and one at
+   ff_hot seed 10 from 74 to 55 CPU-s. A direct attempt runs with itl1 at 60 and ended after
+   about 100 iterations where it failed. The clocked runs keep their .nodeset values, because
+   at ss seed 10 gmin stepping without them took 2200 to 5600 iterations, more than with them.
 
 Path deck operating point settings
    At tt seed 3 the path deck's op took 3128 iterations with the lane's lead setting (gmin
