@@ -797,27 +797,27 @@ Clocked check
    out the latch pair, above).
 
 Offset bench outside the sign-off
-   Seeds 1 to 20 were run by hand at each corner on the schematic (``make offset``), tt on
-   commit 334a105 and the others on 1b66f06 and 82109f8, whose changes touch only the order of
-   op settings. At ff_hot seed 3 failed there and gave its figure on b20b692. The machine ran
-   other simulations beside them, which lengthens CPU times.
+   Seeds 1 to 20 were run by hand at each corner on the schematic (``make offset``): tt on
+   commit 334a105, ff and ss_cold on 1b66f06, and ss and ff_hot on 846e4ea. The changes
+   between those commits touch only how the ops start, and ss seed 10 and ff_hot seed 10 gave
+   the same figures before and after. The machine ran other simulations beside them, which
+   lengthens CPU times.
 
    =======  ===============  ===============  ==================  ====================
    Corner   offset_mv seed 6 offset_mv seed 3 other seeds, most   CPU-s a run, mean
    =======  ===============  ===============  ==================  ====================
    tt       51.2 mV          15.6 mV          5.2 mV              32.8 (19.2 to 75.4)
-   ss       32.1 mV          3.4 mV           6.6 mV              55.2 (47.1 to 72.3)
+   ss       32.1 mV          3.4 mV           6.6 mV              36.9 (30.1 to 49.1)
    ff       64.5 mV          27.9 mV          4.2 mV              26.5 (18.0 to 52.8)
    ss_cold  46.9 mV          17.1 mV          4.0 mV              31.1 (17.2 to 75.7)
-   ff_hot   56.3 mV          14.9 mV          6.4 mV              71.5 (56.3 to 104)
+   ff_hot   56.3 mV          14.9 mV          6.4 mV              62.1 (40.4 to 111)
    =======  ===============  ===============  ==================  ====================
 
    The row's limit of 8 mV is missed at seed 6 at every corner and at seed 3 at all but ss,
    where trims ran out of codes (Path offset beyond the trims' reach, above), and met at every
-   other seed. The
-   100 runs took 73 CPU-minutes, against the 30 CPU-s a run that CI can afford, so the bench
-   is not in ``signoff/lane.toml``. The path deck's first op takes 5 to 40 s of a run, and the
-   cal-low op at ss and ff_hot another 20 s or so. ``signoff sim`` ran the bench from a copy of
+   other seed. The 100 runs took 63 CPU-minutes, against the 30 CPU-s a run that CI can
+   afford, so the bench is not in ``signoff/lane.toml``. The path deck's first op, 5 to 40 s
+   through gmin stepping, is most of a run. ``signoff sim`` ran the bench from a copy of
    the configuration with two samples at tt and gave the same figures as the runs by hand
    (2.74347 and 2.4654 mV).
 
