@@ -912,13 +912,12 @@ Operating points near a sampler's balance
    settled codes in one sweep point ran out of iterations and fell back to gmin stepping, and
    ramping the code bits through mid-rail failed outright. The DC states stay at codes A and B
    (-40 and +40), where every master is far from its balance, and the residual after release
-   follows from the trim line. The clocked run's op starts from the slaves' outputs at code B.
-   Whether the first op converges still moves with the seed, the code and the clocks' rest.
-   At tt seed 2 it failed all eight settings at code -40 with the clocks held low and
-   converged at +63, at seeds 1 and 3 +63 failed, and at seed 3 -40 converged with the clocks
-   balanced and failed with them held low. Each attempt therefore starts from code A or B with
-   the clocks held low or balanced, and balanced clocks go to p low over four sweep points.
-   A failed attempt costs about a minute at tt.
+   follows from the trim line. In the whole-path bench, whether the first op converged moved
+   with the seed, the code and the clocks' rest. At tt seed 2 it failed all eight settings at
+   code -40 with the clocks held low and converged at +63, at seeds 1 and 3 +63 failed, and at
+   seed 3 -40 converged with the clocks balanced and failed with them held low, at about a
+   minute an attempt. In the split decks (below) each sampler's op starts at code A with its
+   clock held p low, and the clocked run starts from the DC states' node values.
 
 DC trips leave out the latch pair
    At tt seed 1 the clocked run put the input one LSB above the highest DC trip and one below
@@ -937,18 +936,102 @@ DC trips leave out the latch pair
    measured.
 
 Path offset beyond the trims' reach
-   The whole path's offset in calibration at b1 = 45, read at the amplifier output with cal
-   high, was -32, -100, -4, +31, -101 and -57 mV at tt for seeds 1, 3, 4, 5, 6 and 9. The
-   trims reach 63 codes of about 1.5 mV (94 mV), so at seeds 3 and 6 two samplers each ran out
-   of codes, and their DC trips sat 4.9 and 10.4 mV, and 12.4 and 27.7 mV, from the input after
-   release. Two seeds landing within 1 mV of each other suggest a limit in the path rather than
-   the tail of a spread; the cause is not found. This is open and listed.
+   With cal high at b1 = 45 the path's offset at the sampler input over seeds 1 to 20 at tt had
+   a mean of -22 mV and a sigma of 41 mV (benches/offset.py, schematic, commit 334a105). It
+   reached -100.1 mV at seed 3 and -101.4 mV at seed 6, where the trims' 63 codes of 1.3 to
+   2.2 mV ran out at two and more samplers, and offset_mv was 15.6 and 51.2 mV. An op of the
+   whole path at tt seed 3 put every stage in its linear range and found no device of the
+   signal path at zero current. The differential offsets were 1.3 mV at n0, 5.1, 19.4, 22.5,
+   27.5, 33.0, 29.2 and 24.8 mV at d1 to d7, 24.2 mV at n4, -52.2 mV at the FIR output,
+   -39.4 mV at the amplifier's first stage and -100.1 mV at its output. Over the 20 seeds the
+   chain built up a sigma of 14 mV at n4, the FIR output 25 mV and the amplifier output 41 mV,
+   and the amplifier's second stage added -30 to +4 mV of its own at seeds 1, 2, 3 and 6. The
+   spread is therefore set by the mismatch of many small devices, and the two seeds near
+   -100 mV are draws near 2 sigma rather than a limit. The trims need a reach of about 3 sigma
+   of the path, or a calibration DAC ahead of the samplers takes the offset that all five
+   share. Neither is in the blocks this bench may change.
+
+Split decks
+   The whole path with five samplers cost about 10 ms a Newton iteration at tt, and each of
+   its operating points took some 5000 iterations of gmin stepping. The bench now runs the
+   path from the pads to the five preamps in one deck, with cal high and then low, and reads
+   the amplifier output and the bias currents that each sampler and sdac draw. Each sampler
+   then runs in a deck of its own with its trim sdac (and the threshold sdac at code 0 for the
+   error sampler), fed those currents and driven from the amplifier output's cal-high levels
+   through the stage's 255 ohm load. A sampler deck costs about 1 ms an iteration. Each
+   sampler deck draws its own mismatch from seed x 100 + 1 + k, because five copies of one
+   deck with one seed would give five equal samplers. The path's draws come first in its
+   deck, so the path deck and the old whole-path deck gave the same amplifier output at tt
+   seed 3 (-100.09 and -100.06 mV). Kick-back between samplers through the shared amplifier
+   output is not in the split decks, and each sampler's base current drops across the 255 ohm
+   once more (about 0.3 mV common, under 0.05 mV differential).
+
+Cal switch inside a sweep
+   The cal-low point does not follow from the cal-high point by Newton in a paused sweep,
+   because the buffer's switch gates come from a cross-coupled level shifter that flips. The
+   point fell back to gmin stepping, and with itl2 at 2000 in place of 200 the same step took
+   42125 iterations. The cal-low state is now its own op, started from the cal-high node
+   values with the buffer's input-pair and calibration-pair names swapped. The idle pair's
+   tail and emitters float on leakage behind the open switch, and a .nodeset there made direct
+   Newton fail even from the same state's own values, so they are left free. Direct Newton
+   then took 23 iterations at tt seed 3. Over seeds 1 to 20 it converged at every seed at ff
+   and ss_cold and at 14 of 20 at tt, and failed at every seed at ss and ff_hot, there even
+   from the true cal-low values (taken from the op that the fallback found). Those two corners
+   therefore go straight to gmin stepping for the cal-low op.
+
+.nodeset values slow every iteration
+   With .nodeset values on all 940 nodes of the path deck, the same 1001 iterations of gmin
+   stepping took 17.5 s against 3.0 s with the bias block's 55 alone (ss seed 10), and a
+   failing direct attempt took 35 s for 400 iterations. The cal-low op's fallbacks start from
+   the bias block's values alone, which cut a run at ss seed 10 from 51 to 28 CPU-s and one at
+   ff_hot seed 10 from 74 to 55 CPU-s. A direct attempt runs with itl1 at 60 and ended after
+   about 100 iterations where it failed. The clocked runs keep their .nodeset values, because
+   at ss seed 10 gmin stepping without them took 2200 to 5600 iterations, more than with them.
+
+Path deck operating point settings
+   At tt seed 3 the path deck's op took 3128 iterations with the lane's lead setting (gmin
+   1 nS, factor 3) and over 5200 with gmin stepping by factors of 10 or with ngspice's own
+   sequence, whose dynamic gmin stepping failed. With the sdac stand-ins left open in place of
+   their reference diodes, gmin stepping from 0.1 nS by factors of 10 took 1292. Spice3 gmin
+   stepping (gminsteps 10 and 20) and transient ops of 3 to 100 ns failed. Direct Newton
+   converged in 14 iterations from the same seed's own node values and failed from another
+   seed's, so no start from a nominal op helps. The bench takes the lane's list of settings,
+   with the corner's lead first, and this first op is most of every run's time.
+
+Clocked check
+   The clocked run at each sampler runs 0.68 ns with the clock from its trough, so that one
+   decision is read with the input one LSB above the trip at the settled code and one with it
+   one LSB below. Its op starts from the DC state at code B, where the trim sdac's nodes are
+   taken, unit by unit, from a unit of the same state that code B also turns on or off, and
+   from the state of the same sign. From the state's own sdac values direct Newton failed, and
+   from these it converged in 7 to 15 iterations at tt. At tt seeds 1 and 3 five of ten
+   decisions disagreed with the DC trip, as the latch pair's mismatch predicts (DC trips leave
+   out the latch pair, above).
 
 Offset bench outside the sign-off
-   At 166 to 248 CPU-s a run where both ops converged, and with ops that often fail, the 100
-   runs of the sampler_offset row would take five CPU-hours or more, so the bench is not in
-   ``signoff/lane.toml`` yet. ``make offset`` runs seeds 1 to 20 at one corner by hand, with
-   the same draws as signoff's samples (seed 1 at tt gave 2.42299 mV both ways).
+   Seeds 1 to 20 were run by hand at each corner on the schematic (``make offset``): tt on
+   commit 334a105, ff and ss_cold on 1b66f06, and ss and ff_hot on 846e4ea. The changes
+   between those commits touch only how the ops start, and ss seed 10 and ff_hot seed 10 gave
+   the same figures before and after. The machine ran other simulations beside them, which
+   lengthens CPU times.
+
+   =======  ===============  ===============  ==================  ====================
+   Corner   offset_mv seed 6 offset_mv seed 3 other seeds, most   CPU-s a run, mean
+   =======  ===============  ===============  ==================  ====================
+   tt       51.2 mV          15.6 mV          5.2 mV              32.8 (19.2 to 75.4)
+   ss       32.1 mV          3.4 mV           6.6 mV              36.9 (30.1 to 49.1)
+   ff       64.5 mV          27.9 mV          4.2 mV              26.5 (18.0 to 52.8)
+   ss_cold  46.9 mV          17.1 mV          4.0 mV              31.1 (17.2 to 75.7)
+   ff_hot   56.3 mV          14.9 mV          6.4 mV              62.1 (40.4 to 111)
+   =======  ===============  ===============  ==================  ====================
+
+   The row's limit of 8 mV is missed at seed 6 at every corner and at seed 3 at all but ss,
+   where trims ran out of codes (Path offset beyond the trims' reach, above), and met at every
+   other seed. The 100 runs took 63 CPU-minutes, against the 30 CPU-s a run that CI can
+   afford, so the bench is not in ``signoff/lane.toml``. The path deck's first op, 5 to 40 s
+   through gmin stepping, is most of a run. ``signoff sim`` ran the bench from a copy of
+   the configuration with two samples at tt and gave the same figures as the runs by hand
+   (2.74347 and 2.4654 mV).
 
 Pad steps overshoot at the sampler
    At b1 = 45 the FIR peaks at 5 GHz, and a pad step reached the sampler about three times
