@@ -102,8 +102,7 @@ endef
 rl: deps
 	$(call bench_figure,rl,return_loss)
 
-# Seeds 1 to 20 at CORNER by hand, with the draws of signoff's samples. The bench is not in
-# signoff/lane.toml yet, because its runs take minutes each (listed in signoff/pending).
+# seeds 1 to 20 at CORNER by hand, with the draws of signoff's samples
 offset: deps
 	$(PYTHON) benches/offset.py --corner $(CORNER) --samples 20
 

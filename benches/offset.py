@@ -654,7 +654,12 @@ def by_hand(corner, seed):
 
 
 def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+    """User and system CPU time of the bench and of every finished child"""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def main():
@@ -687,6 +692,7 @@ def main():
         figures = Bench(header, cells, folder, float(os.environ["SIGNOFF_VDD"]),
                         float(os.environ["SIGNOFF_VCC"]), os.environ["SIGNOFF_CORNER"]).calibrate()
     figures["bench_cpu_seconds"] = cpu_seconds()
+    figures["bench_cpu_minutes"] = figures["bench_cpu_seconds"] / 60
     report(figures)
     return 0
 
