@@ -1337,7 +1337,10 @@ deck ran at every crossing as written. ``fir_pulse.py`` and ``sign.py`` take a l
 name, so the runner calls their functions with the crossing's model sections.
 
 Each cell of the next table names the figure that decides it, which is the worst miss or, where
-the block works, the figure nearest its limit.
+the block works, the figure nearest its limit. The bias, powerup, sdac and deser cells come from
+their blocks' reruns at the crossings after the mends described under each block (``make
+crossed`` with ``--block``), the others from the run on commit a2b3f77. At ff_hot_low the trim
+DAC gave a DNL of 0.562 LSB with unit switches 0.13 um long, before they were lengthened.
 
 .. list-table:: Blocks at the crossed corners (schematic, ``make crossed``)
    :header-rows: 1
@@ -1359,7 +1362,7 @@ the block works, the figure nearest its limit.
      - works, diode 664 mV
    * - sdac
      - works, diode 0.803 V
-     - misses, trim DNL 0.562 LSB
+     - works, trim DNL 0.116 LSB
      - works, diode 0.793 V
      - works, threshold full scale 7.8 % low
    * - fir
