@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -654,12 +653,7 @@ def by_hand(corner, seed):
 
 
 def cpu_seconds():
-    """User and system CPU time of the bench and of every finished child"""
-    total = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        total += usage.ru_utime + usage.ru_stime
-    return total
+    return lane.self_cpu_seconds() + lane.child_cpu_seconds()
 
 
 def main():

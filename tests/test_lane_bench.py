@@ -828,3 +828,14 @@ def test_simplify_keeps_corners_and_drops_flat_points():
     assert np.max(np.abs(rebuilt - value)) <= 2e-3
     wiggle = value + 5e-3 * np.sin(2 * np.pi * time / 1e-9)
     assert len(lane.simplify(time, wiggle, 2e-3)) > 20
+
+
+def test_cpu_seconds_add_user_and_system_time(monkeypatch):
+    class Usage:
+        def __init__(self, user, system):
+            self.ru_utime, self.ru_stime = user, system
+
+    usages = {lane.resource.RUSAGE_SELF: Usage(3.0, 1.0), lane.resource.RUSAGE_CHILDREN: Usage(20.0, 6.0)}
+    monkeypatch.setattr(lane.resource, "getrusage", lambda who: usages[who])
+    assert lane.self_cpu_seconds() == pytest.approx(4.0)
+    assert lane.child_cpu_seconds() == pytest.approx(26.0)

@@ -314,12 +314,3 @@ def test_bench_fails_without_its_blocks(tmp_path):
     with pytest.raises(Exception):
         offset.Bench(spice.header("tt"), cells, tmp_path / "runs", 1.2, 2.5).calibrate()
 
-
-def test_cpu_seconds_add_user_and_system_time_of_bench_and_children(monkeypatch):
-    class Usage:
-        def __init__(self, user, system):
-            self.ru_utime, self.ru_stime = user, system
-
-    usages = {offset.resource.RUSAGE_SELF: Usage(3.0, 1.0), offset.resource.RUSAGE_CHILDREN: Usage(20.0, 6.0)}
-    monkeypatch.setattr(offset.resource, "getrusage", lambda who: usages[who])
-    assert offset.cpu_seconds() == pytest.approx(30.0)
