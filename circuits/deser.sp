@@ -179,12 +179,14 @@ xrb2 r2 rb2 vdd vss deser_inv
 xrb3 r3 rb3 vdd vss deser_inv
 xrb4 r4 rb4 vdd vss deser_inv
 xrb5 r5 rb5 vdd vss deser_inv
-* copy of r5 for the decoder, the word load and the word clock, which keeps r5 light for the ring
-xr5w rb5 r5w vdd vss deser_inv wn=0.6u wp=1.2u
+* copy of r5 for the decoder and the word load, which keeps r5 light for the ring
+xr5w rb5 r5w vdd vss deser_inv
 
 * word clock, rising as the ring enters state 0
+* Driving wclk from r5w instead left the ring's first four cycles irregular at ss_cold.
+xwclk1 rb5 wck1 vdd vss deser_inv
 * drives the logic's clock input and its wire
-xwclk r5w wclk vdd vss deser_inv wn=1u wp=2u
+xwclk2 wck1 wclk vdd vss deser_inv wn=1u wp=2u
 
 * slot enables, one per state
 xdec0 rb1 rb5 pb0 vdd vss deser_nand2

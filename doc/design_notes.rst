@@ -1149,7 +1149,14 @@ d2 hold behind the falling-edge latch
    fast as before. The inverter moved the latch copy's flip points 44 to 75 ps later at ss and
    ss_cold. Because the latch's output now follows the data, a small inverter makes the inverse
    for word latch 9. The two MOSFETs this adds are paid for by driving wclk from r5w in place of
-   its own pair of inverters, so the count stays at 830.
+   its own pair of inverters, so the count stayed at 830.
+
+   In the lane at ss_cold that wclk driver left the ring's first four periods irregular: the
+   deserialiser's run on the lane's recorded converter outputs (schematic, circuits of commit
+   9ce5eea) gave wclk falls at 1.77, 2.97, 4.56 and 5.77 ns and every 4 ns after, and the lane
+   bench found two words in one word period. The same run with wclk behind its own pair of
+   inverters again fell first at 4.97 ns and every 4 ns after, so that pair is back and the count
+   is 832.
 
    The table gives the margins after the clock sweep of +-40 ps, against 80 ps, from
    ``benches/deser_tb.sp`` on the schematic (circuits of commit 5264196). Each row is one run by

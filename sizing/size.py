@@ -667,8 +667,7 @@ deser_fall    xdrive                  wn=0.6 wp=1.2          | drives nine slots
 deser         xgate                   wn=4 wp=4              | data clock gate, full swing into ckb at ss_cold
 deser         xck xdivb xdiv xclkbuf  wn=2 wp=4              | clock drivers, full swing at ss_cold
 deser         xclkin                  wn=1 wp=2              | light load on the clock converter
-deser         xwclk                   wn=1 wp=2              | word clock driver
-deser         xr5w                    wn=0.6 wp=1.2          | drives the decoder, the word load and the word clock
+deser         xwclk2                  wn=1 wp=2              | word clock driver
 deser         xr1 xr2 xr3 xr4 xr5     wn=0.6 wp=1.2          | ring outputs drive decoders and the next stage
 deser         xen0 xen1 xen2 xen3 xen4 xen5 xen6 xen7 xen8  wn=0.45 wp=0.9 | each enable drives five slot pass gates
 deser         xwordp                  wn=1 wp=2              | word load taper
