@@ -73,6 +73,16 @@ SAMPLER_CLOCK_TO_Q = 28e-12
 DESER_CLOCK_AFTER_D0 = 200e-12   # deser_tb clock_phase
 MAIN_TAP_CODE = 32
 
+# front registers: data pin, clock pin and capturing edge inside the deserialiser, and the
+# sampler phase each one takes
+# Every pass gate closes on the later of its two gate signals, which is ck in every stream, so
+# ck is the clock pin. The d2 latch sits behind an inverter and is read at its own input.
+REGISTER_PINS = {"d0": ("d0", "xdes.ck", "rise"), "d1": ("d1", "xdes.ck", "rise"),
+                 "d2": ("xdes.xs2.xfront.db", "xdes.ck", "fall"), "d3": ("d3", "xdes.ck", "fall"),
+                 "e0": ("e0", "xdes.ck", "rise")}
+REGISTER_PHASE = {"d0": 0, "d1": 1, "d2": 2, "d3": 3, "e0": 0}
+REPLAY_GUARD = 10e-12
+
 # The whole lane's op at tt failed three settings with the threshold at code 14, so every lane run
 # solves its op with the trims and threshold at code 0 and steps their bits to the lane's codes
 # over this span, long before the clocks start.
@@ -584,6 +594,7 @@ class Bench:
         self.deser_port_names = None
         self.deser_stood_in = None
         self.bias_point = None
+        self.register_pins = REGISTER_PINS
 
     def deck(self, title, body, header=None, netlist=None):
         # A 10 Gohm shunt on every node and more DC iterations help the lane's operating point
@@ -751,11 +762,14 @@ class Bench:
         first = self.lane_transient(circuit + self.bias_state() + f".save {probes}\n", probes, lane_stop)
 
         # deserialiser on the recorded waveforms, from the clocks' start
-        second, outputs = self.deser_run("deser", first, deser_stop, start=clocks_from)
+        pins = sorted({pin for data, clock, _ in self.register_pins.values() for pin in (data, clock)})
+        second, outputs = self.deser_run("deser", first, deser_stop, start=clocks_from, probes=pins)
         table, names = merge_parts(first, second, outputs)
         return {"table": table, "names": names, "deser": second, "sent": sent, "start": start,
                 "active_from": start + PREAMBLE_BITS * UI + latency, "lane_stop": lane_stop,
-                "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop}
+                "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop,
+                "sample_delay": sample_delay, "converter_delay": converter_delay,
+                "register_pins": self.register_pins}
 
     def lane_transient(self, circuit, probes, stop):
         """The lane part's run, once more with the other step limit if it stops on a too small step
@@ -779,13 +793,13 @@ class Bench:
             self.lane_name = name
             return read_table(self.folder / name / "lane.txt")
 
-    def deser_run(self, name, first, stop, start=0.0):
+    def deser_run(self, name, first, stop, start=0.0, probes=()):
         """The deserialiser alone on a lane part's recorded inputs, from start until stop
 
         Its run starts from its own op at the inputs' values at start; no clock edge reaches it
         earlier, so the words are the same. Past the recording its clock repeats its last period
-        and the other inputs hold their last values. Returns its table, on the lane's time, and its
-        output ports.
+        and the other inputs hold their last values. probes are further nodes to save. Returns its
+        table, on the lane's time, and its output ports.
         """
         ports = self.deser_ports()
         drive = ""
@@ -798,7 +812,7 @@ class Bench:
             time, value = from_instant(time, value, start)
             drive += pwl_source(f"b{port}", port, time - start, value)
         outputs = [port for port in ports if port.startswith("q") or port == "wclk"]
-        saved = " ".join(f"v({port})" for port in outputs) + " i(vvdd)"
+        saved = " ".join(f"v({node})" for node in [*outputs, *probes]) + " i(vvdd)"
         transient = TRANSIENT_OPTIONS + f"tran {TRANSIENT_STEP} {stop - start:.6e} 0 {DESER_MAX_STEP}\nrusage all\n"
         body = ("vvdd rail_vdd 0 {vdd}\n" + drive
                 + deser_instance(ports)
@@ -1346,6 +1360,9 @@ def evaluate(run, vdd, vcc, fir_latency, threshold=0):
     figures["error_bits_compared"] = sum(1 for word_slots in slots for slot in word_slots if slot % 4 == 0)
     figures["error_ones_above_threshold"] = error_ones_above(words, error_words, slots)
 
+    # front register timing over the compared bits
+    figures.update(register_figures(run, vdd, compared_range[0], compared))
+
     # the same bits at the FIR output
     bits = run["sent"][compared_range[0]:compared_range[0] + compared]
     fir = column(run, "v(xlane.firp)") - column(run, "v(xlane.firn)")
@@ -1384,6 +1401,97 @@ def evaluate(run, vdd, vcc, fir_latency, threshold=0):
                     "wclk_edges_idle": len(wclk_edges), "clkd_edges_idle": len(clock_edges),
                     "wclk_ran_in_idle": int(len(wclk_edges) >= wclk_expected
                                             and len(clock_edges) >= clock_expected - 1)})
+    return figures
+
+
+def crossings(time, value, threshold, direction=0):
+    """Interpolated instants at which value crosses threshold: rising (1), falling (-1) or either (0)"""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.size < 2 or time.size != value.size:
+        raise measure.MeasureError("waveform is empty or ragged")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("waveform is not finite")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("waveform time is not monotonic")
+    above = value > threshold
+    indices = np.nonzero(above[:-1] != above[1:])[0]
+    if direction > 0:
+        indices = indices[above[indices + 1]]
+    elif direction < 0:
+        indices = indices[~above[indices + 1]]
+    slope = (time[indices + 1] - time[indices]) / (value[indices + 1] - value[indices])
+    return time[indices] + (threshold - value[indices]) * slope
+
+
+def register_timing(time, data, clock, threshold, edge, window):
+    """Smallest setup and hold of one register over its capturing clock edges inside window
+
+    Setup runs from the last data crossing before a capturing edge to that edge, hold from the
+    edge to the next data crossing. Returns (setup, hold, capturing edges).
+    """
+    if edge not in ("rise", "fall"):
+        raise measure.MeasureError(f"capturing edge {edge!r} is neither rise nor fall")
+    captures = crossings(time, clock, threshold, 1 if edge == "rise" else -1)
+    captures = captures[(captures >= window[0]) & (captures < window[1])]
+    if captures.size == 0:
+        raise measure.MeasureError("no capturing clock edge inside the window")
+    changes = crossings(time, data, threshold)
+    setups = [capture - changes[changes < capture][-1] for capture in captures if np.any(changes < capture)]
+    holds = [changes[changes > capture][0] - capture for capture in captures if np.any(changes > capture)]
+    if not setups or not holds:
+        raise measure.MeasureError("data does not change on both sides of the capturing edges")
+    return float(min(setups)), float(min(holds)), int(captures.size)
+
+
+def converter_delay_of(time, clock, threshold, source_delay, window):
+    """Median delay from the bench clock's crossings to the converter output's rising crossings
+
+    The delay is taken within half a clock period either side of the crossing.
+    """
+    rises = crossings(time, clock, threshold, 1)
+    rises = rises[(rises >= window[0]) & (rises < window[1])]
+    if rises.size == 0:
+        raise measure.MeasureError("converter clock has no rising edge inside the window")
+    return float(np.median(np.mod(rises - source_delay + CLOCK_PERIOD / 2, CLOCK_PERIOD) - CLOCK_PERIOD / 2))
+
+
+def register_figures(run, vdd, first_bit, count):
+    """Setup and hold of each front register, in ps, over the compared bits, and the smallest of each
+
+    Bit k crosses its sampler's clock at sample_delay + k UI and reaches the deserialiser a sampler
+    clock-to-q and a converter delay later. The first converter clock edge of the register's
+    direction within a period of that arrival clocks it, and the register's capturing edge on ck
+    follows that edge within a period. Each register must show one capturing edge per compared bit.
+    """
+    deser = run["deser"]
+    time = table_column(deser, "time")
+    threshold = vdd / 2
+    lane_time = run["table"][:, 0]
+    clock = column(run, f"v({DESER_NETS['clk']})")
+    span = (run["sample_delay"] + first_bit * UI, run["sample_delay"] + (first_bit + count) * UI)
+    converter = converter_delay_of(lane_time, clock, threshold, run["converter_delay"], span)
+    arrival = run["sample_delay"] + SAMPLER_CLOCK_TO_Q + converter
+    figures = {}
+    for name, (data_pin, clock_pin, edge) in run["register_pins"].items():
+        bits = [bit for bit in range(first_bit, first_bit + count) if bit % 4 == REGISTER_PHASE[name]]
+        if not bits:
+            raise measure.MeasureError(f"no compared bit for register {name}")
+        edges = crossings(lane_time, clock, threshold, 1 if edge == "rise" else -1)
+        edges = edges[(edges >= arrival + bits[0] * UI) & (edges < arrival + bits[-1] * UI + CLOCK_PERIOD)]
+        if edges.size != len(bits):
+            raise measure.MeasureError(f"register {name} has {edges.size} converter clock edges for {len(bits)} bits")
+
+        # A replayed edge can move by a few ps, so the window opens shortly before the first.
+        window = (edges[0] - REPLAY_GUARD, edges[-1] + CLOCK_PERIOD - REPLAY_GUARD)
+        setup, hold, captures = register_timing(time, table_column(deser, f"v({data_pin})"),
+                                                table_column(deser, f"v({clock_pin})"), threshold, edge, window)
+        if captures != len(bits):
+            raise measure.MeasureError(f"register {name} has {captures} capturing edges for {len(bits)} bits")
+        figures[f"{name}_setup_ps"], figures[f"{name}_hold_ps"] = 1e12 * setup, 1e12 * hold
+    figures["register_setup_min_ps"] = min(figures[f"{name}_setup_ps"] for name in run["register_pins"])
+    figures["register_hold_min_ps"] = min(figures[f"{name}_hold_ps"] for name in run["register_pins"])
+    figures["converter_delay_ps"] = 1e12 * converter
     return figures
 
 

@@ -230,7 +230,9 @@ def behavioural_bench(folder, patch=None):
     cells, channel, _ = behavioural_blocks.write_all(folder)
     if patch:
         cells.write_text(patch(cells.read_text()))
-    return lane.Bench(spice.header("tt"), cells, Path(folder) / "runs", channel, "behavioural lane", "tt")
+    bench = lane.Bench(spice.header("tt"), cells, Path(folder) / "runs", channel, "behavioural lane", "tt")
+    bench.register_pins = behavioural_blocks.REGISTER_PINS
+    return bench
 
 
 # One trim code is 3.2 uA into the stand-in preamp's 1 mS, 3.2 mV at its input. The table states
@@ -280,6 +282,12 @@ def test_behavioural_lane_carries_prbs(behavioural):
     assert figures["bench_cpu_minutes"] >= figures["transistor_cpu_minutes"] > 0
     # 31 units of 3.2 uA against the stand-in preamp's 1 mS
     assert figures["threshold_full_scale_mv"] == pytest.approx(99.2, rel=0.02)
+    # The stand-in's registers take the port clock, 200 ps after d0, d2 and e0 arrive and 100 ps
+    # after d1 and d3.
+    for name, setup in (("d0", 200), ("d1", 100), ("d2", 200), ("d3", 100), ("e0", 200)):
+        assert figures[f"{name}_setup_ps"] == pytest.approx(setup, abs=15), name
+        assert figures[f"{name}_hold_ps"] == pytest.approx(400 - setup, abs=15), name
+    assert figures["register_setup_min_ps"] == min(figures["d1_setup_ps"], figures["d3_setup_ps"])
 
 
 def test_behavioural_lane_runs_on_the_logic_codes(behavioural):

@@ -114,6 +114,11 @@ rib ib vss 5k
 """
 
 
+# The stand-in's front registers take their data and clock at its ports.
+REGISTER_PINS = {"d0": ("d0", "clk", "rise"), "d1": ("d1", "clk", "rise"), "d2": ("d2", "clk", "fall"),
+                 "d3": ("d3", "clk", "fall"), "e0": ("e0", "clk", "rise")}
+
+
 def deser():
     """1:10 per stream: front registers on both clock edges, ten-stage shift, word register
 
