@@ -140,6 +140,14 @@ def clock_sharpness(edge, period):
     return float(sharpness)
 
 
+def first_rise(delay, start, period=CLOCK_PERIOD):
+    """A bench clock's first rising crossing: delay modulo the period, half a period after start"""
+    first = delay % period
+    while first - period / 2 < start:
+        first += period
+    return first
+
+
 def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, start=0.0):
     """Differential CML clock behind 50 ohm: a sine squared off by tanh to CLOCK_EDGE (20 to 80 %)
 
@@ -155,9 +163,7 @@ def clock_source(name, positive, negative, delay, levels, period=CLOCK_PERIOD, s
     static_clock).
     """
     common = clock_common(levels)
-    first = delay % period
-    while first - period / 2 < start:
-        first += period
+    first = first_rise(delay, start, period)
     rest = first - period / 2
     sharpness = clock_sharpness(CLOCK_EDGE, period)
     swing = levels["swing"]
@@ -768,7 +774,7 @@ class Bench:
         return {"table": table, "names": names, "deser": second, "sent": sent, "start": start,
                 "active_from": start + PREAMBLE_BITS * UI + latency, "lane_stop": lane_stop,
                 "idle_from": idle_from, "idle_to": idle_to, "stop": deser_stop,
-                "sample_delay": sample_delay, "converter_delay": converter_delay,
+                "sample_delay": sample_delay, "converter_delay": converter_delay, "clocks_from": clocks_from,
                 "register_pins": self.register_pins}
 
     def lane_transient(self, circuit, probes, stop):
@@ -1444,23 +1450,25 @@ def register_timing(time, data, clock, threshold, edge, window):
     return float(min(setups)), float(min(holds)), int(captures.size)
 
 
-def converter_delay_of(time, clock, threshold, source_delay, window):
-    """Median delay from the bench clock's crossings to the converter output's rising crossings
+def converter_delay_of(time, clock, threshold, source_first):
+    """Delay from a bench clock's first rising crossing to the converter output's first rise after it
 
-    The delay is taken within half a clock period either side of the crossing.
+    The converter's delay can exceed half a clock period, so it is taken at the clock's start,
+    where the output rests before the first crossing, and not modulo the period.
     """
     rises = crossings(time, clock, threshold, 1)
-    rises = rises[(rises >= window[0]) & (rises < window[1])]
+    rises = rises[rises > source_first]
     if rises.size == 0:
-        raise measure.MeasureError("converter clock has no rising edge inside the window")
-    return float(np.median(np.mod(rises - source_delay + CLOCK_PERIOD / 2, CLOCK_PERIOD) - CLOCK_PERIOD / 2))
+        raise measure.MeasureError("converter clock never rises after the bench clock starts")
+    return float(rises[0] - source_first)
 
 
 def register_figures(run, vdd, first_bit, count):
     """Setup and hold of each front register, in ps, over the compared bits, and the smallest of each
 
     Bit k crosses its sampler's clock at sample_delay + k UI and reaches the deserialiser a sampler
-    clock-to-q and a converter delay later. The first converter clock edge of the register's
+    clock-to-q and a converter delay later, the clock converter's standing in for the data
+    converter's. The first converter clock edge of the register's
     direction within a period of that arrival clocks it, and the register's capturing edge on ck
     follows that edge within a period. Each register must show one capturing edge per compared bit.
     """
@@ -1469,8 +1477,8 @@ def register_figures(run, vdd, first_bit, count):
     threshold = vdd / 2
     lane_time = run["table"][:, 0]
     clock = column(run, f"v({DESER_NETS['clk']})")
-    span = (run["sample_delay"] + first_bit * UI, run["sample_delay"] + (first_bit + count) * UI)
-    converter = converter_delay_of(lane_time, clock, threshold, run["converter_delay"], span)
+    source_first = first_rise(run["converter_delay"], run["clocks_from"])
+    converter = converter_delay_of(lane_time, clock, threshold, source_first)
     arrival = run["sample_delay"] + SAMPLER_CLOCK_TO_Q + converter
     figures = {}
     for name, (data_pin, clock_pin, edge) in run["register_pins"].items():

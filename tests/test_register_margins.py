@@ -81,13 +81,19 @@ def test_register_timing_fails_without_edges_or_data_changes():
         lane.register_timing(TIME, DATA, CLOCK, VDD / 2, "both", WINDOW)
 
 
-def test_converter_delay_is_signed_within_half_a_period():
-    source = 228 * PS
-    for delay in (35 * PS, -12 * PS):
-        clock = toggling([source + delay + period * 400 * PS + half * 200 * PS
-                          for period in range(1, 60) for half in (0, 1)])
-        measured = lane.converter_delay_of(TIME, clock, VDD / 2, source, (1e-9, 20e-9))
-        assert measured == pytest.approx(delay, abs=0.5 * PS)
+@pytest.mark.parametrize("delay", [35 * PS, 250 * PS, 430 * PS])
+@pytest.mark.parametrize("rests_high", [False, True])
+def test_converter_delay_is_taken_from_the_clock_start(delay, rests_high):
+    source_first = 1.228e-9
+    rises = [source_first + delay + period * 400 * PS for period in range(40)]
+    falls = [rise - 200 * PS for rise in rises] + [rises[-1] + 200 * PS]
+    clock = toggling(rises + falls, high_first=rests_high) if rests_high else toggling(rises + falls[1:])
+    assert lane.converter_delay_of(TIME, clock, VDD / 2, source_first) == pytest.approx(delay, abs=0.5 * PS)
+
+
+def test_converter_clock_that_never_rises_fails():
+    with pytest.raises(measure.MeasureError, match="never rises"):
+        lane.converter_delay_of(TIME, np.zeros(TIME.size), VDD / 2, 1e-9)
 
 
 # the five registers in a lane run
@@ -99,16 +105,18 @@ PINS = {"d0": ("d0", "ck", "rise"), "d1": ("d1", "ck", "rise"), "d2": ("d2", "ck
         "d3": ("d3", "ck", "fall"), "e0": ("e0", "ck", "rise")}
 
 
-def synthetic_run(shifts=None, pins=PINS, drop=None):
+def synthetic_run(shifts=None, pins=PINS, drop=None, converter=CONVERTER):
     """A lane run whose every stream changes on every one of its bits, each shifted by shifts[name]
 
     The converter clock rises 200 ps after d0's data arrives, and ck follows it by CLOCK_TO_CK.
     """
     shifts = shifts or {}
     converter_delay = SAMPLE_DELAY + lane.SAMPLER_CLOCK_TO_Q + lane.DESER_CLOCK_AFTER_D0
-    port_edges = [converter_delay + CONVERTER + period * lane.CLOCK_PERIOD + half * lane.CLOCK_PERIOD / 2
+    clocks_from = 1e-9
+    first = lane.first_rise(converter_delay, clocks_from)
+    port_edges = [first + converter + period * lane.CLOCK_PERIOD + half * lane.CLOCK_PERIOD / 2
                   for period in range(70) for half in (0, 1)]
-    arrival = SAMPLE_DELAY + lane.SAMPLER_CLOCK_TO_Q + CONVERTER
+    arrival = SAMPLE_DELAY + lane.SAMPLER_CLOCK_TO_Q + converter
     columns = {"time": TIME, "v(ck)": toggling([edge + CLOCK_TO_CK for edge in port_edges])}
     for name, phase in lane.REGISTER_PHASE.items():
         changes = [arrival + bit * lane.UI + shifts.get(name, 0.0) for bit in range(phase, 280, 4)]
@@ -117,11 +125,13 @@ def synthetic_run(shifts=None, pins=PINS, drop=None):
         del columns[drop]
     table = np.column_stack([TIME, toggling(port_edges)])
     return {"deser": columns, "table": table, "names": ["time", f"v({lane.DESER_NETS['clk']})"],
-            "sample_delay": SAMPLE_DELAY, "converter_delay": converter_delay, "register_pins": pins}
+            "sample_delay": SAMPLE_DELAY, "converter_delay": converter_delay, "clocks_from": clocks_from,
+            "register_pins": pins}
 
 
-def test_each_register_takes_its_own_edge():
-    figures = lane.register_figures(synthetic_run(), VDD, FIRST_BIT, COUNT)
+@pytest.mark.parametrize("converter", [CONVERTER, 250 * PS])
+def test_each_register_takes_its_own_edge(converter):
+    figures = lane.register_figures(synthetic_run(converter=converter), VDD, FIRST_BIT, COUNT)
     # rising capture 300 ps after d0 and e0 arrive, 200 after d1; falling 300 after d2, 200 after d3
     expected = {"d0": (300, 100), "d1": (200, 200), "d2": (300, 100), "d3": (200, 200), "e0": (300, 100)}
     for name, (setup, hold) in expected.items():
@@ -129,7 +139,7 @@ def test_each_register_takes_its_own_edge():
         assert figures[f"{name}_hold_ps"] == pytest.approx(hold, abs=0.5), name
     assert figures["register_setup_min_ps"] == pytest.approx(200, abs=0.5)
     assert figures["register_hold_min_ps"] == pytest.approx(100, abs=0.5)
-    assert figures["converter_delay_ps"] == pytest.approx(30, abs=0.5)
+    assert figures["converter_delay_ps"] == pytest.approx(1e12 * converter, abs=0.5)
 
 
 @pytest.mark.parametrize("tight", ["d0", "e0", "d3"])
@@ -141,12 +151,14 @@ def test_smallest_register_is_found_wherever_it_is(tight):
     assert figures["register_hold_min_ps"] == pytest.approx(100, abs=0.5)
 
 
-def test_only_compared_bits_count():
-    # a data edge 20 ps before a capture outside the compared bits is left out
-    run = synthetic_run()
-    arrival = SAMPLE_DELAY + lane.SAMPLER_CLOCK_TO_Q + CONVERTER
-    late = arrival + (FIRST_BIT + COUNT) * lane.UI + 280 * PS
-    changes = [arrival + bit * lane.UI for bit in range(0, 280, 4)] + [late, late + 10 * PS]
+@pytest.mark.parametrize("converter", [CONVERTER, 250 * PS])
+def test_only_compared_bits_count(converter):
+    # glitches 20 ps before the captures just ahead of and just after the compared bits are left out
+    run = synthetic_run(converter=converter)
+    arrival = SAMPLE_DELAY + lane.SAMPLER_CLOCK_TO_Q + converter
+    glitches = [arrival + bit * lane.UI + 280 * PS for bit in (FIRST_BIT - 4, FIRST_BIT + COUNT)]
+    changes = [arrival + bit * lane.UI for bit in range(0, 280, 4)]
+    changes += glitches + [glitch + 10 * PS for glitch in glitches]
     run["deser"]["v(d0)"] = toggling(changes)
     assert lane.register_figures(run, VDD, FIRST_BIT, COUNT)["d0_setup_ps"] == pytest.approx(300, abs=0.5)
 
