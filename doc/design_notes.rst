@@ -249,6 +249,45 @@ Small step in the lane run at ff
    with the other step limit, and the bench prints ``lane_fine_steps`` (1 for 4 ps). At ff the
    lane run starts with 4 ps steps, because the stopped 5 ps run cost about 2.5 CPU-minutes there.
 
+Front register timing in the lane run
+   The deserialiser's own bench sweeps copies of its front registers against a bench clock, so
+   it does not see the edges that the converters really deliver. The lane bench now prints the
+   setup and hold window of each front register over the compared bits of its deserialiser run.
+   Setup runs from the last data crossing at the register's input to the capturing edge, and hold
+   from that edge to the next data crossing, both at 50 % of VDD. The clock pin is ``ck`` in every
+   stream (rising for d0, d1 and e0, falling for d2 and d3), because each pass gate closes on the
+   later of its two gate signals, which is ``ck``. The d2 latch is read at its own input
+   (``xs2.xfront.db``), behind its inverter. These are windows at the pins, and the registers'
+   delays inside are not subtracted, so a short window is not by itself a failure.
+
+   The first version took the clock converter's delay as the phase of its output within a clock
+   period. At tt that gave -158 ps where the delay is 245 ps, and each register's window was read
+   one clock period early. The delay is now taken from the converter's first rising edge after the
+   bench clock starts.
+
+   Run through ``signoff sim`` at tt (schematic, commit d9aa783, 160 bits compared without error),
+   the lane bench printed these windows:
+
+   ========  ==========  =========
+   Register  Setup (ps)  Hold (ps)
+   ========  ==========  =========
+   d0        368.1       22.5
+   d1        270.0       120.7
+   d2        333.1       52.9
+   d3        272.7       118.8
+   e0        369.4       23.3
+   ========  ==========  =========
+
+   That run took 9.46 CPU-minutes in all, 1.08 of them in the deserialiser's runs. The added
+   probes cost no time that could be seen: the ss_cold deserialiser deck took 56.1 s of analysis
+   with them and 61.2 s without, run by hand beside other jobs.
+
+   At ss_cold the lane bench stops in its word reading before it reaches these figures (pending
+   row review:lane:ss_cold_word_start). The same measurement, run by hand on that run's recorded
+   waveforms, gave a setup of 19.6 ps for d0 and 12.5 ps for e0, with holds of 373 and 377 ps, and
+   34 ps of hold for d2. The rising ``ck`` edge there falls just after the next bit reaches d0 and
+   e0. Whether the lane still decides every bit at ss_cold is not known until its words are read.
+
 Model bench
 -----------
 
