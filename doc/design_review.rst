@@ -56,9 +56,9 @@ First review of the plan
      - ``benches/deser_tb.sp`` sweeps the clock by +-40 ps and prints each front register's
        margin, 87.6 ps or more at the five corners and four crossed corners (schematic). The lane
        bench prints each front register's setup and hold window at its pins over the compared
-       bits. At tt the smallest were 270.0 ps of setup and 22.5 ps of hold (d0), so in the lane
-       the capture edge sits close to the next data edge (``signoff/pending``, row
-       ``review:lane:r5_register_windows``).
+       bits (at tt 270.0 ps of setup and 22.5 ps of hold at the smallest). The windows leave out
+       the registers' own setup and hold, and combining the two into a margin of the lane is
+       still open (``signoff/pending``, row ``review:lane:r5_register_windows``).
    * - R6
      - The deserialiser fallback and a 14-cell chain take the lane to 13.2 to 13.4 pJ/bit.
      - serious
