@@ -282,11 +282,12 @@ Front register timing in the lane run
    probes cost no time that could be seen: the ss_cold deserialiser deck took 56.1 s of analysis
    with them and 61.2 s without, run by hand beside other jobs.
 
-   At ss_cold the lane bench stops in its word reading before it reaches these figures (pending
-   row review:lane:ss_cold_word_start). The same measurement, run by hand on that run's recorded
-   waveforms, gave a setup of 19.6 ps for d0 and 12.5 ps for e0, with holds of 373 and 377 ps, and
-   34 ps of hold for d2. The rising ``ck`` edge there falls just after the next bit reaches d0 and
-   e0. Whether the lane still decides every bit at ss_cold is not known until its words are read.
+   At ss_cold the lane bench first stopped in its word reading, because the word clock's first
+   periods were irregular (Deserialiser, d2 hold behind the falling-edge latch). With wclk behind
+   its own inverters again the lane at ss_cold compared 160 bits without error and printed a
+   setup window of 19.6 ps for d0 and 12.4 ps for e0, with holds of 373 and 377 ps, and 34.5 ps
+   of hold for d2 (``signoff sim``, schematic, 8.90 CPU-minutes). The windows are taken at the
+   pins and leave out the registers' own setup and hold.
 
 Model bench
 -----------
