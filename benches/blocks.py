@@ -460,7 +460,8 @@ def trip_deck(common, trims, threshold, start=""):
         bits = lane.signed_bits(f"t{index}", trim)
         ports = [f"t{index}_s"] + [f"t{index}_{bit}" for bit in range(6)]
         lines += [f"v{port} {port} 0 {'{vdd}' if bits[port] else 0}" for port in ports]
-        lines.append(f"xtrim{index} {' '.join(ports)} en i{index}p i{index}n it{index} rail_vcc rail_vdd 0 sdac")
+        lines.append(f"xtrim{index} {' '.join(ports)} en i{index}p i{index}n it{index} rail_vcc rail_vdd 0 sdac "
+                     f"units={lane.TRIM_UNITS}")
         lines.append(f"xin{index} inp inn i{index}p i{index}n is{index} rail_vcc 0 sampler_input")
     bits = lane.signed_bits("th", threshold, 5)
     ports = ["th_s"] + [f"th_{bit}" for bit in range(5)]

@@ -39,6 +39,8 @@ IDLE_BITS = 40
 WAKE_BITS = 20
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
+# output mirror units of each trim sdac, against 16 in its diode (circuits/lane.sp)
+TRIM_UNITS = 32
 
 # Transients run with gear and at most 4 ps a step. Steps of 10 ps let the predictor carry a
 # junction far enough at a clock edge that the HBT model's self-heating received NaN, and the
@@ -340,6 +342,17 @@ def header_ports(body):
     return [word for word in port_text.split() if "=" not in word and word.lower() != "params:"]
 
 
+def header_params(body):
+    """The 'params:' clause of a subcircuit header, or an empty string"""
+    header = body.split("\n")
+    text, index = header[0], 1
+    while index < len(header) and header[index].startswith("+"):
+        text += " " + header[index][1:]
+        index += 1
+    values = [word for word in text.split() if "=" in word]
+    return f" params: {' '.join(values)}" if values else ""
+
+
 def with_stand_ins(text, names, loads=None):
     """A netlist's text with the named blocks replaced by their stand-ins, ports unchanged"""
     for name in names:
@@ -349,7 +362,8 @@ def with_stand_ins(text, names, loads=None):
             raise measure.MeasureError(f"netlist has no single {name} subcircuit to stand in for")
         ports = header_ports(match[1])
         body = stand_in_body(name, ports, loads)
-        text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
+        header = f".subckt {name} {' '.join(ports)}{header_params(match[1])}"
+        text = text[:match.start()] + f"{header}\n{body}.ends {name}" + text[match.end():]
     return text
 
 
@@ -857,7 +871,8 @@ class Bench:
             bits = signed_bits(label, value, bits_wide)
             ports = [f"{label}_s"] + [f"{label}_{bit}" for bit in range(6)]
             sources += "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
-            instances += f"xdac{index} {' '.join(ports)} en itp itn {sink} rail_vcc rail_vdd 0 sdac\n"
+            units = f" units={TRIM_UNITS}" if label.startswith("t") else ""
+            instances += f"xdac{index} {' '.join(ports)} en itp itn {sink} rail_vcc rail_vdd 0 sdac{units}\n"
         body = (bias_alone(loaded=(tail,) + tuple(sink for _, _, sink, _ in dacs)) + sources + instances
                 + f"""vcm cm 0 {common:.4f}
 vin inp cm 0

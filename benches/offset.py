@@ -303,7 +303,8 @@ def path_stand_ins(text):
                     + f"vsense {logic} reference 0\n"
                     + f"xref {iref} {iref} reference {logic} sg13_lv_pmos w=4u l=1u ng=1 m=16 "
                     "ad=1.16p as=1.16p pd=8.58u ps=8.58u\n")
-        text = text[:match.start()] + f".subckt {name} {' '.join(ports)}\n{body}.ends {name}" + text[match.end():]
+        header = f".subckt {name} {' '.join(ports)}{lane.header_params(match[1])}"
+        text = text[:match.start()] + f"{header}\n{body}.ends {name}" + text[match.end():]
     return lane.with_stand_ins(text, ["cml2cmos", "deser"])
 
 
@@ -378,7 +379,7 @@ def sampler_circuit(sampler, code, feed, drive, clocks, vdd):
             + f"itail rail_vcc ib {feed[f'tail{sampler}']:.6g}\nireference iref 0 {feed[f'reference{sampler}']:.6g}\n"
             + code_sources(code_levels("t", code, TRIM_BITS, vdd))
             + "xsmp inp inn ckp ckn sp sn itp itn ib rail_vcc 0 sampler\n"
-            + "xtrim t_s t_0 t_1 t_2 t_3 t_4 t_5 en itp itn iref rail_vcc rail_vdd 0 sdac\n"
+            + f"xtrim t_s t_0 t_1 t_2 t_3 t_4 t_5 en itp itn iref rail_vcc rail_vdd 0 sdac units={lane.TRIM_UNITS}\n"
             + f"csp sp 0 {SAMPLER_WIRE:g}\ncsn sn 0 {SAMPLER_WIRE:g}\n" + clocks)
     if sampler == SAMPLERS - 1:
         text += (code_sources(code_levels("th", 0, TRIM_BITS - 1, vdd))

@@ -20,7 +20,7 @@ xsrc d g vdd vdd sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 xsw out sw d vdd sg13_lv_pmos w=1u l=0.5u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 .ends sdac_cell
 
-.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss params: units=16
 
 * decode
 xsb s sb vdd vss sdac_inv
@@ -44,12 +44,14 @@ xc3 iref g3 dac vdd sdac_cell m=8
 xc4 iref g4 dac vdd sdac_cell m=16
 xc5 iref g5 dac vdd sdac_cell m=32
 
-* mirror, 1:1, 16 x Nx=2 a side; 232 uA of threshold full scale is 7.3 uA per Nx=1 unit, 0.80 V
-* at ss_cold, and Nx=2 lowers the diode by 14 mV at -40 C for the cascode's headroom.
+* mirror, 16 x Nx=2 in the diode and units x Nx=2 out; 232 uA of threshold full scale is 7.3 uA
+* per Nx=1 unit, 0.80 V at ss_cold, and Nx=2 lowers the diode by 14 mV at -40 C for the cascode's
+* headroom. The threshold keeps 1:1. The trims set units=32, twice their reference, because the
+* path's offset at the sampler input spreads further than 63 codes of the 1:1 step reach.
 * Each side is one instance. Its mismatch scales the trim's LSB and the threshold's full
 * scale by one draw, which the calibration and LMS loops take up.
 xdiode dac dac vss vss npn13G2 Nx=2 m=16
-xmirror mo dac vss vss npn13G2 Nx=2 m=16
+xmirror mo dac vss vss npn13G2 Nx=2 m={units}
 
 * floor current, about 1/64 of a unit, on at every code and in idle
 * With no current at code 0 the mirror's output and the sign pair's emitters were held only by
