@@ -871,7 +871,7 @@ class Bench:
             bits = signed_bits(label, value, bits_wide)
             ports = [f"{label}_s"] + [f"{label}_{bit}" for bit in range(6)]
             sources += "".join(f"v{port} {port} 0 {'{vdd}' if bits.get(port) else 0}\n" for port in ports)
-            units = f" units={TRIM_UNITS}" if label.startswith("t") else ""
+            units = "" if label == "th" else f" units={TRIM_UNITS}"
             instances += f"xdac{index} {' '.join(ports)} en itp itn {sink} rail_vcc rail_vdd 0 sdac{units}\n"
         body = (bias_alone(loaded=(tail,) + tuple(sink for _, _, sink, _ in dacs)) + sources + instances
                 + f"""vcm cm 0 {common:.4f}

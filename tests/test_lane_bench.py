@@ -390,6 +390,24 @@ def test_stand_ins_keep_ports_and_replace_bodies():
     assert "r1 a b 1k" in text
 
 
+def test_stand_in_keeps_the_subckt_parameters():
+    netlist = (".subckt sdac s b0 en outp outn iref vcc vdd vss params: units=16\n"
+               "q1 outp s e npn\n.ends sdac\n")
+    text = lane.with_stand_ins(netlist, ["sdac"])
+    assert text.startswith(".subckt sdac s b0 en outp outn iref vcc vdd vss params: units=16\n")
+    assert "q1 outp" not in text
+    assert lane.header_params("a b c\n") == ""
+
+
+def test_trim_instances_of_the_lane_use_the_bench_units():
+    text = (spice.ROOT / "circuits" / "lane.sp").read_text()
+    trims = [line for line in text.splitlines() if line.startswith("xtrim")]
+    assert len(trims) == 5
+    assert all(line.endswith(f" sdac units={lane.TRIM_UNITS}") for line in trims)
+    threshold = [line for line in text.splitlines() if line.startswith("xthr")]
+    assert len(threshold) == 1 and "units" not in threshold[0]
+
+
 def test_stand_in_of_a_missing_or_doubled_block_fails():
     with pytest.raises(measure.MeasureError):
         lane.with_stand_ins(NETLIST, ["cml2cmos"])
@@ -515,7 +533,7 @@ def test_real_harness_trains_on_a_model_table(tmp_path):
 
 # error threshold's full scale at the sampler input
 THRESHOLD_BLOCKS = """
-.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss params: units=16
 bp outp vss i = v(s) > 0.6 ? 100u/31*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/v(pdd) : 0
 bn outn vss i = v(s) < 0.6 ? 100u/31*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4))/v(pdd) : 0
 rref pdd iref 10k

@@ -55,7 +55,7 @@ cclkn clkn vss 10f
 rload vcc vss {idle_load}
 .ends sampler
 
-.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref vcc vdd vss params: units=16
 riref vdd iref 10k
 rvdd vdd vss 100k
 .ends sdac

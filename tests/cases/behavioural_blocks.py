@@ -51,7 +51,7 @@ biout pdd iout i=5u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd)*(0.
 rref pdd iref 10k
 .ends idac
 
-.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss params: units=16
 bp outp vss i = v(s) > 0.6 ? 3.2u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd) : 0
 bn outn vss i = v(s) < 0.6 ? 3.2u*(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd) : 0
 rref pdd iref 10k

@@ -66,7 +66,7 @@ def sdac(swapped=False):
     positive, negative = ("outn", "outp") if swapped else ("outp", "outn")
     code = "(v(b0)+2*v(b1)+4*v(b2)+8*v(b3)+16*v(b4)+32*v(b5))/v(pdd)"
     return f"""
-.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss
+.subckt sdac s b0 b1 b2 b3 b4 b5 en outp outn iref pcc pdd vss params: units=16
 bp {positive} vss i = v(s) > 0.6 ? {TRIM_UNIT}*{code} : 0
 bn {negative} vss i = v(s) < 0.6 ? {TRIM_UNIT}*{code} : 0
 rref pdd iref 10k
