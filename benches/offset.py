@@ -15,7 +15,10 @@ from benches import lane, spice  # noqa: E402
 SAMPLERS = 5
 TRIM_BITS = 6
 TRIM_LIMIT = 2 ** TRIM_BITS - 1
-CODE_A, CODE_B = -40, 40
+# The DC states sit about 54 mV of trim either side of the input, as at +-40 codes of the 1:1 trim.
+# At +-40 codes of the doubled trim the master compressed and the line's LSB read up to 1.7 times
+# the sdac bench's.
+CODE_A, CODE_B = -20, 20
 INPUT_STEP = 0.01         # differential step at a sampler's input for its gain, volts
 B1_CODE = 45              # the lowest delayed-tap code the lane's search found at any corner
 DELAY_CODE = 8

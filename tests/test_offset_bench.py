@@ -98,6 +98,9 @@ def test_released_swaps_the_buffer_sides_and_drops_the_idle_tail():
     assert low["xlane.xfir.calb"] == 1.2 and low["cal"] == 0.0 and low["calset"] == 0.0
 
 
+CODE_B_BITS = tuple(bit for bit in range(offset.TRIM_BITS) if (abs(offset.CODE_B) >> bit) & 1)
+
+
 def trim_state(on_bits, sign):
     """sdac node values with the given units on, as a DC state would hold them"""
     values = {"xtrim.sp": sign, "xtrim.dac": 0.68}
@@ -108,8 +111,8 @@ def trim_state(on_bits, sign):
 
 
 def test_clocked_start_copies_each_unit_from_one_in_the_same_state():
-    base = {"sp": 1.0, "xsmp.mp": 2.0, **trim_state((3, 5), 2.3)}
-    negative = {"sp": 0.5, **trim_state((3, 5), 2.1)}
+    base = {"sp": 1.0, "xsmp.mp": 2.0, **trim_state(CODE_B_BITS, 2.3)}
+    negative = {"sp": 0.5, **trim_state(CODE_B_BITS, 2.1)}
     start = offset.clocked_start(base, negative, -9)
     assert start["sp"] == 1.0 and start["xsmp.mp"] == 2.0 and start["xtrim.sp"] == 2.1
     assert [start[f"xtrim.g{bit}"] for bit in range(6)] == [0.0, 1.2, 1.2, 0.0, 1.2, 1.2]
@@ -120,7 +123,7 @@ def test_clocked_start_copies_each_unit_from_one_in_the_same_state():
 
 
 def test_clocked_start_refuses_a_state_without_the_unit_to_copy():
-    state = trim_state((3, 5), 2.3)
+    state = trim_state(CODE_B_BITS, 2.3)
     del state["xtrim.xc0.d"]
     with pytest.raises(offset.OffsetError):
         offset.clocked_start(state, state, 8)
