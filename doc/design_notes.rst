@@ -887,6 +887,41 @@ sdac output held by leakage at code 0
    adds under 0.02 LSB at the sampler input; the largest DNL at tt is 0.051 LSB, at the step
    through zero.
 
+Trims short of the path's offset
+   With cal high, the path's offset at the sampler input spread further than the trims' 63 codes
+   of 1.3 to 2.2 mV could follow (Path offset beyond the trims' reach, under Offset bench). The
+   trim sdacs now take a 1:2 mirror (``units=32`` on each ``xtrim`` instance, 32 Nx=2 units out
+   against 16 in the diode), while the threshold stays 1:1. The diode and its headroom are
+   unchanged. In ``benches/sdac_dc.sp`` (schematic, commit df874e4) the trim full scale at the
+   sampler input went from 84.87 to 169.74 mV at tt and from 79.07 to 158.07 mV at ff_hot, and
+   the threshold's stayed at 244.83 and 228.25 mV.
+
+   ==============  ==============  ========  =================  ================
+   Corner          Trim full scale LSB       Largest trim DNL   Trim diode, most
+   ==============  ==============  ========  =================  ================
+   tt              169.74 mV       2.69 mV   0.047 LSB          0.689 V
+   ss_cold         180.35 mV       2.86 mV   0.049 LSB          0.781 V
+   ff_hot          158.07 mV       2.51 mV   0.114 LSB          0.576 V
+   ff_hot_low      156.6 mV                  0.115 LSB          0.611 V (threshold)
+   ==============  ==============  ========  =================  ================
+
+   The ff_hot_low row comes from ``benches/crossed.py --crossing ff_hot_low --block sdac``. The
+   threshold's diode reached 0.803 V at ss_cold against the 0.84 V rule. ``python3
+   benches/sign.py --corner tt`` gives trips of +-92.30 mV at trim code +-31 and +-263.35 mV at
+   threshold code +-31, rising with the code. The ff corner's full scales were not run again.
+
+Trim line read too far from the balance
+   With the doubled trim, the offset bench's DC states at codes -40 and +40 put about 108 mV of
+   trim either side of the input. The states now sit at -20 and +20 codes, about the same 54 mV
+   of trim as the old +-40, so the master is read over the span the bench was built on. At tt
+   the bench's LSB went from 3.27 to 4.65 mV to 3.10 to 4.00 mV at seed 1 and from 2.31 to 3.11
+   mV to 2.27 to 2.95 mV at seed 6. Over seeds 1 to 20 it still reads 2.1 to 4.1 mV at tt and
+   2.8 to 5.5 mV at ff_hot, against 2.69 and 2.51 mV in ``benches/sdac_dc.sp``. The bench
+   divides the line's slope by the master's gain read at code B, away from the balance, and
+   whether that or the mismatch sets the difference has not been checked. Because
+   ``offset_mv`` adds one such LSB to the cal-to-data step, the LSB read here sets how far the
+   trim can be widened.
+
 Offset bench
 ------------
 
