@@ -40,7 +40,7 @@ WAKE_BITS = 20
 
 CODE_BITS = {"g0": 6, "b1": 6, "dly": 4}
 # output mirror units of each trim sdac, against 16 in its diode (circuits/lane.sp)
-TRIM_UNITS = 32
+TRIM_UNITS = 24
 
 # Transients run with gear and at most 4 ps a step. Steps of 10 ps let the predictor carry a
 # junction far enough at a clock edge that the HBT model's self-heating received NaN, and the

@@ -32,7 +32,7 @@ vce ce 0 0
 .func bit(c, k) {floor((abs(c) + 0.5)/2**k) - 2*floor((abs(c) + 0.5)/2**(k + 1))}
 .func sgn(c) {u(c + 0.5)}
 
-* trim DAC, 20 uA reference, its mirror 1:2 as in the lane
+* trim DAC, 20 uA reference, its mirror 16:24 as in the lane
 vtp itp tp 0
 vtn itn tn 0
 irt irt 0 20u
@@ -43,7 +43,7 @@ bt2 t2 0 V={vdd}*bit(v(ct), 2)
 bt3 t3 0 V={vdd}*bit(v(ct), 3)
 bt4 t4 0 V={vdd}*bit(v(ct), 4)
 bt5 t5 0 V={vdd}*bit(v(ct), 5)
-xt ts t0 t1 t2 t3 t4 t5 vdd tp tn irt vcc vdd 0 sdac units=32
+xt ts t0 t1 t2 t3 t4 t5 vdd tp tn irt vcc vdd 0 sdac units=24
 
 * threshold DAC, 120 uA reference, b5 tied low
 vep itp ep 0

@@ -67,11 +67,11 @@ xsmp3 ampp ampn ck3p ck3n s3p s3n i3p i3n is3 vcc_smp vss sampler
 xsmp4 ampp ampn ck0p ck0n s4p s4n i4p i4n is4 vcc_smp vss sampler
 
 * offset trims and error threshold
-xtrim0 t0_s t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 en i0p i0n it0 vcc_dac vdd_dac vss sdac units=32
-xtrim1 t1_s t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 en i1p i1n it1 vcc_dac vdd_dac vss sdac units=32
-xtrim2 t2_s t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 en i2p i2n it2 vcc_dac vdd_dac vss sdac units=32
-xtrim3 t3_s t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 en i3p i3n it3 vcc_dac vdd_dac vss sdac units=32
-xtrim4 t4_s t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 en i4p i4n it4 vcc_dac vdd_dac vss sdac units=32
+xtrim0 t0_s t0_0 t0_1 t0_2 t0_3 t0_4 t0_5 en i0p i0n it0 vcc_dac vdd_dac vss sdac units=24
+xtrim1 t1_s t1_0 t1_1 t1_2 t1_3 t1_4 t1_5 en i1p i1n it1 vcc_dac vdd_dac vss sdac units=24
+xtrim2 t2_s t2_0 t2_1 t2_2 t2_3 t2_4 t2_5 en i2p i2n it2 vcc_dac vdd_dac vss sdac units=24
+xtrim3 t3_s t3_0 t3_1 t3_2 t3_3 t3_4 t3_5 en i3p i3n it3 vcc_dac vdd_dac vss sdac units=24
+xtrim4 t4_s t4_0 t4_1 t4_2 t4_3 t4_4 t4_5 en i4p i4n it4 vcc_dac vdd_dac vss sdac units=24
 xthr th_s th_0 th_1 th_2 th_3 th_4 vss en i4p i4n ith vcc_dac vdd_dac vss sdac
 
 * sampler output wires

@@ -46,8 +46,9 @@ xc5 iref g5 dac vdd sdac_cell m=32
 
 * mirror, 16 x Nx=2 in the diode and units x Nx=2 out; 232 uA of threshold full scale is 7.3 uA
 * per Nx=1 unit, 0.80 V at ss_cold, and Nx=2 lowers the diode by 14 mV at -40 C for the cascode's
-* headroom. The threshold keeps 1:1. The trims set units=32, twice their reference, because the
-* path's offset at the sampler input spreads further than 63 codes of the 1:1 step reach.
+* headroom. The threshold keeps 1:1. The trims set units=24, 1.5 times their reference, because
+* the path's offset at the sampler input spreads further than 63 codes of the 1:1 step reach.
+* At units=32 the wider step itself broke the 8 mV residual at ff_hot.
 * Each side is one instance. Its mismatch scales the trim's LSB and the threshold's full
 * scale by one draw, which the calibration and LMS loops take up.
 xdiode dac dac vss vss npn13G2 Nx=2 m=16

@@ -191,7 +191,7 @@ CASCODE_GATE_CAP = 1e-12
 CASCODE_BLEED = 150e3
 
 SDAC_UNITS = 16
-SDAC_TRIM_RATIO = 2
+SDAC_TRIM_RATIO = 1.5
 SDAC_BITS = 6
 SDAC_CASCODE_BIAS = 20e-6
 SDAC_VCM_FRACTION = 0.53
@@ -484,7 +484,7 @@ def sdac(tables):
     sheet.fixed("sdac", "xdiode", "16 x Nx=2 units as one instance", m=16)
     sheet.fixed("sdac", "xmirror", "output units passed in, one instance", m="{units}")
     sheet.derived("lane", "xtrim0 xtrim1 xtrim2 xtrim3 xtrim4", "units", SDAC_TRIM_RATIO * SDAC_UNITS,
-                  "trim mirror at twice its reference, for reach over the path's offset")
+                  "trim mirror at 1.5 times its reference, for reach over the path's offset")
     total = SDAC_VCC / SDAC_CASCODE_BIAS
     reason = "cascode bias divider, 20 uA"
     sheet.resistor("sdac", "xrv1", "rppd", total * (1 - SDAC_VCL_FRACTION), 0.5, reason)

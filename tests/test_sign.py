@@ -22,6 +22,6 @@ def test_positive_code_raises_the_trip(trips, dac):
 
 
 def test_full_scales_match_the_plan(trips):
-    # threshold LSB near 8.6 mV (266 mV at code 31), trim LSB near 2.7 mV
+    # threshold LSB near 8.6 mV (266 mV at code 31), trim LSB near 2.0 mV
     assert trips[("threshold", 31)] == pytest.approx(0.266, rel=0.15)
-    assert trips[("trim", 31)] == pytest.approx(31 * 2.7e-3, rel=0.3)
+    assert trips[("trim", 31)] == pytest.approx(31 * 2.0e-3, rel=0.3)
