@@ -890,9 +890,35 @@ sdac output held by leakage at code 0
 Trims short of the path's offset
    With cal high, the path's offset at the sampler input spread further than the trims' 63 codes
    of 1.3 to 2.2 mV could follow (Path offset beyond the trims' reach, under Offset bench). The
-   trim sdacs now take a 1:2 mirror (``units=32`` on each ``xtrim`` instance, 32 Nx=2 units out
-   against 16 in the diode), while the threshold stays 1:1. The diode and its headroom are
-   unchanged. In ``benches/sdac_dc.sp`` (schematic, commit df874e4) the trim full scale at the
+   trim sdacs now scale their mirror output with ``units`` on each ``xtrim`` instance, Nx=2 units
+   out against 16 in the diode, while the threshold stays 1:1. The diode and its headroom are
+   unchanged. Each attempt below was run with ``benches/offset.py`` over seeds 1 to 20 on the
+   schematic, one seed a run.
+
+   ==========  =====================  ==============================  ==============================
+   units       Trim full scale, tt    tt, seeds 1 to 20               ff_hot, seeds 1 to 20
+   ==========  =====================  ==============================  ==============================
+   16          84.87 mV               see Offset bench outside the    see Offset bench outside the
+                                      sign-off                        sign-off
+   32          169.74 mV              7.18 mV at most (seed 9), no    8.85 (seed 9), 8.38 (seed 5)
+                                      trim out of codes, codes        and 8.27 mV (seed 19), no
+                                      within +-37                     trim out of codes, codes
+                                                                      within +-35
+   24          about 127 mV (scaled)  6.31 mV at most (seed 9), no    7.67 mV at most (seed 9), no
+                                      trim out of codes, codes        trim out of codes, codes
+                                      within +-49                     within +-47
+   ==========  =====================  ==============================  ==============================
+
+   At 32 units the trims reached every seed, and the wider step itself broke the limit, because
+   ``offset_mv`` adds one LSB to the cal-to-data step and the bench read LSBs up to 5.5 mV at
+   ff_hot. The lane keeps 24 units. Over the same seeds the path's offset at the sampler input
+   had a sigma of 33.1 mV at tt and 41.3 mV at ff_hot (largest 57.8 and 72.3 mV). The 24 unit
+   trim reaches about 119 mV at ff_hot, scaled from the 32 unit figure below, which is 2.9
+   sigma of that corner, short of the 4 sigma aimed for. A wider reach and a smaller residual
+   together need either a tighter LSB read or more trim bits. ss, ff and ss_cold were not run
+   with either new mirror.
+
+   In ``benches/sdac_dc.sp`` (schematic, 32 units, commit df874e4) the trim full scale at the
    sampler input went from 84.87 to 169.74 mV at tt and from 79.07 to 158.07 mV at ff_hot, and
    the threshold's stayed at 244.83 and 228.25 mV.
 
@@ -907,8 +933,9 @@ Trims short of the path's offset
 
    The ff_hot_low row comes from ``benches/crossed.py --crossing ff_hot_low --block sdac``. The
    threshold's diode reached 0.803 V at ss_cold against the 0.84 V rule. ``python3
-   benches/sign.py --corner tt`` gives trips of +-92.30 mV at trim code +-31 and +-263.35 mV at
-   threshold code +-31, rising with the code. The ff corner's full scales were not run again.
+   benches/sign.py --corner tt`` gave trips of +-92.30 mV at trim code +-31 and +-263.35 mV at
+   threshold code +-31, rising with the code. At 24 units the same bench gave +-69.26 mV at trim
+   code +-31 and the same threshold trips. The ff corner's full scales were not run again.
 
 Trim line read too far from the balance
    With the doubled trim, the offset bench's DC states at codes -40 and +40 put about 108 mV of
