@@ -922,14 +922,14 @@ Trims short of the path's offset
    sampler input went from 84.87 to 169.74 mV at tt and from 79.07 to 158.07 mV at ff_hot, and
    the threshold's stayed at 244.83 and 228.25 mV.
 
-   ==============  ==============  ========  =================  ================
-   Corner          Trim full scale LSB       Largest trim DNL   Trim diode, most
-   ==============  ==============  ========  =================  ================
-   tt              169.74 mV       2.69 mV   0.047 LSB          0.689 V
-   ss_cold         180.35 mV       2.86 mV   0.049 LSB          0.781 V
-   ff_hot          158.07 mV       2.51 mV   0.114 LSB          0.576 V
-   ff_hot_low      156.6 mV                  0.115 LSB          0.611 V (threshold)
-   ==============  ==============  ========  =================  ================
+   ==============  ================  ========  =================  ===================
+   Corner          Trim full scale   LSB       Largest trim DNL   Trim diode, most
+   ==============  ================  ========  =================  ===================
+   tt              169.74 mV         2.69 mV   0.047 LSB          0.689 V
+   ss_cold         180.35 mV         2.86 mV   0.049 LSB          0.781 V
+   ff_hot          158.07 mV         2.51 mV   0.114 LSB          0.576 V
+   ff_hot_low      156.6 mV                    0.115 LSB          0.611 V (threshold)
+   ==============  ================  ========  =================  ===================
 
    The ff_hot_low row comes from ``benches/crossed.py --crossing ff_hot_low --block sdac``. The
    threshold's diode reached 0.803 V at ss_cold against the 0.84 V rule. ``python3
