@@ -918,6 +918,10 @@ Trims short of the path's offset
    together need either a tighter LSB read or more trim bits. ss, ff and ss_cold were not run
    with either new mirror.
 
+   Note that the seeds no longer draw what they drew in the 16 unit runs. On commit 324755e,
+   before the change, tt seed 6 gave a path offset of 19.51 mV and ``offset_mv`` of 2.78 mV,
+   where commit 334a105 gave -101.4 and 51.2 mV. Why the draws moved was not looked into.
+
    In ``benches/sdac_dc.sp`` (schematic, 32 units, commit df874e4) the trim full scale at the
    sampler input went from 84.87 to 169.74 mV at tt and from 79.07 to 158.07 mV at ff_hot, and
    the threshold's stayed at 244.83 and 228.25 mV.
