@@ -904,7 +904,7 @@ Trims short of the path's offset
                                       trim out of codes, codes        and 8.27 mV (seed 19), no
                                       within +-37                     trim out of codes, codes
                                                                       within +-35
-   24          about 127 mV (scaled)  6.31 mV at most (seed 9), no    7.67 mV at most (seed 9), no
+   24          127.29 mV              6.31 mV at most (seed 9), no    7.67 mV at most (seed 9), no
                                       trim out of codes, codes        trim out of codes, codes
                                       within +-49                     within +-47
    ==========  =====================  ==============================  ==============================
@@ -939,7 +939,9 @@ Trims short of the path's offset
    threshold's diode reached 0.803 V at ss_cold against the 0.84 V rule. ``python3
    benches/sign.py --corner tt`` gave trips of +-92.30 mV at trim code +-31 and +-263.35 mV at
    threshold code +-31, rising with the code. At 24 units the same bench gave +-69.26 mV at trim
-   code +-31 and the same threshold trips. The ff corner's full scales were not run again.
+   code +-31 and the same threshold trips, and ``benches/sdac_dc.sp`` at tt gave a trim full
+   scale of 127.29 mV, an LSB of 2.02 mV and a largest DNL of 0.048 LSB, with the threshold at
+   244.83 mV. The ff corner's full scales were not run again.
 
 Trim line read too far from the balance
    With the doubled trim, the offset bench's DC states at codes -40 and +40 put about 108 mV of
