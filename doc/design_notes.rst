@@ -941,7 +941,10 @@ Trims short of the path's offset
    threshold code +-31, rising with the code. At 24 units the same bench gave +-69.26 mV at trim
    code +-31 and the same threshold trips, and ``benches/sdac_dc.sp`` at tt gave a trim full
    scale of 127.29 mV, an LSB of 2.02 mV and a largest DNL of 0.048 LSB, with the threshold at
-   244.83 mV. The ff corner's full scales were not run again.
+   244.83 mV. The ff corner's full scales were not run again. ``signoff sim signoff/lane.toml
+   lane --corner tt`` on commit 6ea3062 carried 160 bits of PRBS7 with no error on the logic's
+   codes (b1 49, threshold 14, trims 0) in 8.54 CPU-minutes, with a trim LSB of 2.24 mV at the
+   sampler input.
 
 Trim line read too far from the balance
    With the doubled trim, the offset bench's DC states at codes -40 and +40 put about 108 mV of
