@@ -915,8 +915,9 @@ Trims short of the path's offset
    had a sigma of 33.1 mV at tt and 41.3 mV at ff_hot (largest 57.8 and 72.3 mV). The 24 unit
    trim reaches about 119 mV at ff_hot, scaled from the 32 unit figure below, which is 2.9
    sigma of that corner, short of the 4 sigma aimed for. A wider reach and a smaller residual
-   together need either a tighter LSB read or more trim bits. ss, ff and ss_cold were not run
-   with either new mirror.
+   together need either a tighter LSB read or more trim bits. At 24 units ss gave 7.83 mV at
+   most (seed 9) over seeds 1 to 20, with no trim out of codes and codes within +-42. ff and
+   ss_cold were not run with either new mirror, nor ss with 32 units.
 
    Note that the seeds no longer draw what they drew in the 16 unit runs. On commit 324755e,
    before the change, tt seed 6 gave a path offset of 19.51 mV and ``offset_mv`` of 2.78 mV,
