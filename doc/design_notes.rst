@@ -927,6 +927,78 @@ sdac output held by leakage at code 0
    adds under 0.02 LSB at the sampler input; the largest DNL at tt is 0.051 LSB, at the step
    through zero.
 
+Trims short of the path's offset
+   With cal high, the path's offset at the sampler input spread further than the trims' 63 codes
+   of 1.3 to 2.2 mV could follow (Path offset beyond the trims' reach, under Offset bench). The
+   trim sdacs now scale their mirror output with ``units`` on each ``xtrim`` instance, Nx=2 units
+   out against 16 in the diode, while the threshold stays 1:1. The diode and its headroom are
+   unchanged. Each attempt below was run with ``benches/offset.py`` over seeds 1 to 20 on the
+   schematic, one seed a run.
+
+   ==========  =====================  ==============================  ==============================
+   units       Trim full scale, tt    tt, seeds 1 to 20               ff_hot, seeds 1 to 20
+   ==========  =====================  ==============================  ==============================
+   16          84.87 mV               see Offset bench outside the    see Offset bench outside the
+                                      sign-off                        sign-off
+   32          169.74 mV              7.18 mV at most (seed 9), no    8.85 (seed 9), 8.38 (seed 5)
+                                      trim out of codes, codes        and 8.27 mV (seed 19), no
+                                      within +-37                     trim out of codes, codes
+                                                                      within +-35
+   24          127.29 mV              6.31 mV at most (seed 9), no    7.67 mV at most (seed 9), no
+                                      trim out of codes, codes        trim out of codes, codes
+                                      within +-49                     within +-47
+   ==========  =====================  ==============================  ==============================
+
+   At 32 units the trims reached every seed, and the wider step itself broke the limit, because
+   ``offset_mv`` adds one LSB to the cal-to-data step and the bench read LSBs up to 5.5 mV at
+   ff_hot. The lane keeps 24 units. Over the same seeds the path's offset at the sampler input
+   had a sigma of 33.1 mV at tt and 41.3 mV at ff_hot (largest 57.8 and 72.3 mV). The 24 unit
+   trim reaches about 119 mV at ff_hot, scaled from the 32 unit figure below, which is 2.9
+   sigma of that corner, short of the 4 sigma aimed for. A wider reach and a smaller residual
+   together need either a tighter LSB read or more trim bits. At 24 units ss gave 7.83 mV at
+   most (seed 9) over seeds 1 to 20, with no trim out of codes and codes within +-42. ff and
+   ss_cold were not run with either new mirror, nor ss with 32 units.
+
+   Note that the seeds no longer draw what they drew in the 16 unit runs. On commit 324755e,
+   before the change, tt seed 6 gave a path offset of 19.51 mV and ``offset_mv`` of 2.78 mV,
+   where commit 334a105 gave -101.4 and 51.2 mV. Why the draws moved was not looked into.
+
+   In ``benches/sdac_dc.sp`` (schematic, 32 units, commit df874e4) the trim full scale at the
+   sampler input went from 84.87 to 169.74 mV at tt and from 79.07 to 158.07 mV at ff_hot, and
+   the threshold's stayed at 244.83 and 228.25 mV.
+
+   ==============  ================  ========  =================  ===================
+   Corner          Trim full scale   LSB       Largest trim DNL   Trim diode, most
+   ==============  ================  ========  =================  ===================
+   tt              169.74 mV         2.69 mV   0.047 LSB          0.689 V
+   ss_cold         180.35 mV         2.86 mV   0.049 LSB          0.781 V
+   ff_hot          158.07 mV         2.51 mV   0.114 LSB          0.576 V
+   ff_hot_low      156.6 mV                    0.115 LSB          0.611 V (threshold)
+   ==============  ================  ========  =================  ===================
+
+   The ff_hot_low row comes from ``benches/crossed.py --crossing ff_hot_low --block sdac``. The
+   threshold's diode reached 0.803 V at ss_cold against the 0.84 V rule. ``python3
+   benches/sign.py --corner tt`` gave trips of +-92.30 mV at trim code +-31 and +-263.35 mV at
+   threshold code +-31, rising with the code. At 24 units the same bench gave +-69.26 mV at trim
+   code +-31 and the same threshold trips, and ``benches/sdac_dc.sp`` at tt gave a trim full
+   scale of 127.29 mV, an LSB of 2.02 mV and a largest DNL of 0.048 LSB, with the threshold at
+   244.83 mV. The ff corner's full scales were not run again. ``signoff sim signoff/lane.toml
+   lane --corner tt`` on commit 6ea3062 carried 160 bits of PRBS7 with no error on the logic's
+   codes (b1 49, threshold 14, trims 0) in 8.54 CPU-minutes, with a trim LSB of 2.24 mV at the
+   sampler input.
+
+Trim line read too far from the balance
+   With the doubled trim, the offset bench's DC states at codes -40 and +40 put about 108 mV of
+   trim either side of the input. The states now sit at -20 and +20 codes, about the same 54 mV
+   of trim as the old +-40, so the master is read over the span the bench was built on. At tt
+   the bench's LSB went from 3.27 to 4.65 mV to 3.10 to 4.00 mV at seed 1 and from 2.31 to 3.11
+   mV to 2.27 to 2.95 mV at seed 6. Over seeds 1 to 20 it still reads 2.1 to 4.1 mV at tt and
+   2.8 to 5.5 mV at ff_hot, against 2.69 and 2.51 mV in ``benches/sdac_dc.sp``. The bench
+   divides the line's slope by the master's gain read at code B, away from the balance, and
+   whether that or the mismatch sets the difference has not been checked. Because
+   ``offset_mv`` adds one such LSB to the cal-to-data step, the LSB read here sets how far the
+   trim can be widened.
+
 Offset bench
 ------------
 
