@@ -1127,15 +1127,15 @@ Offset bench outside the sign-off
    the same figures before and after. The machine ran other simulations beside them, which
    lengthens CPU times.
 
-   =======  ===============  ===============  ==================  ====================
-   Corner   offset_mv seed 6 offset_mv seed 3 other seeds, most   CPU-s a run, mean
-   =======  ===============  ===============  ==================  ====================
-   tt       51.2 mV          15.6 mV          5.2 mV              32.8 (19.2 to 75.4)
-   ss       32.1 mV          3.4 mV           6.6 mV              36.9 (30.1 to 49.1)
-   ff       64.5 mV          27.9 mV          4.2 mV              26.5 (18.0 to 52.8)
-   ss_cold  46.9 mV          17.1 mV          4.0 mV              31.1 (17.2 to 75.7)
-   ff_hot   56.3 mV          14.9 mV          6.4 mV              62.1 (40.4 to 111)
-   =======  ===============  ===============  ==================  ====================
+   =======  =================  =================  ==================  ====================
+   Corner   offset_mv seed 6   offset_mv seed 3   other seeds, most   CPU-s a run, mean
+   =======  =================  =================  ==================  ====================
+   tt       51.2 mV            15.6 mV            5.2 mV              32.8 (19.2 to 75.4)
+   ss       32.1 mV            3.4 mV             6.6 mV              36.9 (30.1 to 49.1)
+   ff       64.5 mV            27.9 mV            4.2 mV              26.5 (18.0 to 52.8)
+   ss_cold  46.9 mV            17.1 mV            4.0 mV              31.1 (17.2 to 75.7)
+   ff_hot   56.3 mV            14.9 mV            6.4 mV              62.1 (40.4 to 111)
+   =======  =================  =================  ==================  ====================
 
    The row's limit of 8 mV is missed at seed 6 at every corner and at seed 3 at all but ss,
    where trims ran out of codes (Path offset beyond the trims' reach, above), and met at every

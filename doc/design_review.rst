@@ -172,8 +172,11 @@ the shortest simulation that shows it, where the part exists.
      - serious
      - Both pairs are four parallel instances a side. Calibrating through the real input pair,
        or budgeting both pairs at the highest path gain, is still open.
-     - Five seeds at tt gave 0.04 to 6 mV input-referred on an earlier buffer. The offset bench
-       with trip points after calibration is not built yet.
+     - ``benches/offset.py`` releases cal after calibrating and prints the largest residual at
+       any sampler's input. Over 20 seeds the cal-to-data step had a sigma of 1.40 mV (worst
+       -3.06 mV) at tt and 1.83 mV (worst -4.01 mV) at ss (schematic). The budget at every
+       corner waits for CI's run of the bench (``signoff/pending``, row
+       ``review:s5_calibration_pair``).
 
 Review of the first transistor lane
 -----------------------------------
@@ -260,9 +263,17 @@ list), and a few short decks were run on the landed netlists. These findings and
    * - L8
      - Calibration leaves the input pair's mismatch, about 5 mV sigma at the sampler input.
      - serious
-     - Open, with the offset bench.
-     - Not built yet (``signoff/pending``, rows ``review:s5_calibration_pair`` and
-       ``lane:spec:sampler_offset``).
+     - The offset bench measures the residual after whole-path calibration with cal released.
+       The cal-to-data step it leaves had a sigma of 1.40 mV at tt and 1.83 mV at ss over 20
+       seeds (schematic), and the pairs keep their size, because resizing both broke the 12 dB
+       peaking row (design notes, "Input pair mismatch after release"). The path's own offset at the sampler
+       input (sigma 33 to 41 mV) outran the trims, whose output mirror now takes 24 units against
+       16 in the diode (2.02 mV a step, +-127 mV at tt).
+     - ``benches/offset.py`` (row sampler_offset, 20 seeds at every corner in CI). By hand the
+       worst seed gave 6.31 mV at tt, 7.83 mV at ss and 7.67 mV at ff_hot, against 8 mV. ff and
+       ss_cold have not run by hand on the wider trims, and the trims' reach is about 2.9 sigma
+       of the path's offset at ff_hot (``signoff/pending``, rows ``lane:spec:sampler_offset``,
+       ``review:offset:trim_reach`` and ``review:s5_calibration_pair``).
    * - L9
      - The power-up VCM charge runs about twice the termination's rated current through it.
      - minor
@@ -314,8 +325,8 @@ bench, layout), with a few reruns of its benches and of CI on two cores.
        model and the logic, and the logic's update rules are written on register codes
        (``doc/logic.rst``).
      - ``make sign`` prints the trip at the sampler input at codes -31, 0 and +31 (tt,
-       schematic: -263.4, about 0 and +263.4 mV for the threshold, -46.2, 0 and +46.2 mV for a
-       trim), and ``tests/test_sign.py`` holds its sign. The lane bench prints each sampler's
+       schematic, commit 6ea3062: -263.35 and +263.35 mV for the threshold at -31 and +31,
+       -69.26 and +69.26 mV for a trim), and ``tests/test_sign.py`` holds its sign. The lane bench prints each sampler's
        trip at the logic's codes.
    * - L13
      - The extracted FIR, flat with only m multiplying, would bring back 670 HBT instances.
@@ -335,3 +346,14 @@ bench, layout), with a few reruns of its benches and of CI on two cores.
        the low end at ss failed all seven settings (``signoff/pending``, row
        ``review:lane:l2_operating_point``). At the logic's codes the lane ran at all five
        corners.
+   * - L15
+     - An offset bench that calibrates in transients would cost about 4 CPU-minutes a seed.
+     - serious
+     - Each sampler's trip is read from DC operating points at two trim codes with the master
+       tracking, and the code is computed as the loop would settle it, then checked by one short
+       clocked run at +-1 LSB. The path runs once up to the preamps, and each sampler runs in a
+       small deck of its own fed with the path's measured currents.
+     - ``benches/offset.py`` prints its CPU time. By hand a run took a mean of 36.4 CPU-s at tt,
+       39.5 at ss and 62.1 at ff_hot, against 30, where the path deck's first op is most of it
+       (``signoff/pending``, row ``plan:offset:cpu_budget``). The clocked check shows the master's
+       latch pair, which the DC trips leave out (row ``review:offset:latch_pair``).

@@ -122,11 +122,13 @@ and leaves no unknown output after reset (`doc/logic.rst`).
 | Channel SDD21 at 5 GHz | -13.99 dB | -14 +- 0.5 dB | `make channel` (channel model) |
 | VCM settle into 200 nF at power-up | 49.3 to 54.5 us | within the 65.5 us settle count | `benches/powerup.sp`, five corners, commit be662e5 |
 | ick's largest move over idle and wake | 0.049 to 0.065 % | | `benches/bias_tb.sp`, five corners |
-| Trip at the sampler input, codes -31 and +31, tt | threshold -263.4 and +263.4 mV, trim -46.2 and +46.2 mV | a positive code raises the trip | `make sign` |
+| Trip at the sampler input, codes -31 and +31, tt | threshold -263.35 and +263.35 mV, trim -69.26 and +69.26 mV | a positive code raises the trip | `make sign`, commit 6ea3062 |
 | Deserialiser front-register margins, clock swept +-40 ps | d2 hold 105.6 to 121.9 ps; every stream 87.6 ps or more | 80 ps | `benches/deser_tb.sp`, five corners and four crossed corners |
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
 | sdac trim DNL | 0.049 LSB at tt, 0.115 LSB at ff_hot | under 0.5 LSB | `benches/sdac_dc.sp` |
 | Whole lane's op, every code at either end | converged at the five corners | | `make op-ends` |
+| Residual offset at the sampler input after calibration, worst of 20 seeds | 6.31 mV (tt), 7.83 mV (ss), 7.67 mV (ff_hot); ff and ss_cold not run by hand on these trims | at most 8 mV | `make offset`, commit 6ea3062; CI runs the row at every corner |
+| Trim step and full scale at the sampler input, tt | 2.02 mV, +-127.3 mV | | `benches/sdac_dc.sp`, commit 6ea3062 |
 
 The crossed corners (ss at -40 C, ff at 105 C at low supplies, and passives against
 transistors) are in `doc/design_notes.rst`, "Crossed corners". Their misses are listed in
@@ -137,7 +139,7 @@ transistors) are in `doc/design_notes.rst`, "Crossed corners". Their misses are 
 `make check` must stay within 200 CPU-minutes, so that CI finishes within 120 minutes on a
 two-core machine. CI prints each command bench's `bench_cpu_minutes` and the whole check's CPU
 time. By hand, beside other jobs, the lane bench took 7.8 to 12.5 CPU-minutes a corner (table
-above), the model bench 2.2 to 3.8, the logic bench about 0.5 with its build, and the unit tests about 8.
+above), the model bench 2.2 to 3.8, the offset bench 16 to 106 CPU-seconds a seed (100 seeds), the logic bench about 0.5 with its build, and the unit tests about 8.
 
 ## Tools
 
