@@ -39,6 +39,9 @@ SLAVE_DELAY = 60e-12      # decision edge to a readable slave output
 HIGH_READ = CLOCK_START + CLOCK_PERIOD / 4 + SLAVE_DELAY
 LOW_READ = HIGH_READ + CLOCK_PERIOD
 CLOCKED_STOP = LOW_READ + 20e-12
+# At ff the trim sdac's level shift stopped two clocked runs on a too small step at 4 ps, and
+# both ran through at 1 ps.
+FINE_MAX_STEP = "1p"
 
 
 class OffsetError(RuntimeError):
@@ -560,6 +563,22 @@ class Bench:
         return "\n".join(f"alter vcode_{port} dc={value:.6g}"
                          for port, value in code_levels("t", code, TRIM_BITS, self.vdd).items())
 
+    def clocked_run(self, sampler, body, options, stepping, label):
+        """One clocked run, again with 1 ps steps if it stops on a too small step"""
+        for max_step, folder in ((lane.TRANSIENT_MAX_STEP, label), (FINE_MAX_STEP, f"{label}_fine")):
+            control = (lane.TRANSIENT_OPTIONS
+                       + f"tran {lane.TRANSIENT_STEP} {CLOCKED_STOP:.6e} 0 {max_step}\n"
+                       + "rusage all\nlet decision = v(sp) - v(sn)\n"
+                       + f"meas tran above find decision at={HIGH_READ:.6e}\n"
+                       + f"meas tran below find decision at={LOW_READ:.6e}\n")
+            deck = self.sampler_deck(sampler, body + f".control\n{stepping}{control}.endc\n", options)
+            try:
+                return spice.run(deck, self.folder / folder, folder)
+            except spice.SpiceError as error:
+                if "Timestep too small" not in str(error) or max_step == FINE_MAX_STEP:
+                    raise
+                print(f"offset: {label} stopped on a too small step with {max_step} steps", flush=True)
+
     def decide(self, sampler, code, feed, drive, levels, start):
         """Clocked decisions at code with the input at levels[0], then at levels[1], from the cal input
 
@@ -571,20 +590,14 @@ class Bench:
                         for level, other in ((drive[0] + levels[0] / 2, drive[0] + levels[1] / 2),
                                              (drive[1] - levels[0] / 2, drive[1] - levels[1] / 2)))
         clock = held_clock("ck", "ckp", "ckn", CLOCK_START)
-        control = (lane.TRANSIENT_OPTIONS
-                   + f"tran {lane.TRANSIENT_STEP} {CLOCKED_STOP:.6e} 0 {lane.TRANSIENT_MAX_STEP}\n"
-                   + "rusage all\nlet decision = v(sp) - v(sn)\n"
-                   + f"meas tran above find decision at={HIGH_READ:.6e}\n"
-                   + f"meas tran below find decision at={LOW_READ:.6e}\n")
         body = (sampler_circuit(sampler, code, feed, sources, clock, self.vdd)
                 + "".join(f".nodeset v({node})={value:.9g}\n" for node, value in sorted(start.items()))
                 + ".save v(sp) v(sn)\n")
         name = f"clocked{sampler}"
         for index, (options, stepping) in enumerate(self.sampler_attempts):
             label = name if index == 0 else f"{name}_{index + 1}"
-            deck = self.sampler_deck(sampler, body + f".control\n{stepping}{control}.endc\n", options)
             try:
-                log = spice.run(deck, self.folder / label, label)
+                log = self.clocked_run(sampler, body, options, stepping, label)
             except spice.SpiceError as error:
                 if not any(text in str(error) for text in lane.OP_FAILED):
                     raise

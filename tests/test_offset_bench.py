@@ -317,3 +317,46 @@ def test_bench_fails_without_its_blocks(tmp_path):
     with pytest.raises(Exception):
         offset.Bench(spice.header("tt"), cells, tmp_path / "runs", 1.2, 2.5).calibrate()
 
+
+
+class FakeRuns:
+    """spice.run stand-in that stops every deck with the listed max steps on a too small step"""
+
+    def __init__(self, stopping, message="doAnalyses: TRAN:  Timestep too small; time = 5e-10"):
+        self.stopping, self.message, self.decks = stopping, message, []
+
+    def __call__(self, deck, folder, name):
+        self.decks.append(deck)
+        step = deck.split("tran ")[1].split()[3]
+        if step in self.stopping:
+            raise spice.SpiceError(f"ngspice failed on {name}: rc=1 ['{self.message}']")
+        return f"above = 0.1\nbelow = -0.1\nstep {step}\n"
+
+
+def clocked_bench(tmp_path):
+    from types import SimpleNamespace
+    return SimpleNamespace(folder=tmp_path, sampler_deck=lambda sampler, body, options: body)
+
+
+def test_clocked_run_reruns_a_too_small_step_at_one_ps(tmp_path, monkeypatch):
+    runs = FakeRuns({"4p"})
+    monkeypatch.setattr(spice, "run", runs)
+    log = offset.Bench.clocked_run(clocked_bench(tmp_path), 0, "* body\n", "", "", "clocked0")
+    print(f"decks run: {len(runs.decks)}")
+    assert log.endswith("step 1p\n")
+    assert [deck.split("tran ")[1].split()[3] for deck in runs.decks] == ["4p", "1p"]
+
+
+def test_clocked_run_keeps_a_run_that_needs_no_rerun(tmp_path, monkeypatch):
+    runs = FakeRuns(set())
+    monkeypatch.setattr(spice, "run", runs)
+    assert offset.Bench.clocked_run(clocked_bench(tmp_path), 0, "* body\n", "", "", "clocked0").endswith("step 4p\n")
+    assert len(runs.decks) == 1
+
+
+@pytest.mark.parametrize("stopping, message", [({"4p", "1p"}, "doAnalyses: TRAN:  Timestep too small"),
+                                               ({"4p"}, "Error: measure above failed")])
+def test_clocked_run_fails_when_the_rerun_stops_or_the_error_is_another(tmp_path, monkeypatch, stopping, message):
+    monkeypatch.setattr(spice, "run", FakeRuns(stopping, message))
+    with pytest.raises(spice.SpiceError):
+        offset.Bench.clocked_run(clocked_bench(tmp_path), 0, "* body\n", "", "", "clocked0")
