@@ -127,7 +127,7 @@ and leaves no unknown output after reset (`doc/logic.rst`).
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
 | sdac trim DNL | 0.049 LSB at tt, 0.115 LSB at ff_hot | under 0.5 LSB | `benches/sdac_dc.sp` |
 | Whole lane's op, every code at either end | converged at the five corners | | `make op-ends` |
-| Residual offset at the sampler input after calibration, worst of 20 seeds | 6.31 mV (tt), 7.83 mV (ss), 7.67 mV (ff_hot); ff and ss_cold not run by hand on these trims | at most 8 mV | `make offset`, commit 6ea3062; CI runs the row at every corner |
+| Residual offset at the sampler input after calibration, worst of 20 seeds a corner | 7.83 mV (ss, sample 9) | at most 8 mV | CI on commit 8254f35 (98 runs) and the two ff samples that stopped there, by hand on commit 7e32d99 |
 | Trim step and full scale at the sampler input, tt | 2.02 mV, +-127.3 mV | | `benches/sdac_dc.sp`, commit 6ea3062 |
 
 The crossed corners (ss at -40 C, ff at 105 C at low supplies, and passives against
