@@ -127,7 +127,7 @@ and leaves no unknown output after reset (`doc/logic.rst`).
 | idac DNL, every code | 0.0083 LSB | under 0.5 LSB | `benches/idac_dc.sp` at tt, ss_cold, ff |
 | sdac trim DNL | 0.049 LSB at tt, 0.115 LSB at ff_hot | under 0.5 LSB | `benches/sdac_dc.sp` |
 | Whole lane's op, every code at either end | converged at the five corners | | `make op-ends` |
-| Residual offset at the sampler input after calibration, worst of 20 seeds a corner | 7.83 mV (ss, sample 9) | at most 8 mV | CI on commit 8254f35 (98 runs) and the two ff samples that stopped there, by hand on commit 7e32d99 |
+| Residual offset at the sampler input after calibration, worst of 20 seeds a corner | 7.83 mV (ss, sample 9) | at most 8 mV | CI on commit 8e85523, 100 runs |
 | Trim step and full scale at the sampler input, tt | 2.02 mV, +-127.3 mV | | `benches/sdac_dc.sp`, commit 6ea3062 |
 
 The crossed corners (ss at -40 C, ff at 105 C at low supplies, and passives against
@@ -138,8 +138,15 @@ transistors) are in `doc/design_notes.rst`, "Crossed corners". Their misses are 
 
 `make check` must stay within 200 CPU-minutes, so that CI finishes within 120 minutes on a
 two-core machine. CI prints each command bench's `bench_cpu_minutes` and the whole check's CPU
-time. By hand, beside other jobs, the lane bench took 7.8 to 12.5 CPU-minutes a corner (table
-above), the model bench 2.2 to 3.8, the offset bench 16 to 106 CPU-seconds a seed (100 seeds), the logic bench about 0.5 with its build, and the unit tests about 8.
+time. On commit 8e85523, on a clean clone with eight cores, CI took 1883 s of wall time and 134.1
+CPU-minutes in all: the lane bench 8.1 (tt), 5.8 (ss), 11.0 (ff), 9.3 (ss_cold) and 9.5
+(ff_hot), the model bench 1.6 to 5.7 a corner (13.3 in all), the offset bench's 100 runs 0.2 to
+1.7 each (57.9 in all), the logic bench 0.1, and the tests, builds, deck benches, faults and
+signoff itself the other 19.1. Every row measured there was met on the schematic except the
+OpenROAD flow's rows, which are not built yet; the worst offset of the 100 runs was 7.83 mV (ss,
+sample 9), and the three planted faults were caught. The lane at ff and the model at ff are over
+their 10 and 3 CPU-minutes, and most offset runs over their 30 CPU-seconds (listed in
+`signoff/pending`).
 
 ## Tools
 
