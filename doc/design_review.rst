@@ -270,9 +270,8 @@ list), and a few short decks were run on the landed netlists. These findings and
        input (sigma 33 to 41 mV) outran the trims, whose output mirror now takes 24 units against
        16 in the diode (2.02 mV a step, +-127 mV at tt).
      - ``benches/offset.py`` (row sampler_offset, 20 seeds at every corner in CI). In CI on
-       commit 8254f35 the worst of 98 runs was 7.83 mV (ss, sample 9) against 8 mV, and the two
-       runs at ff that stopped on a too small step gave 3.52 and 2.37 mV by hand with 1 ps steps
-       (commit 7e32d99). The trims' reach is about 2.9 sigma of the path's offset at ff_hot
+       commit 8e85523 the worst of the 100 runs was 7.83 mV (ss, sample 9) against 8 mV, after two
+       clocked runs at ff that had stopped on a too small step got a rerun with 1 ps steps. The trims' reach is about 2.9 sigma of the path's offset at ff_hot
        (``signoff/pending``, rows ``review:offset:trim_reach`` and
        ``review:s5_calibration_pair``).
    * - L9
