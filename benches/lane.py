@@ -348,24 +348,24 @@ def stand_in_body(name, ports, loads=None):
 SUBCKT = r"(?ims)^\.subckt\s+{name}\s(.*?)^\.ends\b[^\n]*$"
 
 
-def header_ports(body):
-    """Port names from the text after '.subckt NAME', continuation lines joined"""
-    header = body.split("\n")
-    port_text, index = header[0], 1
-    while index < len(header) and header[index].startswith("+"):
-        port_text += " " + header[index][1:]
-        index += 1
-    return [word for word in port_text.split() if "=" not in word and word.lower() != "params:"]
-
-
-def header_params(body):
-    """The 'params:' clause of a subcircuit header, or an empty string"""
+def header_words(body):
+    """Words of the text after '.subckt NAME', continuation lines joined"""
     header = body.split("\n")
     text, index = header[0], 1
     while index < len(header) and header[index].startswith("+"):
         text += " " + header[index][1:]
         index += 1
-    values = [word for word in text.split() if "=" in word]
+    return text.split()
+
+
+def header_ports(body):
+    """Port names from the text after '.subckt NAME'"""
+    return [word for word in header_words(body) if "=" not in word and word.lower() != "params:"]
+
+
+def header_params(body):
+    """The 'params:' clause of a subcircuit header, or an empty string"""
+    values = [word for word in header_words(body) if "=" in word]
     return f" params: {' '.join(values)}" if values else ""
 
 
