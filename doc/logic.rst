@@ -150,7 +150,11 @@ reads 0.
      - dly
      - 3:0
      - 8
-     - delay trim code, set once for each part
+     - delay trim code, the code whose FIR delay (defined in the README's section "The lane on
+       the logic's codes") is nearest 100 ps (one UI) at 27 C and nominal supplies, found once
+       for each part. Write it after every reset, before the settle count ends, so that
+       calibration and training run at it. The reset code 8 is not a trim, and a slow part left
+       at it trains b1 to 63 and has a FIR eye narrower than 0.5 UI.
    * - 0x4 to 0x8
      - trim0 to trim4
      - 6:0 signed

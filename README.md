@@ -88,6 +88,16 @@ compared 160 PRBS7 bits, and the error sampler disagreed with the phase-0 data o
 A run this short proves no low error rate. The model's eye is the model's PRBS7 eye at the FIR
 output over the same bits.
 
+The dly column is the delay trim code, which is chosen as the code whose FIR delay is nearest
+100 ps (one UI) at 27 C and nominal supplies and is found once for each part by timing all 16
+codes there, as the lane bench does for each process. The FIR delay is the time from the 50 %
+point of the main tap's step (b1 = 0) to the 50 % point of the delayed tap's share of the same
+step (the output at b1 = 63 less the output at b1 = 0), each at its last midpoint crossing, as
+`benches/fir_delay.sp` measures it. You must write the part's code after every reset and before
+the settle count ends, so that calibration and training run at it. The register's reset code 8 is
+not a trim. A slow part left at code 8 trains b1 to its end code 63, and its FIR eye is then
+narrower than the 0.5 UI that the specification asks.
+
 | Corner | dly | b1 | Threshold | Trims | Errors | FIR eye | Model's eye | eye_model_error_pct | pJ/bit | Idle | CPU-minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 6 | 49 | 14 | 0, 0, 0, 0, 0 | 0 in 160 | 108.6 mVppd, 0.67 UI | 114.0 mVppd | 5.04 | 7.84 | 7.79 % | 10.12 |
