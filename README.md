@@ -158,6 +158,12 @@ sample 9), and the three planted faults were caught. The lane at ff and the mode
 their 10 and 3 CPU-minutes, and most offset runs over their 30 CPU-seconds (listed in
 `signoff/pending`).
 
+On commit d3fbac2, with the same circuits and benches, CI on a clean clone with eight cores took
+4091 s of wall time and 336.6 CPU-minutes, over the 200. The lane bench took 19.8 to 32.1 a
+corner, the offset bench's runs 138.8 in all and the model bench 23.4. In that run several
+operating points needed further settings, and the front end's pulse run at b1 = 32 at ff took 29
+times the Newton iterations of the one at tt (row `plan:check:cpu_budget`).
+
 ## Tools
 
 | Tool | Use |
